@@ -1,0 +1,59 @@
+Design review
+=============
+
+The architecture of frame-sizer was reviewed before any design work, by three reviewers who received only the requirements, the plan, the locked limits and the signoff manual. Each hunted one kind of failure (ordinary operation, limits and mode changes, budgets) with kit simulations on schematics of their own. The plan was changed for every finding. The table below gives each finding with the part of this project that covers it. Where that part is not built yet, the row names where the finding will be covered, and signoff/pending holds the open item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 28 24 34
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - M9 carried no designed current. Sink and source were equal by design, so M9 sank only what channel-length modulation left, and in 3.6 % to 17 % of mismatch samples it had to source, which it cannot. The output common mode then fell and the gain collapsed.
+     - M10 adds a fixed PMOS current at each output, and eq. 9 uses the mean of the two paths' transconductances.
+     - M10_1 and M10_2 are biased from PB. designs/opamp.toml predicts the M9 current (m9_ua, 0.142 uA to 0.145 uA over the corners). The op bench prints the M9 current at every corner and mismatch sample, and the dc_gain_mc and phase_margin_mc rows hold every sample. The predicted transconductance is the mean of the sink and source paths (gm6_sink_us, gm6_source_us), tested against a hand calculation in tests/test_opamp.py.
+   * - 2
+     - serious
+     - The noise budget left out the output stage, diodes and bleeds, and took gamma as 2/3 where the kit gives about 0.9.
+     - Every device in the noise model with its own thermal and flicker noise at every corner, and L chosen per device group.
+     - ``frame_sizer.opamp.predict`` sums the thermal and 10 kHz flicker drain noise of every device that reaches the differential output, each referred by its own gain. It takes the flicker exponent from the kit's PSP cards (1.152 for PMOS). Bias, tail and CMFB devices act only on the common mode and drop out. ``frame-sizer check opamp`` compares the predicted noise with ``.noise`` on the schematic at every corner, and a test does the same at tt. The noise row runs on the extracted netlist.
+   * - 3
+     - serious
+     - The settling bound put 1/wt inside the time allowed by the six-times rule, which left 5 ohm, and none at slow_hot.
+     - The six-times rule applies to the op-amp alone, the input RC gets its own bound from the resolution, and an unreachable bound is an error.
+     - Not built yet. The settling bound belongs to the mux sizing (pending row input_mux:*), with the unit tests the plan names. The op-amp's part is the ugb stretch row at every corner.
+   * - 4
+     - serious
+     - The phase margin budget was about 20 degrees optimistic. wt is 40 % higher at fast_cold, and wiring on the P nodes and mirror nodes cost margin.
+     - Phase margin evaluated at fast_cold with wiring estimates, constant-gm bias, the PMOS path at k times the current, and 8 degrees of design margin on the schematic.
+     - The phase-margin prediction includes the P node pole, the mirror doublet, the cascode nodes and the gm/cdg zero of the long weak-inversion devices. It also carries an effective wiring estimate per node, fitted to the extraction of the first layout. The schematic form agrees with ``.ac`` within 0.1 degree at every corner (``frame-sizer check opamp``). The first layout lost 8 degrees to the P node and mirror node wiring. The mirror devices were shortened and k raised to 3, which gave back 5 degrees. The phase_margin row is judged at every corner on the extracted netlist.
+   * - 5
+     - serious
+     - A plain differential difference pair loses all gain once each output moves 0.2 V from VCM, and needs a source above VDD.
+     - A detector whose gain holds from 0.6 V to 2.7 V per output at slow, -40 C and at fast, 85 C, shown in a bench before layout.
+     - The detector is a pair of NMOS devices in triode whose gates are OUTP and OUTN, compared with a pair at VCM, with the difference of the two branch currents on a standing current driving M9. The swing bench holds the output common mode to 50 mV of VCM, and the cm_phase_margin row holds the loop. The NMOS pair alone loses gain below about 0.75 V at slow, -40 C, so the complementary PMOS pair of the plan is still open (pending row opamp:cm_detector).
+   * - 6
+     - serious
+     - An off mux channel whose pad is driven 1 V beyond a rail conducts 0.29 mA into the selected channel.
+     - A T-switch per channel with an NMOS shunt on the middle node.
+     - Not built yet (pending row input_mux:*). The overdrive and clamp benches and the half_mux_switches fault come with the mux.
+   * - 7
+     - moderate
+     - The class-AB peak current is (I0 - Ib)/r, so the slew rate is about 1 V/us against the 3.3 V/us stretch row.
+     - Slew as a sizing constraint reported by the tool. No claim of linear settling until the row is met.
+     - designs/opamp.toml predicts the slew at every corner (slew_v_per_us, near 1 V/us), and the slew bench measures it. The slew stretch row is unmet and open (pending row opamp:slew). No document of the project claims linear settling.
+   * - 8
+     - moderate
+     - ``[[rebuilt]]`` compared the committed views with themselves, and a fault's rebuild could undo its own patch.
+     - Generated views go to build/, and netlist and layout are built from the committed design point. No CI step writes a committed file.
+     - CI writes only build/designs/, build/cells/ and build/gds/. signoff's rebuilt check compares designs/opamp.toml and cells/opamp.spice with them, and the LVS schematic is the built netlist. tests/test_opamp.py holds a stale design point to differ from a fresh one. The quarter_input_pair fault patches designs/opamp.toml and rebuilds only the netlist and layout from it.
+   * - 9
+     - moderate
+     - A missing Hdl21 environment or an unmapped device fell back silently to the plain writer.
+     - Explicit ``--writer``. ``--writer hdl21`` fails on a missing environment or unmapped device, and the writer's name goes in the netlist title.
+     - tests/test_netlist.py holds the two writers' netlists equal device by device, and fails, never skips, without ``.venv-hdl21``. It also checks that a missing environment and an unmapped kind fail, and that the first line names the writer. CI writes with ``--writer hdl21``.

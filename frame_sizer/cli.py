@@ -1,0 +1,122 @@
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from . import design as design_module
+from . import netlist, opamp, runs
+
+BLOCKS = {"opamp": opamp}
+
+# agreement of the schematic simulation with each prediction, beyond which check fails
+TOLERANCE = {"ugb_mhz": ("pct", 10.0), "gain_db": ("abs", 3.0), "pm_deg": ("abs", 5.0), "vn_10k_nv": ("pct", 10.0), "idd_ua": ("pct", 2.0)}
+
+
+def _read_toml(path):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise design_module.DesignError(f"{path}: {error}") from None
+
+
+def _netlist(args):
+    source = Path(args.design or f"designs/{args.block}.toml")
+    point = BLOCKS[args.block].load(source)
+    if args.writer == "hdl21":
+        from . import hdl21_writer
+
+        text = hdl21_writer.write(point, source)
+    else:
+        text = netlist.write_plain(point, source)
+    outputs = [Path(args.out)] if args.out else [Path(f"cells/{args.block}.spice"), Path(f"build/cells/{args.block}.spice")]
+    for path in outputs:
+        netlist.write(path, text)
+        print(f"wrote {path}")
+
+
+def _point(args):
+    source = Path(args.source or f"specs/{args.block}_hand.toml")
+    limits = args.limits or f"signoff/{args.block}.limits.toml"
+    text = BLOCKS[args.block].point(source, limits, _read_toml(args.basis), args.work)
+    out = Path(args.out or f"designs/{args.block}.toml")
+    netlist.write(out, text)
+    print(f"wrote {out}")
+
+
+def deviation(figure, predicted, simulated):
+    kind, _ = TOLERANCE[figure]
+    if kind == "pct":
+        return 100 * (predicted - simulated) / simulated
+    return predicted - simulated
+
+
+def _check(args):
+    path = Path(args.design or f"designs/{args.block}.toml")
+    rows = BLOCKS[args.block].check(path, args.limits or f"signoff/{args.block}.limits.toml", args.work)
+    failed = 0
+    print(f"{'corner':<10} {'figure':<10} {'predicted':>10} {'simulated':>10} {'deviation':>10}")
+    for corner, figure, predicted, simulated in rows:
+        kind, limit = TOLERANCE[figure]
+        off = deviation(figure, predicted, simulated)
+        unit = " %" if kind == "pct" else ""
+        verdict = "" if abs(off) <= limit else f"  beyond {limit:g}{unit}"
+        failed += bool(verdict)
+        print(f"{corner:<10} {figure:<10} {predicted:>10.4g} {simulated:>10.4g} {off:>+8.2f}{unit:<2}{verdict}")
+    if failed:
+        raise RuntimeError(f"{failed} predictions disagree with the schematic simulation")
+
+
+def _layout(args):
+    from . import layout
+
+    source = Path(args.design or f"designs/{args.block}.toml")
+    BLOCKS[args.block].load(source)
+    out = layout.build(args.block, source, Path(args.out or f"build/gds/{args.block}.gds"))
+    print(f"wrote {out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="frame-sizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("point", help="evaluate a hand-sized design point at every corner")
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("--source", help="hand sizes (default specs/BLOCK_hand.toml)")
+    command.add_argument("--out", help="design point (default designs/BLOCK.toml)")
+    command.add_argument("--limits", help="limits file with the corners (default signoff/BLOCK.limits.toml)")
+    command.add_argument("--basis", default="specs/basis.toml")
+    command.add_argument("--work", default="build/runs/point")
+    command.set_defaults(run=_point)
+
+    command = commands.add_parser("check", help="compare the predictions with schematic simulations")
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("--design", help="design point (default designs/BLOCK.toml)")
+    command.add_argument("--limits", help="limits file with the corners (default signoff/BLOCK.limits.toml)")
+    command.add_argument("--work", default="build/runs/check")
+    command.set_defaults(run=_check)
+
+    command = commands.add_parser("netlist", help="write the schematic netlist of a block")
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("--writer", choices=("hdl21", "plain"), required=True)
+    command.add_argument("--design", help="design point (default designs/BLOCK.toml)")
+    command.add_argument("--out", help="one output file in place of cells/ and build/cells/")
+    command.set_defaults(run=_netlist)
+
+    command = commands.add_parser("layout", help="draw the layout of a block")
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("--design", help="design point (default designs/BLOCK.toml)")
+    command.add_argument("--out", help="GDS (default build/gds/BLOCK.gds)")
+    command.set_defaults(run=_layout)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (design_module.DesignError, runs.RunError, RuntimeError, OSError) as error:
+        print(f"frame-sizer: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,5 @@
+[block]
+name = "opamp"
+
+[prediction.tt
+ugb_mhz = 2.0

@@ -1,0 +1,52 @@
+# frame-sizer
+
+frame-sizer sizes precision read-out blocks on IHP SG13G2 with the 3.3 V `sg13_hv` devices. It evaluates a design point at every corner of the block's specification with ngspice, writes the schematic netlist with Hdl21 and ihp-hdl21, draws the layout with KLayout, and hands both to `signoff`. The first block is the front-end op-amp of a single-bit delta-sigma modulator (a preamplifier followed by a class-AB stage). Its datasheet is doc/opamp.rst.
+
+## Set-up
+
+The main job runs on the default design basis (specs/basis.toml). It evaluates the committed design point at every corner, writes the netlist and the layout, and compares every prediction with a schematic simulation:
+
+    make build
+
+The tests, the builds and the sign-off, ending with the list of open items:
+
+    make ci
+
+`make` alone creates the two virtual environments, `.venv` for the tool and `.venv-hdl21` for Hdl21 7.0.0 and ihp-hdl21 7.0.0. Hdl21 pins its own pydantic, so it is kept apart. `.ci/run` installs the system packages it needs and runs `make ci`.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 with the kit's OSDI models | operating points, benches |
+| KLayout 0.30 with the kit's PCells | layout |
+| Magic and Netgen | extraction and LVS, called by signoff |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
+| the IHP SG13G2 kit under `PDK_ROOT` | models, PCells, rule decks |
+
+Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which `make ci` prints at the end.
+
+## Commands
+
+| command | reads | writes |
+|---|---|---|
+| `frame-sizer point opamp` | specs/opamp_hand.toml, specs/basis.toml, the corners of signoff/opamp.limits.toml | designs/opamp.toml (`--out` for another file) |
+| `frame-sizer check opamp` | designs/opamp.toml | a table of each prediction against its schematic simulation |
+| `frame-sizer netlist opamp --writer hdl21` | designs/opamp.toml | cells/opamp.spice and build/cells/opamp.spice (`--out` for one file) |
+| `frame-sizer layout opamp` | designs/opamp.toml | build/gds/opamp.gds |
+
+`--writer plain` writes the same netlist without Hdl21, for a user without `.venv-hdl21`. The writer is named in the netlist's first line. `make views` regenerates the committed design points and netlists. CI never writes them, and signoff compares them with the ones it builds.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| frame_sizer/ | the package: design points, equations and predictions, netlist writers, runs, command line |
+| layout/ | KLayout scripts and their drawing helpers |
+| specs/ | design basis and hand-sized design points |
+| designs/ | design points written by `frame-sizer point` |
+| cells/ | schematic netlists written by `frame-sizer netlist` |
+| benches/ | ngspice benches and post scripts that signoff runs |
+| signoff/ | configurations, the locked limits, the pending list |
+| tests/ | pytest; tests/cases/ for inputs written here, tests/faults/ for deliberate test bugs |
+| doc/ | datasheets and the design review |
