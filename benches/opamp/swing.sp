@@ -24,6 +24,8 @@ einn inn vcm fbl dm 0.5
 * then checked out from zero every 100 mV, and after a miss again from the last
 * pass every 20 mV and then every 4 mV, until the gain falls below 60 dB or the
 * common mode leaves VCM by 50 mV. The edge is interpolated in the last step.
+* Each check solves its operating point afresh, which a steep stage can place
+* off the swept curve, so a check more than 5 mV from the sweep is an error.
 .control
 set num_threads=1
 * the search state is kept in the const plot, which the analyses leave alone
@@ -53,6 +55,11 @@ foreach end 3.4 -3.4
       break
     end
     alter vdm dc = const.k*const.step
+    op
+    if abs(v(outp,outn)-const.vd[const.k]) > 0.005
+      echo "Error: the operating point at a check lies off the DC sweep"
+      break
+    end
     ac lin 1 1m 1m
     let here = vdb(outp,outn)
     if here >= 60 & const.cm[const.k] <= 0.05
