@@ -1,0 +1,293 @@
+Front-end op-amp
+================
+
+The op-amp is the fully differential amplifier of the first integrator of a single-bit delta-sigma modulator, after the low-noise integrator paper (Section 5). A PMOS input pair drives diode loads with bleed sources (the preamplifier), and the two preamplifier nodes drive a class-AB output stage whose only compensation is the 5 pF load on each output. Every device is a ``sg13_hv_nmos`` or ``sg13_hv_pmos`` of IHP SG13G2, apart from one ``rppd`` resistor in the bias. The design point is designs/opamp.toml. It was sized by hand calculation and evaluated with ngspice operating points at every corner of the specification (``frame-sizer point opamp``). The gm/ID sizing tool is not built yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground
+   * - INP, INN
+     - input
+     - differential input, common mode 1.65 V
+   * - OUTP, OUTN
+     - output
+     - differential output, 5 pF on each in every bench
+   * - VCM
+     - input
+     - output common-mode reference, 1.65 V
+   * - IBIAS
+     - input
+     - 5 uA reference current, sourced into the pin from VDD
+
+Operation
+---------
+
+IBIAS flows into the diode MB1. MB2, four times MB1 with RB (about 10 kohm of rppd) in its source, forms a degenerated mirror. Its current (5.6 uA at tt) is set by RB and the logarithm of the mirror ratio, in the manner of a constant-gm reference. The input pair's transconductance ranges from 1.39 mS at slow_hot to 1.95 mS at fast_cold (designs/opamp.toml), and its unity-gain frequency with it. The PMOS diode MB3 turns this current into PB, from which the tail M0 (32 units, 178 uA), the NMOS bias NB for the bleeds, the cascode biases VCN and VCP, the detector bias VBX and the fixed sources M10 are derived.
+
+The input pair M1 and M2 (12 instances of 100/1 um each) runs in weak inversion at gm/ID 18 (tt). The bleeds M3B and M4B take 78.5 uA of the 89 uA of each side, so the diodes M3 and M4 carry 10.6 uA and the preamplifier gain gm1/gm3 is 19. Each output is sunk by M6 from its own side (gate P1 for OUTP) and sourced by M8, which mirrors the diode M7 of the opposite side. M5 feeds M7 at three times the M6 current, which moves the mirror pole away from the unity-gain frequency. Both output paths are cascoded (M6C, M8C). M10 sources a fixed 0.14 uA at each output, so the common-mode sinks M9 carry a designed current in every mismatch sample.
+
+The common-mode detector senses the outputs with a pair of NMOS devices in triode (MC3, MC4), whose summed conductance follows the output common mode and not the difference. A reference pair at VCM (MC7, MC8) sets the target. Both pairs sit under cascodes (MC2, MC6) that hold their drains between 0.21 V and 0.29 V over the corners. The difference of the two branch currents, on a standing current from MC14, flows into the diode MC10 that drives the M9 gates.
+
+Unity-gain frequency follows eq. 9 of the low-noise integrator paper, wt = 2 gm1 gm6 / (gm3 Cout), with gm6 the mean of the sink and source path transconductances and Cout the load plus the output node's own capacitance.
+
+Devices
+-------
+
+Widths and lengths are in um and belong to one instance. Count instances are placed in parallel. Currents and gm/ID are those of the whole device at tt, from designs/opamp.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - type
+     - role
+     - W/L
+     - fingers
+     - count
+     - current (uA)
+     - gm/ID (1/V)
+   * - M0
+     - pmos
+     - tail
+     - 40/2
+     - 4
+     - 8
+     - 178
+     - 6.7
+   * - M1, M2
+     - pmos
+     - input pair
+     - 100/1
+     - 10
+     - 12
+     - 89.2
+     - 18.1
+   * - M3, M4
+     - nmos
+     - diode loads
+     - 8/2
+     - 1
+     - 1
+     - 10.6
+     - 7.7
+   * - M3B, M4B
+     - nmos
+     - bleeds
+     - 10/10
+     - 1
+     - 14
+     - 78.5
+     - 5.6
+   * - M5_1, M5_2
+     - nmos
+     - mirror feeds
+     - 1.1/10
+     - 1
+     - 3
+     - 0.874
+     - 7.2
+   * - M6_1, M6_2
+     - nmos
+     - output sinks
+     - 1.1/10
+     - 1
+     - 1
+     - 0.283
+     - 7.2
+   * - M6C_1, M6C_2
+     - nmos
+     - sink cascodes
+     - 2/2
+     - 1
+     - 1
+     - 0.427
+     - 15.4
+   * - M7_1, M7_2
+     - pmos
+     - mirror diodes
+     - 2/2
+     - 1
+     - 3
+     - 0.875
+     - 11.6
+   * - M8_1, M8_2
+     - pmos
+     - output sources
+     - 2/2
+     - 1
+     - 1
+     - 0.290
+     - 11.6
+   * - M8C_1, M8C_2
+     - pmos
+     - source cascodes
+     - 2/2
+     - 1
+     - 1
+     - 0.427
+     - 10.1
+   * - M9_1, M9_2
+     - nmos
+     - common-mode sinks
+     - 1/8
+     - 1
+     - 1
+     - 0.144
+     - 9.8
+   * - M10_1, M10_2
+     - pmos
+     - fixed sources
+     - 1/8
+     - 1
+     - 1
+     - 0.137
+     - 6.7
+   * - MC1 to MC14
+     - mixed
+     - common-mode detector
+     - 2/10 to 8/1
+     - 1
+     - 1
+     - 0.54 to 12
+     - 1.2 to 10
+   * - MB1 to MB11, RB
+     - mixed
+     - bias
+     - see designs/opamp.toml
+     - 1 to 2
+     - 1 to 4
+     - 5.0 to 5.7
+     - 3.2 to 25
+
+Figures
+-------
+
+The figures below come from ``signoff run signoff/opamp.toml``, run by ``.ci/run`` on a clean clone of commit 4e5ee27 on 2 cores (473 s in all), which ended in SIGNOFF OPEN with the two unmet stretch rows as its only open items. Every row is judged on the netlist extracted from the layout (28 402 um2, 2.31 pF of wiring), at the five corners of the specification and over 10 mismatch samples at tt (20 for the offset). The worst corner is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - result
+     - worst at
+   * - dc_gain
+     - at least 80 dB
+     - 117.4 dB
+     - fast_cold
+   * - noise (10 kHz, input referred)
+     - at most 20 nV/rtHz
+     - 14.14 nV/rtHz
+     - slow_hot
+   * - phase_margin
+     - at least 60 deg
+     - 66.9 deg
+     - fast_cold
+   * - supply_current
+     - at most 400 uA
+     - 273.8 uA
+     - fast_cold
+   * - ugb_prediction
+     - at most 25 %
+     - 2.1 %
+     - slow_hot
+   * - cm_phase_margin
+     - at least 45 deg
+     - 88.8 deg
+     - fast_cold
+   * - dc_gain_mc
+     - at least 80 dB
+     - 117.2 dB
+     - tt, sample 6
+   * - phase_margin_mc
+     - at least 60 deg
+     - 66.5 deg
+     - tt, sample 7
+   * - ugb (stretch)
+     - at least 1.96 MHz
+     - 2.10 MHz
+     - slow_hot
+   * - offset (stretch, 3 sigma)
+     - at most 2 mV
+     - 0.80 mV
+     - tt
+   * - area (stretch)
+     - at most 40 000 um2
+     - 28 402 um2
+     -
+   * - output_swing (stretch)
+     - at least 4.0 V
+     - 3.53 V, unmet
+     - fast_cold
+   * - slew (stretch)
+     - at least 3.3 V/us
+     - 0.70 V/us, unmet
+     - fast_cold
+
+The quarter_input_pair fault (the input pair's width divided by four in the design point, netlist and layout rebuilt from it) was caught by the noise row, at 23.1 nV/rtHz at slow_hot.
+
+The M9 current, printed by the op bench on the extracted netlist of the same run, is 0.142 uA to 0.145 uA over the corners and 0.132 uA to 0.161 uA over the 20 mismatch samples at tt, so M9 sinks a designed current in every sample.
+
+Predictions against simulation
+------------------------------
+
+``frame-sizer check opamp`` runs ``.ac`` and ``.noise`` on the schematic at every corner and compares each with the prediction of designs/opamp.toml. The schematic carries no wiring, so it is compared with the predictions made without the wiring estimate. The table shows tt, from the ``make build`` step of the same CI run. At the other corners the unity-gain frequency agrees within 0.8 %, the gain within 0.1 dB, the phase margin within 0.1 degree, the noise within 0.2 % and the supply current within 0.02 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - predicted
+     - schematic
+     - deviation
+   * - unity-gain frequency
+     - 2.455 MHz
+     - 2.437 MHz
+     - +0.7 %
+   * - DC gain
+     - 118.3 dB
+     - 118.4 dB
+     - -0.1 dB
+   * - phase margin
+     - 74.73 deg
+     - 74.78 deg
+     - -0.05 deg
+   * - noise at 10 kHz
+     - 12.04 nV/rtHz
+     - 12.06 nV/rtHz
+     - -0.2 %
+   * - supply current
+     - 262.6 uA
+     - 262.6 uA
+     - 0.0 %
+
+The noise prediction sums the thermal and 10 kHz flicker drain noise of every device that reaches the differential output, each referred by its own gain. Flicker is taken from the PSP density at 1 Hz with the kit's flicker exponents (1.0 for NMOS, 1.152 for PMOS). Bias, tail and detector devices act on the common mode only and drop out. At slow_hot the prediction splits as follows (nV/rtHz at 10 kHz): input pair 7.3, diode loads and bleeds 6.1, output sinks and sources 8.1, mirror path 4.7, common-mode sinks and fixed sources 4.7, output cascodes 0.05.
+
+The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/C7 and zero at twice that frequency), the cascode nodes and the gm/cdg zero of each device in the signal path. The last term is about 6 degrees at fast_cold, from the long weak-inversion devices M5 and M6. The prediction with wiring (pm_deg in the design point) adds an effective wiring capacitance to each node of 20 fF plus 0.15 fF for each um of device width on the node. The estimate was fitted to the extraction of the first layout of this design point, where the P nodes carry about 340 fF of wiring, so it is not an independent prediction of that layout. It predicts 67.3 deg at fast_cold against the extracted 66.9 deg.
+
+The predicted slew rate, 2 (I0 - Ib) / (r Cout), gives 0.98 V/us to 1.08 V/us, and the slew bench measures 0.70 V/us to 0.72 V/us. The formula ignores that M6 leaves saturation at the peak current. The row is open.
+
+Layout
+------
+
+``frame-sizer layout opamp`` draws the layout from the design point with the kit's SG13_dev PCells. The devices are placed in rows by type. The input pair is interleaved as ABBA units along each of its three rows, with a one-finger dummy at each end of each row, tied to the body. NMOS rows sit in a ptap ring and PMOS rows in an ntap ring, with a tap strip over every row. Each net has a Metal3 track in the channel below each row it touches, and Metal4 columns join the tracks. The ports are labelled on Metal3 in the top cell. The first layout of an earlier design point (mirror devices of 4 um, mirror current ratio 2) was extracted with ``signoff run signoff/opamp.toml --only drc,lvs,pex`` and simulated with the ``.ac`` bench of ``frame-sizer check``. Its phase margin at fast_cold was 61.8 degrees against 69.8 degrees on its schematic, lost mostly to the P node wiring. Shortening the mirror devices M7 and M8 to 2 um and raising the mirror current ratio to 3 gave 66.8 degrees in the same kind of run.
+
+Open items
+----------
+
+The open items are listed in signoff/pending.
+
+- The slew stretch row is unmet (0.70 V/us at fast_cold against 3.3 V/us). The class-AB peak current per output is (I0 - Ib)/r, near 2.7 uA.
+- The output_swing stretch row is unmet at fast_cold (3.53 V) and slow_fast (3.87 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output. Its gain at 0.6 V and 2.7 V per output is 21 % to 32 % of its centre value (cmdetect bench on the schematic). The complementary PMOS sensing pair of the plan is not built, and the detector bench at slow, -40 C and fast, 85 C has not been run.
+- The slew prediction is 1.4 times the simulation.
+- The wiring estimate of the phase-margin prediction was fitted to one layout.
+- The crossings of the specification's ranges (3.0 V, slow and cold, fast and hot) have not been run.
