@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of frame-sizer was reviewed before any design work, by three reviewers who received only the requirements, the plan, the locked limits and the signoff manual. Each hunted one kind of failure (ordinary operation, limits and mode changes, budgets) with kit simulations on schematics of their own. The plan was changed for every finding. The table below gives each finding with the part of this project that covers it. Where that part is not built yet, the row names where the finding will be covered, and signoff/pending holds the open item.
+The design review of the frame-sizer architecture was held before any design work. Its three reviewers received only the requirements, the architecture, the locked limits and the signoff manual, and each hunted one kind of failure (ordinary operation, limits and mode changes, budgets) with kit simulations on schematics of their own. The architecture was changed for every finding. The table below gives each finding with the part of this project that covers it. Where that part is not built yet, the row names where the finding will be covered, and signoff/pending holds the open item.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The architecture of frame-sizer was reviewed before any design work, by three re
      - serious
      - The settling bound put 1/wt inside the time allowed by the six-times rule, which left 5 ohm, and none at slow_hot.
      - The six-times rule applies to the op-amp alone, the input RC gets its own bound from the resolution, and an unreachable bound is an error.
-     - Not built yet. The settling bound belongs to the mux sizing (pending row input_mux:*), with the unit tests the plan names. The op-amp's part is the ugb stretch row at every corner.
+     - Not built yet. The settling bound belongs to the mux sizing (pending row input_mux:*), with the unit tests that the architecture names. The op-amp's part is the ugb stretch row at every corner.
    * - 4
      - serious
      - The phase margin budget was about 20 degrees optimistic. wt is 40 % higher at fast_cold, and wiring on the P nodes and mirror nodes cost margin.
@@ -36,7 +36,7 @@ The architecture of frame-sizer was reviewed before any design work, by three re
      - serious
      - A plain differential difference pair loses all gain once each output moves 0.2 V from VCM, and needs a source above VDD.
      - A detector whose gain holds from 0.6 V to 2.7 V per output at slow, -40 C and at fast, 85 C, shown in a bench before layout.
-     - The detector is a pair of NMOS devices in triode whose gates are OUTP and OUTN, compared with a pair at VCM, with the difference of the two branch currents on a standing current driving M9. The swing bench holds the output common mode to 50 mV of VCM, and the cm_phase_margin row holds the loop. The NMOS pair alone loses gain below about 0.75 V at slow, -40 C, so the complementary PMOS pair of the plan is still open (pending row opamp:cm_detector).
+     - The detector is a pair of NMOS devices in triode whose gates are OUTP and OUTN, compared with a pair at VCM, with the difference of the two branch currents on a standing current driving M9. The swing bench holds the output common mode to 50 mV of VCM, and the cm_phase_margin row holds the loop. The NMOS pair alone loses gain below about 0.75 V at slow, -40 C, so the complementary PMOS pair named in the architecture is still open (pending row opamp:cm_detector).
    * - 6
      - serious
      - An off mux channel whose pad is driven 1 V beyond a rail conducts 0.29 mA into the selected channel.

@@ -1,7 +1,7 @@
 Front-end op-amp
 ================
 
-The op-amp is the fully differential amplifier of the first integrator of a single-bit delta-sigma modulator, after the low-noise integrator paper (Section 5). A PMOS input pair drives diode loads with bleed sources (the preamplifier), and the two preamplifier nodes drive a class-AB output stage whose only compensation is the 5 pF load on each output. Every device is a ``sg13_hv_nmos`` or ``sg13_hv_pmos`` of IHP SG13G2, apart from one ``rppd`` resistor in the bias. The design point is designs/opamp.toml. It was sized by hand calculation and evaluated with ngspice operating points at every corner of the specification (``frame-sizer point opamp``). The gm/ID sizing tool is not built yet.
+The op-amp is the fully differential amplifier of the first integrator of a single-bit delta-sigma modulator, after the low-noise integrator paper (Section 5). A PMOS input pair drives diode loads with bleed sources (the preamplifier), and the two preamplifier nodes drive a class-AB output stage whose only compensation is the 5 pF load on each output. Every device is a ``sg13_hv_nmos`` or ``sg13_hv_pmos`` of IHP SG13G2, apart from one ``rppd`` resistor in the bias. The design point is designs/opamp.toml. Its sizes were chosen with the hand equations of the architecture and checked with ngspice operating points, and ``frame-sizer point opamp`` evaluates it at every corner of the specification. The gm/ID sizing tool is not built yet.
 
 Ports
 -----
@@ -287,7 +287,7 @@ Open items
 The open items are listed in signoff/pending.
 
 - The slew stretch row is unmet (0.70 V/us at fast_cold against 3.3 V/us). The class-AB peak current per output is (I0 - Ib)/r, near 2.7 uA.
-- The output_swing stretch row is unmet at fast_cold (3.53 V) and slow_fast (3.87 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output. Its gain at 0.6 V and 2.7 V per output is 21 % to 32 % of its centre value (cmdetect bench on the schematic). The complementary PMOS sensing pair of the plan is not built, and the detector bench at slow, -40 C and fast, 85 C has not been run.
+- The output_swing stretch row is unmet at fast_cold (3.53 V) and slow_fast (3.87 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output. Its gain at 0.6 V and 2.7 V per output is 21 % to 32 % of its centre value (cmdetect bench on the schematic). The complementary PMOS sensing pair named in the architecture is not built, and the detector bench at slow, -40 C and fast, 85 C has not been run.
 - The slew prediction is 1.4 times the simulation.
 - The wiring estimate of the phase-margin prediction was fitted to one layout.
 - The crossings of the specification's ranges (3.0 V, slow and cold, fast and hot) have not been run.
