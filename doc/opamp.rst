@@ -35,7 +35,7 @@ IBIAS flows into the diode MB1. MB2, four times MB1 with RB (about 10 kohm of rp
 
 The input pair M1 and M2 (12 instances of 100/1 um each) runs in weak inversion at gm/ID 18 (tt). The bleeds M3B and M4B take 78.5 uA of the 89 uA of each side, so the diodes M3 and M4 carry 10.6 uA and the preamplifier gain gm1/gm3 is 19. Each output is sunk by M6 from its own side (gate P1 for OUTP) and sourced by M8, which mirrors the diode M7 of the opposite side. M5 feeds M7 at three times the M6 current, which moves the mirror pole away from the unity-gain frequency. Both output paths are cascoded (M6C, M8C). M10 sources a fixed 0.14 uA at each output, so the common-mode sinks M9 carry a designed current in every mismatch sample.
 
-The common-mode detector senses the outputs with a pair of NMOS devices in triode (MC3, MC4), whose summed conductance follows the output common mode and not the difference. A reference pair at VCM (MC7, MC8) sets the target. Both pairs sit under cascodes (MC2, MC6) that hold their drains between 0.21 V and 0.29 V over the corners. The difference of the two branch currents, on a standing current from MC14, flows into the diode MC10 that drives the M9 gates.
+The common-mode detector senses the outputs with a pair of NMOS devices in triode (MC3, MC4), whose summed conductance follows the output common mode and not the difference. A reference pair at VCM (MC7, MC8) sets the target. Both pairs sit under cascodes (MC2, MC6) that hold their drains between 0.21 V and 0.29 V over the corners, in operating points of the design point on the bench of ``frame-sizer point``. The difference of the two branch currents, on a standing current from MC14, flows into the diode MC10 that drives the M9 gates.
 
 Unity-gain frequency follows eq. 9 of the low-noise integrator paper, wt = 2 gm1 gm6 / (gm3 Cout), with gm6 the mean of the sink and source path transconductances and Cout the load plus the output node's own capacitance.
 
@@ -272,7 +272,7 @@ Predictions against simulation
 
 The noise prediction sums the thermal and 10 kHz flicker drain noise of every device that reaches the differential output, each referred by its own gain. Flicker is taken from the PSP density at 1 Hz with the kit's flicker exponents (1.0 for NMOS, 1.152 for PMOS). Bias, tail and detector devices act on the common mode only and drop out. At slow_hot the prediction splits as follows (nV/rtHz at 10 kHz): input pair 7.3, diode loads and bleeds 6.1, output sinks and sources 8.1, mirror path 4.7, common-mode sinks and fixed sources 4.7, output cascodes 0.05.
 
-The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/C7 and zero at twice that frequency), the cascode nodes and the gm/cdg zero of each device in the signal path. The last term is about 6 degrees at fast_cold, from the long weak-inversion devices M5 and M6. The prediction with wiring (pm_deg in the design point) adds an effective wiring capacitance to each node of 20 fF plus 0.15 fF for each um of device width on the node. The estimate was fitted to the extraction of the first layout of this design point, where the P nodes carry about 340 fF of wiring, so it is not an independent prediction of that layout. It predicts 67.3 deg at fast_cold against the extracted 66.9 deg.
+The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/C7 and zero at twice that frequency), the cascode nodes and the gm/cdg zero of each device in the signal path. The last term is about 6 degrees at fast_cold in the operating point of designs/opamp.toml, from the long weak-inversion devices M5 and M6. The prediction with wiring (pm_deg in the design point) adds an effective wiring capacitance to each node of 20 fF plus 0.15 fF for each um of device width on the node. The estimate was fitted to the extraction of the first layout of this design point, where the P nodes carry about 340 fF of wiring, so it is not an independent prediction of that layout. It predicts 67.3 deg at fast_cold against the extracted 66.9 deg.
 
 The predicted slew rate, 2 (I0 - Ib) / (r Cout), gives 0.98 V/us to 1.08 V/us, and the slew bench measures 0.70 V/us to 0.72 V/us. The formula ignores that M6 leaves saturation at the peak current. The row is open.
 
@@ -287,7 +287,7 @@ Open items
 The open items are listed in signoff/pending.
 
 - The slew stretch row is unmet (0.70 V/us at fast_cold against 3.3 V/us). The class-AB peak current per output is (I0 - Ib)/r, near 2.7 uA.
-- The output_swing stretch row is unmet at fast_cold (3.53 V) and slow_fast (3.87 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output. Its gain at 0.6 V and 2.7 V per output is 21 % to 32 % of its centre value (cmdetect bench on the schematic). The complementary PMOS sensing pair named in the architecture is not built, and the detector bench at slow, -40 C and fast, 85 C has not been run.
+- The output_swing stretch row is unmet at fast_cold (3.53 V) and slow_fast (3.87 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output. Its gain at 0.6 V and 2.7 V per output is 21 % to 32 % of its centre value over the five corners (``signoff sim signoff/opamp.toml cmdetect --schematic`` on commit 7d1e5dd). The complementary PMOS sensing pair named in the architecture is not built, and the detector bench at slow, -40 C and fast, 85 C has not been run.
 - The slew prediction is 1.4 times the simulation.
 - The wiring estimate of the phase-margin prediction was fitted to one layout.
 - The crossings of the specification's ranges (3.0 V, slow and cold, fast and hot) have not been run.

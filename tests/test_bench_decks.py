@@ -119,13 +119,17 @@ def test_swing_of_a_single_step_of_high_gain(tmp_path):
 def test_swing_check_off_the_sweep_fails(tmp_path):
     with pytest.raises(runs.RunError, match="ngspice failed"):
         simulate("swing", "opamp_swing_steep.spice", tmp_path, ["vout_pp_v"])
-    assert "lies off the DC sweep" in (tmp_path / "swing" / "run.log").read_text()
+    log = (tmp_path / "swing" / "run.log").read_text()
+    assert "lies off the DC sweep" in log
+    assert not re.search(r"(?m)^vout_pp_v\s*=", log)
 
 
 def test_swing_search_that_cannot_end_fails(tmp_path):
     with pytest.raises(runs.RunError, match="ngspice failed"):
         simulate("swing", "opamp_swing_unlimited.spice", tmp_path, ["vout_pp_v"])
-    assert "did not end" in (tmp_path / "swing" / "run.log").read_text()
+    log = (tmp_path / "swing" / "run.log").read_text()
+    assert "did not end" in log
+    assert not re.search(r"(?m)^vout_pp_v\s*=", log)
 
 
 # cmdetect

@@ -26,6 +26,7 @@ einn inn vcm fbl dm 0.5
 * common mode leaves VCM by 50 mV. The edge is interpolated in the last step.
 * Each check solves its operating point afresh, which a steep stage can place
 * off the swept curve, so a check more than 5 mV from the sweep is an error.
+* A search that fails prints no figure, so that the row cannot pass on it.
 .control
 set num_threads=1
 * the search state is kept in the const plot, which the analyses leave alone
@@ -39,6 +40,7 @@ let open = 0
 let edge = 0
 let top = 0
 let step = 0
+let failed = 0
 foreach end 3.4 -3.4
   let const.step = $end/850
   set step = "$&const.step"
@@ -58,6 +60,7 @@ foreach end 3.4 -3.4
     op
     if abs(v(outp,outn)-const.vd[const.k]) > 0.005
       echo "Error: the operating point at a check lies off the DC sweep"
+      let const.failed = 1
       break
     end
     ac lin 1 1m 1m
@@ -92,15 +95,18 @@ foreach end 3.4 -3.4
     let const.k = const.k + const.stride
     destroy all
   end
-  if const.open
+  if const.failed = 0 & const.open
     echo "Error: the search for the edge of the output range did not end"
+    let const.failed = 1
   end
   if $end > 0
     let const.top = const.edge
   end
   destroy all
 end
-let vout_pp_v = const.top - const.edge
-print vout_pp_v
+if const.failed = 0
+  let vout_pp_v = const.top - const.edge
+  print vout_pp_v
+end
 .endc
 .end
