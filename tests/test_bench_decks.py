@@ -143,16 +143,18 @@ def test_detector_ratio_is_the_worst_side(tmp_path, stand_in):
 
 # op and cmloop through probe.py
 
-@pytest.mark.parametrize("stand_in, supply, offset, sink", [
-    ("opamp_op_first_smaller.spice", 167.5, 1.5, 25.0),
-    ("opamp_op_second_smaller.spice", 173.75, -0.8, 18.75),
+@pytest.mark.parametrize("stand_in, supply, offset, sink, common_mode", [
+    ("opamp_op_first_smaller.spice", 167.5, 1.5, 25.0, 12.0),
+    ("opamp_op_second_smaller.spice", 173.75, -0.8, 18.75, -7.0),
 ])
-def test_op_supply_offset_and_smaller_sink(tmp_path, stand_in, supply, offset, sink):
+def test_op_supply_offset_smaller_sink_and_common_mode(tmp_path, stand_in, supply, offset, sink, common_mode):
     # supply: 100 uA, both sinks and the 5 uA reference; offset in series with INP, loop gain 1e5
-    figures = probed_figures("op", stand_in, tmp_path / "op", ["idd_ua", "vos_mv", "m9_ua"])
+    names = ["idd_ua", "vos_mv", "m9_ua", "vocm_err_mv"]
+    figures = probed_figures("op", stand_in, tmp_path / "op", names)
     assert figures["idd_ua"] == pytest.approx(supply, abs=0.1)
     assert figures["vos_mv"] == pytest.approx(offset, abs=0.01)
     assert figures["m9_ua"] == pytest.approx(sink, abs=0.05)
+    assert figures["vocm_err_mv"] == pytest.approx(common_mode, abs=0.01)
 
 
 def test_cmloop_of_a_two_pole_loop(tmp_path):
@@ -170,6 +172,6 @@ def test_cmloop_without_a_crossing_fails(tmp_path):
 
 
 def test_op_fails_when_ngspice_fails(tmp_path):
-    done = probed("op", "opamp_op_no_model.spice", tmp_path / "op", ["idd_ua", "vos_mv", "m9_ua"])
+    done = probed("op", "opamp_op_no_model.spice", tmp_path / "op", ["idd_ua", "vos_mv", "m9_ua", "vocm_err_mv"])
     assert done.returncode != 0 and not done.stdout
     assert "ngspice exited with 1" in done.stderr

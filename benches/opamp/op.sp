@@ -1,4 +1,4 @@
-opamp supply current, offset and M9 current
+opamp supply current, offset, output common mode and M9 current
 .lib cornerMOShv.lib mos_tt
 .include opamp_probe.spice
 .param vdd=3.3
@@ -24,8 +24,10 @@ set num_threads=1
 op
 let idd_ua = -i(vdd)*1e6
 let vos_mv = v(outp,outn)*1e3
+* output common mode less VCM, signed
+let vocm_err_mv = ((v(outp)+v(outn))/2-v(vcm))*1e3
 * the smaller of the two sink currents
 let m9_ua = (i(vm9_1)+i(vm9_2)-abs(i(vm9_1)-i(vm9_2)))/2*1e6
-print idd_ua vos_mv m9_ua
+print idd_ua vos_mv m9_ua vocm_err_mv
 .endc
 .end

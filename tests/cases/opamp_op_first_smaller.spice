@@ -1,7 +1,7 @@
-* stand-in op-amp with M9 sinks of 25 uA (N1) and 37.5 uA (N2) and an offset of 1.5 mV in series with INP: idd_ua 167.5, vos_mv 1.5, m9_ua 25
+* stand-in op-amp with M9 sinks of 25 uA (N1) and 37.5 uA (N2) and an offset of 1.5 mV in series with INP, outputs centred 12 mV above VCM: idd_ua 167.5, vos_mv 1.5, m9_ua 25, vocm_err_mv 12
 .subckt opamp VDD VSS INP INN OUTP OUTN VCM IBIAS
-bp OUTP VCM V=5e4*(v(INP,INN)+1.5m)
-bn OUTN VCM V=-5e4*(v(INP,INN)+1.5m)
+bp OUTP VCM V=12m+5e4*(v(INP,INN)+1.5m)
+bn OUTN VCM V=12m-5e4*(v(INP,INN)+1.5m)
 bsupply VDD VSS I=100u
 rbias IBIAS VSS 100k
 bcmg CMG VSS V=1

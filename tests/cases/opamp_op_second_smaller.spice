@@ -1,7 +1,7 @@
-* stand-in op-amp with M9 sinks of 50 uA (N1) and 18.75 uA (N2) and an offset of -0.8 mV in series with INP: idd_ua 173.75, vos_mv -0.8, m9_ua 18.75
+* stand-in op-amp with M9 sinks of 50 uA (N1) and 18.75 uA (N2) and an offset of -0.8 mV in series with INP, outputs centred 7 mV below VCM: idd_ua 173.75, vos_mv -0.8, m9_ua 18.75, vocm_err_mv -7
 .subckt opamp VDD VSS INP INN OUTP OUTN VCM IBIAS
-bp OUTP VCM V=5e4*(v(INP,INN)-0.8m)
-bn OUTN VCM V=-5e4*(v(INP,INN)-0.8m)
+bp OUTP VCM V=-7m+5e4*(v(INP,INN)-0.8m)
+bn OUTN VCM V=-7m-5e4*(v(INP,INN)-0.8m)
 bsupply VDD VSS I=100u
 rbias IBIAS VSS 100k
 bcmg CMG VSS V=1
