@@ -135,4 +135,9 @@ def load(path, required=()):
     unused = [port for port in design.ports if port not in design.nets()]
     if unused:
         raise DesignError(f"{path}: ports {', '.join(unused)} reach no device")
+
+    # kit.py imports DesignError from this module, so it is imported here on first use
+    from . import kit
+
+    kit.check(devices, path)
     return design
