@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 SIZER := $(PY) -m frame_sizer.cli
 BLOCKS := opamp
 
-.PHONY: all venvs test views build build-views signoff pending ci clean
+.PHONY: all venvs test views build build-views antenna signoff pending ci clean
 
 all: venvs
 
@@ -39,7 +39,11 @@ build: build-views
 	$(foreach block,$(BLOCKS),$(SIZER) point $(block) --out build/designs/$(block).toml --work build/runs/point-$(block) &&) true
 	$(foreach block,$(BLOCKS),$(SIZER) check $(block) --work build/runs/check-$(block) &&) true
 
-signoff: build
+# the kit's antenna deck, which signoff does not run
+antenna: build-views
+	$(foreach block,$(BLOCKS),$(SIZER) antenna $(block) &&) true
+
+signoff: build antenna
 	$(foreach block,$(BLOCKS),signoff run signoff/$(block).toml &&) true
 
 pending:

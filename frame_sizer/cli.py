@@ -76,6 +76,16 @@ def _layout(args):
     print(f"wrote {out}")
 
 
+def _antenna(args):
+    from . import antenna
+
+    gds = Path(args.gds or f"build/gds/{args.block}.gds")
+    result = antenna.check(gds, Path(args.work or f"build/antenna/{args.block}"), args.threads)
+    report = result.report
+    print(f"antenna {report.top}: {len(report.descriptions)} categories of the kit's antenna deck, no violation, {result.seconds:.1f} s on {result.threads} thread(s)")
+    print(f"report {report.path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="frame-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -108,6 +118,13 @@ def main(argv=None):
     command.add_argument("--design", help="design point (default designs/BLOCK.toml)")
     command.add_argument("--out", help="GDS (default build/gds/BLOCK.gds)")
     command.set_defaults(run=_layout)
+
+    command = commands.add_parser("antenna", help="run the kit's antenna deck on a layout, failing on any violation")
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("--gds", help="layout (default build/gds/BLOCK.gds)")
+    command.add_argument("--work", help="run folder, emptied first (default build/antenna/BLOCK)")
+    command.add_argument("--threads", type=int, default=1, help="KLayout threads of the deck (default 1)")
+    command.set_defaults(run=_antenna)
 
     args = parser.parse_args(argv)
     try:

@@ -22,6 +22,7 @@ The tests, the builds and the sign-off, ending with the list of open items:
 | KLayout 0.30 with the kit's PCells | layout |
 | Magic and Netgen | extraction and LVS, called by signoff |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
+| a Python with the klayout module, named by `PYTHON_EXE` | the kit's DRC runner, for the antenna deck |
 | the IHP SG13G2 kit under `PDK_ROOT` | models, PCells, rule decks |
 
 Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which `make ci` prints at the end.
@@ -34,6 +35,9 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 | `frame-sizer check opamp` | designs/opamp.toml | a table of each prediction against its schematic simulation |
 | `frame-sizer netlist opamp --writer hdl21` | designs/opamp.toml | cells/opamp.spice and build/cells/opamp.spice (`--out` for one file) |
 | `frame-sizer layout opamp` | designs/opamp.toml | build/gds/opamp.gds |
+| `frame-sizer antenna opamp` | build/gds/opamp.gds (`--gds` for another file) | build/antenna/opamp/, the kit's report and logs |
+
+`frame-sizer antenna` runs the kit's antenna deck, which signoff leaves out, through the kit's DRC runner with `PYTHON_EXE`. It fails on any violation, and on a run that leaves no readable report declaring every antenna rule of the deck. `make antenna` runs it for every block, and `make signoff` runs it before signoff.
 
 `--writer plain` writes the same netlist without Hdl21, for a user without `.venv-hdl21`. The writer is named in the netlist's first line. `make views` regenerates the committed design points and netlists. CI never writes them, and signoff compares them with the ones it builds.
 
