@@ -46,7 +46,7 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 | specs/ | design basis and hand-sized design points |
 | designs/ | design points written by `frame-sizer point` |
 | cells/ | schematic netlists written by `frame-sizer netlist` |
-| benches/ | ngspice benches and post scripts that signoff runs |
+| benches/ | ngspice benches and post scripts that signoff runs, and benches/opamp/offset_nets.py, which ranks the nets of an RC extraction by the offset that their wiring resistance causes |
 | signoff/ | configurations, the locked limits, the pending list |
 | tests/ | pytest; tests/cases/ for inputs written here, tests/faults/ for deliberate test bugs |
 | doc/ | datasheets and the design review |
