@@ -1,17 +1,16 @@
 import os
 import re
 import shutil
-import signal
 import subprocess
 import time
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from .runs import KIT
+
 DRC = ("libs.tech", "klayout", "tech", "drc")
 DECK = "antenna.drc"
-TIMEOUT = 3600
 
 # every category that the kit's antenna deck declares, in the order it writes them
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -143,15 +142,8 @@ def _tail(text, lines=12):
 
 def _run_runner(command, folder, environment):
     started = time.monotonic()
-    process = subprocess.Popen(command, cwd=folder, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True)
-    try:
-        output, _ = process.communicate(timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        # the runner starts klayout through a shell, so its whole session is ended
-        os.killpg(process.pid, signal.SIGKILL)
-        output, _ = process.communicate()
-        (folder / "runner.log").write_text(output)
-        raise AntennaError(f"the kit's DRC runner did not finish within {TIMEOUT} s in {folder}") from None
+    process = subprocess.run(command, cwd=folder, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = process.stdout
     seconds = time.monotonic() - started
     (folder / "runner.log").write_text(output)
     return process.returncode, output, seconds
