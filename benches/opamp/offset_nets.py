@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
 
 import argparse
-import os
-import re
-import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -14,23 +9,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 
 import probe
-
-KIT = "ihp-sg13g2"
-NUMBER = re.compile(r"(?i)^[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|[fpnumkgt])?(ohms?)?$")
-
-
-class StudyError(Exception):
-    pass
-
-
-def body_span(lines, cell):
-    heads = [i for i, line in enumerate(lines) if re.match(rf"(?i)\s*\.subckt\s+{re.escape(cell)}\s", line)]
-    if len(heads) != 1:
-        raise StudyError(f"the netlist holds {len(heads)} subcircuits {cell}, not one")
-    ends = [i for i in range(heads[0] + 1, len(lines)) if re.match(r"(?i)\s*\.ends\b", lines[i])]
-    if not ends:
-        raise StudyError(f"the subcircuit {cell} has no .ends")
-    return heads[0] + 1, ends[0]
+from bench_copies import NUMBER, StudyError, body_span, folder_name, kit_setup, run_all, simulate
 
 
 def two_terminal(words, line):
@@ -81,40 +60,6 @@ def shorted(text, cell, joined):
     return "\n".join([*lines[:start], *body, *lines[end:]]) + "\n"
 
 
-def kit_setup():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set")
-    spiceinit = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise StudyError(f"kit {KIT} has no ngspice set-up under {root}")
-    return spiceinit
-
-
-def simulate(folder, netlist, header, deck, figure, spiceinit):
-    """The figure that the bench prints on netlist, run in folder as signoff runs a bench command."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text(netlist)
-    shutil.copy(spiceinit, folder)
-    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-                                "SIGNOFF_HEADER": str(header), "PDK": KIT, "OMP_NUM_THREADS": "1"}
-    done = subprocess.run([sys.executable, str(HERE / "probe.py"), str(deck), figure], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    if done.returncode:
-        reason = done.stderr.strip().splitlines()[-1:] or [f"exit {done.returncode}"]
-        raise StudyError(f"{folder.name}: {reason[0]}")
-    try:
-        return probe.figures(done.stdout, [figure])[figure]
-    except probe.BenchError as error:
-        raise StudyError(f"{folder.name}: {error}") from None
-
-
-def folder_name(kind, net):
-    return f"{kind}_{re.sub(r'[^A-Za-z0-9_.-]', '_', net)}"
-
-
 def study(netlist_path, header, deck, figure, work, cell, jobs):
     text = Path(netlist_path).read_text()
     nets, others = wiring(text, cell)
@@ -130,16 +75,7 @@ def study(netlist_path, header, deck, figure, work, cell, jobs):
         folder = Path(work) / (folder_name(kind, net) if net else kind)
         return simulate(folder, shorted(text, cell, runs[key]), header, deck, figure, spiceinit)
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: pool.submit(one, key) for key in runs}
-    values, failures = {}, []
-    for key, future in futures.items():
-        try:
-            values[key] = future.result()
-        except (StudyError, OSError) as error:
-            failures.append(str(error))
-    if failures:
-        raise StudyError(f"{len(failures)} of {len(runs)} runs failed: " + "; ".join(failures))
+    values = run_all(runs, one, jobs)
     return nets, others, values
 
 
@@ -172,7 +108,8 @@ def main(arguments=None):
                                      "figure their wiring resistance causes: each net is shorted in turn, then kept "
                                      "alone with every other net shorted.")
     parser.add_argument("netlist", help="RC-extracted netlist, as signoff writes it")
-    parser.add_argument("header", help="corner header of a signoff run of the bench (header.spice)")
+    parser.add_argument("header", help="corner header, the header.spice of a signoff run of the bench or a file of "
+                        "benches/opamp/corners/")
     parser.add_argument("--deck", default=str(HERE / "op.sp"))
     parser.add_argument("--figure", default="vos_mv")
     parser.add_argument("--cell", default="opamp")
