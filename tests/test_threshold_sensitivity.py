@@ -52,7 +52,7 @@ def expected_rows(case):
 def run(tmp_path, netlist, *options, environment=None):
     header = tmp_path / "header.spice"
     header.write_text("")
-    return subprocess.run([sys.executable, SCRIPT, header, "--netlist", netlist, "--work", tmp_path / "work",
+    return subprocess.run([sys.executable, SCRIPT, "--header", header, "--netlist", netlist, "--work", tmp_path / "work",
                            "--jobs", "2", *options], cwd=ROOT, capture_output=True, text=True, env=environment)
 
 
@@ -123,12 +123,17 @@ def test_a_shifted_sink_is_still_found_by_probe():
     assert "xsink_2 M9D2 M9G VSS VSS sg13_hv_nmos w='1u' l='8u' m='1'" in probed
 
 
-def test_corner_headers_follow_the_limits():
-    corners = runs.corners(ROOT / "signoff" / "opamp.limits.toml")
-    assert sorted(path.stem for path in (BENCHES / "corners").glob("*.spice")) == sorted(c.name for c in corners)
-    for corner in corners:
+def test_corner_header_follows_the_limits(tmp_path):
+    for corner in runs.corners(ROOT / "signoff" / "opamp.limits.toml"):
+        path = threshold_sensitivity.corner_header(ROOT / "signoff" / "opamp.limits.toml", corner.name, tmp_path)
         expected = [f"* {corner.name}", *corner.library_lines(), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
-        assert (BENCHES / "corners" / f"{corner.name}.spice").read_text().splitlines() == expected
+        assert path.read_text().splitlines() == expected
+
+
+def test_unknown_corner_fails(tmp_path):
+    done = subprocess.run([sys.executable, SCRIPT, "--corner", "nocorner", "--work", tmp_path / "work"], cwd=ROOT,
+                          capture_output=True, text=True)
+    failed(done, "has no corner nocorner (known: tt, slow_hot, fast_cold, slow_fast, fast_slow)")
 
 
 # inputs that must fail

@@ -108,8 +108,7 @@ def main(arguments=None):
                                      "figure their wiring resistance causes: each net is shorted in turn, then kept "
                                      "alone with every other net shorted.")
     parser.add_argument("netlist", help="RC-extracted netlist, as signoff writes it")
-    parser.add_argument("header", help="corner header, the header.spice of a signoff run of the bench or a file of "
-                        "benches/opamp/corners/")
+    parser.add_argument("header", help="corner header, the header.spice of a signoff run of the bench")
     parser.add_argument("--deck", default=str(HERE / "op.sp"))
     parser.add_argument("--figure", default="vos_mv")
     parser.add_argument("--cell", default="opamp")

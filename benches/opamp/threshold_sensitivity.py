@@ -9,9 +9,10 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path.insert(0, str(HERE))
+sys.path[:0] = [str(HERE), str(ROOT)]
 
 import probe
+from frame_sizer import runs
 from bench_copies import StudyError, body_span, folder_name, kit_setup, number, run_all, simulate
 
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -161,13 +162,31 @@ def report(devices, coefficients, values, figure, header):
     return "\n".join(lines)
 
 
+def corner_header(limits, name, folder):
+    """A header of the corner's model lines, temperature and supply, written into folder."""
+    try:
+        found = {corner.name: corner for corner in runs.corners(limits)}
+    except runs.RunError as error:
+        raise StudyError(str(error)) from None
+    if name not in found:
+        raise StudyError(f"{limits} has no corner {name} (known: {', '.join(found)})")
+    corner = found[name]
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.spice"
+    path.write_text("\n".join([f"* {name}", *corner.library_lines(), f".temp {corner.temp:g}",
+                               f".param vdd={corner.vdd:g}"]) + "\n")
+    return path
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Ranks the kit MOS instances of a schematic netlist by the "
                                      "spread of a bench figure that their threshold mismatch causes: a 1 mV source "
                                      "is placed in series with each gate in turn, and the change of the figure is "
                                      "multiplied by the instance's threshold sigma from the kit's mismatch library.")
-    parser.add_argument("header", help="corner header, a file of benches/opamp/corners/ or the header.spice of a "
-                        "signoff run")
+    where = parser.add_mutually_exclusive_group(required=True)
+    where.add_argument("--corner", help="a corner of --limits, whose header is written into the run folder")
+    where.add_argument("--header", help="a corner header, such as the header.spice of a signoff run")
+    parser.add_argument("--limits", default=str(ROOT / "signoff" / "opamp.limits.toml"))
     parser.add_argument("--netlist", default=str(ROOT / "build" / "cells" / "opamp.spice"))
     parser.add_argument("--deck", default=str(HERE / "op.sp"))
     parser.add_argument("--figure", default="vocm_err_mv")
@@ -178,11 +197,16 @@ def main(arguments=None):
     if options.jobs < 1:
         parser.error("--jobs must be 1 or more")
     try:
-        header, deck = Path(options.header).resolve(), Path(options.deck).resolve()
+        name = options.corner or Path(options.header).stem
+        work = Path(options.work or ROOT / "build" / "threshold_sensitivity" / name).resolve()
+        if options.corner:
+            header = corner_header(options.limits, options.corner, work)
+        else:
+            header = Path(options.header).resolve()
+        deck = Path(options.deck).resolve()
         for path in (header, deck):
             if not path.is_file():
                 raise StudyError(f"{path} is not a file")
-        work = Path(options.work or ROOT / "build" / "threshold_sensitivity" / header.stem).resolve()
         devices, coefficients, values = study(options.netlist, header, deck, options.figure, work, options.cell,
                                               options.jobs)
     except (StudyError, OSError) as error:

@@ -1,6 +1,0 @@
-* fast_cold
-.lib cornerMOShv.lib mos_ff
-.lib cornerRES.lib res_bcs
-.lib cornerCAP.lib cap_bcs
-.temp -40
-.param vdd=3.3

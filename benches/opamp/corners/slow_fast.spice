@@ -1,6 +1,0 @@
-* slow_fast
-.lib cornerMOShv.lib mos_sf
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3
