@@ -124,6 +124,20 @@ def test_swing_check_off_the_sweep_fails(tmp_path):
     assert not re.search(r"(?m)^vout_pp_v\s*=", log)
 
 
+def test_swing_check_off_the_sweep_in_the_bisection_fails(tmp_path):
+    with pytest.raises(runs.RunError, match="ngspice failed"):
+        simulate("swing", "opamp_swing_steep_late.spice", tmp_path, ["vout_pp_v"])
+    log = (tmp_path / "swing" / "run.log").read_text()
+    fine_sweep = log.index("No. of Data Rows : 129")
+    assert fine_sweep < log.index("lies off the DC sweep")
+    assert not re.search(r"(?m)^vout_pp_v\s*=", log)
+
+
+def test_swing_without_60_db_at_zero_is_zero(tmp_path):
+    figures = simulate("swing", "opamp_swing_low_gain.spice", tmp_path, ["vout_pp_v"])
+    assert figures["vout_pp_v"] == 0
+
+
 def test_swing_search_that_cannot_end_fails(tmp_path):
     with pytest.raises(runs.RunError, match="ngspice failed"):
         simulate("swing", "opamp_swing_unlimited.spice", tmp_path, ["vout_pp_v"])

@@ -11,15 +11,17 @@ x1 vdd 0 inp inn outp outn vcm ibias opamp
 cp outp 0 5p
 cn outn 0 5p
 
-* unity-gain differential follower driven by 2 V steps
+* Unity-gain differential follower driven by 2 V steps, each level held for
+* 8 us. A slow tail of the rising step still slows the falling step, by 0.07 %
+* after 6 us and by 0.03 % after 8 us (typical corner, schematic).
 eout fb 0 outp outn 1
-vdm dm 0 pulse(-1 1 2u 1n 1n 20u 40u)
+vdm dm 0 pulse(-1 1 1u 1n 1n 8u 18u)
 einp inp vcm dm fb 0.5
 einn inn vcm fb dm 0.5
 
 .control
 set num_threads=1
-tran 5n 42u
+tran 5n 17u
 let vout = v(outp,outn)
 * 20 % to 80 % of each step
 meas tran rise_start when vout=-0.6 rise=1
