@@ -31,7 +31,7 @@ Three reviewers received only the requirements, the architecture, the locked lim
      - serious
      - The settling bound put 1/wt inside the time allowed by the six-times rule, which left 5 ohm, and none at slow_hot.
      - The six-times rule applies to the op-amp alone, the input RC gets its own bound from the resolution, and an unreachable bound is an error.
-     - Not built yet. The settling bound belongs to the mux sizing (pending row input_mux:*), with the unit tests that the architecture names. The op-amp's part is the ugb stretch row at every corner.
+     - Not built yet. The settling bound belongs to the mux sizing (pending row ``input_mux:*``), with the unit tests that the architecture names. The op-amp's part is the ugb stretch row at every corner.
    * - 4
      - serious
      - The phase margin budget was about 20 degrees optimistic. wt is 40 % higher at fast_cold, and wiring on the P nodes and mirror nodes cost margin.
@@ -41,17 +41,17 @@ Three reviewers received only the requirements, the architecture, the locked lim
      - serious
      - A plain differential difference pair loses all gain once each output moves 0.2 V from VCM, and needs a source above VDD.
      - A detector whose gain holds from 0.6 V to 2.7 V per output at slow, -40 C and at fast, 85 C, shown in a bench before layout.
-     - The detector is a pair of NMOS devices in triode whose gates are OUTP and OUTN, compared with a pair at VCM, with the difference of the two branch currents on a standing current driving M9. The swing bench holds the output common mode to 50 mV of VCM, and the cm_phase_margin row holds the loop. The NMOS pair keeps 21 % to 32 % of its centre gain at 0.6 V and 2.7 V per output over the five corners (cmdetect bench on the schematic, doc/opamp.rst), and the swing row misses at fast_cold and slow_fast. The complementary PMOS pair named in the architecture is not built, and the row is open (pending row opamp:goals:spec.output_swing).
+     - The detector is a pair of NMOS devices in triode whose gates are OUTP and OUTN, compared with a pair at VCM, with the difference of the two branch currents on a standing current driving M9. The swing bench holds the output common mode to 50 mV of VCM, and the cm_phase_margin row holds the loop. The NMOS pair keeps 21 % to 32 % of its centre gain at 0.6 V and 2.7 V per output over the five corners (cmdetect bench on the schematic, doc/opamp.rst), and the swing row misses at fast_cold, slow_fast and tt with wire resistance. The complementary PMOS pair named in the architecture is not built, and the row is open (pending row ``opamp:goals:spec.output_swing``).
    * - 6
      - serious
      - An off mux channel whose pad is driven 1 V beyond a rail conducts 0.29 mA into the selected channel.
      - A T-switch per channel with an NMOS shunt on the middle node.
-     - Not built yet (pending row input_mux:*). The overdrive and clamp benches and the half_mux_switches fault come with the mux.
+     - Not built yet (pending row ``input_mux:*``). The overdrive and clamp benches and the half_mux_switches fault come with the mux.
    * - 7
      - moderate
      - The class-AB peak current is (I0 - Ib)/r, so the slew rate is about 1 V/us against the 3.3 V/us stretch row.
      - Slew as a sizing constraint reported by the tool. No claim of linear settling until the row is met.
-     - designs/opamp.toml predicts the slew at every corner (slew_v_per_us, near 1 V/us), and the slew bench measures it. The slew stretch row is unmet and open (pending row opamp:goals:spec.slew), and the prediction is 1.4 times the bench (pending row sizer:slew_prediction). No document of the project claims linear settling.
+     - designs/opamp.toml predicts the slew at every corner (slew_v_per_us, near 1 V/us), and the slew bench measures it. The slew stretch row is unmet and open (pending row ``opamp:goals:spec.slew``), and the prediction is 1.4 times the bench (pending row ``sizer:slew_prediction``). No document of the project claims linear settling.
    * - 8
      - moderate
      - ``[[rebuilt]]`` compared the committed views with themselves, and a fault's rebuild could undo its own patch.
@@ -81,26 +81,26 @@ After the first pass of the op-amp, one reviewer read the requirements, the arch
      - serious
      - The op-amp was extracted with capacitance alone, because its ``[[cell]]`` set no ``parasitics`` and signoff's default is capacitance. Every figure of the first pass was judged without wire resistance.
      - ``parasitics = "rc"`` on every cell. A failure of signoff's RC extraction is a pending row whose reason starts with 'tool:', with the smallest own check standing in.
-     - signoff/opamp.toml sets ``parasitics = "rc"`` on the op-amp, so the sign-off run of ``.ci/run`` extracts wire resistance and judges every row on that netlist. doc/opamp.rst names the run and the extraction behind each figure.
+     - signoff/opamp.toml sets ``parasitics = "rc"`` on the op-amp, so the sign-off run of ``.ci/run`` extracts wire resistance and judges every row on that netlist. In the CI run on commit 09fde5c every binding row of signoff/opamp.limits.toml held with wire resistance (phase margin 64.7 deg at fast_cold), and doc/opamp.rst names the run and the extraction behind each figure.
    * - 11
      - serious
      - No binding row bounds the UGB from below. A least-current search lowers it onto the held goal of 1.96 MHz, and extraction (2 % lower on the first layout) then fails the goal.
      - A UGB margin in specs/basis.toml. Every goal held in signoff/opamp.toml is a constraint of the search, and the phase-margin margin applies to the prediction with wiring.
-     - Not built yet. The search belongs to ``frame-sizer size`` (pending row sizer:size). Until then the ugb goal of signoff/opamp.toml holds the met stretch row at every corner on the extracted netlist, so a lower UGB fails the run.
+     - Not built yet. The search belongs to ``frame-sizer size`` (pending row ``sizer:size``). Until then the ugb goal of signoff/opamp.toml holds the met stretch row at every corner on the extracted netlist, so a lower UGB fails the run.
    * - 12
      - serious
      - The sizer must hold cm_phase_margin and the mismatch rows, but the common-mode loop has no prediction, and a search over the output-stage currents can shrink the M10 current that keeps M9 sinking (finding 1).
      - Common-mode loop gain and phase margin in the hand equations, compared with the cmloop bench. M10 stays at about half the M6 current outside the search. The mismatch rows are judged by signoff alone.
-     - The op bench prints the M9 current at every corner and mismatch sample (m9_ua), and the cm_phase_margin row is judged at every corner on the extracted netlist. The common-mode loop prediction and its row in ``frame-sizer check`` are not built yet (pending row sizer:cm_loop_prediction).
+     - The op bench prints the M9 current at every corner and mismatch sample (m9_ua), and the cm_phase_margin row is judged at every corner on the extracted netlist. The common-mode loop prediction and its row in ``frame-sizer check`` are not built yet (pending row ``sizer:cm_loop_prediction``).
    * - 13
      - serious
      - ``frame-sizer check`` fails the build beyond its tolerances. If the table-based column were only reported, nothing that can fail would compare noise, gain or phase margin, and the thermal noise behind the NEF would be compared with nothing.
      - The landed tolerances gate the table-based column, with 5 % and 10 % as goals inside them. The thermal noise is compared with a ``.noise`` run where flicker is negligible, and the NEF with a hand calculation at one point.
-     - ``frame-sizer check`` in ``make build`` gates the predictions of designs/opamp.toml, which come from whole-circuit operating points today. The table-based column, the thermal-noise comparison and the NEF hand check are not built yet (pending row sizer:table_check).
+     - ``frame-sizer check`` in ``make build`` gates the predictions of designs/opamp.toml, which come from whole-circuit operating points today. The table-based column, the thermal-noise comparison and the NEF hand check are not built yet (pending row ``sizer:table_check``).
    * - 14
      - serious
      - A mismatch row with samples and no corners is judged at tt alone, and a signed figure with only a max passes a large negative error. The output common mode at rest reached 56 mV below VCM at other corners.
      - The output common-mode row holds mean plus and minus 3 sigma between -50 mV and +50 mV, at tt, fast_cold and slow_hot, with its reason.
-     - The op bench prints vocm_err_mv (output common mode less VCM, signed) at every corner and sample. The output_cm_error row of signoff/opamp.toml holds its mean plus and minus 3 sigma over 20 samples between -50 mV and +50 mV at tt, fast_cold and slow_hot. tests/test_bench_decks.py checks the printed figure and its sign on two stand-ins, one above VCM and one below.
+     - The op bench prints vocm_err_mv (output common mode less VCM, signed) at every corner and sample. The output_cm_error row of signoff/opamp.toml holds its mean plus and minus 3 sigma over 20 samples between -50 mV and +50 mV at tt, fast_cold and slow_hot. tests/test_bench_decks.py checks the printed figure and its sign on two stand-ins, one above VCM and one below. In the CI run on commit 09fde5c the row is unmet, at -64.5 mV to +84.5 mV at fast_cold, and open (pending row ``opamp:spec:output_cm_error``).
 
 The review also found that the quarter_input_pair patch is cut against the hand-sized width of the input pair, so it stops applying once a sized design point is written and must then be cut again from that point. ``frame-sizer size`` is not built, so the patch still applies to designs/opamp.toml.

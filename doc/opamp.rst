@@ -171,7 +171,7 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
 Figures
 -------
 
-The figures below come from ``signoff run signoff/opamp.toml``, run by ``.ci/run`` on a clean clone of commit 4e5ee27 on 2 cores (473 s in all), which ended in SIGNOFF OPEN with the two unmet stretch rows as its only open items. Every row is judged on the netlist extracted from the layout (28 402 um2, 2.31 pF of wiring), at the five corners of the specification and over 10 mismatch samples at tt (20 for the offset). The worst corner is given.
+The figures below come from ``signoff run signoff/opamp.toml``, run by ``.ci/run`` on a clean clone of commit 09fde5c on 2 cores, which ended in SIGNOFF OPEN. Every row is judged on the netlist that signoff extracted from the layout with wire resistance and capacitance (``parasitics = "rc"``, 2.31 pF and 1 763 resistors of wiring, 28 402 um2), at the five corners of the specification, over 10 mismatch samples at tt (20 for the offset) and over 20 samples at each of tt, fast_cold and slow_hot for the output common mode. The worst corner is given.
 
 .. list-table::
    :header-rows: 1
@@ -182,43 +182,47 @@ The figures below come from ``signoff run signoff/opamp.toml``, run by ``.ci/run
      - worst at
    * - dc_gain
      - at least 80 dB
-     - 117.4 dB
+     - 118.2 dB
      - fast_cold
    * - noise (10 kHz, input referred)
      - at most 20 nV/rtHz
-     - 14.14 nV/rtHz
+     - 13.79 nV/rtHz
      - slow_hot
    * - phase_margin
      - at least 60 deg
-     - 66.9 deg
+     - 64.7 deg
      - fast_cold
    * - supply_current
      - at most 400 uA
-     - 273.8 uA
+     - 271.9 uA
      - fast_cold
    * - ugb_prediction
      - at most 25 %
-     - 2.1 %
+     - 0.55 %
      - slow_hot
    * - cm_phase_margin
      - at least 45 deg
-     - 88.8 deg
+     - 88.7 deg
      - fast_cold
    * - dc_gain_mc
      - at least 80 dB
-     - 117.2 dB
+     - 118.2 dB
      - tt, sample 6
    * - phase_margin_mc
      - at least 60 deg
-     - 66.5 deg
+     - 64.5 deg
      - tt, sample 7
+   * - output_cm_error (mean plus and minus 3 sigma)
+     - -50 mV to +50 mV
+     - -64.5 mV to +84.5 mV, unmet
+     - fast_cold
    * - ugb (stretch)
      - at least 1.96 MHz
-     - 2.10 MHz
+     - 2.13 MHz
      - slow_hot
    * - offset (stretch, 3 sigma)
      - at most 2 mV
-     - 0.80 mV
+     - 1.81 mV
      - tt
    * - area (stretch)
      - at most 40 000 um2
@@ -226,21 +230,65 @@ The figures below come from ``signoff run signoff/opamp.toml``, run by ``.ci/run
      -
    * - output_swing (stretch)
      - at least 4.0 V
-     - 3.53 V, unmet
+     - 3.54 V, unmet
      - fast_cold
    * - slew (stretch)
      - at least 3.3 V/us
      - 0.70 V/us, unmet
      - fast_cold
 
-The quarter_input_pair fault (the input pair's width divided by four in the design point, netlist and layout rebuilt from it) was caught by the noise row, at 23.1 nV/rtHz at slow_hot.
+The quarter_input_pair fault (the input pair's width divided by four in the design point, netlist and layout rebuilt from it) was caught by the noise row, at 22.8 nV/rtHz at slow_hot.
 
-The M9 current, printed by the op bench on the extracted netlist of the same run, is 0.142 uA to 0.145 uA over the corners and 0.132 uA to 0.161 uA over the 20 mismatch samples at tt, so M9 sinks a designed current in every sample.
+The CI run on commit 82d0411, with the same design point and layout extracted with capacitance alone, gave a phase margin of 66.9 deg at fast_cold, 14.14 nV/rtHz at slow_hot, an offset of 0.80 mV and a swing of 3.53 V at fast_cold and 4.005 V at tt. With wire resistance the phase margin falls by 2.2 deg, the offset rises to 1.81 mV, and the swing at tt falls to 3.994 V, below the stretch row. The output_swing row misses at tt (3.994 V), slow_fast (3.853 V) and fast_cold (3.537 V).
+
+Output common mode at rest
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The op bench prints vocm_err_mv, the output common mode less VCM, at every corner and mismatch sample. In the run above it lies between -2.27 mV (slow_hot) and +0.59 mV (fast_cold) at the five corners without mismatch. Over the mismatch samples the figures are as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - least
+     - greatest
+     - mean
+     - sigma
+     - mean less 3 sigma
+     - mean plus 3 sigma
+   * - tt
+     - -43.9 mV
+     - 57.3 mV
+     - 8.3 mV
+     - 23.8 mV
+     - -63.3 mV
+     - 79.8 mV
+   * - fast_cold
+     - -45.0 mV
+     - 59.2 mV
+     - 10.0 mV
+     - 24.8 mV
+     - -64.5 mV
+     - 84.5 mV
+   * - slow_hot
+     - -41.3 mV
+     - 52.8 mV
+     - 6.2 mV
+     - 22.0 mV
+     - -59.7 mV
+     - 72.2 mV
+
+The output_cm_error row is therefore unmet. ``benches/opamp/threshold_sensitivity.py --corner tt`` on the schematic places 1 mV in series with each gate in turn and weights the change of vocm_err_mv with the threshold sigma of the kit's mismatch library. Threshold mismatch alone gives 23.4 mV of sigma at tt, 24.3 mV at fast_cold and 21.6 mV at slow_hot. The NMOS mirror of the detector (MC12 and MC13, 4/2 um, 5.6 mV of common mode per mV of threshold) gives 14 mV each, and MC1, MC2, MC5, MC6, MC9 and MC11 give about 5 mV each. The triode sensing and reference devices (MC3, MC4, MC7, MC8) give 0.8 mV each. Larger detector mirror, load and cascode devices, or a detector of higher gain, are the mends, and belong to the detector work. The M9 current stays between 0.141 uA and 0.176 uA over these 60 samples, so M9 sinks a designed current in every sample.
+
+Systematic offset with wire resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With wire resistance the op-amp has an input offset of 1.03 mV at tt without mismatch (1.00 mV to 1.06 mV over the corners, op bench of the run above), where the schematic and the capacitance-only extraction give less than 1e-8 mV (``signoff sim signoff/opamp.toml op`` on each netlist). It comes from the VSS wiring under the bleeds M3B and M4B. ``benches/opamp/offset_nets.py`` on the tt run of the op bench shorts the wiring resistance of each net in turn. Shorting VSS removes 1.24 mV, and with VSS as the only resistive net the offset is 1.23 mV. The VDD wiring of the mirror diodes M7 takes back 0.19 mV, and no other net moves the offset by more than 0.07 mV. The sources of the P1-side bleeds sit closer to the VSS port than those of the P2-side bleeds, while the diode that sets their gate NB sits further along the VSS wiring than both, so the P1-side bleeds sink more current, which the input pair must supply. Operating points printed from a copy of the tt run folder of the study (not committed) put the P1-side bleed sources 3.5 mV above the port on average, the P2-side ones 6.9 mV and the NB diode's source 7.35 mV, and give the P1-side bleeds 1.96 uA more current. The wiring of the two halves must be symmetric in resistance to remove it, which belongs to the layout of the sized point.
 
 Predictions against simulation
 ------------------------------
 
-``frame-sizer check opamp`` runs ``.ac`` and ``.noise`` on the schematic at every corner and compares each with the prediction of designs/opamp.toml. The schematic carries no wiring, so it is compared with the predictions made without the wiring estimate. The table shows tt, from the ``make build`` step of the same CI run. At the other corners the unity-gain frequency agrees within 0.8 %, the gain within 0.1 dB, the phase margin within 0.1 degree, the noise within 0.2 % and the supply current within 0.02 %.
+``frame-sizer check opamp`` runs ``.ac`` and ``.noise`` on the schematic at every corner and compares each with the prediction of designs/opamp.toml. The schematic carries no wiring, so it is compared with the predictions made without the wiring estimate. The table shows tt, from the ``make build`` step of the CI run on commit 09fde5c. At the other corners the unity-gain frequency agrees within 0.8 %, the gain within 0.1 dB, the phase margin within 0.1 degree, the noise within 0.2 % and the supply current within 0.02 %.
 
 .. list-table::
    :header-rows: 1
@@ -272,22 +320,81 @@ Predictions against simulation
 
 The noise prediction sums the thermal and 10 kHz flicker drain noise of every device that reaches the differential output, each referred by its own gain. Flicker is taken from the PSP density at 1 Hz with the kit's flicker exponents (1.0 for NMOS, 1.152 for PMOS). Bias, tail and detector devices act on the common mode only and drop out. At slow_hot the prediction splits as follows (nV/rtHz at 10 kHz): input pair 7.3, diode loads and bleeds 6.1, output sinks and sources 8.1, mirror path 4.7, common-mode sinks and fixed sources 4.7, output cascodes 0.05.
 
-The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/C7 and zero at twice that frequency), the cascode nodes and the gm/cdg zero of each device in the signal path. The last term is about 6 degrees at fast_cold in the operating point of designs/opamp.toml, from the long weak-inversion devices M5 and M6. The prediction with wiring (pm_deg in the design point) adds an effective wiring capacitance to each node of 20 fF plus 0.15 fF for each um of device width on the node. The estimate was fitted to the extraction of the first layout of this design point, where the P nodes carry about 340 fF of wiring, so it is not an independent prediction of that layout. It predicts 67.3 deg at fast_cold against the extracted 66.9 deg.
+The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/C7 and zero at twice that frequency), the cascode nodes and the gm/cdg zero of each device in the signal path. The last term is about 6 degrees at fast_cold in the operating point of designs/opamp.toml, from the long weak-inversion devices M5 and M6. The prediction with wiring (pm_deg in the design point) adds an effective wiring capacitance to each node of 20 fF plus 0.15 fF for each um of device width on the node. The estimate was fitted to the capacitance-only extraction of the first layout of this design point, where the P nodes carry about 340 fF of wiring, so it is not an independent prediction of that layout. It predicts 67.3 deg at fast_cold against 66.9 deg with capacitance alone and 64.7 deg with wire resistance, because the estimate carries no resistance.
 
-The predicted slew rate, 2 (I0 - Ib) / (r Cout), gives 0.98 V/us to 1.08 V/us, and the slew bench measures 0.70 V/us to 0.72 V/us. The formula ignores that M6 leaves saturation at the peak current. The row is open.
+The predicted slew rate, 2 (I0 - Ib) / (r Cout), gives 0.98 V/us to 1.08 V/us, and the slew bench measures 0.70 V/us to 0.72 V/us with wire resistance. The formula ignores that M6 leaves saturation at the peak current. The row is open.
 
 Layout
 ------
 
 ``frame-sizer layout opamp`` draws the layout from the design point with the kit's SG13_dev PCells. The devices are placed in rows by type. The input pair is interleaved as ABBA units along each of its three rows, with a one-finger dummy at each end of each row, tied to the body. NMOS rows sit in a ptap ring and PMOS rows in an ntap ring, with a tap strip over every row. Each net has a Metal3 track in the channel below each row it touches, and Metal4 columns join the tracks. The ports are labelled on Metal3 in the top cell. The first layout of an earlier design point (mirror devices of 4 um, mirror current ratio 2) was extracted with ``signoff run signoff/opamp.toml --only drc,lvs,pex`` and simulated with the ``.ac`` bench of ``frame-sizer check``. Its phase margin at fast_cold was 61.8 degrees against 69.8 degrees on its schematic, lost mostly to the P node wiring. Shortening the mirror devices M7 and M8 to 2 um and raising the mirror current ratio to 3 gave 66.8 degrees in the same kind of run.
 
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - tool and deck
+     - result on the layout of commit 09fde5c
+   * - DRC
+     - signoff, with the kit's KLayout deck ihp-sg13g2.drc (front end and back end) and its sg13g2_maximal.drc
+     - no violation
+   * - antennas
+     - ``frame-sizer antenna opamp``, the kit's rule_decks/antenna.drc through the kit's run_drc.py (``--antenna_only``)
+     - no violation in any of the deck's 31 rule categories, 4.1 s on 1 thread
+   * - LVS
+     - signoff, Magic and Netgen
+     - match, 115 devices
+   * - extraction
+     - signoff, Magic with wire resistance and capacitance
+     - 2.31 pF and 1 763 resistors
+   * - density and fill
+     - not run
+     - they apply to a finished tile only
+
+signoff does not judge antennas, so ``make signoff`` runs the antenna check first and stops on any violation, a missing layout, or a report that is missing, unreadable or lacks any rule category of the deck. A minimum nmosHV gate on a 100 um Metal1 wire with no diode (tests/cases/antenna_planted.py) fails it on Ant.b at a ratio of 742 against 200.
+
+Before any simulation, netlist or layout, every device's L, W per finger and ng are compared with the minima and maxima of the kit's PCell technology file, and a device outside them stops the command with its name, the figure and the kit's limit.
+
+Run time
+--------
+
+``.ci/run`` on a clean clone with an empty HOME, held to 2 cores (``taskset -c 0,1`` on a machine of 8 cores whose other cores ran other work):
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - extraction
+     - extraction step
+     - spec step
+     - fault step
+     - whole run
+   * - 82d0411
+     - capacitance
+     - 4 s
+     - 390 s
+     - 13 s
+     - 492 s
+   * - 09fde5c
+     - resistance and capacitance
+     - 185 s
+     - 568 s
+     - 189 s
+     - 851 s
+
+The RC extraction takes about 3 minutes, once for the run and once for the fault's rebuilt layout. The swing and slew benches were shortened for it. The swing bench checks each side in 8 DC steps of 425 mV, sweeps the step that holds the edge in 128 points and bisects it in 7 checks, and takes each check's operating point from its ``.ac`` run. The slew bench holds each level for 8 us. On the schematic (``signoff sim signoff/opamp.toml swing --schematic`` and ``slew --schematic`` on commits 82d0411 and 8052923) the figures moved by at most 0.0004 % (swing) and 0.034 % (slew) at every corner, and the two commands took 27 s and 14 s on 2 cores against 90 s and 30 s before.
+
 Open items
 ----------
 
 The open items are listed in signoff/pending.
 
+- The output_cm_error row is unmet (-64.5 mV to +84.5 mV at fast_cold). The detector's mirror and load devices set the spread.
 - The slew stretch row is unmet (0.70 V/us at fast_cold against 3.3 V/us). The class-AB peak current per output is (I0 - Ib)/r, near 2.7 uA.
-- The output_swing stretch row is unmet at fast_cold (3.53 V) and slow_fast (3.87 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output. Its gain at 0.6 V and 2.7 V per output is 21 % to 32 % of its centre value over the five corners (``signoff sim signoff/opamp.toml cmdetect --schematic`` on commit 7d1e5dd). The complementary PMOS sensing pair named in the architecture is not built, and the detector bench at slow, -40 C and fast, 85 C has not been run.
+- The output_swing stretch row is unmet at fast_cold (3.54 V), slow_fast (3.85 V) and tt (3.994 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output. Its gain at 0.6 V and 2.7 V per output is 21 % to 32 % of its centre value over the five corners (``signoff sim signoff/opamp.toml cmdetect --schematic`` on commit 7d1e5dd). The complementary PMOS sensing pair named in the architecture is not built, and the detector bench at slow, -40 C and fast, 85 C has not been run.
 - The slew prediction is 1.4 times the simulation.
-- The wiring estimate of the phase-margin prediction was fitted to one layout.
+- The wiring estimate of the phase-margin prediction was fitted to one layout with capacitance alone.
 - The crossings of the specification's ranges (3.0 V, slow and cold, fast and hot) have not been run.

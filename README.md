@@ -37,9 +37,11 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 | `frame-sizer layout opamp` | designs/opamp.toml | build/gds/opamp.gds |
 | `frame-sizer antenna opamp` | build/gds/opamp.gds (`--gds` for another file) | build/antenna/opamp/, the kit's report and logs |
 
+Every command that reads a design point first compares each device's L, W per finger (w / ng) and ng with the minima and maxima of the kit's PCell technology file, and stops with an error that names the device, the figure and the kit's limit before any simulation, netlist or layout is made.
+
 `frame-sizer antenna` runs the kit's antenna deck, which signoff leaves out, through the kit's DRC runner with `PYTHON_EXE`. It fails on any violation, and on a run that leaves no readable report declaring every antenna rule of the deck. `make antenna` runs it for every block, and `make signoff` runs it before signoff.
 
-`python3 benches/opamp/threshold_sensitivity.py --corner tt` places a 1 mV source in series with the gate of each kit MOS instance of build/cells/opamp.spice in turn (written by `make build-views`), runs the op bench on each copy, and prints the change of vocm_err_mv per mV of gate shift, the threshold sigma that the kit's mismatch library gives the instance, and their product, with the root sum of squares of the products. The corner's model lines, temperature and supply are taken from signoff/opamp.limits.toml.
+Two studies run outside CI. `python3 benches/opamp/offset_nets.py NETLIST HEADER` takes the RC-extracted netlist and the corner header of a signoff run of the op bench, shorts the wiring resistance of each net in turn, and ranks the nets by the offset that it causes. `python3 benches/opamp/threshold_sensitivity.py --corner tt` places a 1 mV source in series with the gate of each kit MOS instance of build/cells/opamp.spice in turn (written by `make build-views`), runs the op bench on each copy, and prints the change of vocm_err_mv per mV of gate shift, the threshold sigma that the kit's mismatch library gives the instance, and their product, with the root sum of squares of the products. The corner's model lines, temperature and supply are taken from signoff/opamp.limits.toml.
 
 `--writer plain` writes the same netlist without Hdl21, for a user without `.venv-hdl21`. The writer is named in the netlist's first line. `make views` regenerates the committed design points and netlists. CI never writes them, and signoff compares them with the ones it builds.
 
@@ -52,7 +54,7 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 | specs/ | design basis and hand-sized design points |
 | designs/ | design points written by `frame-sizer point` |
 | cells/ | schematic netlists written by `frame-sizer netlist` |
-| benches/ | ngspice benches and post scripts that signoff runs, benches/opamp/offset_nets.py, which ranks the nets of an RC extraction by the offset that their wiring resistance causes, and benches/opamp/threshold_sensitivity.py, which ranks the devices of the schematic by the spread of a bench figure that their threshold mismatch causes |
+| benches/ | ngspice benches and the post scripts that signoff runs, and the offset and threshold studies |
 | signoff/ | configurations, the locked limits, the pending list |
 | tests/ | pytest; tests/cases/ for inputs written here, tests/faults/ for deliberate test bugs |
 | doc/ | datasheets and the design review |
