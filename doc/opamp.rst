@@ -278,12 +278,12 @@ The op bench prints vocm_err_mv, the output common mode less VCM, at every corne
      - -59.7 mV
      - 72.2 mV
 
-The output_cm_error row is therefore unmet. ``benches/opamp/threshold_sensitivity.py --corner tt`` on the schematic places 1 mV in series with each gate in turn and weights the change of vocm_err_mv with the threshold sigma of the kit's mismatch library. Threshold mismatch alone gives 23.4 mV of sigma at tt, 24.3 mV at fast_cold and 21.6 mV at slow_hot. The NMOS mirror of the detector (MC12 and MC13, 4/2 um, 5.6 mV of common mode per mV of threshold) gives 14 mV each, and MC1, MC2, MC5, MC6, MC9 and MC11 give about 5 mV each. The triode sensing and reference devices (MC3, MC4, MC7, MC8) give 0.8 mV each. Larger detector mirror, load and cascode devices, or a detector of higher gain, are the mends, and belong to the detector work. The M9 current stays between 0.141 uA and 0.176 uA over these 60 samples, so M9 sinks a designed current in every sample.
+The output_cm_error row is therefore unmet. ``benches/opamp/threshold_sensitivity.py --corner tt`` on the schematic places 1 mV in series with each gate in turn and weights the change of vocm_err_mv with the threshold sigma of the kit's mismatch library. Threshold mismatch alone gives 23.4 mV of sigma at tt (run on commit 8c9379a), and 24.3 mV at fast_cold and 21.6 mV at slow_hot (runs on commit 92e24f6, with the same corner lines and schematic). The NMOS mirror of the detector (MC12 and MC13, 4/2 um, 5.6 mV of common mode per mV of threshold) gives 14 mV each, and MC1, MC2, MC5, MC6, MC9 and MC11 give about 5 mV each. The triode sensing and reference devices (MC3, MC4, MC7, MC8) give 0.8 mV each. Larger detector mirror, load and cascode devices, or a detector of higher gain, are the mends, and belong to the detector work. The M9 current stays between 0.141 uA and 0.176 uA over these 60 samples, so M9 sinks a designed current in every sample.
 
 Systematic offset with wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With wire resistance the op-amp has an input offset of 1.03 mV at tt without mismatch (1.00 mV to 1.06 mV over the corners, op bench of the run above), where the schematic and the capacitance-only extraction give less than 1e-8 mV (``signoff sim signoff/opamp.toml op`` on each netlist). It comes from the VSS wiring under the bleeds M3B and M4B. ``benches/opamp/offset_nets.py`` on the tt run of the op bench shorts the wiring resistance of each net in turn. Shorting VSS removes 1.24 mV, and with VSS as the only resistive net the offset is 1.23 mV. The VDD wiring of the mirror diodes M7 takes back 0.19 mV, and no other net moves the offset by more than 0.07 mV. The sources of the P1-side bleeds sit closer to the VSS port than those of the P2-side bleeds, while the diode that sets their gate NB sits further along the VSS wiring than both, so the P1-side bleeds sink more current, which the input pair must supply. Operating points printed from a copy of the tt run folder of the study (not committed) put the P1-side bleed sources 3.5 mV above the port on average, the P2-side ones 6.9 mV and the NB diode's source 7.35 mV, and give the P1-side bleeds 1.96 uA more current. The wiring of the two halves must be symmetric in resistance to remove it, which belongs to the layout of the sized point.
+With wire resistance the op-amp has an input offset of 1.03 mV at tt without mismatch (1.00 mV to 1.06 mV over the corners, op bench of the run above), where the schematic and the capacitance-only extraction give less than 1e-8 mV (``signoff sim signoff/opamp.toml op --corner tt`` on each netlist, commit 82d0411). It comes from the VSS wiring under the bleeds M3B and M4B. ``benches/opamp/offset_nets.py`` (run on commit b939fe4, on the tt folder of ``signoff sim signoff/opamp.toml op --corner tt`` with RC extraction of the same layout) shorts the wiring resistance of each net in turn. Shorting VSS removes 1.24 mV, and with VSS as the only resistive net the offset is 1.23 mV. The VDD wiring of the mirror diodes M7 takes back 0.19 mV, and no other net moves the offset by more than 0.07 mV. The sources of the P1-side bleeds sit closer to the VSS port than those of the P2-side bleeds, while the diode that sets their gate NB sits further along the VSS wiring than both, so the P1-side bleeds sink more current, which the input pair must supply. Operating points printed from a copy of the tt run folder of the study (not committed) put the P1-side bleed sources 3.5 mV above the port on average, the P2-side ones 6.9 mV and the NB diode's source 7.35 mV, and give the P1-side bleeds 1.96 uA more current. The wiring of the two halves must be symmetric in resistance to remove it, which belongs to the layout of the sized point.
 
 Predictions against simulation
 ------------------------------

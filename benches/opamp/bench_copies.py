@@ -8,11 +8,11 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path.insert(0, str(HERE))
+sys.path[:0] = [str(HERE), str(ROOT)]
 
 import probe
+from frame_sizer import runs
 
-KIT = "ihp-sg13g2"
 NUMBER = re.compile(r"(?i)^[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|[fpnumkgt])?(ohms?)?$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -42,13 +42,10 @@ def body_span(lines, cell):
 
 
 def kit_setup():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set")
-    spiceinit = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise StudyError(f"kit {KIT} has no ngspice set-up under {root}")
-    return spiceinit
+    try:
+        return runs.kit_root() / Path(*runs.MODEL_DIR) / ".spiceinit"
+    except runs.RunError as error:
+        raise StudyError(str(error)) from None
 
 
 def simulate(folder, netlist, header, deck, figure, spiceinit):
@@ -59,7 +56,7 @@ def simulate(folder, netlist, header, deck, figure, spiceinit):
     (folder / "cells.spice").write_text(netlist)
     shutil.copy(spiceinit, folder)
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-                                "SIGNOFF_HEADER": str(header), "PDK": KIT, "OMP_NUM_THREADS": "1"}
+                                "SIGNOFF_HEADER": str(header), "PDK": runs.KIT, "OMP_NUM_THREADS": "1"}
     done = subprocess.run([sys.executable, str(HERE / "probe.py"), str(deck), figure], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     if done.returncode:
