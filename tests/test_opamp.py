@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from frame_sizer import cli, design, opamp, runs
+from frame_sizer import cli, design, equations, opamp, runs
 
 HAND = "specs/opamp_hand.toml"
 LIMITS = "signoff/opamp.limits.toml"
@@ -32,13 +32,13 @@ def test_unity_gain_frequency_is_eq9_by_hand():
         M7_2__gm=4e-6 / point.device("M7_2").count,
         M8_1__gm=2e-6,
     )
-    prediction, _ = opamp.predict(point, op, TT, 5e-12)
+    prediction, _ = equations.predict(point, op, TT, 5e-12)
 
     # wt = 2 gm1 gm6 / (gm3 Cout), gP = gm3 plus the gds of 1e-12 of each instance on P1
     g_p = 50e-6 + 1e-12 * (1 + point.device("M3B").count + count1)
     # OUTP reaches the drains of M6C_1 and M8C_1 and the gate of MC3
     widths = sum(point.device(name).w * point.device(name).count for name in ("M6C_1", "M8C_1", "MC3"))
-    c_out = 5e-12 + opamp.WIRING_BASE_F + opamp.WIRING_PER_UM_F * widths + sum_caps(point, op, "OUTP")
+    c_out = 5e-12 + equations.WIRING_BASE_F + equations.WIRING_PER_UM_F * widths + sum_caps(point, op, "OUTP")
     wt = 2 * 1e-3 * 2e-6 / (g_p * c_out)
     assert prediction["wt_mrad_s"] == pytest.approx(wt / 1e6, rel=1e-9)
     assert prediction["ugb_mhz"] == pytest.approx(wt / 2 / math.pi / 1e6, rel=1e-9)
@@ -72,7 +72,7 @@ def test_input_pair_noise_is_referred_by_its_own_gm():
             op["devices"][device.name]["sid"] = 0.0
             op["devices"][device.name]["sfl"] = 0.0
     op["devices"]["M1"]["sfl"] = op["devices"]["M2"]["sfl"] = 0.0
-    prediction, groups = opamp.predict(point, op, TT, 5e-12)
+    prediction, groups = equations.predict(point, op, TT, 5e-12)
 
     # two uncorrelated halves, each i/gm1 at the differential input
     expected = math.sqrt(2 * sid / gm1**2) * 1e9
@@ -91,7 +91,7 @@ def test_pmos_flicker_uses_the_kit_exponent():
     count1 = point.device("M1").count
     op["devices"]["M1"]["gm"] = 1e-3 / count1
     op["devices"]["M1"]["sfl"] = 1e-18 / count1
-    prediction, _ = opamp.predict(point, op, TT, 5e-12)
+    prediction, _ = equations.predict(point, op, TT, 5e-12)
     expected = math.sqrt(1e-18 / 1e4**1.152) / 1e-3 * 1e9
     assert prediction["vn_10k_nv"] == pytest.approx(expected, rel=1e-9)
 
