@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 from . import design as design_module
-from . import netlist, opamp, runs
+from . import netlist, opamp, runs, tables
 
 BLOCKS = {"opamp": opamp}
 
@@ -18,6 +18,11 @@ def _read_toml(path):
         return tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise design_module.DesignError(f"{path}: {error}") from None
+
+
+def _tables(args):
+    key, written = tables.sweep(args.limits, args.out, args.workers)
+    print(f"tables: key {key}, {len(written)} table(s) swept into {args.out}")
 
 
 def _netlist(args):
@@ -89,6 +94,12 @@ def _antenna(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="frame-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("tables", help="sweep the gm/ID tables of every device type at every MOS corner in ngspice")
+    command.add_argument("--limits", nargs="+", default=[str(path) for path in tables.DEFAULT_LIMITS], help="limits files whose corners are swept")
+    command.add_argument("--out", default=str(tables.DEFAULT_FOLDER), help="table folder (default build/tables)")
+    command.add_argument("--workers", type=int, help="parallel ngspice runs (default one per available core)")
+    command.set_defaults(run=_tables)
 
     command = commands.add_parser("point", help="evaluate a hand-sized design point at every corner")
     command.add_argument("block", choices=BLOCKS)

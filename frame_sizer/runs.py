@@ -114,6 +114,6 @@ def run_deck(deck, folder, expect=()):
 
 
 def pool_map(function, items, workers=None):
-    workers = workers or max(1, min(len(items), os.cpu_count() or 1))
+    workers = workers or max(1, min(len(items), len(os.sched_getaffinity(0))))
     with ThreadPoolExecutor(max_workers=workers) as executor:
         return list(executor.map(function, items))

@@ -1,0 +1,513 @@
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import zipfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, runs
+
+FORMAT = 1
+MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+# operating-point outputs of the kit's PSP instances, per instance of the swept width
+QUANTITIES = (
+    "ids", "gm", "gds", "gmb", "vth", "vdss",
+    "cgg", "cgs", "cgd", "cdg", "cdd", "cgsol", "cgdol", "cjd", "cjs",
+    "sid", "sfl",
+)
+VOLTAGES = ("vth", "vdss")
+# junction capacitances again for two fingers, whose shared drain has a smaller area per width
+JUNCTIONS = ("cjd", "cjs")
+FINGERS = (1, 2)
+LENGTHS_UM = (0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
+WIDTHS_UM = (1.0, 2.0, 4.0, 10.0)
+VSB = (0.0, 0.5, 1.0, 1.5)
+VDS = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0)
+VGS_STOP = 3.3
+VGS_STEP = 0.01
+# model files behind a table, relative to the kit's ngspice folder
+KEYED_FILES = (
+    ".spiceinit",
+    "models/cornerMOShv.lib",
+    "models/sg13g2_moshv_mod.lib",
+    "models/sg13g2_moshv_parm.lib",
+    "osdi/psp103.osdi",
+)
+DEFAULT_FOLDER = Path("build/tables")
+DEFAULT_LIMITS = (Path("signoff/opamp.limits.toml"), Path("signoff/input_mux.limits.toml"))
+
+
+class TableError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class MosCorner:
+    process: str
+    temp: float
+
+    @property
+    def name(self):
+        return f"{self.process}_{self.temp:g}C"
+
+
+def mos_corners(limits_paths):
+    found = []
+    for path in limits_paths:
+        for corner in runs.corners(path):
+            entry = MosCorner(corner.process, corner.temp)
+            if entry not in found:
+                found.append(entry)
+    return found
+
+
+def lengths(kind):
+    minimum = kit.limits(kind).min_l
+    return tuple(sorted({round(minimum, 6), *LENGTHS_UM}))
+
+
+def vgs_axis():
+    count = round(VGS_STOP / VGS_STEP) + 1
+    return np.round(np.arange(count) * VGS_STEP, 6)
+
+
+def settings():
+    return {
+        "format": FORMAT,
+        "quantities": list(QUANTITIES),
+        "junctions": list(JUNCTIONS),
+        "fingers": list(FINGERS),
+        "lengths_um": {kind: list(lengths(kind)) for kind in MODELS},
+        "widths_um": list(WIDTHS_UM),
+        "vsb": list(VSB),
+        "vds": list(VDS),
+        "vgs_stop": VGS_STOP,
+        "vgs_step": VGS_STEP,
+    }
+
+
+def ngspice_version():
+    if shutil.which("ngspice") is None:
+        raise TableError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    lines = [line.strip("* ").strip() for line in result.stdout.splitlines() if "ngspice-" in line]
+    if result.returncode != 0 or not lines:
+        raise TableError(f"ngspice -v printed no version: {result.stdout.strip()[:200]}")
+    return lines[0]
+
+
+def table_key():
+    root = runs.kit_root() / Path(*runs.MODEL_DIR)
+    digest = hashlib.sha256()
+    for name in KEYED_FILES:
+        path = root / name
+        if not path.is_file():
+            raise TableError(f"{path}: kit file behind the tables is missing")
+        digest.update(name.encode() + b"\0" + path.read_bytes())
+    digest.update(ngspice_version().encode())
+    digest.update(json.dumps(settings(), sort_keys=True).encode())
+    return digest.hexdigest()[:16]
+
+
+def table_path(folder, kind, corner):
+    return Path(folder) / f"{MODELS[kind]}_{corner.name}.npz"
+
+
+def deck(kind, corner, length):
+    model = MODELS[kind]
+    # a pmos is swept with its source at ground and every other terminal mirrored
+    sign = -1 if kind == "pmos" else 1
+    lines = [
+        f"{model} table sweep, {corner.name}, L = {length:g} um",
+        f".lib cornerMOShv.lib mos_{corner.process}",
+        "vg g 0 0",
+        f"vd d 0 {sign * VDS[0]:g}",
+    ]
+    saves = []
+    for fingers in FINGERS:
+        for w, width in enumerate(WIDTHS_UM):
+            for b, vsb in enumerate(VSB):
+                name = f"xm{fingers}_{w}_{b}"
+                lines.append(f"vb{fingers}_{w}_{b} b{fingers}_{w}_{b} 0 {-sign * vsb:g}")
+                lines.append(f"{name} d g 0 b{fingers}_{w}_{b} {model} w={width * fingers:g}u l={length:g}u ng={fingers}")
+                quantities = QUANTITIES if fingers == 1 else JUNCTIONS
+                saves.extend(f"@n.{name}.n{model}[{quantity}]" for quantity in quantities)
+    lines += [
+        f".temp {corner.temp:g}",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saves),
+        "set filetype=binary",
+        "set appendwrite",
+        "foreach vds " + " ".join(f"{vds:g}" for vds in VDS),
+        f"alter vd dc = {'-' if sign < 0 else ''}$vds",
+        f"dc vg 0 {sign * VGS_STOP:g} {sign * VGS_STEP:g}",
+        "write sweep.raw all",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_raw(path):
+    data = Path(path).read_bytes()
+    plots = []
+    position = 0
+    while position < len(data):
+        header_end = data.find(b"Binary:\n", position)
+        if header_end < 0:
+            raise TableError(f"{path}: no binary section after byte {position}")
+        header = data[position:header_end].decode(errors="replace").splitlines()
+        fields = {}
+        names = []
+        in_variables = False
+        for line in header:
+            if in_variables:
+                parts = line.split()
+                if len(parts) >= 2 and parts[0].isdigit():
+                    names.append(parts[1])
+                continue
+            if line.startswith("Variables:"):
+                in_variables = True
+                continue
+            key, _, value = line.partition(":")
+            fields[key.strip()] = value.strip()
+        try:
+            count = int(fields["No. Variables"])
+            points = int(fields["No. Points"])
+        except (KeyError, ValueError):
+            raise TableError(f"{path}: plot header at byte {position} has no variable or point count") from None
+        if "complex" in fields.get("Flags", "") or len(names) != count:
+            raise TableError(f"{path}: plot at byte {position} is not a real plot of {count} variables")
+        start = header_end + len(b"Binary:\n")
+        size = 8 * count * points
+        if start + size > len(data):
+            raise TableError(f"{path}: plot at byte {position} is truncated")
+        values = np.frombuffer(data, dtype="<f8", count=count * points, offset=start).reshape(points, count)
+        plots.append({name.lower(): values[:, i] for i, name in enumerate(names)})
+        position = start + size
+    return plots
+
+
+def sweep_length(kind, corner, length, folder):
+    folder = Path(folder)
+    runs.run_deck(deck(kind, corner, length), folder)
+    raw = folder / "sweep.raw"
+    if not raw.is_file():
+        raise TableError(f"ngspice in {folder} wrote no sweep.raw")
+    plots = read_raw(raw)
+    raw.unlink()
+    if len(plots) != len(VDS):
+        raise TableError(f"ngspice in {folder} wrote {len(plots)} sweeps, not {len(VDS)}")
+    vgs = vgs_axis()
+    model = MODELS[kind]
+    shape = (len(WIDTHS_UM), len(VSB), len(VDS), len(vgs))
+    arrays = {quantity: np.empty(shape) for quantity in QUANTITIES}
+    arrays.update({f"{quantity}2": np.empty(shape) for quantity in JUNCTIONS})
+    for d, plot in enumerate(plots):
+        sweep = np.abs(plot.get("v(v-sweep)", np.array([])))
+        if sweep.shape != vgs.shape or not np.allclose(sweep, vgs, atol=1e-9):
+            raise TableError(f"ngspice in {folder}: sweep {d} does not run over the VGS axis")
+        for fingers in FINGERS:
+            for w in range(len(WIDTHS_UM)):
+                for b in range(len(VSB)):
+                    instance = f"n.xm{fingers}_{w}_{b}.n{model}"
+                    quantities = QUANTITIES if fingers == 1 else JUNCTIONS
+                    for quantity in quantities:
+                        vector = _vector(plot, instance, quantity)
+                        if vector is None:
+                            raise TableError(f"ngspice in {folder}: sweep {d} holds no {quantity} of {instance}")
+                        name = quantity if fingers == 1 else f"{quantity}2"
+                        scale = 1.0 if quantity in VOLTAGES else WIDTHS_UM[w] * fingers
+                        arrays[name][w, b, d] = vector / scale
+    for name, array in arrays.items():
+        if not np.all(np.isfinite(array)):
+            raise TableError(f"ngspice in {folder}: {name} holds values that are not finite")
+    return arrays
+
+
+def _vector(plot, instance, quantity):
+    for name in (f"@{instance}[{quantity}]", f"i(@{instance}[{quantity}])", f"v(@{instance}[{quantity}])"):
+        if name in plot:
+            return plot[name]
+    return None
+
+
+def _existing_key(path):
+    try:
+        with np.load(path) as stored:
+            return str(stored["key"])
+    except (OSError, KeyError, ValueError, zipfile.BadZipFile, EOFError):
+        return None
+
+
+def sweep(limits_paths=DEFAULT_LIMITS, folder=DEFAULT_FOLDER, workers=None, log=print):
+    folder = Path(folder)
+    key = table_key()
+    corners = mos_corners(limits_paths)
+    wanted = [(kind, corner) for kind in MODELS for corner in corners]
+    stale = [(kind, corner) for kind, corner in wanted if _existing_key(table_path(folder, kind, corner)) != key]
+    for kind, corner in wanted:
+        if (kind, corner) not in stale:
+            log(f"tables: {table_path(folder, kind, corner)} is current (key {key})")
+    jobs = [(kind, corner, length) for kind, corner in stale for length in lengths(kind)]
+    done = [0]
+
+    def one(job):
+        kind, corner, length = job
+        run = folder / "runs" / f"{MODELS[kind]}_{corner.name}_L{length:g}"
+        arrays = sweep_length(kind, corner, length, run)
+        done[0] += 1
+        log(f"tables: {done[0]}/{len(jobs)} {MODELS[kind]} {corner.name} L = {length:g} um")
+        return arrays
+
+    results = runs.pool_map(one, jobs, workers) if jobs else []
+    written = []
+    for kind, corner in stale:
+        parts = [arrays for (k, c, _), arrays in zip(jobs, results) if (k, c) == (kind, corner)]
+        stacked = {name: np.stack([part[name] for part in parts]).astype(np.float32) for name in parts[0]}
+        path = table_path(folder, kind, corner)
+        partial = path.with_suffix(".partial.npz")
+        np.savez(
+            partial,
+            key=np.array(key),
+            settings=np.array(json.dumps(settings(), sort_keys=True)),
+            kind=np.array(kind),
+            corner=np.array(corner.name),
+            lengths=np.array(lengths(kind)),
+            widths=np.array(WIDTHS_UM),
+            vsb=np.array(VSB),
+            vds=np.array(VDS),
+            vgs=vgs_axis(),
+            **stacked,
+        )
+        os.replace(partial, path)
+        written.append(path)
+    return key, written
+
+
+class Table:
+    def __init__(self, path, key, kind, corner):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise TableError(f"{self.path}: no table for {MODELS[kind]} at {corner.name}; run frame-sizer tables")
+        try:
+            self.data = np.load(self.path)
+            stored_key = str(self.data["key"])
+            self.kind = str(self.data["kind"])
+            self.corner = str(self.data["corner"])
+            self.axes = {name: np.array(self.data[name], dtype=float) for name in ("lengths", "widths", "vsb", "vds", "vgs")}
+        except (OSError, KeyError, ValueError, zipfile.BadZipFile, EOFError) as error:
+            raise TableError(f"{self.path}: not a readable table ({error})") from None
+        if stored_key != key:
+            raise TableError(f"{self.path}: swept for key {stored_key}, the kit, ngspice and settings here give {key}; run frame-sizer tables")
+        if self.kind != kind or self.corner != corner.name:
+            raise TableError(f"{self.path}: holds {self.kind} at {self.corner}, not {kind} at {corner.name}")
+        self.shape = tuple(len(self.axes[name]) for name in ("lengths", "widths", "vsb", "vds", "vgs"))
+        self.cache = {}
+
+    def array(self, name):
+        if name not in self.cache:
+            try:
+                array = np.asarray(self.data[name], dtype=float)
+            except (OSError, KeyError, ValueError, zipfile.BadZipFile, EOFError) as error:
+                raise TableError(f"{self.path}: quantity {name} is not readable ({error})") from None
+            if array.shape != self.shape or not np.all(np.isfinite(array)):
+                raise TableError(f"{self.path}: quantity {name} has shape {array.shape} or values that are not finite")
+            self.cache[name] = array
+        return self.cache[name]
+
+
+def _bracket(axis, value, quantity, unit):
+    low, high = axis[0], axis[-1]
+    if not (low - 1e-9 <= value <= high + 1e-9):
+        raise TableError(f"{quantity} = {value:.6g} {unit} is outside the table's {low:g} {unit} to {high:g} {unit}")
+    i = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    t = (value - axis[i]) / (axis[i + 1] - axis[i])
+    return i, float(np.clip(t, 0.0, 1.0))
+
+
+def _pairs(i, t):
+    return [(k, weight) for k, weight in ((i, 1 - t), (i + 1, t)) if weight > 0]
+
+
+class Device:
+    # one kit device of given length, finger width and finger count; currents, conductances,
+    # capacitances and noise are per um of total width
+    def __init__(self, table, length, width, fingers):
+        if fingers < 1:
+            raise TableError(f"ng = {fingers} is not a finger count")
+        self.table = table
+        self.length = length
+        self.width = width
+        self.fingers = fingers
+        axes = table.axes
+        lengths = _pairs(*_bracket(axes["lengths"], length, "L", "um"))
+        # per-width quantities follow 1/W at the edges, so W is interpolated in 1/W
+        inverse = 1 / axes["widths"][::-1]
+        i, t = _bracket(inverse, 1 / width, "W per finger", "1/um")
+        widths = _pairs(len(inverse) - 2 - i, 1 - t)
+        self.geometry = [(l, w, a * b) for l, a in lengths for w, b in widths]
+
+    def _name(self, quantity):
+        if quantity in JUNCTIONS and self.fingers > 1:
+            # a drain shared by two fingers has the area per width of every even count
+            if self.fingers % 2:
+                raise TableError(f"ng = {self.fingers}: the tables hold junctions of one finger and of even counts only")
+            return f"{quantity}2"
+        return quantity
+
+    def _curves(self, quantity, vds, b):
+        # curves over VGS at VSB plane b, for the geometry and VDS corners around the request
+        axes = self.table.axes
+        array = self.table.array(self._name(quantity))
+        d, dt = _bracket(axes["vds"], vds, "VDS", "V")
+        return [(weight * vweight, array[l, w, b, k]) for l, w, weight in self.geometry for k, vweight in _pairs(d, dt)]
+
+    def _threshold(self, vgs, vds, vsb):
+        # the threshold follows the square root of the body voltage, so it is interpolated through
+        # every VSB plane, and the other quantities are then taken at equal overdrive on each plane
+        axes = self.table.axes
+        vgs_axis = axes["vgs"]
+        planes = []
+        for b in range(len(axes["vsb"])):
+            planes.append(sum(weight * np.interp(vgs, vgs_axis, curve) for weight, curve in self._curves("vth", vds, b)))
+        vsb_axis = axes["vsb"]
+        value = 0.0
+        for k, xk in enumerate(vsb_axis):
+            term = planes[k]
+            for m, xm in enumerate(vsb_axis):
+                if m != k:
+                    term *= (vsb - xm) / (xk - xm)
+            value += term
+        return value
+
+    def at(self, quantity, vgs, vds, vsb):
+        axes = self.table.axes
+        vgs_axis = axes["vgs"]
+        _bracket(vgs_axis, vgs, "VGS", "V")
+        b, bt = _bracket(axes["vsb"], vsb, "VSB", "V")
+        if quantity in JUNCTIONS:
+            # junctions see the drain or source to bulk voltage, not the channel
+            return float(sum(
+                pw * weight * np.interp(vgs, vgs_axis, curve)
+                for plane, pw in _pairs(b, bt)
+                for weight, curve in self._curves(quantity, vds, plane)
+            ))
+        target = self._threshold(vgs, vds, vsb)
+        value = 0.0
+        for plane, pw in _pairs(b, bt):
+            thresholds = self._curves("vth", vds, plane)
+            for (weight, curve), (_, vth) in zip(self._curves(quantity, vds, plane), thresholds):
+                overdrive = vgs_axis - vth
+                wanted = vgs - target
+                if not (overdrive[0] <= wanted <= overdrive[-1]):
+                    raise TableError(f"VGS = {vgs:.6g} V at VSB = {vsb:g} V needs VGS outside the table's 0 V to {vgs_axis[-1]:g} V on the VSB = {axes['vsb'][plane]:g} V plane")
+                value += pw * weight * np.interp(wanted, overdrive, curve)
+        if not np.isfinite(value):
+            raise TableError(f"{quantity} is not finite at VGS = {vgs:g} V, VDS = {vds:g} V, VSB = {vsb:g} V")
+        return float(value)
+
+    def curve(self, quantity, vds, vsb, plane):
+        # one VSB plane of the table, over the whole VGS axis
+        return sum(weight * curve for weight, curve in self._curves(quantity, vds, plane))
+
+
+EXPRESSIONS = ("GM_ID", "ID_W", "GM_CGG", "GM_GDS", "VGS", "VDSAT")
+RATIOS = {"GM_ID": ("gm", "ids"), "GM_CGG": ("gm", "cgg"), "GM_GDS": ("gm", "gds")}
+SINGLE = {"ID_W": "ids", "VDSAT": "vdss"}
+
+
+def _expression_names(name):
+    if name in RATIOS:
+        return RATIOS[name]
+    if name in SINGLE:
+        return (SINGLE[name],)
+    if name == "VGS":
+        return ()
+    if name.lower() in QUANTITIES:
+        return (name.lower(),)
+    raise TableError(f"{name} is not a table expression (known: {', '.join(EXPRESSIONS)} and {', '.join(QUANTITIES)})")
+
+
+def _combine(name, values):
+    if name in RATIOS:
+        numerator, denominator = (values[quantity] for quantity in RATIOS[name])
+        with np.errstate(divide="ignore", invalid="ignore"):
+            return numerator / denominator
+    if name == "VGS":
+        return values["vgs"]
+    return values[_expression_names(name)[0]]
+
+
+def _falling_branch(ratio, ids):
+    # gm/ID falls with VGS from its maximum in weak inversion, the branch a gm/ID request is made on
+    valid = np.isfinite(ratio) & (ids > 0)
+    if not valid.any():
+        raise TableError("the table holds no conducting point on this curve")
+    start = int(np.argmax(np.where(valid, ratio, -np.inf)))
+    rest = ratio[start:]
+    rising = np.nonzero(~(np.diff(rest) < 0) | ~np.isfinite(rest[1:]))[0]
+    stop = start + (int(rising[0]) + 1 if len(rising) else len(rest))
+    return start, stop
+
+
+class Lookup:
+    def __init__(self, folder=DEFAULT_FOLDER, key=None):
+        self.folder = Path(folder)
+        self.key = key or table_key()
+        self.tables = {}
+
+    def table(self, kind, corner):
+        if kind not in MODELS:
+            raise TableError(f"device type {kind!r} has no tables (known: {', '.join(MODELS)})")
+        corner = MosCorner(corner.process, corner.temp)
+        if (kind, corner) not in self.tables:
+            self.tables[(kind, corner)] = Table(table_path(self.folder, kind, corner), self.key, kind, corner)
+        return self.tables[(kind, corner)]
+
+    def device(self, kind, corner, length, width=WIDTHS_UM[-1], fingers=1):
+        return Device(self.table(kind, corner), length, width, fingers)
+
+    def look_up(self, out, kind, corner, length, width=WIDTHS_UM[-1], fingers=1, vds=0.6, vsb=0.0, vgs=None, gm_id=None):
+        # the gm/ID starter kit's look-up: OUT at a given VGS, or at a given GM_ID on the falling branch
+        if (vgs is None) == (gm_id is None):
+            raise TableError("a look-up needs exactly one of VGS and GM_ID")
+        device = self.device(kind, corner, length, width, fingers)
+        names = set(_expression_names(out))
+        if vgs is not None:
+            values = {quantity: device.at(quantity, vgs, vds, vsb) for quantity in names}
+            values["vgs"] = vgs
+            result = float(_combine(out, values))
+        else:
+            result = self._at_gm_id(device, out, names, gm_id, vds, vsb)
+        if not np.isfinite(result):
+            raise TableError(f"{out} of {MODELS[kind]} L = {length:g} um is not finite at the requested point")
+        return result
+
+    def _at_gm_id(self, device, out, names, gm_id, vds, vsb):
+        axes = device.table.axes
+        b, bt = _bracket(axes["vsb"], vsb, "VSB", "V")
+        result = 0.0
+        for plane, pw in _pairs(b, bt):
+            corners = {quantity: device._curves(quantity, vds, plane) for quantity in names | {"gm", "ids"}}
+            for index in range(len(corners["ids"])):
+                weight = corners["ids"][index][0]
+                curves = {quantity: corners[quantity][index][1] for quantity in corners}
+                curves["vgs"] = axes["vgs"]
+                ratio = curves["gm"] / np.where(curves["ids"] > 0, curves["ids"], np.nan)
+                start, stop = _falling_branch(ratio, curves["ids"])
+                low, high = ratio[stop - 1], ratio[start]
+                if not (low <= gm_id <= high):
+                    raise TableError(
+                        f"GM_ID = {gm_id:.6g} 1/V is outside the table's {low:.4g} 1/V to {high:.4g} 1/V "
+                        f"for {MODELS[device.table.kind]} L = {device.length:g} um at VDS = {vds:g} V, VSB = {vsb:g} V"
+                    )
+                values = _combine(out, curves)
+                result += pw * weight * float(np.interp(gm_id, ratio[start:stop][::-1], values[start:stop][::-1]))
+        return result
