@@ -511,3 +511,16 @@ class Lookup:
                 values = _combine(out, curves)
                 result += pw * weight * float(np.interp(gm_id, ratio[start:stop][::-1], values[start:stop][::-1]))
         return result
+
+
+def require_lengths(lookup, corner, devices):
+    # the design point's lengths must be swept lengths, so its devices are never interpolated in L
+    missing = []
+    for device in devices:
+        if device.kind not in MODELS:
+            continue
+        axis = lookup.table(device.kind, corner).axes["lengths"]
+        if not np.any(np.isclose(axis, device.l, rtol=0, atol=1e-6)):
+            missing.append(f"{device.name} ({MODELS[device.kind]}) L = {device.l:g} um")
+    if missing:
+        raise TableError("lengths not in the tables: " + ", ".join(missing))
