@@ -1,5 +1,7 @@
+import bisect
 import hashlib
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -11,7 +13,7 @@ import numpy as np
 
 from . import kit, runs
 
-FORMAT = 1
+FORMAT = 2
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 # operating-point outputs of the kit's PSP instances, per instance of the swept width
 QUANTITIES = (
@@ -27,6 +29,10 @@ LENGTHS_UM = (0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
 WIDTHS_UM = (1.0, 2.0, 4.0, 10.0)
 VSB = (0.0, 0.5, 1.0, 1.5)
 VDS = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0)
+RPPD_WIDTHS_UM = (0.5, 1.0, 2.0, 4.0)
+RPPD_LENGTHS_UM = (5.0, 20.0, 80.0)
+RPPD_STOP = 1.5
+RPPD_STEP = 0.05
 VGS_STOP = 3.3
 VGS_STEP = 0.01
 # model files behind a table, relative to the kit's ngspice folder
@@ -36,6 +42,9 @@ KEYED_FILES = (
     "models/sg13g2_moshv_mod.lib",
     "models/sg13g2_moshv_parm.lib",
     "osdi/psp103.osdi",
+    "models/cornerRES.lib",
+    "models/resistors_mod.lib",
+    "osdi/r3_cmc.osdi",
 )
 DEFAULT_FOLDER = Path("build/tables")
 DEFAULT_LIMITS = (Path("signoff/opamp.limits.toml"), Path("signoff/input_mux.limits.toml"))
@@ -55,6 +64,16 @@ class MosCorner:
         return f"{self.process}_{self.temp:g}C"
 
 
+@dataclass(frozen=True)
+class ResistorCorner:
+    res: str
+    temp: float
+
+    @property
+    def name(self):
+        return f"{self.res}_{self.temp:g}C"
+
+
 def mos_corners(limits_paths):
     found = []
     for path in limits_paths:
@@ -65,9 +84,24 @@ def mos_corners(limits_paths):
     return found
 
 
+def resistor_corners(limits_paths):
+    found = []
+    for path in limits_paths:
+        for corner in runs.corners(path):
+            entry = ResistorCorner(corner.res, corner.temp)
+            if entry not in found:
+                found.append(entry)
+    return found
+
+
 def lengths(kind):
     minimum = kit.limits(kind).min_l
     return tuple(sorted({round(minimum, 6), *LENGTHS_UM}))
+
+
+def rppd_volts():
+    count = round(RPPD_STOP / RPPD_STEP)
+    return tuple(round((k + 1) * RPPD_STEP, 6) for k in range(count))
 
 
 def vgs_axis():
@@ -87,6 +121,9 @@ def settings():
         "vds": list(VDS),
         "vgs_stop": VGS_STOP,
         "vgs_step": VGS_STEP,
+        "rppd_widths_um": list(RPPD_WIDTHS_UM),
+        "rppd_lengths_um": list(RPPD_LENGTHS_UM),
+        "rppd_volts": list(rppd_volts()),
     }
 
 
@@ -238,6 +275,79 @@ def _vector(plot, instance, quantity):
     return None
 
 
+def resistor_path(folder, corner):
+    return Path(folder) / f"rppd_{corner.name}.npz"
+
+
+def resistor_deck(corner):
+    lines = [f"rppd table sweep, {corner.name}", f".lib cornerRES.lib res_{corner.res}", "va a 0 0"]
+    currents = []
+    for w, width in enumerate(RPPD_WIDTHS_UM):
+        for l, length in enumerate(RPPD_LENGTHS_UM):
+            lines.append(f"vm{w}_{l} a m{w}_{l} 0")
+            lines.append(f"xr{w}_{l} m{w}_{l} 0 0 rppd w={width:g}u l={length:g}u")
+            currents.append(f"i(vm{w}_{l})")
+    volts = rppd_volts()
+    lines += [
+        f".temp {corner.temp:g}",
+        ".control",
+        "set num_threads=1",
+        f"dc va {volts[0]:g} {volts[-1]:g} {RPPD_STEP:g}",
+        "set filetype=binary",
+        "write sweep.raw " + " ".join(currents),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_resistor(corner, folder):
+    folder = Path(folder)
+    runs.run_deck(resistor_deck(corner), folder)
+    raw = folder / "sweep.raw"
+    if not raw.is_file():
+        raise TableError(f"ngspice in {folder} wrote no sweep.raw")
+    plots = read_raw(raw)
+    raw.unlink()
+    volts = np.array(rppd_volts())
+    if len(plots) != 1:
+        raise TableError(f"ngspice in {folder} wrote {len(plots)} sweeps, not 1")
+    resistance = np.empty((len(RPPD_WIDTHS_UM), len(RPPD_LENGTHS_UM), len(volts)))
+    for w in range(len(RPPD_WIDTHS_UM)):
+        for l in range(len(RPPD_LENGTHS_UM)):
+            current = plots[0].get(f"i(vm{w}_{l})")
+            if current is None or current.shape != volts.shape:
+                raise TableError(f"ngspice in {folder}: no current of resistor {w}, {l} over the sweep")
+            resistance[w, l] = volts / current
+    if not np.all(np.isfinite(resistance)) or np.any(resistance <= 0):
+        raise TableError(f"ngspice in {folder}: rppd resistances that are not positive and finite")
+    return resistance
+
+
+def sweep_resistors(limits_paths, folder, key, log=print):
+    written = []
+    for corner in resistor_corners(limits_paths):
+        path = resistor_path(folder, corner)
+        if _existing_key(path) == key:
+            log(f"tables: {path} is current (key {key})")
+            continue
+        resistance = sweep_resistor(corner, Path(folder) / "runs" / f"rppd_{corner.name}")
+        partial = path.with_suffix(".partial.npz")
+        np.savez(
+            partial,
+            key=np.array(key),
+            corner=np.array(corner.name),
+            widths=np.array(RPPD_WIDTHS_UM),
+            lengths=np.array(RPPD_LENGTHS_UM),
+            volts=np.array(rppd_volts()),
+            resistance=resistance,
+        )
+        os.replace(partial, path)
+        log(f"tables: rppd {corner.name}")
+        written.append(path)
+    return written
+
+
 def _existing_key(path):
     try:
         with np.load(path) as stored:
@@ -270,7 +380,7 @@ def sweep(limits_paths=DEFAULT_LIMITS, folder=DEFAULT_FOLDER, workers=None, log=
     written = []
     for kind, corner in stale:
         parts = [arrays for (k, c, _), arrays in zip(jobs, results) if (k, c) == (kind, corner)]
-        stacked = {name: np.stack([part[name] for part in parts]).astype(np.float32) for name in parts[0]}
+        members = {f"{name}@{i}": part[name].astype(np.float32) for i, part in enumerate(parts) for name in part}
         path = table_path(folder, kind, corner)
         partial = path.with_suffix(".partial.npz")
         np.savez(
@@ -284,10 +394,11 @@ def sweep(limits_paths=DEFAULT_LIMITS, folder=DEFAULT_FOLDER, workers=None, log=
             vsb=np.array(VSB),
             vds=np.array(VDS),
             vgs=vgs_axis(),
-            **stacked,
+            **members,
         )
         os.replace(partial, path)
         written.append(path)
+    written.extend(sweep_resistors(limits_paths, folder, key, log))
     return key, written
 
 
@@ -308,28 +419,29 @@ class Table:
             raise TableError(f"{self.path}: swept for key {stored_key}, the kit, ngspice and settings here give {key}; run frame-sizer tables")
         if self.kind != kind or self.corner != corner.name:
             raise TableError(f"{self.path}: holds {self.kind} at {self.corner}, not {kind} at {corner.name}")
-        self.shape = tuple(len(self.axes[name]) for name in ("lengths", "widths", "vsb", "vds", "vgs"))
+        self.shape = tuple(len(self.axes[name]) for name in ("widths", "vsb", "vds", "vgs"))
         self.cache = {}
 
-    def array(self, name):
-        if name not in self.cache:
+    def array(self, name, length_index):
+        member = f"{name}@{length_index}"
+        if member not in self.cache:
             try:
-                array = np.asarray(self.data[name], dtype=float)
+                array = np.asarray(self.data[member], dtype=float)
             except (OSError, KeyError, ValueError, zipfile.BadZipFile, EOFError) as error:
-                raise TableError(f"{self.path}: quantity {name} is not readable ({error})") from None
+                raise TableError(f"{self.path}: {member} is not readable ({error})") from None
             if array.shape != self.shape or not np.all(np.isfinite(array)):
-                raise TableError(f"{self.path}: quantity {name} has shape {array.shape} or values that are not finite")
-            self.cache[name] = array
-        return self.cache[name]
+                raise TableError(f"{self.path}: {member} has shape {array.shape} or values that are not finite")
+            self.cache[member] = array
+        return self.cache[member]
 
 
 def _bracket(axis, value, quantity, unit):
     low, high = axis[0], axis[-1]
     if not (low - 1e-9 <= value <= high + 1e-9):
         raise TableError(f"{quantity} = {value:.6g} {unit} is outside the table's {low:g} {unit} to {high:g} {unit}")
-    i = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    i = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
     t = (value - axis[i]) / (axis[i + 1] - axis[i])
-    return i, float(np.clip(t, 0.0, 1.0))
+    return i, min(max(t, 0.0), 1.0)
 
 
 def _pairs(i, t):
@@ -338,7 +450,7 @@ def _pairs(i, t):
 
 class Device:
     # one kit device of given length, finger width and finger count; currents, conductances,
-    # capacitances and noise are per um of total width
+    # capacitances and noise are per um of total width, pmos voltages are magnitudes
     def __init__(self, table, length, width, fingers):
         if fingers < 1:
             raise TableError(f"ng = {fingers} is not a finger count")
@@ -347,12 +459,25 @@ class Device:
         self.width = width
         self.fingers = fingers
         axes = table.axes
-        lengths = _pairs(*_bracket(axes["lengths"], length, "L", "um"))
+        self.vsb_axis = [float(x) for x in axes["vsb"]]
+        self.vds_axis = [float(x) for x in axes["vds"]]
+        self.vgs_axis = axes["vgs"]
+        self.vgs_step = float(axes["vgs"][1] - axes["vgs"][0])
+        self.vgs_top = float(axes["vgs"][-1])
+        lengths = _pairs(*_bracket([float(x) for x in axes["lengths"]], length, "L", "um"))
         # per-width quantities follow 1/W at the edges, so W is interpolated in 1/W
-        inverse = 1 / axes["widths"][::-1]
-        i, t = _bracket(inverse, 1 / width, "W per finger", "1/um")
+        inverse = [1 / float(x) for x in axes["widths"][::-1]]
+        i, t = _bracket(inverse, 1 / width, "1/W per finger", "1/um")
         widths = _pairs(len(inverse) - 2 - i, 1 - t)
         self.geometry = [(l, w, a * b) for l, a in lengths for w, b in widths]
+        self.planes = {}
+        # the threshold follows the square root of the body voltage, so it is interpolated through
+        # every VSB plane with a cubic, and the other quantities are taken at equal overdrive
+        vsb = self.vsb_axis
+        self.lagrange = [
+            [vsb[m] for m in range(len(vsb)) if m != k] + [math.prod(vsb[k] - vsb[m] for m in range(len(vsb)) if m != k)]
+            for k in range(len(vsb))
+        ]
 
     def _name(self, quantity):
         if quantity in JUNCTIONS and self.fingers > 1:
@@ -362,60 +487,69 @@ class Device:
             return f"{quantity}2"
         return quantity
 
-    def _curves(self, quantity, vds, b):
-        # curves over VGS at VSB plane b, for the geometry and VDS corners around the request
-        axes = self.table.axes
-        array = self.table.array(self._name(quantity))
-        d, dt = _bracket(axes["vds"], vds, "VDS", "V")
-        return [(weight * vweight, array[l, w, b, k]) for l, w, weight in self.geometry for k, vweight in _pairs(d, dt)]
+    def plane(self, quantity):
+        if quantity not in self.planes:
+            name = self._name(quantity)
+            self.planes[quantity] = sum(weight * self.table.array(name, l)[w] for l, w, weight in self.geometry)
+        return self.planes[quantity]
 
-    def _threshold(self, vgs, vds, vsb):
-        # the threshold follows the square root of the body voltage, so it is interpolated through
-        # every VSB plane, and the other quantities are then taken at equal overdrive on each plane
-        axes = self.table.axes
-        vgs_axis = axes["vgs"]
-        planes = []
-        for b in range(len(axes["vsb"])):
-            planes.append(sum(weight * np.interp(vgs, vgs_axis, curve) for weight, curve in self._curves("vth", vds, b)))
-        vsb_axis = axes["vsb"]
+    def _point(self, plane, d, dt, vgs):
+        g = vgs / self.vgs_step
+        i = min(int(g), len(self.vgs_axis) - 2)
+        f = g - i
+        low = plane[d]
+        value = (1 - f) * low[i] + f * low[i + 1]
+        if dt > 0:
+            high = plane[d + 1]
+            value = (1 - dt) * value + dt * ((1 - f) * high[i] + f * high[i + 1])
+        return float(value)
+
+    def _vgs(self, vgs, vsb):
+        if not (-1e-9 <= vgs <= self.vgs_top + 1e-9):
+            raise TableError(f"VGS = {vgs:.6g} V at VSB = {vsb:g} V needs the table beyond its 0 V to {self.vgs_top:g} V")
+        return min(max(vgs, 0.0), self.vgs_top)
+
+    def threshold(self, vgs, vds, vsb):
+        vgs = self._vgs(vgs, vsb)
+        d, dt = _bracket(self.vds_axis, vds, "VDS", "V")
+        _bracket(self.vsb_axis, vsb, "VSB", "V")
+        vth = self.plane("vth")
         value = 0.0
-        for k, xk in enumerate(vsb_axis):
-            term = planes[k]
-            for m, xm in enumerate(vsb_axis):
-                if m != k:
-                    term *= (vsb - xm) / (xk - xm)
+        for k, coefficients in enumerate(self.lagrange):
+            term = self._point(vth[k], d, dt, vgs) / coefficients[-1]
+            for xm in coefficients[:-1]:
+                term *= vsb - xm
             value += term
         return value
 
     def at(self, quantity, vgs, vds, vsb):
-        axes = self.table.axes
-        vgs_axis = axes["vgs"]
-        _bracket(vgs_axis, vgs, "VGS", "V")
-        b, bt = _bracket(axes["vsb"], vsb, "VSB", "V")
+        vgs = self._vgs(vgs, vsb)
+        d, dt = _bracket(self.vds_axis, vds, "VDS", "V")
+        b, bt = _bracket(self.vsb_axis, vsb, "VSB", "V")
+        plane = self.plane(quantity)
         if quantity in JUNCTIONS:
             # junctions see the drain or source to bulk voltage, not the channel
-            return float(sum(
-                pw * weight * np.interp(vgs, vgs_axis, curve)
-                for plane, pw in _pairs(b, bt)
-                for weight, curve in self._curves(quantity, vds, plane)
-            ))
-        target = self._threshold(vgs, vds, vsb)
+            return sum(weight * self._point(plane[k], d, dt, vgs) for k, weight in _pairs(b, bt))
+        target = self.threshold(vgs, vds, vsb)
+        if quantity == "vth":
+            return target
+        vth = self.plane("vth")
         value = 0.0
-        for plane, pw in _pairs(b, bt):
-            thresholds = self._curves("vth", vds, plane)
-            for (weight, curve), (_, vth) in zip(self._curves(quantity, vds, plane), thresholds):
-                overdrive = vgs_axis - vth
-                wanted = vgs - target
-                if not (overdrive[0] <= wanted <= overdrive[-1]):
-                    raise TableError(f"VGS = {vgs:.6g} V at VSB = {vsb:g} V needs VGS outside the table's 0 V to {vgs_axis[-1]:g} V on the VSB = {axes['vsb'][plane]:g} V plane")
-                value += pw * weight * np.interp(wanted, overdrive, curve)
-        if not np.isfinite(value):
+        for k, weight in _pairs(b, bt):
+            # equal overdrive on plane k, the threshold's slow change with VGS taken in two steps
+            shifted = vgs
+            for _ in range(2):
+                shifted = self._vgs(vgs - target + self._point(vth[k], d, dt, shifted), self.vsb_axis[k])
+            value += weight * self._point(plane[k], d, dt, shifted)
+        if not math.isfinite(value):
             raise TableError(f"{quantity} is not finite at VGS = {vgs:g} V, VDS = {vds:g} V, VSB = {vsb:g} V")
-        return float(value)
+        return value
 
-    def curve(self, quantity, vds, vsb, plane):
-        # one VSB plane of the table, over the whole VGS axis
-        return sum(weight * curve for weight, curve in self._curves(quantity, vds, plane))
+    def curve(self, quantity, vds, plane):
+        # one VSB plane of the table over the whole VGS axis
+        d, dt = _bracket(self.vds_axis, vds, "VDS", "V")
+        array = self.plane(quantity)[plane]
+        return (1 - dt) * array[d] + dt * array[d + 1]
 
 
 EXPRESSIONS = ("GM_ID", "ID_W", "GM_CGG", "GM_GDS", "VGS", "VDSAT")
@@ -462,6 +596,7 @@ class Lookup:
         self.folder = Path(folder)
         self.key = key or table_key()
         self.tables = {}
+        self.resistors = {}
 
     def table(self, kind, corner):
         if kind not in MODELS:
@@ -470,6 +605,38 @@ class Lookup:
         if (kind, corner) not in self.tables:
             self.tables[(kind, corner)] = Table(table_path(self.folder, kind, corner), self.key, kind, corner)
         return self.tables[(kind, corner)]
+
+    def resistance(self, corner, width, length, volts):
+        # an rppd of the kit at the corner's resistor corner and temperature, in ohm
+        entry = ResistorCorner(corner.res, corner.temp)
+        if entry not in self.resistors:
+            path = resistor_path(self.folder, entry)
+            if not path.is_file():
+                raise TableError(f"{path}: no rppd table at {entry.name}; run frame-sizer tables")
+            try:
+                with np.load(path) as data:
+                    stored = {name: np.array(data[name]) for name in ("key", "corner", "widths", "lengths", "volts", "resistance")}
+            except (OSError, KeyError, ValueError, zipfile.BadZipFile, EOFError) as error:
+                raise TableError(f"{path}: not a readable table ({error})") from None
+            if str(stored["key"]) != self.key:
+                raise TableError(f"{path}: swept for key {stored['key']}, the kit, ngspice and settings here give {self.key}; run frame-sizer tables")
+            shape = (len(stored["widths"]), len(stored["lengths"]), len(stored["volts"]))
+            if stored["resistance"].shape != shape or not np.all(np.isfinite(stored["resistance"])):
+                raise TableError(f"{path}: resistance has shape {stored['resistance'].shape} or values that are not finite")
+            self.resistors[entry] = stored
+        stored = self.resistors[entry]
+        inverse = [1 / float(x) for x in stored["widths"][::-1]]
+        i, t = _bracket(inverse, 1 / width, "rppd 1/W", "1/um")
+        widths = _pairs(len(inverse) - 2 - i, 1 - t)
+        lengths = _pairs(*_bracket([float(x) for x in stored["lengths"]], length, "rppd L", "um"))
+        v, vt = _bracket([float(x) for x in stored["volts"]], volts, "rppd voltage", "V")
+        # the resistance of a strip is linear in its length and nearly so in 1/W, so its conductance is not interpolated
+        value = 0.0
+        for w, a in widths:
+            for l, b in lengths:
+                for k, c in _pairs(v, vt):
+                    value += a * b * c * float(stored["resistance"][w, l, k])
+        return value
 
     def device(self, kind, corner, length, width=WIDTHS_UM[-1], fingers=1):
         return Device(self.table(kind, corner), length, width, fingers)
@@ -491,25 +658,23 @@ class Lookup:
         return result
 
     def _at_gm_id(self, device, out, names, gm_id, vds, vsb):
-        axes = device.table.axes
-        b, bt = _bracket(axes["vsb"], vsb, "VSB", "V")
+        b, bt = _bracket(device.vsb_axis, vsb, "VSB", "V")
         result = 0.0
-        for plane, pw in _pairs(b, bt):
-            corners = {quantity: device._curves(quantity, vds, plane) for quantity in names | {"gm", "ids"}}
-            for index in range(len(corners["ids"])):
-                weight = corners["ids"][index][0]
-                curves = {quantity: corners[quantity][index][1] for quantity in corners}
-                curves["vgs"] = axes["vgs"]
-                ratio = curves["gm"] / np.where(curves["ids"] > 0, curves["ids"], np.nan)
-                start, stop = _falling_branch(ratio, curves["ids"])
-                low, high = ratio[stop - 1], ratio[start]
-                if not (low <= gm_id <= high):
-                    raise TableError(
-                        f"GM_ID = {gm_id:.6g} 1/V is outside the table's {low:.4g} 1/V to {high:.4g} 1/V "
-                        f"for {MODELS[device.table.kind]} L = {device.length:g} um at VDS = {vds:g} V, VSB = {vsb:g} V"
-                    )
-                values = _combine(out, curves)
-                result += pw * weight * float(np.interp(gm_id, ratio[start:stop][::-1], values[start:stop][::-1]))
+        for plane, weight in _pairs(b, bt):
+            curves = {quantity: device.curve(quantity, vds, plane) for quantity in names | {"gm", "ids"}}
+            curves["vgs"] = device.vgs_axis
+            ids = curves["ids"]
+            with np.errstate(divide="ignore", invalid="ignore"):
+                ratio = curves["gm"] / np.where(ids > 0, ids, np.nan)
+            start, stop = _falling_branch(ratio, ids)
+            low, high = ratio[stop - 1], ratio[start]
+            if not (low <= gm_id <= high):
+                raise TableError(
+                    f"GM_ID = {gm_id:.6g} 1/V is outside the table's {low:.4g} 1/V to {high:.4g} 1/V "
+                    f"for {MODELS[device.table.kind]} L = {device.length:g} um at VDS = {vds:g} V, VSB = {device.vsb_axis[plane]:g} V"
+                )
+            values = _combine(out, curves)
+            result += weight * float(np.interp(gm_id, ratio[start:stop][::-1], values[start:stop][::-1]))
         return result
 
 
