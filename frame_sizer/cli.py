@@ -8,8 +8,18 @@ from . import netlist, opamp, runs
 
 BLOCKS = {"opamp": opamp}
 
-# agreement of the schematic simulation with each prediction, beyond which check fails
-TOLERANCE = {"ugb_mhz": ("pct", 10.0), "gain_db": ("abs", 3.0), "pm_deg": ("abs", 5.0), "vn_10k_nv": ("pct", 10.0), "idd_ua": ("pct", 2.0)}
+# agreement of the schematic simulation with the design point's prediction, beyond which check fails
+TOLERANCE = {
+    "ugb_mhz": ("pct", 10.0),
+    "gain_db": ("abs", 3.0),
+    "pm_deg": ("abs", 5.0),
+    "vn_10k_nv": ("pct", 10.0),
+    "vn_thermal_nv": ("pct", 10.0),
+    "idd_ua": ("pct", 2.0),
+    "cm_pm_deg": ("abs", 5.0),
+}
+# goals inside the tolerances, marked in the printout without failing (a figure without a goal is marked at its tolerance)
+GOAL = {"ugb_mhz": ("pct", 5.0), "vn_10k_nv": ("pct", 10.0), "vn_thermal_nv": ("pct", 10.0)}
 
 
 def _read_toml(path):
@@ -51,20 +61,46 @@ def deviation(figure, predicted, simulated):
     return predicted - simulated
 
 
+def beyond(limits, figure, predicted, simulated):
+    _, limit = limits.get(figure, TOLERANCE[figure])
+    return not abs(deviation(figure, predicted, simulated)) <= limit
+
+
 def _check(args):
     path = Path(args.design or f"designs/{args.block}.toml")
-    rows = BLOCKS[args.block].check(path, args.limits or f"signoff/{args.block}.limits.toml", args.work)
+    limits = args.limits or f"signoff/{args.block}.limits.toml"
+    BLOCKS[args.block].load(path)
+    rows, frequencies = BLOCKS[args.block].check(path, limits, _read_toml(args.basis), args.work)
+
+    def column(figure, predicted, simulated, gated):
+        unit = "%" if TOLERANCE[figure][0] == "pct" else ""
+        mark = "!" if gated and beyond(TOLERANCE, figure, predicted, simulated) else ""
+        mark = mark or ("*" if beyond(GOAL, figure, predicted, simulated) else "")
+        return f"{deviation(figure, predicted, simulated):>+9.2f} {unit:<1}{mark:<1}", bool(mark == "!")
+
     failed = 0
-    print(f"{'corner':<10} {'figure':<10} {'predicted':>10} {'simulated':>10} {'deviation':>10}")
-    for corner, figure, predicted, simulated in rows:
-        kind, limit = TOLERANCE[figure]
-        off = deviation(figure, predicted, simulated)
-        unit = " %" if kind == "pct" else ""
-        verdict = "" if abs(off) <= limit else f"  beyond {limit:g}{unit}"
-        failed += bool(verdict)
-        print(f"{corner:<10} {figure:<10} {predicted:>10.4g} {simulated:>10.4g} {off:>+8.2f}{unit:<2}{verdict}")
+    print(f"{'corner':<10} {'figure':<14} {'tables':>10} {'op-point':>10} {'schematic':>10} "
+          f"{'tables dev':>12} {'op-point dev':>12}")
+    for row in rows:
+        tables, gate = column(row.figure, row.tables, row.schematic, True)
+        live, _ = column(row.figure, row.op_point, row.schematic, False)
+        failed += gate
+        print(f"{row.corner:<10} {row.figure:<14} {row.tables:>10.4g} {row.op_point:>10.4g} {row.schematic:>10.4g} "
+              f"{tables:>12} {live:>12}")
+    for corner, frequency in frequencies.items():
+        print(f"vn_thermal_nv at {corner}: .noise at {frequency / 1e3:g} kHz, where the predicted flicker is at most "
+              f"{100 * BLOCKS[args.block].FLICKER_SHARE:g} % of the thermal power")
+    print("tolerances on the tables column: " + ", ".join(_limit(figure, value) for figure, value in TOLERANCE.items()))
+    print("goals on both columns: " + ", ".join(_limit(figure, value) for figure, value in GOAL.items())
+          + ", every other figure its tolerance")
+    print("! marks a tables deviation beyond its tolerance, which fails the check, and * a deviation beyond its goal")
     if failed:
-        raise RuntimeError(f"{failed} predictions disagree with the schematic simulation")
+        raise RuntimeError(f"{failed} predictions of the design point disagree with the schematic simulation")
+
+
+def _limit(figure, value):
+    kind, limit = value
+    return f"{figure} {limit:g}{' %' if kind == 'pct' else ''}"
 
 
 def _layout(args):
@@ -103,6 +139,7 @@ def main(argv=None):
     command.add_argument("block", choices=BLOCKS)
     command.add_argument("--design", help="design point (default designs/BLOCK.toml)")
     command.add_argument("--limits", help="limits file with the corners (default signoff/BLOCK.limits.toml)")
+    command.add_argument("--basis", default="specs/basis.toml")
     command.add_argument("--work", default="build/runs/check")
     command.set_defaults(run=_check)
 

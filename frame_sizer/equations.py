@@ -1,6 +1,7 @@
 import math
 
 BOLTZMANN = 1.380649e-23
+ELEMENTARY_CHARGE = 1.602176634e-19
 # effective wiring of a node: wiring less the junction area that the layout shares, fitted so that the
 # predicted phase margins meet those extracted from the first layout of this design point
 WIRING_BASE_F = 20e-15
@@ -60,6 +61,61 @@ def dynamics(g, gm1, gm6, g_p_node, load_f, wiring):
     return wt, phase, c_out, p_node, mirror
 
 
+def output_resistance(g, side):
+    # the cascoded sink and source of one output in parallel, each device below its cascode beside its neighbour
+    sink, fixed, cascode_n = f"M6_{side}", f"M9_{side}", f"M6C_{side}"
+    source, standing, cascode_p = f"M8_{side}", f"M10_{side}", f"M8C_{side}"
+    r_below_n = 1 / (g(sink, "gds") + g(fixed, "gds"))
+    r_below_p = 1 / (g(source, "gds") + g(standing, "gds"))
+    r_n = r_below_n * (1 + (g(cascode_n, "gm") + g(cascode_n, "gmb")) / g(cascode_n, "gds")) + 1 / g(cascode_n, "gds")
+    r_p = r_below_p * (1 + g(cascode_p, "gm") / g(cascode_p, "gds")) + 1 / g(cascode_p, "gds")
+    return r_n * r_p / (r_n + r_p)
+
+
+def unity_crossing(gain, poles, steps=200):
+    # |T| falls monotonically, and |T| < gain pmin / w bounds the crossing from above
+    if not gain > 1:
+        return math.nan
+    low, high = min(poles) * 1e-12, gain * min(poles)
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        magnitude = gain / math.prod(math.hypot(1, middle / pole) for pole in poles)
+        low, high = (middle, high) if magnitude > 1 else (low, middle)
+    return math.sqrt(low * high)
+
+
+def common_mode_loop(g, load_f, r_outputs):
+    # sense branch current per volt of output common mode, MC3 and MC4 in triode below the MC2 cascode
+    gm_sense = g("MC3", "gm") + g("MC4", "gm")
+    g_sense = g("MC3", "gds") + g("MC4", "gds")
+    g_cascode = g("MC2", "gm") + g("MC2", "gmb") + g("MC2", "gds")
+    g_diode = g("MC1", "gm") + g("MC1", "gds")
+    detector = gm_sense * g_cascode / (g_cascode + g_sense * (1 + g("MC2", "gds") / g_diode))
+
+    # CP1 to CMG through MC9, CMG held by the MC10 diode and the drains beside it
+    mirror = g("MC9", "gm") / g_diode
+    g_gate = g("MC10", "gm") + g("MC10", "gds") + g("MC9", "gds") + g("MC13", "gds") + g("MC14", "gds")
+    gm9 = g("M9_1", "gm") + g("M9_2", "gm")
+
+    # the common mode sees both outputs in parallel, and the M9 current reaches them through the N nodes
+    g_outputs = sum(1 / r for r in r_outputs)
+    c_outputs = 2 * load_f + g.node_capacitance("OUTP") + g.node_capacitance("OUTN")
+    g_n = sum(g(f"M6C_{side}", "gm") + g(f"M6C_{side}", "gmb") for side in (1, 2))
+    c_n = g.node_capacitance("N1") + g.node_capacitance("N2")
+
+    gain = detector * mirror * gm9 / (g_gate * g_outputs)
+    poles = {
+        "outputs": g_outputs / c_outputs,
+        "xs": (g_cascode + g_sense) / g.node_capacitance("XS"),
+        "cp1": g_diode / g.node_capacitance("CP1"),
+        "cmg": g_gate / g.node_capacitance("CMG"),
+        "n": g_n / c_n,
+    }
+    unity = unity_crossing(gain, poles.values())
+    margin = 180 - sum(math.degrees(math.atan(unity / pole)) for pole in poles.values())
+    return {"gain": gain, "unity": unity, "margin": margin, "poles": poles, "detector": detector, "gm9": gm9}
+
+
 def predict(design, op, corner, load_f):
     g = Totals(design, op)
     kt4 = 4 * BOLTZMANN * (corner.temp + 273.15)
@@ -75,13 +131,9 @@ def predict(design, op, corner, load_f):
     wt, phase, c_out, p_node, mirror = dynamics(g, gm1, gm6, g_p_node, load_f, wiring=True)
     wt_schematic, phase_schematic, *_ = dynamics(g, gm1, gm6, g_p_node, load_f, wiring=False)
 
-    # cascoded output resistances, each device below its cascode in parallel with its neighbour
-    r_below_n = 1 / (g("M6_1", "gds") + g("M9_1", "gds"))
-    r_below_p = 1 / (g("M8_1", "gds") + g("M10_1", "gds"))
-    r_n = r_below_n * (1 + (g("M6C_1", "gm") + g("M6C_1", "gmb")) / g("M6C_1", "gds")) + 1 / g("M6C_1", "gds")
-    r_p = r_below_p * (1 + g("M8C_1", "gm") / g("M8C_1", "gds")) + 1 / g("M8C_1", "gds")
-    r_out = r_n * r_p / (r_n + r_p)
+    r_out = output_resistance(g, 1)
     gain = apre * 2 * gm6 * r_out
+    loop = common_mode_loop(g, load_f, (r_out, output_resistance(g, 2)))
 
     # noise currents referred to the differential input, common-mode sources drop out by symmetry
     def current_noise(name, f):
@@ -117,6 +169,10 @@ def predict(design, op, corner, load_f):
     current_ratio = g("M3", "ids") / g("M6_1", "ids")
     slew = 2 * (tail - bleed) / (current_ratio * c_out)
 
+    # noise efficiency factor of the white floor, Itot the supply current
+    thermal_voltage = BOLTZMANN * (corner.temp + 273.15) / ELEMENTARY_CHARGE
+    nef = math.sqrt(thermal) * math.sqrt(2 * op["idd"] / (math.pi * thermal_voltage * kt4))
+
     prediction = {
         "ugb_mhz": wt / (2 * math.pi) / 1e6,
         "wt_mrad_s": wt / 1e6,
@@ -140,5 +196,12 @@ def predict(design, op, corner, load_f):
         "mirror_pole_mrad_s": mirror / 1e6,
         "m9_ua": g("M9_1", "ids") * 1e6,
         "gamma_input_pair": g("M1", "sid") / (kt4 * gm1),
+        "nef": nef,
+        "cm_loop_gain_db": 20 * math.log10(loop["gain"]) if loop["gain"] > 0 else math.nan,
+        "cm_ugb_mhz": loop["unity"] / (2 * math.pi) / 1e6,
+        "cm_pm_deg": loop["margin"],
+        "cm_detector_gm_us": loop["detector"] * 1e6,
+        "cm_m9_gm_us": loop["gm9"] * 1e6,
+        **{f"cm_pole_{node}_mrad_s": pole / 1e6 for node, pole in loop["poles"].items()},
     }
     return prediction, groups

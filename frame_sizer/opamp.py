@@ -1,4 +1,9 @@
 import math
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import design as design_module
@@ -13,7 +18,7 @@ DEVICES = (
     "MB1", "MB2", "RB", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MB9", "MB10", "MB11",
 )
 QUANTITIES = ("ids", "gm", "gds", "gmb", "vgs", "vds", "vdss", "cgg", "cgs", "cdg", "cdd", "cgsol", "cgdol", "cjd", "cjs", "sid", "sfl")
-NODES = ("OUTP", "OUTN", "P1", "P2", "TAIL", "N1", "Q1", "G7_1", "CMG", "PB", "NB", "VCN", "VCP", "VBX")
+NODES = ("OUTP", "OUTN", "P1", "P2", "TAIL", "N1", "Q1", "G7_1", "CMG", "PB", "NB", "VCN", "VCP", "VBX", "XS", "CP1", "CR")
 
 
 
@@ -136,12 +141,40 @@ def render(design, source, results):
     return "\n".join(lines).rstrip() + "\n"
 
 
-CHECKED = ("ugb_mhz", "gain_db", "pm_deg", "vn_10k_nv", "idd_ua")
+CHECKED = ("ugb_mhz", "gain_db", "pm_deg", "vn_10k_nv", "vn_thermal_nv", "idd_ua", "cm_pm_deg")
 # the schematic carries no wiring, so it is held to the predictions without the wiring estimate
 SCHEMATIC_KEY = {"ugb_mhz": "ugb_schematic_mhz", "pm_deg": "pm_schematic_deg"}
+BENCHES = Path(__file__).resolve().parents[1] / "benches" / "opamp"
+CHECK_BENCHES = ("op", "small_signal", "cmloop")
+# the thermal floor is simulated where the predicted flicker power is at most this share of the thermal power
+FLICKER_SHARE = 0.02
 
 
-def small_signal_control():
+@dataclass(frozen=True)
+class Row:
+    corner: str
+    figure: str
+    tables: float
+    op_point: float
+    schematic: float
+
+
+def thermal_frequency(prediction):
+    flicker, thermal = prediction["vn_flicker_10k_nv"], prediction["vn_thermal_nv"]
+    if not (flicker > 0 and thermal > 0 and math.isfinite(flicker * thermal)):
+        raise design_module.DesignError(
+            f"no thermal noise frequency from vn_flicker_10k_nv {flicker} and vn_thermal_nv {thermal}"
+        )
+    # the smaller exponent falls slowest, so its frequency holds for both kinds of device
+    exponent = min(equations.FLICKER_EXPONENT.values())
+    frequency = equations.SPOT_HZ * (flicker**2 / (FLICKER_SHARE * thermal**2)) ** (1 / exponent)
+
+    # rounded up to three significant digits
+    step = 10 ** (math.floor(math.log10(frequency)) - 2)
+    return math.ceil(frequency / step) * step
+
+
+def small_signal_control(thermal_hz):
     return [
         "op",
         "echo idd_ua = $&i(vdd)",
@@ -158,41 +191,113 @@ def small_signal_control():
         "setplot noise1",
         "let spot = inoise_spectrum[0]",
         "echo vn_10k_nv = $&spot",
+        # a second noise analysis writes the plots noise3 and noise4
+        f"noise v(outp,outn) vsig lin 2 {thermal_hz:.6g} {thermal_hz * 1.001:.6g}",
+        "setplot noise3",
+        "let floor = inoise_spectrum[0]",
+        "let floor_hz = frequency[0]",
+        "echo vn_thermal_nv = $&floor",
+        "echo thermal_hz = $&floor_hz",
     ]
 
 
-def simulate(design, corner, folder):
-    figures = runs.run_deck(bench(design, corner, small_signal_control()), folder, CHECKED)
+def simulate(design, corner, folder, thermal_hz):
+    expect = ("ugb_mhz", "gain_db", "pm_deg", "vn_10k_nv", "vn_thermal_nv", "thermal_hz", "idd_ua")
+    figures = runs.run_deck(bench(design, corner, small_signal_control(thermal_hz)), folder, expect)
+    if not math.isclose(figures["thermal_hz"], float(f"{thermal_hz:.6g}"), rel_tol=1e-6):
+        raise runs.RunError(
+            f"ngspice in {folder} ran the thermal noise at {figures['thermal_hz']:g} Hz, not {thermal_hz:g} Hz"
+        )
     return {
         "ugb_mhz": figures["ugb_mhz"] / 1e6,
         "gain_db": figures["gain_db"],
         "pm_deg": 180 + figures["pm_deg"],
         "vn_10k_nv": figures["vn_10k_nv"] * 1e9,
+        "vn_thermal_nv": figures["vn_thermal_nv"] * 1e9,
         "idd_ua": -figures["idd_ua"] * 1e6,
     }
 
 
-def check(path, limits, work):
-    design = load(path)
+def corner_header(corner):
+    lines = [f"* {corner.name}", *corner.library_lines(), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate_cmloop(design, corner, folder):
+    # probe.py takes its netlist, corner header and run folder from the environment, as a signoff bench command does
+    folder = Path(folder).resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    root = runs.kit_root()
+    shutil.copy(root / Path(*runs.MODEL_DIR) / ".spiceinit", folder / ".spiceinit")
+    (folder / "cells.spice").write_text(netlist.write_plain(design, design.path))
+    (folder / "header.spice").write_text(corner_header(corner))
+    environment = dict(
+        os.environ,
+        SIGNOFF_DIR=str(folder),
+        SIGNOFF_NETLIST=str(folder / "cells.spice"),
+        SIGNOFF_HEADER=str(folder / "header.spice"),
+        PDK=runs.KIT,
+        PDK_ROOT=str(root.parent),
+        OMP_NUM_THREADS="1",
+    )
+    command = [sys.executable, str(BENCHES / "probe.py"), str(BENCHES / "cmloop.sp"), "pm_deg"]
+    done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
+    if done.returncode:
+        reason = (done.stderr.strip().splitlines() or [f"exit {done.returncode}"])[-1]
+        raise runs.RunError(f"cmloop bench failed in {folder}: {reason}")
+    figures = runs.parse_figures(done.stdout)
+    if not math.isfinite(figures.get("pm_deg", math.nan)):
+        raise runs.RunError(f"cmloop bench in {folder} printed no pm_deg")
+    return {"cm_pm_deg": figures["pm_deg"]}
+
+
+def _predictions(path, design, selected):
     predictions = design.tables.get("prediction")
     if not isinstance(predictions, dict):
         raise design_module.DesignError(f"{path}: holds no [prediction.CORNER] tables")
-    selected = runs.corners(limits)
-    missing = [corner.name for corner in selected if corner.name not in predictions]
+    missing = [corner.name for corner in selected if not isinstance(predictions.get(corner.name), dict)]
     if missing:
         raise design_module.DesignError(f"{path}: no prediction for {', '.join(missing)}")
+    keys = [SCHEMATIC_KEY.get(figure, figure) for figure in CHECKED] + ["vn_flicker_10k_nv"]
+    for corner in selected:
+        for key in keys:
+            value = predictions[corner.name].get(key)
+            if value is None:
+                raise design_module.DesignError(f"{path}: prediction.{corner.name} has no {key}")
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise design_module.DesignError(f"{path}: prediction.{corner.name}.{key} is {value!r}, not a number")
+    return predictions
 
-    def one(corner):
-        return corner.name, simulate(design, corner, Path(work) / corner.name)
+
+def check(path, limits, basis, work):
+    design = load(path)
+    selected = runs.corners(limits)
+    predictions = _predictions(path, design, selected)
+    load_f = basis["opamp"]["load_pf"] * 1e-12
+    frequencies = {corner.name: thermal_frequency(predictions[corner.name]) for corner in selected}
+
+    def one(task):
+        corner, kind = task
+        folder = Path(work) / corner.name / kind
+        if kind == "op":
+            return operating_point(design, corner, folder)
+        if kind == "small_signal":
+            return simulate(design, corner, folder, frequencies[corner.name])
+        return simulate_cmloop(design, corner, folder)
+
+    tasks = [(corner, kind) for corner in selected for kind in CHECK_BENCHES]
+    results = {(corner.name, kind): result for (corner, kind), result in zip(tasks, runs.pool_map(one, tasks))}
 
     rows = []
-    for corner, simulated in runs.pool_map(one, selected):
+    for corner in selected:
+        live, _ = equations.predict(design, results[(corner.name, "op")], corner, load_f)
+        schematic = results[(corner.name, "small_signal")] | results[(corner.name, "cmloop")]
         for figure in CHECKED:
             key = SCHEMATIC_KEY.get(figure, figure)
-            if key not in predictions[corner]:
-                raise design_module.DesignError(f"{path}: prediction.{corner} has no {key}")
-            rows.append((corner, figure, float(predictions[corner][key]), simulated[figure]))
-    return rows
+            rows.append(Row(corner.name, figure, float(predictions[corner.name][key]), live[key], schematic[figure]))
+    return rows, frequencies
 
 
 def point(source, limits, basis, work):

@@ -96,6 +96,105 @@ def test_pmos_flicker_uses_the_kit_exponent():
     assert prediction["vn_10k_nv"] == pytest.approx(expected, rel=1e-9)
 
 
+def node_capacitance(point, op, net, pins):
+    # wiring of every listed pin on the net (a diode's width counts at its gate and at its drain) and the device charges
+    widths = sum(point.device(name).w * point.device(name).count for name in pins)
+    return equations.WIRING_BASE_F + equations.WIRING_PER_UM_F * widths + sum_caps(point, op, net)
+
+
+def test_common_mode_loop_by_hand():
+    point = opamp.load(HAND)
+    output_stage = {}
+    for side in (1, 2):
+        output_stage.update({f"M6_{side}__gds": 1e-9, f"M9_{side}__gds": 1e-9, f"M8_{side}__gds": 1e-9,
+                             f"M10_{side}__gds": 1e-9, f"M6C_{side}__gds": 1e-6, f"M8C_{side}__gds": 1e-6})
+    op = flat_op(
+        point,
+        MC3__gm=10e-6, MC4__gm=10e-6, MC3__gds=20e-6, MC4__gds=20e-6, MC3__cjd=0.1e-12, MC4__cjd=0.1e-12,
+        MC2__gm=100e-6, MC2__gmb=20e-6,
+        MC1__gm=50e-6, MC1__cgg=1e-12, MC9__gm=25e-6,
+        MC10__gm=5e-6,
+        M9_1__gm=3e-6, M9_2__gm=1e-6, M9_1__cgg=0.5e-12, M9_2__cgg=0.5e-12,
+        **output_stage,
+    )
+    prediction, _ = equations.predict(point, op, TT, 5e-12)
+
+    # MC3 and MC4 give 20 uS into XS, where their 40 uS of channel conductance shares the current with MC2 (120 uS)
+    g_diode = 50e-6 + 1e-12
+    g_cascode = 120e-6 + 1e-12
+    detector = 20e-6 * g_cascode / (g_cascode + 40e-6 * (1 + 1e-12 / g_diode))
+    assert detector == pytest.approx(15e-6, rel=1e-6)
+    assert prediction["cm_detector_gm_us"] == pytest.approx(detector * 1e6, rel=1e-9)
+    assert prediction["cm_m9_gm_us"] == pytest.approx(4.0, rel=1e-9)
+
+    # MC9 at half of MC1 into the MC10 diode (5 uS and four drains of 1 pS), 4 uS of M9 into both outputs, each
+    # side an nmos and a pmos half in parallel, each half 500 Mohm below a cascode with gm = gds = 1 uS
+    mirror = 25e-6 / g_diode
+    g_gate = 5e-6 + 4e-12
+    r_cascoded = 5e8 * (1 + 1e-6 / 1e-6) + 1 / 1e-6
+    r_side = r_cascoded / 2
+    g_outputs = 2 / r_side
+    gain = detector * mirror * 4e-6 / (g_gate * g_outputs)
+    assert r_side == pytest.approx(5.005e8, rel=1e-12)
+    assert gain == pytest.approx(1500.0, rel=1e-3)
+    assert prediction["cm_loop_gain_db"] == pytest.approx(20 * math.log10(gain), rel=1e-9)
+
+    outp = node_capacitance(point, op, "OUTP", ("M6C_1", "M8C_1", "MC3"))
+    outn = node_capacitance(point, op, "OUTN", ("M6C_2", "M8C_2", "MC4"))
+    xs = node_capacitance(point, op, "XS", ("MC2", "MC3", "MC4"))
+    cp1 = node_capacitance(point, op, "CP1", ("MC1", "MC1", "MC2", "MC9"))
+    cmg = node_capacitance(point, op, "CMG", ("M9_1", "M9_2", "MC9", "MC10", "MC10", "MC13", "MC14"))
+    n = sum(node_capacitance(point, op, f"N{side}", (f"M6_{side}", f"M6C_{side}", f"M9_{side}")) for side in (1, 2))
+    poles = {
+        "outputs": g_outputs / (10e-12 + outp + outn),
+        "xs": (g_cascode + 40e-6) / xs,
+        "cp1": g_diode / cp1,
+        "cmg": g_gate / cmg,
+        "n": 2e-6 / n,
+    }
+    assert poles["cmg"] == pytest.approx(4.8e6, rel=0.05)
+    for node, pole in poles.items():
+        assert prediction[f"cm_pole_{node}_mrad_s"] == pytest.approx(pole / 1e6, rel=1e-9), node
+
+    # at the unity-gain frequency the loop gain is 1, and the margin is 180 deg less the phase of every pole
+    unity = prediction["cm_ugb_mhz"] * 2e6 * math.pi
+    assert unity == pytest.approx(6e5, rel=0.05)
+    magnitude = gain / math.prod(math.hypot(1, unity / pole) for pole in poles.values())
+    assert magnitude == pytest.approx(1.0, rel=1e-9)
+    margin = 180 - sum(math.degrees(math.atan(unity / pole)) for pole in poles.values())
+    assert prediction["cm_pm_deg"] == pytest.approx(margin, rel=1e-9)
+    assert 75 < margin < 85
+
+
+def two_pole_unity(gain, pole_1, pole_2):
+    a, b, c = 1 / (pole_1 * pole_2) ** 2, 1 / pole_1**2 + 1 / pole_2**2, 1 - gain**2
+    return math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+
+
+@pytest.mark.parametrize("poles", [(1.0, 30.0), (30.0, 1.0)])
+def test_unity_crossing_of_two_poles_in_either_order(poles):
+    assert equations.unity_crossing(100.0, poles) == pytest.approx(two_pole_unity(100.0, 1.0, 30.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("gain", [1.0, 0.5, 0.0, -3.0, math.nan])
+def test_loop_below_unity_has_no_crossing(gain):
+    assert math.isnan(equations.unity_crossing(gain, (1.0, 30.0)))
+
+
+def test_noise_efficiency_factor_by_hand():
+    point = opamp.load(HAND)
+    count1 = point.device("M1").count
+    op = flat_op(point, M1__gm=1e-3 / count1, M1__sid=4e-24 / count1, M2__sid=4e-24 / count1)
+    for device in point.devices:
+        if device.kind != "rppd" and device.name not in ("M1", "M2"):
+            op["devices"][device.name]["sid"] = 0.0
+    prediction, _ = equations.predict(point, op, TT, 5e-12)
+
+    # 2.828 nV/rtHz and 250 uA at 300.15 K, where UT is 25.865 mV and 4kT is 1.6576e-20 J
+    assert prediction["vn_thermal_nv"] == pytest.approx(2.8284, rel=1e-4)
+    assert prediction["nef"] == pytest.approx(1.7233, rel=1e-4)
+
+
 @pytest.mark.parametrize(
     "figure, predicted, simulated, passes",
     [
@@ -112,21 +211,80 @@ def test_pmos_flicker_uses_the_kit_exponent():
         ("vn_10k_nv", 16.49, 15.0, True),
         ("vn_10k_nv", 16.51, 15.0, False),
         ("vn_10k_nv", 13.49, 15.0, False),
+        ("vn_thermal_nv", 8.799, 8.0, True),
+        ("vn_thermal_nv", 8.801, 8.0, False),
+        ("vn_thermal_nv", 7.201, 8.0, True),
+        ("vn_thermal_nv", 7.199, 8.0, False),
         ("idd_ua", 254.99, 250.0, True),
         ("idd_ua", 255.01, 250.0, False),
         ("idd_ua", 244.99, 250.0, False),
+        ("cm_pm_deg", 84.99, 80.0, True),
+        ("cm_pm_deg", 85.01, 80.0, False),
+        ("cm_pm_deg", 75.01, 80.0, True),
+        ("cm_pm_deg", 74.99, 80.0, False),
+        ("cm_pm_deg", math.nan, 80.0, False),
     ],
 )
 def test_check_tolerance_just_inside_and_past(figure, predicted, simulated, passes):
     _, limit = cli.TOLERANCE[figure]
     assert (abs(cli.deviation(figure, predicted, simulated)) <= limit) is passes
+    assert cli.beyond(cli.TOLERANCE, figure, predicted, simulated) is not passes
+
+
+@pytest.mark.parametrize(
+    "figure, predicted, simulated, inside",
+    [
+        ("ugb_mhz", 2.0999, 2.0, True),
+        ("ugb_mhz", 2.1001, 2.0, False),
+        ("ugb_mhz", 1.9001, 2.0, True),
+        ("ugb_mhz", 1.8999, 2.0, False),
+        ("vn_10k_nv", 16.49, 15.0, True),
+        ("vn_10k_nv", 16.51, 15.0, False),
+        ("vn_thermal_nv", 7.201, 8.0, True),
+        ("vn_thermal_nv", 7.199, 8.0, False),
+        ("gain_db", 102.99, 100.0, True),
+        ("gain_db", 103.01, 100.0, False),
+        ("ugb_mhz", math.nan, 2.0, False),
+    ],
+)
+def test_check_goal_just_inside_and_past(figure, predicted, simulated, inside):
+    assert cli.beyond(cli.GOAL, figure, predicted, simulated) is not inside
+
+
+def test_every_checked_figure_has_a_tolerance():
+    assert set(cli.TOLERANCE) == set(opamp.CHECKED)
+    assert set(cli.GOAL) <= set(cli.TOLERANCE)
+
+
+@pytest.mark.parametrize("exponents", [{"nmos": 1.0, "pmos": 1.152}, {"nmos": 1.152, "pmos": 1.0}])
+def test_thermal_frequency_follows_the_smaller_flicker_exponent(monkeypatch, exponents):
+    # flicker of 8 nV and thermal of 4 nV at 10 kHz give 64 / (0.02 x 16) = 200, so 2 MHz with the exponent 1
+    monkeypatch.setattr(equations, "FLICKER_EXPONENT", exponents)
+    frequency = opamp.thermal_frequency({"vn_flicker_10k_nv": 8.0, "vn_thermal_nv": 4.0})
+    assert frequency == pytest.approx(2e6, rel=1e-9)
+
+
+def test_thermal_frequency_rounds_up():
+    frequency = opamp.thermal_frequency({"vn_flicker_10k_nv": 8.835, "vn_thermal_nv": 8.183})
+    assert frequency == pytest.approx(583e3, rel=1e-9)
+    assert 8.835**2 * 1e4 / frequency < 0.02 * 8.183**2
+
+
+@pytest.mark.parametrize("flicker, thermal", [(0.0, 8.0), (8.0, 0.0), (-1.0, 8.0), (8.0, -1.0), (math.nan, 8.0), (math.inf, 8.0)])
+def test_thermal_frequency_fails_without_noise(flicker, thermal):
+    with pytest.raises(design.DesignError, match="no thermal noise frequency"):
+        opamp.thermal_frequency({"vn_flicker_10k_nv": flicker, "vn_thermal_nv": thermal})
+
+
+def basis():
+    return cli._read_toml("specs/basis.toml")
 
 
 def test_check_fails_without_predictions(tmp_path):
     path = tmp_path / "point.toml"
     path.write_text(open(HAND).read())
     with pytest.raises(design.DesignError, match="no \\[prediction.CORNER\\]"):
-        opamp.check(path, LIMITS, tmp_path / "work")
+        opamp.check(path, LIMITS, basis(), tmp_path / "work")
 
 
 def test_check_fails_on_a_missing_corner(tmp_path):
@@ -134,19 +292,103 @@ def test_check_fails_on_a_missing_corner(tmp_path):
     path = tmp_path / "point.toml"
     path.write_text(text)
     with pytest.raises(design.DesignError, match="no prediction for fast_slow"):
-        opamp.check(path, LIMITS, tmp_path / "work")
+        opamp.check(path, LIMITS, basis(), tmp_path / "work")
+
+
+def edited_prediction(tmp_path, corner, key, line):
+    head, rest = open("designs/opamp.toml").read().split(f"[prediction.{corner}]\n")
+    table, tail = rest.split("\n\n", 1)
+    lines = [entry for entry in table.splitlines() if not entry.startswith(f"{key} = ")]
+    assert len(lines) == len(table.splitlines()) - 1
+    path = tmp_path / "point.toml"
+    path.write_text(head + f"[prediction.{corner}]\n" + "\n".join(lines + ([line] if line else [])) + "\n\n" + tail)
+    return path
+
+
+@pytest.mark.parametrize("key", ["cm_pm_deg", "vn_thermal_nv", "vn_flicker_10k_nv", "ugb_schematic_mhz", "idd_ua"])
+def test_check_fails_on_a_missing_prediction_key(tmp_path, key):
+    path = edited_prediction(tmp_path, "slow_fast", key, None)
+    with pytest.raises(design.DesignError, match=f"prediction.slow_fast has no {key}$"):
+        opamp.check(path, LIMITS, basis(), tmp_path / "work")
+    assert not (tmp_path / "work").exists()
+
+
+@pytest.mark.parametrize("line", ['cm_pm_deg = "89"', "cm_pm_deg = true", "cm_pm_deg = [89.0]"])
+def test_check_fails_on_a_garbled_prediction(tmp_path, line):
+    path = edited_prediction(tmp_path, "tt", "cm_pm_deg", line)
+    with pytest.raises(design.DesignError, match="prediction.tt.cm_pm_deg is .*, not a number"):
+        opamp.check(path, LIMITS, basis(), tmp_path / "work")
+
+
+def test_cmloop_fails_when_the_sinks_are_not_found(tmp_path):
+    text = open("designs/opamp.toml").read()
+    marker = 'pins = { d = "N1", g = "CMG", s = "VSS", b = "VSS" }'
+    assert text.count(marker) == 1
+    path = tmp_path / "point.toml"
+    path.write_text(text.replace(marker, marker.replace('"CMG"', '"CMX"')))
+    with pytest.raises(runs.RunError, match="cmloop bench failed in .*M9 is not found"):
+        opamp.simulate_cmloop(opamp.load(path), TT, tmp_path / "cmloop")
+
+
+def fake_check(rows):
+    def check(path, limits, basis, work):
+        return [opamp.Row(*row) for row in rows], {"tt": 583e3}
+    return check
+
+
+def test_check_printout_of_the_new_figures(monkeypatch, capsys):
+    rows = [
+        ("tt", "ugb_mhz", 2.0, 2.11, 2.0),
+        ("tt", "vn_thermal_nv", 8.0, 8.1, 8.2),
+        ("tt", "cm_pm_deg", 89.4, 89.4, 89.3),
+    ]
+    monkeypatch.setattr(opamp, "check", fake_check(rows))
+    assert cli.main(["check", "opamp"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    header = out[0].split()
+    assert header == ["corner", "figure", "tables", "op-point", "schematic", "tables", "dev", "op-point", "dev"]
+    assert out[1].split() == ["tt", "ugb_mhz", "2", "2.11", "2", "+0.00", "%", "+5.50", "%*"]
+    assert out[2].split() == ["tt", "vn_thermal_nv", "8", "8.1", "8.2", "-2.44", "%", "-1.22", "%"]
+    assert out[3].split() == ["tt", "cm_pm_deg", "89.4", "89.4", "89.3", "+0.10", "+0.10"]
+    assert "vn_thermal_nv at tt: .noise at 583 kHz" in out[4]
+
+
+@pytest.mark.parametrize(
+    "row, status",
+    [
+        (("tt", "cm_pm_deg", 84.9, 80.0, 80.0), 0),
+        (("tt", "cm_pm_deg", 85.1, 80.0, 80.0), 1),
+        (("tt", "cm_pm_deg", 80.0, 85.1, 80.0), 0),
+        (("tt", "vn_thermal_nv", 8.0, 9.0, 8.0), 0),
+        (("tt", "vn_thermal_nv", 9.0, 8.0, 8.0), 1),
+        (("tt", "ugb_mhz", 2.0, math.nan, 2.0), 0),
+        (("tt", "ugb_mhz", math.nan, 2.0, 2.0), 1),
+    ],
+)
+def test_check_gates_the_tables_column_alone(monkeypatch, capsys, row, status):
+    monkeypatch.setattr(opamp, "check", fake_check([row]))
+    assert cli.main(["check", "opamp"]) == status
+    captured = capsys.readouterr()
+    line = captured.out.splitlines()[1]
+    assert ("!" in line) is bool(status)
+    if status:
+        assert "1 predictions of the design point disagree" in captured.err
+    elif row[3] != row[4]:
+        assert line.endswith("*")
 
 
 def test_predictions_agree_with_a_second_simulation(tmp_path):
-    # one corner of the committed design point against .ac and .noise on its schematic
+    # one corner of the committed design point against .op, .ac, .noise and the cmloop bench on its schematic
     limits = tmp_path / "limits.toml"
     text = open(LIMITS).read()
     limits.write_text(text.split("[[corner]]\nname = \"slow_hot\"")[0].split("[[spec]]")[0])
-    rows = opamp.check("designs/opamp.toml", limits, tmp_path / "work")
-    assert {row[1] for row in rows} == set(opamp.CHECKED)
-    for corner, figure, predicted, simulated in rows:
-        _, limit = cli.TOLERANCE[figure]
-        assert abs(cli.deviation(figure, predicted, simulated)) <= limit, (corner, figure, predicted, simulated)
+    rows, frequencies = opamp.check("designs/opamp.toml", limits, basis(), tmp_path / "work")
+    assert [row.figure for row in rows] == list(opamp.CHECKED)
+    assert list(frequencies) == ["tt"]
+    assert sorted(path.name for path in (tmp_path / "work" / "tt").iterdir()) == sorted(opamp.CHECK_BENCHES)
+    for row in rows:
+        assert not cli.beyond(cli.TOLERANCE, row.figure, row.tables, row.schematic), row
+        assert not cli.beyond(cli.TOLERANCE, row.figure, row.op_point, row.schematic), row
 
 
 def test_committed_design_point_is_current(tmp_path):
