@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 SIZER := $(PY) -m frame_sizer.cli
 BLOCKS := opamp
 
-.PHONY: all venvs test views build build-views antenna signoff pending ci clean
+.PHONY: all venvs tables test views build build-views antenna signoff pending ci clean
 
 all: venvs
 
@@ -22,21 +22,25 @@ $(VENV_HDL21)/.done:
 	$(VENV_HDL21)/bin/pip install --quiet hdl21==7.0.0 ihp-hdl21==7.0.0
 	touch $@
 
-test: venvs
+# gm/ID tables under build/tables, swept again only when the kit, ngspice or the grid change
+tables: venvs
+	$(SIZER) tables
+
+test: venvs tables
 	$(PY) -m pytest -q
 
 # committed views, regenerated only on request and never in CI
-views: venvs
+views: venvs tables
 	$(foreach block,$(BLOCKS),$(SIZER) point $(block) &&) true
 	$(foreach block,$(BLOCKS),$(SIZER) netlist $(block) --writer hdl21 &&) true
 
 # built views, from the committed design points
-build-views: venvs
+build-views: venvs tables
 	$(foreach block,$(BLOCKS),$(SIZER) netlist $(block) --writer hdl21 --out build/cells/$(block).spice &&) true
 	$(foreach block,$(BLOCKS),$(SIZER) layout $(block) &&) true
 
-build: build-views
-	$(foreach block,$(BLOCKS),$(SIZER) point $(block) --out build/designs/$(block).toml --work build/runs/point-$(block) &&) true
+build: build-views tables
+	$(foreach block,$(BLOCKS),$(SIZER) point $(block) --out build/designs/$(block).toml &&) true
 	$(foreach block,$(BLOCKS),$(SIZER) check $(block) --work build/runs/check-$(block) &&) true
 
 # the kit's antenna deck, which signoff does not run

@@ -53,7 +53,7 @@ def _netlist(args):
 def _point(args):
     source = Path(args.source or f"specs/{args.block}_hand.toml")
     limits = args.limits or f"signoff/{args.block}.limits.toml"
-    text = BLOCKS[args.block].point(source, limits, _read_toml(args.basis), args.work)
+    text = BLOCKS[args.block].point(source, limits, _read_toml(args.basis), args.tables)
     out = Path(args.out or f"designs/{args.block}.toml")
     netlist.write(out, text)
     print(f"wrote {out}")
@@ -137,13 +137,13 @@ def main(argv=None):
     command.add_argument("--workers", type=int, help="parallel ngspice runs (default one per available core)")
     command.set_defaults(run=_tables)
 
-    command = commands.add_parser("point", help="evaluate a hand-sized design point at every corner")
+    command = commands.add_parser("point", help="evaluate a hand-sized design point at every corner from the gm/ID tables")
     command.add_argument("block", choices=BLOCKS)
     command.add_argument("--source", help="hand sizes (default specs/BLOCK_hand.toml)")
     command.add_argument("--out", help="design point (default designs/BLOCK.toml)")
     command.add_argument("--limits", help="limits file with the corners (default signoff/BLOCK.limits.toml)")
     command.add_argument("--basis", default="specs/basis.toml")
-    command.add_argument("--work", default="build/runs/point")
+    command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER), help="table folder (default build/tables)")
     command.set_defaults(run=_point)
 
     command = commands.add_parser("check", help="compare the predictions with schematic simulations")

@@ -28,12 +28,19 @@ FINGERS = (1, 2)
 LENGTHS_UM = (0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
 WIDTHS_UM = (1.0, 2.0, 4.0, 10.0)
 VSB = (0.0, 0.5, 1.0, 1.5)
-VDS = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0)
+VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
+# the output conductance falls by decades near the saturation edge, so it is interpolated in its logarithm
+LOGARITHMIC = ("gds",)
+SOLVED = ("ids", "vth")
 RPPD_WIDTHS_UM = (0.5, 1.0, 2.0, 4.0)
 RPPD_LENGTHS_UM = (5.0, 20.0, 80.0)
-RPPD_STOP = 1.5
-RPPD_STEP = 0.05
-VGS_STOP = 3.3
+RPPD_STOP = 1.0
+RPPD_STEP = 0.01
+# requests span 0 V to 3.3 V, and the sweep runs beyond both ends so that a request near an end
+# can still be taken at equal overdrive on a VSB plane of another threshold
+VGS_RANGE = (0.0, 3.3)
+VGS_START = -0.3
+VGS_STOP = 3.6
 VGS_STEP = 0.01
 # model files behind a table, relative to the kit's ngspice folder
 KEYED_FILES = (
@@ -105,8 +112,8 @@ def rppd_volts():
 
 
 def vgs_axis():
-    count = round(VGS_STOP / VGS_STEP) + 1
-    return np.round(np.arange(count) * VGS_STEP, 6)
+    count = round((VGS_STOP - VGS_START) / VGS_STEP) + 1
+    return np.round(VGS_START + np.arange(count) * VGS_STEP, 6)
 
 
 def settings():
@@ -119,6 +126,8 @@ def settings():
         "widths_um": list(WIDTHS_UM),
         "vsb": list(VSB),
         "vds": list(VDS),
+        "vgs_range": list(VGS_RANGE),
+        "vgs_start": VGS_START,
         "vgs_stop": VGS_STOP,
         "vgs_step": VGS_STEP,
         "rppd_widths_um": list(RPPD_WIDTHS_UM),
@@ -182,7 +191,7 @@ def deck(kind, corner, length):
         "set appendwrite",
         "foreach vds " + " ".join(f"{vds:g}" for vds in VDS),
         f"alter vd dc = {'-' if sign < 0 else ''}$vds",
-        f"dc vg 0 {sign * VGS_STOP:g} {sign * VGS_STEP:g}",
+        f"dc vg {sign * VGS_START:g} {sign * VGS_STOP:g} {sign * VGS_STEP:g}",
         "write sweep.raw all",
         "end",
         ".endc",
@@ -247,7 +256,7 @@ def sweep_length(kind, corner, length, folder):
     arrays = {quantity: np.empty(shape) for quantity in QUANTITIES}
     arrays.update({f"{quantity}2": np.empty(shape) for quantity in JUNCTIONS})
     for d, plot in enumerate(plots):
-        sweep = np.abs(plot.get("v(v-sweep)", np.array([])))
+        sweep = (-1 if kind == "pmos" else 1) * plot.get("v(v-sweep)", np.array([]))
         if sweep.shape != vgs.shape or not np.allclose(sweep, vgs, atol=1e-9):
             raise TableError(f"ngspice in {folder}: sweep {d} does not run over the VGS axis")
         for fingers in FINGERS:
@@ -462,8 +471,10 @@ class Device:
         self.vsb_axis = [float(x) for x in axes["vsb"]]
         self.vds_axis = [float(x) for x in axes["vds"]]
         self.vgs_axis = axes["vgs"]
+        self.vgs_start = float(axes["vgs"][0])
         self.vgs_step = float(axes["vgs"][1] - axes["vgs"][0])
         self.vgs_top = float(axes["vgs"][-1])
+        self.vgs_last = len(axes["vgs"]) - 2
         lengths = _pairs(*_bracket([float(x) for x in axes["lengths"]], length, "L", "um"))
         # per-width quantities follow 1/W at the edges, so W is interpolated in 1/W
         inverse = [1 / float(x) for x in axes["widths"][::-1]]
@@ -490,24 +501,32 @@ class Device:
     def plane(self, quantity):
         if quantity not in self.planes:
             name = self._name(quantity)
-            self.planes[quantity] = sum(weight * self.table.array(name, l)[w] for l, w, weight in self.geometry)
-        return self.planes[quantity]
+            if quantity in LOGARITHMIC:
+                arrays = [(weight, self.table.array(name, l)[w]) for l, w, weight in self.geometry]
+                if any(np.any(array <= 0) for _, array in arrays):
+                    raise TableError(f"{self.table.path}: {quantity} is not positive everywhere, so its logarithm cannot be taken")
+                plane = sum(weight * np.log(array) for weight, array in arrays)
+            else:
+                plane = sum(weight * self.table.array(name, l)[w] for l, w, weight in self.geometry)
+            # the quantities of a bias solution are read point by point, far faster from nested lists
+            self.planes[quantity] = (plane, plane.tolist() if quantity in SOLVED else plane)
+        return self.planes[quantity][1]
 
     def _point(self, plane, d, dt, vgs):
-        g = vgs / self.vgs_step
-        i = min(int(g), len(self.vgs_axis) - 2)
+        g = (vgs - self.vgs_start) / self.vgs_step
+        i = min(int(g), self.vgs_last)
         f = g - i
         low = plane[d]
         value = (1 - f) * low[i] + f * low[i + 1]
         if dt > 0:
             high = plane[d + 1]
             value = (1 - dt) * value + dt * ((1 - f) * high[i] + f * high[i + 1])
-        return float(value)
+        return value
 
-    def _vgs(self, vgs, vsb):
-        if not (-1e-9 <= vgs <= self.vgs_top + 1e-9):
-            raise TableError(f"VGS = {vgs:.6g} V at VSB = {vsb:g} V needs the table beyond its 0 V to {self.vgs_top:g} V")
-        return min(max(vgs, 0.0), self.vgs_top)
+    def _vgs(self, vgs, vsb, low=VGS_RANGE[0], high=VGS_RANGE[1]):
+        if not (low - 1e-9 <= vgs <= high + 1e-9):
+            raise TableError(f"VGS = {vgs:.6g} V is outside the table's {low:g} V to {high:g} V (VSB = {vsb:g} V)")
+        return min(max(vgs, low), high)
 
     def threshold(self, vgs, vds, vsb):
         vgs = self._vgs(vgs, vsb)
@@ -539,8 +558,10 @@ class Device:
             # equal overdrive on plane k, the threshold's slow change with VGS taken in two steps
             shifted = vgs
             for _ in range(2):
-                shifted = self._vgs(vgs - target + self._point(vth[k], d, dt, shifted), self.vsb_axis[k])
+                shifted = self._vgs(vgs - target + self._point(vth[k], d, dt, shifted), self.vsb_axis[k], self.vgs_start, self.vgs_top)
             value += weight * self._point(plane[k], d, dt, shifted)
+        if quantity in LOGARITHMIC:
+            value = math.exp(value)
         if not math.isfinite(value):
             raise TableError(f"{quantity} is not finite at VGS = {vgs:g} V, VDS = {vds:g} V, VSB = {vsb:g} V")
         return value
@@ -548,8 +569,10 @@ class Device:
     def curve(self, quantity, vds, plane):
         # one VSB plane of the table over the whole VGS axis
         d, dt = _bracket(self.vds_axis, vds, "VDS", "V")
-        array = self.plane(quantity)[plane]
-        return (1 - dt) * array[d] + dt * array[d + 1]
+        self.plane(quantity)
+        array = self.planes[quantity][0][plane]
+        values = (1 - dt) * array[d] + dt * array[d + 1]
+        return np.exp(values) if quantity in LOGARITHMIC else values
 
 
 EXPRESSIONS = ("GM_ID", "ID_W", "GM_CGG", "GM_GDS", "VGS", "VDSAT")

@@ -393,7 +393,7 @@ def test_predictions_agree_with_a_second_simulation(tmp_path):
 
 def test_committed_design_point_is_current(tmp_path):
     basis = cli._read_toml("specs/basis.toml")
-    text = opamp.point(HAND, LIMITS, basis, tmp_path / "work")
+    text = opamp.point(HAND, LIMITS, basis)
     assert text == open("designs/opamp.toml").read()
 
 
@@ -401,13 +401,13 @@ def test_stale_design_point_differs(tmp_path):
     basis = cli._read_toml("specs/basis.toml")
     source = tmp_path / "opamp_hand.toml"
     source.write_text(open(HAND).read().replace("w = 40.0", "w = 36.0"))
-    text = opamp.point(source, LIMITS, basis, tmp_path / "work")
+    text = opamp.point(source, LIMITS, basis)
     assert text.split("\n", 1)[1] != open("designs/opamp.toml").read().split("\n", 1)[1]
 
 
 def test_point_fails_on_a_kit_not_on_the_machine(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text(open(LIMITS).read().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
-    status = cli.main(["point", "opamp", "--limits", str(limits), "--out", str(tmp_path / "p.toml"), "--work", str(tmp_path / "w")])
+    status = cli.main(["point", "opamp", "--limits", str(limits), "--out", str(tmp_path / "p.toml"), "--tables", str(tmp_path / "tables")])
     assert status == 1
     assert not (tmp_path / "p.toml").exists()

@@ -1,0 +1,278 @@
+import math
+
+from . import tables
+
+ITERATIONS = 200
+TOLERANCE_V = 1e-8
+GUESS_STEP_V = 0.01
+# the sweep's lowest VDS, the least voltage a node may leave across a device
+MARGIN_V = tables.VDS[0]
+# the op-amp at rest: both outputs at the common mode, each input tied to the opposite output
+SYMMETRIC = {"P2": "P1", "G7_2": "G7_1", "Q2": "Q1", "N2": "N1", "OUTN": "OUTP", "INP": "OUTP", "INN": "OUTP"}
+QUANTITIES = (
+    "ids", "gm", "gds", "gmb", "cgg", "cgs", "cdg", "cdd", "cgsol", "cgdol", "cjd", "cjs", "sid", "sfl",
+)
+
+
+class BiasError(RuntimeError):
+    pass
+
+
+class Clamped(Exception):
+    def __init__(self, value):
+        super().__init__(value)
+        self.value = value
+
+
+def root(function, low, high, what, clamp=False, guess=None):
+    # a bracket grown from the guess, then Illinois false position with a bisection step when it stalls
+    if guess is not None and low < guess < high:
+        step = GUESS_STEP_V
+        a, b = max(low, guess - step), min(high, guess + step)
+        f_a, f_b = function(a), function(b)
+        while (f_a > 0) == (f_b > 0) and f_a != 0 and f_b != 0 and (a > low or b < high):
+            step *= 4
+            a, b = max(low, guess - step), min(high, guess + step)
+            f_a, f_b = function(a), function(b)
+        low, high, f_low, f_high = a, b, f_a, f_b
+    else:
+        f_low, f_high = function(low), function(high)
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    if (f_low > 0) == (f_high > 0):
+        if clamp:
+            # a monotonic residual has its root beyond the end nearer zero
+            raise Clamped(low if abs(f_low) < abs(f_high) else high)
+        raise BiasError(f"{what}: no solution between {low:.4g} V and {high:.4g} V (residuals {f_low:.3g} and {f_high:.3g})")
+    side = 0
+    previous = math.inf
+    for count in range(ITERATIONS):
+        if count % 4 == 3:
+            middle = 0.5 * (low + high)
+        else:
+            middle = (low * f_high - high * f_low) / (f_high - f_low)
+        f_middle = function(middle)
+        if f_middle == 0 or high - low < TOLERANCE_V or abs(middle - previous) < TOLERANCE_V:
+            return middle
+        previous = middle
+        if (f_middle > 0) == (f_low > 0):
+            low, f_low = middle, f_middle
+            if side == -1:
+                f_high *= 0.5
+            side = -1
+        else:
+            high, f_high = middle, f_middle
+            if side == 1:
+                f_low *= 0.5
+            side = 1
+    raise BiasError(f"{what}: no convergence within {ITERATIONS} steps")
+
+
+class Circuit:
+    def __init__(self, design, corner, lookup, vdd, vcm, ibias):
+        self.design = design
+        self.corner = corner
+        self.vdd = vdd
+        self.ibias = ibias
+        self.volts = {"VDD": vdd, "VSS": 0.0, "VCM": vcm}
+        self.models = {}
+        self.devices = {}
+        for device in design.devices:
+            if device.kind in tables.MODELS:
+                self.models[device.name] = lookup.device(device.kind, corner, device.l, device.w / device.ng, device.ng)
+                pins = tuple(SYMMETRIC.get(device.pins[pin], device.pins[pin]) for pin in ("d", "g", "s", "b"))
+                self.devices[device.name] = (device, pins, device.w * device.count)
+        resistors = [device for device in design.devices if device.kind == "rppd"]
+        if len(resistors) != 1:
+            raise BiasError(f"{design.path}: the bias reference needs exactly one rppd, not {len(resistors)}")
+        self.resistor = resistors[0]
+        self.lookup = lookup
+        self.depth = 0
+        self.final = False
+
+    def voltage(self, net):
+        net = SYMMETRIC.get(net, net)
+        if net not in self.volts:
+            raise BiasError(f"net {net} has no voltage yet")
+        return self.volts[net]
+
+    def terminals(self, name):
+        device, pins, _ = self.devices[name]
+        try:
+            d, g, s, b = (self.volts[net] for net in pins)
+        except KeyError as error:
+            raise BiasError(f"net {error.args[0]} has no voltage yet") from None
+        if device.kind == "nmos":
+            return g - s, d - s, s - b
+        return s - g, s - d, b - s
+
+    def current(self, name):
+        # drain current of every instance together, positive in the conducting sense
+        vgs, vds, vsb = self.terminals(name)
+        try:
+            return self.models[name].at("ids", vgs, vds, vsb) * self.devices[name][2]
+        except tables.TableError as error:
+            raise BiasError(f"{name}: {error}") from None
+
+    def span(self, net, inner):
+        # the voltages of net that keep every device on it inside the tables, other nets held
+        low, high = -math.inf, math.inf
+        limits = {"vgs": tables.VGS_RANGE, "vds": (MARGIN_V, tables.VDS[-1]), "vsb": (tables.VSB[0], tables.VSB[-1])}
+        for device in self.design.devices:
+            if device.kind not in tables.MODELS:
+                continue
+            pins = {pin: SYMMETRIC.get(device.pins[pin], device.pins[pin]) for pin in ("d", "g", "s", "b")}
+            if net not in pins.values():
+                continue
+            sign = 1 if device.kind == "nmos" else -1
+            for quantity, (plus, minus) in {"vgs": ("g", "s"), "vds": ("d", "s"), "vsb": ("s", "b")}.items():
+                if quantity == "vsb":
+                    plus, minus = ("s", "b") if sign > 0 else ("b", "s")
+                elif sign < 0:
+                    plus, minus = minus, plus
+                coefficient = (pins[plus] == net) - (pins[minus] == net)
+                others = [pins[pin] for pin in (plus, minus) if pins[pin] != net]
+                if coefficient == 0 or any(other in inner or other not in self.volts for other in others):
+                    continue
+                offset = sum(self.volts[pins[pin]] * (1 if pin == plus else -1) for pin in (plus, minus) if pins[pin] != net)
+                bottom, top = limits[quantity]
+                # coefficient x net + offset within bottom and top
+                edges = sorted(((bottom - offset) / coefficient, (top - offset) / coefficient))
+                low, high = max(low, edges[0]), min(high, edges[1])
+        return low, high
+
+    def solve(self, net, residual, inner=(), low=-math.inf, high=math.inf, guess=None):
+        span_low, span_high = self.span(net, set(inner))
+        low, high = max(low, span_low), min(high, span_high)
+        if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
+            raise BiasError(f"node {net} at {self.corner.name}: no voltage keeps its devices inside the tables ({low:.4g} V to {high:.4g} V)")
+
+        def function(value):
+            self.volts[net] = value
+            return residual()
+
+        # an inner node may rest at an end of its span while an outer node is still searching,
+        # but never in the solution, where each node is evaluated once more at its outer nodes' values
+        entry = self.final
+        final = entry or self.depth == 0
+        what = f"node {net} at {self.corner.name}"
+        self.depth += 1
+        self.final = False
+        try:
+            value = root(function, low, high, what, clamp=not final, guess=self.volts.get(net, guess))
+        except Clamped as end:
+            value = end.value
+        finally:
+            self.depth -= 1
+            self.final = entry
+        self.volts[net] = value
+        self.final = final
+        try:
+            residual()
+        finally:
+            self.final = entry
+        return value
+
+    def resistance(self, volts):
+        device = self.resistor
+        return self.lookup.resistance(self.corner, device.w, device.l, volts)
+
+
+def _diode(circuit, net, source, load):
+    # a diode-connected device on net against the current of source
+    return circuit.solve(net, lambda: circuit.current(source) - circuit.current(load))
+
+
+def _reference(circuit):
+    circuit.solve("IBIAS", lambda: circuit.current("MB1") - circuit.ibias)
+
+    # constant-gm loop: MB2 and RB against the MB3 diode
+    def residual():
+        current = circuit.volts["RW"] / circuit.resistance(circuit.volts["RW"])
+        circuit.solve("PB", lambda: circuit.current("MB3") - current)
+        return circuit.current("MB2") - current
+
+    volts = tables.rppd_volts()
+    circuit.solve("RW", residual, inner=("PB",), low=volts[0], high=volts[-1])
+
+    _diode(circuit, "NB", "MB4", "MB5")
+    _diode(circuit, "VCN", "MB6", "MB7")
+    _diode(circuit, "VBX", "MB10", "MB11")
+    _diode(circuit, "VCP", "MB8", "MB9")
+
+
+def _detector(circuit, gate, sense, cascode, load, node, supply):
+    # triode sensing pair under a cascode into a pmos diode
+    def residual():
+        current = sum(circuit.current(name) for name in sense)
+        circuit.solve(supply, lambda: circuit.current(load) - current)
+        return circuit.current(cascode) - current
+
+    circuit.solve(node, residual, inner=(supply,))
+
+
+def _preamplifier(circuit):
+    def residual():
+        circuit.solve("P1", lambda: circuit.current("M1") - circuit.current("M3") - circuit.current("M3B"))
+        return circuit.current("M0") - circuit.current("M1") - circuit.current("M2")
+
+    circuit.solve("TAIL", residual, inner=("P1",))
+    _diode(circuit, "G7_1", "M5_1", "M7_1")
+
+
+def _output(circuit):
+    # pmos path: sources into Q, cascode to the output
+    circuit.solve("Q1", lambda: circuit.current("M8_1") + circuit.current("M10_1") - circuit.current("M8C_1"))
+    up = circuit.current("M8C_1")
+
+    # detector, CMG, and the nmos path under its cascode
+    _detector(circuit, "OUTP", ("MC3", "MC4"), "MC2", "MC1", "XS", "CP1")
+    circuit.solve(
+        "CMG",
+        lambda: circuit.current("MC9") + circuit.current("MC14") - circuit.current("MC10") - circuit.current("MC13"),
+    )
+    circuit.solve("N1", lambda: circuit.current("M6C_1") - circuit.current("M6_1") - circuit.current("M9_1"))
+    return up - circuit.current("M6C_1")
+
+
+def solve(design, corner, lookup, vdd, vcm, ibias):
+    circuit = Circuit(design, corner, lookup, vdd, vcm, ibias)
+    _reference(circuit)
+    _detector(circuit, "VCM", ("MC7", "MC8"), "MC6", "MC5", "XR", "CP2")
+    _diode(circuit, "CR", "MC11", "MC12")
+
+    # the common-mode loop's rest point: the output voltage where source and sink currents meet
+    def residual():
+        _preamplifier(circuit)
+        return _output(circuit)
+
+    window = 0.5
+    inner = ("TAIL", "P1", "G7_1", "Q1", "XS", "CP1", "CMG", "N1")
+    circuit.solve("OUTP", residual, inner=inner, low=vcm - window, high=vcm + window, guess=vcm)
+    return circuit
+
+
+def operating_point(design, corner, lookup, vdd, vcm, ibias, nodes):
+    circuit = solve(design, corner, lookup, vdd, vcm, ibias)
+    devices = {}
+    idd = ibias
+    for device in design.devices:
+        if device.kind not in tables.MODELS:
+            continue
+        vgs, vds, vsb = circuit.terminals(device.name)
+        model = circuit.models[device.name]
+        try:
+            values = {quantity: model.at(quantity, vgs, vds, vsb) * device.w for quantity in QUANTITIES}
+        except tables.TableError as error:
+            raise BiasError(f"{device.name}: {error}") from None
+        values["vth"] = model.threshold(vgs, vds, vsb)
+        values["vdss"] = model.at("vdss", vgs, vds, vsb)
+        values["vgs"] = vgs
+        values["vds"] = vds
+        devices[device.name] = values
+        if device.kind == "pmos" and device.pins["s"] == "VDD":
+            idd += values["ids"] * device.count
+    volts = {node: circuit.voltage(node) for node in nodes}
+    return {"idd": idd, "nodes": volts, "devices": devices}
