@@ -25,6 +25,12 @@ def _tables(args):
     print(f"tables: key {key}, {len(written)} table(s) swept into {args.out}")
 
 
+def _figures(args):
+    from . import figures
+
+    figures.write(args.tables, args.out)
+
+
 def _netlist(args):
     source = Path(args.design or f"designs/{args.block}.toml")
     point = BLOCKS[args.block].load(source)
@@ -100,6 +106,11 @@ def main(argv=None):
     command.add_argument("--out", default=str(tables.DEFAULT_FOLDER), help="table folder (default build/tables)")
     command.add_argument("--workers", type=int, help="parallel ngspice runs (default one per available core)")
     command.set_defaults(run=_tables)
+
+    command = commands.add_parser("figures", help="plot gm/ID and gm/gds curves of both device types from the tables")
+    command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER), help="table folder (default build/tables)")
+    command.add_argument("--out", default="doc/figures", help="figure folder (default doc/figures)")
+    command.set_defaults(run=_figures)
 
     command = commands.add_parser("point", help="evaluate a hand-sized design point at every corner")
     command.add_argument("block", choices=BLOCKS)

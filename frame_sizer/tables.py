@@ -348,6 +348,7 @@ class Device:
         self.fingers = fingers
         axes = table.axes
         lengths = _pairs(*_bracket(axes["lengths"], length, "L", "um"))
+        _bracket(axes["widths"], width, "W per finger", "um")
         # per-width quantities follow 1/W at the edges, so W is interpolated in 1/W
         inverse = 1 / axes["widths"][::-1]
         i, t = _bracket(inverse, 1 / width, "W per finger", "1/um")

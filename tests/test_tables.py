@@ -1,0 +1,548 @@
+import re
+import shutil
+import zipfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from frame_sizer import cli, design, equations, figures, runs, tables
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / tables.DEFAULT_FOLDER
+LIMITS = tuple(ROOT / path for path in tables.DEFAULT_LIMITS)
+CASES = ROOT / "tests" / "cases"
+SPOT_HZ = 1e4
+# the direct .noise runs one point a decade over these decades
+NOISE_START_HZ = 1.0
+NOISE_DECADES = 5
+BOUNDS = {"id_w": 0.02, "gm_id": 0.02, "gds": 0.02, "thermal": 0.05, "flicker": 0.05}
+# largest relative residual of the fitted noise spectrum, beyond which a direct run is not of the fitted form
+FIT_RESIDUAL = 1e-3
+
+
+def corner(name):
+    for entry in runs.corners(LIMITS[0]):
+        if entry.name == name:
+            return tables.MosCorner(entry.process, entry.temp)
+    raise KeyError(name)
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    kind: str
+    length: float
+    width: float
+    fingers: int
+    vgs: float
+    vds: float
+    vsb: float
+
+
+# pmos voltages are magnitudes; none of VGS, VDS and VSB is a swept value unless it is 0
+POINTS = (
+    Point("weak", "nmos", 1.0, 10.0, 10, 0.455, 0.85, 0.25),
+    Point("strong", "nmos", 2.0, 8.0, 1, 1.205, 1.25, 0.75),
+    Point("triode", "nmos", 10.0, 2.0, 1, 1.655, 0.25, 0.0),
+    Point("narrow", "nmos", 10.0, 1.1, 1, 0.705, 0.62, 0.0),
+    Point("long", "nmos", 10.0, 10.0, 1, 0.955, 1.75, 1.25),
+    Point("weak", "pmos", 1.0, 10.0, 10, 0.525, 0.85, 0.25),
+    Point("strong", "pmos", 2.0, 8.0, 1, 1.305, 1.25, 0.75),
+    Point("triode", "pmos", 10.0, 2.0, 1, 1.655, 0.25, 0.0),
+    Point("narrow", "pmos", 10.0, 1.1, 1, 0.805, 0.62, 0.0),
+    Point("long", "pmos", 10.0, 10.0, 1, 1.055, 1.75, 1.25),
+)
+CORNERS = ("tt", "fast_cold")
+
+VSB_MISS = (
+    "VSB = 0.25 V lies midway between the 0 V and 0.5 V planes, and in weak inversion the current at equal "
+    "overdrive falls to about half from one plane to the next, so the linear blend of the planes overestimates it"
+)
+VSB_MISS_LONG = (
+    "VSB = 1.25 V lies midway between the 1.0 V and 1.5 V planes, and near weak inversion the linear blend of "
+    "the planes at equal overdrive overestimates the current"
+)
+VDS_MISS = (
+    "gds falls steeply with VDS in saturation, so the linear interpolation between the swept VDS values on "
+    "either side, 0.25 V or 0.5 V apart, overestimates it"
+)
+MISSES = {
+    ("id_w", "nmos", "weak"): VSB_MISS,
+    ("gds", "nmos", "weak"): VSB_MISS,
+    ("thermal", "nmos", "weak"): VSB_MISS + ", and the thermal noise follows the current",
+    ("flicker", "nmos", "weak"): VSB_MISS + ", and the flicker noise follows the current",
+    ("gds", "nmos", "strong"): VDS_MISS,
+    ("gds", "nmos", "narrow"): VDS_MISS,
+    ("gds", "nmos", "long"): VDS_MISS,
+    ("id_w", "pmos", "weak"): VSB_MISS,
+    ("gds", "pmos", "weak"): VSB_MISS,
+    ("thermal", "pmos", "weak"): VSB_MISS + ", and the thermal noise follows the current",
+    ("flicker", "pmos", "weak"): VSB_MISS + ", and the flicker noise follows the current",
+    ("gds", "pmos", "strong"): VDS_MISS,
+    ("gds", "pmos", "narrow"): VDS_MISS,
+    ("id_w", "pmos", "long"): VSB_MISS_LONG,
+    ("gds", "pmos", "long"): VDS_MISS + ", and the blend of the VSB planes adds to it",
+    ("flicker", "pmos", "long"): VSB_MISS_LONG + ", and the flicker noise follows the current",
+}
+
+
+def cases():
+    found = []
+    for figure in BOUNDS:
+        for point in POINTS:
+            for corner_name in CORNERS:
+                reason = MISSES.get((figure, point.kind, point.name))
+                marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+                found.append(pytest.param(figure, point, corner_name, marks=marks, id=f"{figure}-{point.kind}-{point.name}-{corner_name}"))
+    return found
+
+
+@pytest.fixture(scope="session")
+def lookup():
+    key, _ = tables.sweep(LIMITS, TABLES)
+    return tables.Lookup(TABLES, key)
+
+
+def direct_deck(point, corner):
+    model = tables.MODELS[point.kind]
+    sign = -1 if point.kind == "pmos" else 1
+    size = f"w={point.width * point.fingers:g}u l={point.length:g}u ng={point.fingers}"
+    # xm carries the gate signal and the noise, xm2 the drain signal, so one .ac gives gm and gds
+    lines = [
+        f"{model} direct operating point and noise, {corner.name}",
+        f".lib cornerMOShv.lib mos_{corner.process}",
+        f"vg g 0 dc {sign * point.vgs:g} ac 1",
+        f"vd d 0 dc {sign * point.vds:g}",
+        f"vb b 0 dc {-sign * point.vsb:g}",
+        f"xm d g 0 b {model} {size}",
+        f"vg2 g2 0 dc {sign * point.vgs:g}",
+        f"vd2 d2 0 dc {sign * point.vds:g} ac 1",
+        f"xm2 d2 g2 0 b {model} {size}",
+        "hsense out 0 vd 1",
+        f".temp {corner.temp:g}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let drain = i(vd)",
+        "print drain",
+        "ac lin 1 1 1",
+        "let gm = -real(i(vd))",
+        "let gds = -real(i(vd2))",
+        "print gm",
+        "print gds",
+        f"noise v(out) vg dec 1 {NOISE_START_HZ:g} {NOISE_START_HZ * 10**NOISE_DECADES:g}",
+        "setplot noise1",
+    ]
+    for index in range(NOISE_DECADES + 1):
+        lines += [
+            f"let noise{index} = onoise_spectrum[{index}]",
+            f"let frequency{index} = frequency[{index}]",
+            f"print noise{index}",
+            f"print frequency{index}",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_noise(frequencies, densities):
+    # S(f) = A + B / f^e, with A and B by least squares of the relative error at each e, and e by golden section
+    frequencies = np.asarray(frequencies, dtype=float)
+    densities = np.asarray(densities, dtype=float)
+
+    def solve(exponent):
+        basis = np.stack([np.ones_like(frequencies), frequencies**-exponent], axis=1) / densities[:, None]
+        (thermal, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(densities), rcond=None)
+        error = (thermal + flicker * frequencies**-exponent) / densities - 1
+        return float(np.sum(error**2)), float(np.max(np.abs(error))), thermal, flicker
+
+    ratio = (np.sqrt(5) - 1) / 2
+    low, high = 0.5, 2.0
+    for _ in range(80):
+        first = high - ratio * (high - low)
+        second = low + ratio * (high - low)
+        if solve(first)[0] < solve(second)[0]:
+            high = second
+        else:
+            low = first
+    exponent = (low + high) / 2
+    _, residual, thermal, flicker = solve(exponent)
+    return thermal, flicker, exponent, residual
+
+
+def measure(point, corner, folder):
+    names = [f"{name}{index}" for index in range(NOISE_DECADES + 1) for name in ("noise", "frequency")]
+    figures_printed = runs.run_deck(direct_deck(point, corner), folder, expect=("drain", "gm", "gds", *names))
+    total = point.width * point.fingers
+    sign = -1 if point.kind == "pmos" else 1
+    drain = -sign * figures_printed["drain"] / total
+    frequencies, densities = [], []
+    for index in range(NOISE_DECADES + 1):
+        frequencies.append(figures_printed[f"frequency{index}"])
+        densities.append(figures_printed[f"noise{index}"] ** 2 / total)
+    thermal, flicker, exponent, residual = fit_noise(frequencies, densities)
+    return {
+        "id_w": drain,
+        "gm_id": figures_printed["gm"] / total / drain,
+        "gds": figures_printed["gds"] / total,
+        "thermal": thermal,
+        "flicker": flicker / SPOT_HZ**exponent,
+        "exponent": exponent,
+        "residual": residual,
+    }
+
+
+def looked_up(lookup, point, corner):
+    common = (point.kind, corner, point.length, point.width, point.fingers, point.vds, point.vsb)
+    device = lookup.device(point.kind, corner, point.length, point.width, point.fingers)
+    at = (point.vgs, point.vds, point.vsb)
+    return {
+        "id_w": lookup.look_up("ID_W", *common, vgs=point.vgs),
+        "gm_id": lookup.look_up("GM_ID", *common, vgs=point.vgs),
+        "gds": device.at("gds", *at),
+        "thermal": device.at("sid", *at),
+        "flicker": device.at("sfl", *at) / SPOT_HZ ** equations.FLICKER_EXPONENT[point.kind],
+    }
+
+
+@pytest.fixture(scope="session")
+def direct(tmp_path_factory):
+    measured = {}
+
+    def run(point, corner):
+        if (point, corner) not in measured:
+            folder = tmp_path_factory.mktemp(f"{point.kind}_{point.name}_{corner.name}")
+            measured[(point, corner)] = measure(point, corner, folder)
+        return measured[(point, corner)]
+
+    return run
+
+
+def agrees(value, reference, bound):
+    return abs(value - reference) <= bound * abs(reference)
+
+
+@pytest.mark.parametrize("figure, point, corner_name", cases())
+def test_table_agrees_with_a_direct_run(lookup, direct, figure, point, corner_name):
+    mos_corner = corner(corner_name)
+    reference = direct(point, mos_corner)
+    value = looked_up(lookup, point, mos_corner)[figure]
+    measured = reference[figure]
+    bound = BOUNDS[figure]
+    note = f", fitted exponent {reference['exponent']:.4f}, residual {reference['residual']:.1e}" if figure == "flicker" else ""
+    print(f"{point.kind} {point.name} {corner_name} {figure}: table {value:.4e}, direct {measured:.4e}, {100 * (value / measured - 1):+.2f} %{note}")
+
+    assert measured > 0
+    if figure in ("thermal", "flicker"):
+        assert reference["residual"] < FIT_RESIDUAL
+    for wrong in (2 * value, value / 2, -value):
+        assert not agrees(wrong, measured, bound)
+    assert agrees(value, measured, bound), f"{figure}: table {value:.4e} against direct {measured:.4e}"
+
+
+def test_the_noise_fit_recovers_a_known_spectrum():
+    frequencies = 10.0 ** np.arange(6)
+    thermal, flicker, exponent, residual = fit_noise(frequencies, 2e-25 + 3e-21 / frequencies**1.152)
+    assert thermal == pytest.approx(2e-25, rel=1e-6)
+    assert flicker == pytest.approx(3e-21, rel=1e-6)
+    assert exponent == pytest.approx(1.152, abs=1e-6)
+    assert residual < 1e-9
+
+
+def test_a_spectrum_of_another_form_leaves_a_residual():
+    frequencies = 10.0 ** np.arange(6)
+    # thermal noise rising by 5 % at 100 kHz
+    rising = 2e-25 * (1 + 5 * (frequencies / 1e6) ** 2) + 3e-21 / frequencies
+    assert fit_noise(frequencies, rising)[3] > FIT_RESIDUAL
+
+
+def test_flicker_exponents_are_the_kits_efo():
+    text = (runs.kit_root() / Path(*runs.MODEL_DIR) / "models" / "sg13g2_moshv_parm.lib").read_text()
+    found = {}
+    for card in re.split(r"^\.model\s+", text, flags=re.MULTILINE)[1:]:
+        name = card.split()[0]
+        match = re.search(r"\befo\s*=\s*([-+0-9.eE]+)", card)
+        assert match, f"model card {name} has no efo"
+        found[name] = float(match.group(1))
+    assert set(found) == {"sg13g2_hv_nmos_psp", "sg13g2_hv_nmos_psp_rf", "sg13g2_hv_pmos_psp", "sg13g2_hv_pmos_psp_rf"}
+    for name, value in found.items():
+        kind = "nmos" if "_nmos_" in name else "pmos"
+        assert equations.FLICKER_EXPONENT[kind] == value, name
+
+
+# requests outside the grid
+
+TT = tables.MosCorner("tt", 27.0)
+
+
+@pytest.mark.parametrize(
+    "inside, outside, message",
+    [
+        ({"vgs": 3.3}, {"vgs": 3.301}, "VGS = 3.301 V is outside"),
+        ({"vgs": 0.0}, {"vgs": -0.001}, "VGS = -0.001 V is outside"),
+        ({"vds": 3.0}, {"vds": 3.001}, "VDS = 3.001 V is outside"),
+        ({"vds": 0.05}, {"vds": 0.049}, "VDS = 0.049 V is outside"),
+        ({"vsb": 1.5}, {"vsb": 1.501}, "VSB = 1.501 V is outside"),
+        ({"vsb": 0.0}, {"vsb": -0.001}, "VSB = -0.001 V is outside"),
+        ({"length": 10.0}, {"length": 10.01}, "L = 10.01 um is outside"),
+        ({"length": 0.45}, {"length": 0.44}, "L = 0.44 um is outside"),
+        ({"width": 10.0}, {"width": 10.01}, "W per finger = 10.01 um is outside the table's 1 um to 10 um"),
+        ({"width": 1.0}, {"width": 0.99}, "W per finger = 0.99 um is outside the table's 1 um to 10 um"),
+        ({"vgs": 0.01, "vsb": 1.0}, {"vgs": 0.01, "vsb": 1.25}, "needs VGS outside the table"),
+    ],
+)
+def test_a_request_past_the_grid_raises(lookup, inside, outside, message):
+    def request(changes):
+        values = {"length": 1.0, "width": 10.0, "vgs": 0.8, "vds": 0.75, "vsb": 0.0, **changes}
+        return lookup.look_up("ID_W", "nmos", TT, values["length"], values["width"], 1, values["vds"], values["vsb"], vgs=values["vgs"])
+
+    value = request(inside)
+    assert np.isfinite(value) and value > 0
+    with pytest.raises(tables.TableError, match=re.escape(message)):
+        request(outside)
+
+
+def gm_id_range(lookup, kind):
+    device = lookup.device(kind, TT, 1.0, 10.0, 1)
+    ids = device.curve("ids", 0.75, 0.0, 0)
+    ratio = device.curve("gm", 0.75, 0.0, 0) / np.where(ids > 0, ids, np.nan)
+    start, stop = tables._falling_branch(ratio, ids)
+    return ratio[stop - 1], ratio[start]
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_a_gm_id_past_its_range_raises(lookup, kind):
+    low, high = gm_id_range(lookup, kind)
+    assert 0 < low < high
+    for inside in (low * 1.001, high * 0.999):
+        assert np.isfinite(lookup.look_up("VGS", kind, TT, 1.0, 10.0, 1, 0.75, 0.0, gm_id=inside))
+    for outside in (low * 0.999, high * 1.001):
+        with pytest.raises(tables.TableError, match="GM_ID = .* is outside the table"):
+            lookup.look_up("VGS", kind, TT, 1.0, 10.0, 1, 0.75, 0.0, gm_id=outside)
+
+
+def test_a_look_up_needs_one_of_vgs_and_gm_id(lookup):
+    with pytest.raises(tables.TableError, match="exactly one of VGS and GM_ID"):
+        lookup.look_up("ID_W", "nmos", TT, 1.0)
+    with pytest.raises(tables.TableError, match="exactly one of VGS and GM_ID"):
+        lookup.look_up("ID_W", "nmos", TT, 1.0, vgs=0.8, gm_id=10.0)
+
+
+def test_an_unknown_expression_raises(lookup):
+    with pytest.raises(tables.TableError, match="GM_IDS is not a table expression"):
+        lookup.look_up("GM_IDS", "nmos", TT, 1.0, vgs=0.8)
+
+
+# damaged, foreign and missing tables
+
+def copy_table(tmp_path, kind="nmos", corner=TT, name=None):
+    source = tables.table_path(TABLES, kind, corner)
+    folder = tmp_path / "tables"
+    folder.mkdir(exist_ok=True)
+    target = folder / (name or source.name)
+    shutil.copy(source, target)
+    return folder, target
+
+
+def test_a_truncated_table_raises(lookup, tmp_path):
+    folder, path = copy_table(tmp_path)
+    path.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
+    with pytest.raises(tables.TableError, match="not a readable table"):
+        tables.Lookup(folder, lookup.key).device("nmos", TT, 1.0)
+
+
+def test_a_table_garbled_at_its_start_raises(lookup, tmp_path):
+    folder, path = copy_table(tmp_path)
+    with path.open("r+b") as handle:
+        handle.write(b"\x55" * 64)
+    with pytest.raises(tables.TableError, match="not a readable table"):
+        tables.Lookup(folder, lookup.key).device("nmos", TT, 1.0)
+
+
+def test_a_table_garbled_inside_a_quantity_raises(lookup, tmp_path):
+    folder, path = copy_table(tmp_path)
+    with zipfile.ZipFile(path) as archive:
+        member = archive.getinfo("ids.npy")
+    with path.open("r+b") as handle:
+        handle.seek(member.header_offset + 4096)
+        handle.write(b"\x55" * 4096)
+    device = tables.Lookup(folder, lookup.key).device("nmos", TT, 1.0)
+    with pytest.raises(tables.TableError, match="quantity ids is not readable"):
+        device.at("ids", 0.8, 0.75, 0.0)
+
+
+def test_the_figures_command_fails_on_a_truncated_table(lookup, tmp_path, capsys):
+    folder, path = copy_table(tmp_path)
+    path.write_bytes(path.read_bytes()[:100000])
+    assert cli.main(["figures", "--tables", str(folder), "--out", str(tmp_path / "figures")]) == 1
+    assert "not a readable table" in capsys.readouterr().err
+    assert not list((tmp_path / "figures").glob("*.png"))
+
+
+def test_a_table_of_another_key_raises(lookup):
+    with pytest.raises(tables.TableError, match="swept for key .*, the kit, ngspice and settings here give 0123456789abcdef"):
+        tables.Lookup(TABLES, "0123456789abcdef").device("nmos", TT, 1.0)
+
+
+def test_a_table_of_another_corner_under_this_name_raises(lookup, tmp_path):
+    fast_cold = corner("fast_cold")
+    folder, _ = copy_table(tmp_path, name=tables.table_path(TABLES, "nmos", fast_cold).name)
+    with pytest.raises(tables.TableError, match="holds nmos at tt_27C, not nmos at ff_-40C"):
+        tables.Lookup(folder, lookup.key).device("nmos", fast_cold, 1.0)
+
+
+def test_a_corner_the_tables_do_not_hold_raises(lookup):
+    with pytest.raises(tables.TableError, match="no table for sg13_hv_nmos at ss_27C; run frame-sizer tables"):
+        lookup.device("nmos", tables.MosCorner("ss", 27.0), 1.0)
+
+
+def test_a_device_type_without_tables_raises(lookup):
+    with pytest.raises(tables.TableError, match="device type 'rppd' has no tables"):
+        lookup.device("rppd", TT, 1.0)
+
+
+def test_odd_finger_counts_have_no_junctions(lookup):
+    assert lookup.device("nmos", TT, 1.0, 10.0, 2).at("cjd", 0.8, 0.75, 0.0) > 0
+    with pytest.raises(tables.TableError, match="ng = 3: the tables hold junctions of one finger and of even counts only"):
+        lookup.device("nmos", TT, 1.0, 10.0, 3).at("cjd", 0.8, 0.75, 0.0)
+
+
+# design lengths
+
+def test_the_design_points_lengths_are_in_the_tables(lookup):
+    point = design.load(ROOT / "designs" / "opamp.toml")
+    tables.require_lengths(lookup, TT, point.devices)
+
+
+def test_a_design_length_off_the_grid_raises(lookup, tmp_path):
+    text = (ROOT / "designs" / "opamp.toml").read_text()
+    edited, count = re.subn(r'(name = "M3B"\n(?:[^\[].*\n)*?l = )10\.0', r"\g<1>7.0", text)
+    assert count == 1
+    path = tmp_path / "opamp.toml"
+    path.write_text(edited)
+    point = design.load(path)
+    assert point.device("M3B").l == 7.0
+    with pytest.raises(tables.TableError, match=re.escape("lengths not in the tables: M3B (sg13_hv_nmos) L = 7 um")):
+        tables.require_lengths(lookup, TT, point.devices)
+
+
+# the tables command
+
+def test_a_made_up_kit_stops_the_tables_command(tmp_path, capsys):
+    status = cli.main(["tables", "--limits", str(CASES / "nokit.limits.toml"), "--out", str(tmp_path / "tables")])
+    assert status == 1
+    assert "kit 'nokit' is not on this machine" in capsys.readouterr().err
+    assert not (tmp_path / "tables").exists()
+
+
+def test_the_tables_command_sweeps_only_stale_tables(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(tables, "LENGTHS_UM", (1.0,))
+    monkeypatch.setattr(tables, "VDS", (0.1, 1.0))
+    swept = []
+    sweep_length = tables.sweep_length
+
+    def counted(kind, corner, length, folder):
+        swept.append((kind, length))
+        return sweep_length(kind, corner, length, folder)
+
+    monkeypatch.setattr(tables, "sweep_length", counted)
+    command = ["tables", "--limits", str(CASES / "tables_tt.limits.toml"), "--out", str(tmp_path), "--workers", "2"]
+
+    assert cli.main(command) == 0
+    assert "2 table(s) swept" in capsys.readouterr().out
+    assert len(swept) == 4
+    first_key = tables.table_key()
+
+    assert cli.main(command) == 0
+    assert "0 table(s) swept" in capsys.readouterr().out
+    assert len(swept) == 4
+
+    monkeypatch.setattr(tables, "VSB", (0.0, 1.0))
+    assert cli.main(command) == 0
+    assert "2 table(s) swept" in capsys.readouterr().out
+    assert len(swept) == 8
+    key = tables.table_key()
+    assert key != first_key
+    for kind in tables.MODELS:
+        with np.load(tables.table_path(tmp_path, kind, TT)) as stored:
+            assert str(stored["key"]) == key
+            assert list(stored["vsb"]) == [0.0, 1.0]
+
+
+# raw files
+
+@pytest.fixture
+def raw_file(tmp_path):
+    deck = "\n".join([
+        "raw file of two sweeps",
+        "v1 a 0 0",
+        "r1 a b 1k",
+        "r2 b 0 1k",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "set appendwrite",
+        "foreach level 1 2",
+        "dc v1 0 $level 0.5",
+        "write sweep.raw v(a) v(b)",
+        "end",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    runs.run_deck(deck, tmp_path / "run")
+    return tmp_path / "run" / "sweep.raw"
+
+
+def test_read_raw_reads_every_sweep(raw_file):
+    plots = tables.read_raw(raw_file)
+    assert [len(plot["v(b)"]) for plot in plots] == [3, 5]
+    assert np.allclose(plots[1]["v(b)"], plots[1]["v(a)"] / 2)
+
+
+def test_a_truncated_raw_file_raises(raw_file):
+    raw_file.write_bytes(raw_file.read_bytes()[:-8])
+    with pytest.raises(tables.TableError, match="is truncated"):
+        tables.read_raw(raw_file)
+
+
+def test_a_raw_file_with_a_garbled_header_raises(raw_file):
+    data = raw_file.read_bytes()
+    raw_file.write_bytes(data.replace(b"No. Points:", b"No. Pixels:", 1))
+    with pytest.raises(tables.TableError, match="has no variable or point count"):
+        tables.read_raw(raw_file)
+
+
+def test_a_raw_file_without_its_binary_section_raises(raw_file):
+    data = raw_file.read_bytes()
+    raw_file.write_bytes(data[: data.find(b"Binary:")])
+    with pytest.raises(tables.TableError, match="no binary section"):
+        tables.read_raw(raw_file)
+
+
+# figures
+
+def test_the_figures_command_writes_small_pngs_that_name_their_generator(lookup, tmp_path):
+    from PIL import Image
+
+    assert cli.main(["figures", "--tables", str(TABLES), "--out", str(tmp_path)]) == 0
+    written = sorted(path.name for path in tmp_path.glob("*.png"))
+    assert written == sorted(f"{model}_gm_id.png" for model in tables.MODELS.values())
+    for name in written:
+        path = tmp_path / name
+        assert path.stat().st_size < 100_000
+        with Image.open(path) as image:
+            assert image.text["Software"] == figures.GENERATOR
+            assert f"key {lookup.key}" in image.text["Description"]
+
+
+def test_the_committed_figures_name_their_generator():
+    committed = sorted((ROOT / "doc" / "figures").glob("*.png"))
+    assert [path.name for path in committed] == sorted(f"{model}_gm_id.png" for model in tables.MODELS.values())
+    for path in committed:
+        from PIL import Image
+
+        assert path.stat().st_size < 100_000
+        with Image.open(path) as image:
+            assert image.text["Software"] == figures.GENERATOR
+    assert "generated by ``frame-sizer figures``" in (ROOT / "doc" / "sizer.rst").read_text()

@@ -31,11 +31,15 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 
 | command | reads | writes |
 |---|---|---|
+| `frame-sizer tables` | the kit's hv MOS models, the MOS corners of signoff/opamp.limits.toml and signoff/input_mux.limits.toml | build/tables/DEVICE_CORNER.npz, the gm/ID tables (`--out` for another folder) |
+| `frame-sizer figures` | build/tables/ | doc/figures/*.png, gm/ID and gm/gds curves at tt (`--out` for another folder) |
 | `frame-sizer point opamp` | specs/opamp_hand.toml, specs/basis.toml, the corners of signoff/opamp.limits.toml | designs/opamp.toml (`--out` for another file) |
 | `frame-sizer check opamp` | designs/opamp.toml | a table of each prediction against its schematic simulation |
 | `frame-sizer netlist opamp --writer hdl21` | designs/opamp.toml | cells/opamp.spice and build/cells/opamp.spice (`--out` for one file) |
 | `frame-sizer layout opamp` | designs/opamp.toml | build/gds/opamp.gds |
 | `frame-sizer antenna opamp` | build/gds/opamp.gds (`--gds` for another file) | build/antenna/opamp/, the kit's report and logs |
+
+The tables, their look-up, their checks against direct ngspice runs and the figures are described in doc/sizer.rst.
 
 Every command that reads a design point first compares each device's L, W per finger (w / ng) and ng with the minima and maxima of the kit's PCell technology file, and stops with an error that names the device, the figure and the kit's limit before any simulation, netlist or layout is made.
 
