@@ -153,6 +153,85 @@ id/W, gm/ID and gds must agree within 2 %, and the thermal and flicker densities
 
 Apart from VSB = 0, no VGS, VDS or VSB of these points is a swept value. The weak-inversion point has the geometry of the input pair, the triode point that of the detector devices MC3 and MC4, the narrow point that of M5 and M6, and the long point that of the bleeds.
 
+The table gives the deviation of the look-up from the direct run in %, at tt and then at fast_cold. It was printed by ``taskset -c 2-5 .venv/bin/python -m pytest -q -s tests/test_tables.py`` on commit 3f011c4, which ended in 105 passed and 32 xfailed. A value marked (miss) is beyond its bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - id/W
+     - gm/ID
+     - gds
+     - thermal noise
+     - flicker noise at 10 kHz
+   * - nmos weak inversion
+     - +11.89, +12.55 (miss)
+     - -1.53, -1.24
+     - +8.45, +9.27 (miss)
+     - +11.87, +12.54 (miss)
+     - +32.25, +38.07 (miss)
+   * - nmos strong inversion
+     - -0.01, +0.04
+     - -0.01, +0.01
+     - +3.92, +3.67 (miss)
+     - -1.27, -1.75
+     - -0.06, +0.03
+   * - nmos triode
+     - -0.85, -0.92
+     - +0.86, +0.83
+     - +0.03, +0.08
+     - -0.01, -0.05
+     - +2.80, +2.41
+   * - nmos narrow
+     - +0.27, +0.27
+     - -0.05, -0.05
+     - +4.29, +4.19 (miss)
+     - +0.17, +0.16
+     - +0.59, +0.60
+   * - nmos long
+     - +0.57, +0.55
+     - -0.27, -0.30
+     - +2.50, +2.42 (miss)
+     - +0.34, +0.24
+     - +0.73, +0.75
+   * - pmos weak inversion
+     - +15.27, +17.69 (miss)
+     - -1.99, -1.79
+     - +8.87, +10.04 (miss)
+     - +15.23, +17.68 (miss)
+     - +44.05, +56.04 (miss)
+   * - pmos strong inversion
+     - +0.07, +0.10
+     - -0.08, -0.06
+     - +4.65, +4.72 (miss)
+     - -0.12, -0.18
+     - +0.12, +0.24
+   * - pmos triode
+     - -0.93, -0.92
+     - +1.02, +1.07
+     - +0.05, +0.03
+     - +0.08, +0.07
+     - +1.41, +1.45
+   * - pmos narrow
+     - +0.15, +0.21
+     - -0.11, -0.15
+     - +5.62, +5.50 (miss)
+     - +0.01, +0.03
+     - +0.33, +0.43
+   * - pmos long
+     - +3.07, +3.29 (miss)
+     - -0.49, -0.42
+     - +4.70, +4.84 (miss)
+     - +2.87, +3.13
+     - +8.13, +9.03 (miss)
+
+32 of the 100 checks miss their bounds. They stay in the test as strict expected failures, each with its reason, so that a change which mends or worsens one is seen.
+
+- Interpolation between VSB planes in weak inversion. At VSB = 0.25 V, midway between the 0 V and 0.5 V planes, the weak-inversion points overestimate id/W by 11.9 % to 17.7 %, the thermal noise with it, the flicker noise by 32 % to 56 % and gds by 8.4 % to 10.0 %. In weak inversion the current at equal overdrive falls to about half from one plane to the next, and the linear blend of the two planes overestimates it. With VSB moved to 0 V or 0.5 V, the nmos point agrees within 1.2 % in id/W (tt). The long pmos point, at VSB = 1.25 V near weak inversion (gm/ID 27), misses by 3.1 % to 3.3 % in id/W and by 8.1 % to 9.0 % in flicker noise.
+- Interpolation in VDS for gds. In saturation gds falls steeply with VDS, and linear interpolation between the swept values on either side (0.25 V or 0.5 V apart) overestimates it by 2.4 % to 5.6 % at the strong, narrow and long points. With VDS moved to the swept values on either side, the strong and narrow points agree within 0.3 % in gds (tt).
+
+Every other check holds. gm/ID agrees within 2 % everywhere, the weak-inversion pmos at tt being at the edge with -1.99 %. The triode points agree within 1.1 % in id/W, gm/ID and gds, and the narrow point, 1.1 um wide between the swept 1 um and 2 um, within 0.3 % in id/W and gm/ID.
+
 Narrow devices
 --------------
 
