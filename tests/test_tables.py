@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from PIL import Image
 
 from frame_sizer import cli, design, equations, figures, runs, tables
 
@@ -523,8 +524,6 @@ def test_a_raw_file_without_its_binary_section_raises(raw_file):
 # figures
 
 def test_the_figures_command_writes_small_pngs_that_name_their_generator(lookup, tmp_path):
-    from PIL import Image
-
     assert cli.main(["figures", "--tables", str(TABLES), "--out", str(tmp_path)]) == 0
     written = sorted(path.name for path in tmp_path.glob("*.png"))
     assert written == sorted(f"{model}_gm_id.png" for model in tables.MODELS.values())
@@ -540,8 +539,6 @@ def test_the_committed_figures_name_their_generator():
     committed = sorted((ROOT / "doc" / "figures").glob("*.png"))
     assert [path.name for path in committed] == sorted(f"{model}_gm_id.png" for model in tables.MODELS.values())
     for path in committed:
-        from PIL import Image
-
         assert path.stat().st_size < 100_000
         with Image.open(path) as image:
             assert image.text["Software"] == figures.GENERATOR
