@@ -476,6 +476,7 @@ class Device:
         self.vgs_top = float(axes["vgs"][-1])
         self.vgs_last = len(axes["vgs"]) - 2
         lengths = _pairs(*_bracket([float(x) for x in axes["lengths"]], length, "L", "um"))
+        _bracket([float(x) for x in axes["widths"]], width, "W per finger", "um")
         # per-width quantities follow 1/W at the edges, so W is interpolated in 1/W
         inverse = [1 / float(x) for x in axes["widths"][::-1]]
         i, t = _bracket(inverse, 1 / width, "1/W per finger", "1/um")
