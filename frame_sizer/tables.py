@@ -32,6 +32,7 @@ VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.
 # the output conductance falls by decades near the saturation edge, so it is interpolated in its logarithm
 LOGARITHMIC = ("gds",)
 SOLVED = ("ids", "vth")
+POSITIVE = ("ids", "gm", "gds", "gmb", "sid", "sfl")
 RPPD_WIDTHS_UM = (0.5, 1.0, 2.0, 4.0)
 RPPD_LENGTHS_UM = (5.0, 20.0, 80.0)
 RPPD_STOP = 1.0
@@ -554,18 +555,44 @@ class Device:
         if quantity == "vth":
             return target
         vth = self.plane("vth")
-        value = 0.0
-        for k, weight in _pairs(b, bt):
+        values = []
+        for k, plane_vsb in enumerate(self.vsb_axis):
             # equal overdrive on plane k, the threshold's slow change with VGS taken in two steps
             shifted = vgs
             for _ in range(2):
-                shifted = self._vgs(vgs - target + self._point(vth[k], d, dt, shifted), self.vsb_axis[k], self.vgs_start, self.vgs_top)
-            value += weight * self._point(plane[k], d, dt, shifted)
-        if quantity in LOGARITHMIC:
-            value = math.exp(value)
+                shifted = vgs - target + self._point(vth[k], d, dt, shifted)
+                if not (self.vgs_start <= shifted <= self.vgs_top):
+                    shifted = None
+                    break
+            if shifted is None:
+                values.append(None)
+                continue
+            value = self._point(plane[k], d, dt, shifted)
+            values.append(math.exp(value) if quantity in LOGARITHMIC else value)
+        value = self._blend(quantity, values, vsb, b, bt)
         if not math.isfinite(value):
             raise TableError(f"{quantity} is not finite at VGS = {vgs:g} V, VDS = {vds:g} V, VSB = {vsb:g} V")
         return value
+
+    def _blend(self, quantity, values, vsb, b, bt):
+        # the planes at equal overdrive still differ by the slope factor, by half a decade of current
+        # in weak inversion, so positive quantities follow a cubic in their logarithm through every plane;
+        # near the ends of the VGS sweep only the two planes around VSB are used
+        positive = quantity in POSITIVE and all(value is not None and value > 0 for value in values)
+        if all(value is not None for value in values):
+            total = 0.0
+            for k, coefficients in enumerate(self.lagrange):
+                term = (math.log(values[k]) if positive else values[k]) / coefficients[-1]
+                for xm in coefficients[:-1]:
+                    term *= vsb - xm
+                total += term
+            return math.exp(total) if positive else total
+        pair = _pairs(b, bt)
+        if any(values[k] is None for k, _ in pair):
+            raise TableError(f"{quantity} at VSB = {vsb:g} V needs the table beyond its VGS sweep of {self.vgs_start:g} V to {self.vgs_top:g} V")
+        if all(values[k] > 0 for k, _ in pair) and quantity in POSITIVE:
+            return math.exp(sum(weight * math.log(values[k]) for k, weight in pair))
+        return sum(weight * values[k] for k, weight in pair)
 
     def curve(self, quantity, vds, plane):
         # one VSB plane of the table over the whole VGS axis
