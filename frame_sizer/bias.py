@@ -3,7 +3,7 @@ import math
 from . import tables
 
 ITERATIONS = 200
-TOLERANCE_V = 1e-8
+TOLERANCE_V = 1e-7
 GUESS_STEP_V = 0.01
 # the sweep's lowest VDS, the least voltage a node may leave across a device
 MARGIN_V = tables.VDS[0]
@@ -47,16 +47,14 @@ def root(function, low, high, what, clamp=False, guess=None):
             raise Clamped(low if abs(f_low) < abs(f_high) else high)
         raise BiasError(f"{what}: no solution between {low:.4g} V and {high:.4g} V (residuals {f_low:.3g} and {f_high:.3g})")
     side = 0
-    previous = math.inf
     for count in range(ITERATIONS):
         if count % 4 == 3:
             middle = 0.5 * (low + high)
         else:
             middle = (low * f_high - high * f_low) / (f_high - f_low)
         f_middle = function(middle)
-        if f_middle == 0 or high - low < TOLERANCE_V or abs(middle - previous) < TOLERANCE_V:
+        if f_middle == 0:
             return middle
-        previous = middle
         if (f_middle > 0) == (f_low > 0):
             low, f_low = middle, f_middle
             if side == -1:
@@ -67,6 +65,8 @@ def root(function, low, high, what, clamp=False, guess=None):
             if side == 1:
                 f_low *= 0.5
             side = 1
+        if high - low < TOLERANCE_V:
+            return middle
     raise BiasError(f"{what}: no convergence within {ITERATIONS} steps")
 
 

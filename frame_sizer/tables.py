@@ -458,6 +458,28 @@ def _pairs(i, t):
     return [(k, weight) for k, weight in ((i, 1 - t), (i + 1, t)) if weight > 0]
 
 
+class _Rows:
+    # a plane of one geometry built row by row, for quantities read at a single point
+    def __init__(self, arrays):
+        self.arrays = arrays
+        self.cache = {}
+
+    def __getitem__(self, k):
+        return _Row(self, k)
+
+
+class _Row:
+    def __init__(self, rows, k):
+        self.rows = rows
+        self.k = k
+
+    def __getitem__(self, d):
+        key = (self.k, d)
+        if key not in self.rows.cache:
+            self.rows.cache[key] = sum(weight * array[self.k, d] for weight, array in self.rows.arrays)
+        return self.rows.cache[key]
+
+
 class Device:
     # one kit device of given length, finger width and finger count; currents, conductances,
     # capacitances and noise are per um of total width, pmos voltages are magnitudes
@@ -484,6 +506,7 @@ class Device:
         widths = _pairs(len(inverse) - 2 - i, 1 - t)
         self.geometry = [(l, w, a * b) for l, a in lengths for w, b in widths]
         self.planes = {}
+        self.full = {}
         # the threshold follows the square root of the body voltage, so it is interpolated through
         # every VSB plane with a cubic, and the other quantities are taken at equal overdrive
         vsb = self.vsb_axis
@@ -500,19 +523,28 @@ class Device:
             return f"{quantity}2"
         return quantity
 
+    def _arrays(self, quantity):
+        name = self._name(quantity)
+        arrays = [(weight, self.table.array(name, l)[w]) for l, w, weight in self.geometry]
+        if quantity in LOGARITHMIC:
+            if any(np.any(array <= 0) for _, array in arrays):
+                raise TableError(f"{self.table.path}: {quantity} is not positive everywhere, so its logarithm cannot be taken")
+            arrays = [(weight, np.log(array)) for weight, array in arrays]
+        return arrays
+
+    def full_plane(self, quantity):
+        if quantity not in self.full:
+            self.full[quantity] = sum(weight * array for weight, array in self._arrays(quantity))
+        return self.full[quantity]
+
     def plane(self, quantity):
         if quantity not in self.planes:
-            name = self._name(quantity)
-            if quantity in LOGARITHMIC:
-                arrays = [(weight, self.table.array(name, l)[w]) for l, w, weight in self.geometry]
-                if any(np.any(array <= 0) for _, array in arrays):
-                    raise TableError(f"{self.table.path}: {quantity} is not positive everywhere, so its logarithm cannot be taken")
-                plane = sum(weight * np.log(array) for weight, array in arrays)
+            if quantity in SOLVED:
+                # the quantities of a bias solution are read point by point, far faster from nested lists
+                self.planes[quantity] = self.full_plane(quantity).tolist()
             else:
-                plane = sum(weight * self.table.array(name, l)[w] for l, w, weight in self.geometry)
-            # the quantities of a bias solution are read point by point, far faster from nested lists
-            self.planes[quantity] = (plane, plane.tolist() if quantity in SOLVED else plane)
-        return self.planes[quantity][1]
+                self.planes[quantity] = _Rows(self._arrays(quantity))
+        return self.planes[quantity]
 
     def _point(self, plane, d, dt, vgs):
         g = (vgs - self.vgs_start) / self.vgs_step
@@ -597,8 +629,7 @@ class Device:
     def curve(self, quantity, vds, plane):
         # one VSB plane of the table over the whole VGS axis
         d, dt = _bracket(self.vds_axis, vds, "VDS", "V")
-        self.plane(quantity)
-        array = self.planes[quantity][0][plane]
+        array = self.full_plane(quantity)[plane]
         values = (1 - dt) * array[d] + dt * array[d + 1]
         return np.exp(values) if quantity in LOGARITHMIC else values
 
@@ -648,6 +679,7 @@ class Lookup:
         self.key = key or table_key()
         self.tables = {}
         self.resistors = {}
+        self.devices = {}
 
     def table(self, kind, corner):
         if kind not in MODELS:
@@ -690,7 +722,10 @@ class Lookup:
         return value
 
     def device(self, kind, corner, length, width=WIDTHS_UM[-1], fingers=1):
-        return Device(self.table(kind, corner), length, width, fingers)
+        key = (kind, MosCorner(corner.process, corner.temp), length, width, fingers)
+        if key not in self.devices:
+            self.devices[key] = Device(self.table(kind, corner), length, width, fingers)
+        return self.devices[key]
 
     def look_up(self, out, kind, corner, length, width=WIDTHS_UM[-1], fingers=1, vds=0.6, vsb=0.0, vgs=None, gm_id=None):
         # the gm/ID starter kit's look-up: OUT at a given VGS, or at a given GM_ID on the falling branch

@@ -20,6 +20,7 @@ def test_root_of_a_line_by_hand():
     # 2 (x - 0.7): the root is 0.7 V
     assert bias.root(lambda x: 2 * (x - 0.7), 0.0, 3.0, "line") == pytest.approx(0.7, abs=bias.TOLERANCE_V)
     assert bias.root(lambda x: -2 * (x - 0.7), 0.0, 3.0, "line", guess=1.2) == pytest.approx(0.7, abs=bias.TOLERANCE_V)
+    assert bias.root(lambda x: (x - 0.7) ** 3, 0.0, 3.0, "cubic", guess=0.1) == pytest.approx(0.7, abs=bias.TOLERANCE_V)
 
 
 def test_root_of_a_steep_exponential():
@@ -39,7 +40,7 @@ def test_root_that_does_not_converge_fails(monkeypatch):
         bias.root(lambda x: x**9 - 0.5, 0.0, 1.0, "slow")
 
 
-@pytest.mark.parametrize("offset, end", [(1.0, 0.0), (-1.0, 1.0)])
+@pytest.mark.parametrize("offset, end", [(1.0, 0.0), (-2.0, 1.0)])
 def test_an_inner_node_rests_at_the_end_nearer_zero(offset, end):
     # rising residual entirely above zero (root below the span) and entirely below it (root above)
     with pytest.raises(bias.Clamped) as found:
@@ -47,7 +48,7 @@ def test_an_inner_node_rests_at_the_end_nearer_zero(offset, end):
     assert found.value.value == end
 
 
-@pytest.mark.parametrize("offset, end", [(1.0, 1.0), (-3.0, 0.0)])
+@pytest.mark.parametrize("offset, end", [(2.0, 1.0), (-3.0, 0.0)])
 def test_an_inner_node_rests_at_the_end_nearer_zero_on_a_falling_residual(offset, end):
     with pytest.raises(bias.Clamped) as found:
         bias.root(lambda x: offset - x, 0.0, 1.0, "inner", clamp=True)
