@@ -1,7 +1,7 @@
 Front-end op-amp
 ================
 
-The op-amp is the fully differential amplifier of the first integrator of a single-bit delta-sigma modulator, after the low-noise integrator paper (Section 5). A PMOS input pair drives diode loads with bleed sources (the preamplifier), and the two preamplifier nodes drive a class-AB output stage whose only compensation is the 5 pF load on each output. Every device is a ``sg13_hv_nmos`` or ``sg13_hv_pmos`` of IHP SG13G2, apart from one ``rppd`` resistor in the bias. The design point is designs/opamp.toml. Its sizes were chosen with the hand equations of the architecture and checked with ngspice operating points, and ``frame-sizer point opamp`` evaluates it at every corner of the specification. The gm/ID sizing tool is not built yet.
+The op-amp is the fully differential amplifier of the first integrator of a single-bit delta-sigma modulator, after the low-noise integrator paper (Section 5). A PMOS input pair drives diode loads with bleed sources (the preamplifier), and the two preamplifier nodes drive a class-AB output stage whose only compensation is the 5 pF load on each output. Every device is a ``sg13_hv_nmos`` or ``sg13_hv_pmos`` of IHP SG13G2, apart from one ``rppd`` resistor in the bias. The design point is designs/opamp.toml. Its sizes were chosen with the hand equations of the architecture. ``frame-sizer point opamp`` evaluates it at every corner of the specification from the tool's own gm/ID tables (doc/sizer.rst), and those figures are the design point's predictions. ``frame-sizer size``, which chooses the sizes, is not built yet.
 
 Ports
 -----
@@ -33,16 +33,16 @@ Operation
 
 IBIAS flows into the diode MB1. MB2, four times MB1 with RB (about 10 kohm of rppd) in its source, forms a degenerated mirror. Its current (5.6 uA at tt) is set by RB and the logarithm of the mirror ratio, in the manner of a constant-gm reference. The input pair's transconductance ranges from 1.39 mS at slow_hot to 1.95 mS at fast_cold (designs/opamp.toml), and its unity-gain frequency with it. The PMOS diode MB3 turns this current into PB, from which the tail M0 (32 units, 178 uA), the NMOS bias NB for the bleeds, the cascode biases VCN and VCP, the detector bias VBX and the fixed sources M10 are derived.
 
-The input pair M1 and M2 (12 instances of 100/1 um each) runs in weak inversion at gm/ID 18 (tt). The bleeds M3B and M4B take 78.5 uA of the 89 uA of each side, so the diodes M3 and M4 carry 10.6 uA and the preamplifier gain gm1/gm3 is 19. Each output is sunk by M6 from its own side (gate P1 for OUTP) and sourced by M8, which mirrors the diode M7 of the opposite side. M5 feeds M7 at three times the M6 current, which moves the mirror pole away from the unity-gain frequency. Both output paths are cascoded (M6C, M8C). M10 sources a fixed 0.14 uA at each output, so the common-mode sinks M9 carry a designed current in every mismatch sample.
+The input pair M1 and M2 (12 instances of 100/1 um each) runs in weak inversion at gm/ID 18 (tt). The bleeds M3B and M4B take 78.7 uA of the 89.4 uA of each side, so the diodes M3 and M4 carry 10.7 uA and the preamplifier gain gm1/gm3 is 19. Each output is sunk by M6 from its own side (gate P1 for OUTP) and sourced by M8, which mirrors the diode M7 of the opposite side. M5 feeds M7 at three times the M6 current, which moves the mirror pole away from the unity-gain frequency. Both output paths are cascoded (M6C, M8C). M10 sources a fixed 0.14 uA at each output, so the common-mode sinks M9 carry a designed current in every mismatch sample.
 
-The common-mode detector senses the outputs with a pair of NMOS devices in triode (MC3, MC4), whose summed conductance follows the output common mode and not the difference. A reference pair at VCM (MC7, MC8) sets the target. Both pairs sit under cascodes (MC2, MC6) that hold their drains between 0.21 V and 0.29 V over the corners, in operating points of the design point on the bench of ``frame-sizer point``. The difference of the two branch currents, on a standing current from MC14, flows into the diode MC10 that drives the M9 gates.
+The common-mode detector senses the outputs with a pair of NMOS devices in triode (MC3, MC4), whose summed conductance follows the output common mode and not the difference. A reference pair at VCM (MC7, MC8) sets the target. Both pairs sit under cascodes (MC2, MC6) that hold their drains between 0.21 V and 0.29 V over the corners, in the table-based operating points of designs/opamp.toml. The difference of the two branch currents, on a standing current from MC14, flows into the diode MC10 that drives the M9 gates.
 
 Unity-gain frequency follows eq. 9 of the low-noise integrator paper, wt = 2 gm1 gm6 / (gm3 Cout), with gm6 the mean of the sink and source path transconductances and Cout the load plus the output node's own capacitance.
 
 Devices
 -------
 
-Widths and lengths are in um and belong to one instance. Count instances are placed in parallel. Currents and gm/ID are those of the whole device at tt, from designs/opamp.toml.
+Widths and lengths are in um and belong to one instance. Count instances are placed in parallel. Currents and gm/ID are those of the whole device at tt, from the table-based operating point of designs/opamp.toml.
 
 .. list-table::
    :header-rows: 1
@@ -61,15 +61,15 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
      - 40/2
      - 4
      - 8
-     - 178
-     - 6.7
+     - 179
+     - 6.6
    * - M1, M2
      - pmos
      - input pair
      - 100/1
      - 10
      - 12
-     - 89.2
+     - 89.4
      - 18.1
    * - M3, M4
      - nmos
@@ -77,7 +77,7 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
      - 8/2
      - 1
      - 1
-     - 10.6
+     - 10.7
      - 7.7
    * - M3B, M4B
      - nmos
@@ -85,7 +85,7 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
      - 10/10
      - 1
      - 14
-     - 78.5
+     - 78.7
      - 5.6
    * - M5_1, M5_2
      - nmos
@@ -93,7 +93,7 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
      - 1.1/10
      - 1
      - 3
-     - 0.874
+     - 0.878
      - 7.2
    * - M6_1, M6_2
      - nmos
@@ -101,7 +101,7 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
      - 1.1/10
      - 1
      - 1
-     - 0.283
+     - 0.284
      - 7.2
    * - M6C_1, M6C_2
      - nmos
@@ -109,31 +109,31 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
      - 2/2
      - 1
      - 1
-     - 0.427
-     - 15.4
+     - 0.428
+     - 15.3
    * - M7_1, M7_2
      - pmos
      - mirror diodes
      - 2/2
      - 1
      - 3
-     - 0.875
-     - 11.6
+     - 0.878
+     - 11.5
    * - M8_1, M8_2
      - pmos
      - output sources
      - 2/2
      - 1
      - 1
-     - 0.290
-     - 11.6
+     - 0.291
+     - 11.5
    * - M8C_1, M8C_2
      - pmos
      - source cascodes
      - 2/2
      - 1
      - 1
-     - 0.427
+     - 0.428
      - 10.1
    * - M9_1, M9_2
      - nmos
