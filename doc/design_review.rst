@@ -91,12 +91,12 @@ After the first pass of the op-amp, one reviewer read the requirements, the arch
      - serious
      - The sizer must hold cm_phase_margin and the mismatch rows, but the common-mode loop has no prediction, and a search over the output-stage currents can shrink the M10 current that keeps M9 sinking (finding 1).
      - Common-mode loop gain and phase margin in the hand equations, compared with the cmloop bench. M10 stays at about half the M6 current outside the search. The mismatch rows are judged by signoff alone.
-     - The op bench prints the M9 current at every corner and mismatch sample (m9_ua), and the cm_phase_margin row is judged at every corner on the extracted netlist. The common-mode loop prediction and its row in ``frame-sizer check`` are not built yet (pending row ``sizer:cm_loop_prediction``).
+     - The op bench prints the M9 current at every corner and mismatch sample (m9_ua), and the cm_phase_margin row is judged at every corner on the extracted netlist. The hand equations give the common-mode loop's gain, unity-gain frequency and phase margin (frame_sizer/equations.py), from the table-based operating point in designs/opamp.toml. ``frame-sizer check opamp`` compares the phase margin with the cmloop bench on the schematic at every corner and fails ``make build`` beyond 5 degrees. tests/test_opamp.py holds hand calculations of the loop gain, the poles and the crossing (with unequal M9 sides and the poles in both orders), and the comparison with the cmloop bench at tt. tests/test_bias.py holds the table-based M9 current within 2 % of an ngspice ``.op`` of the schematic at tt and fast_cold. The search that keeps M10 at about half the M6 current belongs to ``frame-sizer size`` (pending row ``sizer:size``).
    * - 13
      - serious
      - ``frame-sizer check`` fails the build beyond its tolerances. If the table-based column were only reported, nothing that can fail would compare noise, gain or phase margin, and the thermal noise behind the NEF would be compared with nothing.
      - The landed tolerances gate the table-based column, with 5 % and 10 % as goals inside them. The thermal noise is compared with a ``.noise`` run where flicker is negligible, and the NEF with a hand calculation at one point.
-     - ``frame-sizer check`` in ``make build`` gates the predictions of designs/opamp.toml, which come from whole-circuit operating points today. The table-based column, the thermal-noise comparison and the NEF hand check are not built yet (pending row ``sizer:table_check``).
+     - The predictions of designs/opamp.toml come from the gm/ID tables (frame_sizer/bias.py). ``frame-sizer check`` in ``make build`` prints them beside the same equations fed with an ngspice operating point and beside the schematic's simulation, and fails the build when the table-based column is beyond its tolerance. It compares the thermal noise with a ``.noise`` run at the frequency where the predicted flicker is 2 % of the thermal power. tests/test_opamp.py holds cases just inside and just past each tolerance and goal, the check's failure on the table-based column only, the thermal-noise frequency with both flicker exponents in both orders, and the NEF against a hand calculation. tests/test_tables.py compares the tables with direct ngspice runs of single devices.
    * - 14
      - serious
      - A mismatch row with samples and no corners is judged at tt alone, and a signed figure with only a max passes a large negative error. The output common mode at rest reached 56 mV below VCM at other corners.

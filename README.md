@@ -1,10 +1,10 @@
 # frame-sizer
 
-frame-sizer sizes precision read-out blocks on IHP SG13G2 with the 3.3 V `sg13_hv` devices. It evaluates a design point at every corner of the block's specification with ngspice, writes the schematic netlist with Hdl21 and ihp-hdl21, draws the layout with KLayout, and hands both to `signoff`. The first block is the front-end op-amp of a single-bit delta-sigma modulator (a preamplifier followed by a class-AB stage). Its datasheet is doc/opamp.rst.
+frame-sizer sizes precision read-out blocks on IHP SG13G2 with the 3.3 V `sg13_hv` devices. It sweeps its own gm/ID tables in ngspice, evaluates a design point from them at every corner of the block's specification, writes the schematic netlist with Hdl21 and ihp-hdl21, draws the layout with KLayout, and hands both to `signoff`. The first block is the front-end op-amp of a single-bit delta-sigma modulator (a preamplifier followed by a class-AB stage). Its datasheet is doc/opamp.rst.
 
 ## Set-up
 
-The main job runs on the default design basis (specs/basis.toml). It evaluates the committed design point at every corner, writes the netlist and the layout, and compares every prediction with a schematic simulation:
+The main job runs on the default design basis (specs/basis.toml). It sweeps the gm/ID tables into build/tables (again only when the kit, ngspice or the grid change), evaluates the committed design point from them at every corner, writes the netlist and the layout, and compares every prediction with a schematic simulation:
 
     make build
 
@@ -18,7 +18,7 @@ The tests, the builds and the sign-off, ending with the list of open items:
 
 | tool | use |
 |---|---|
-| ngspice 45 with the kit's OSDI models | operating points, benches |
+| ngspice 45 with the kit's OSDI models | gm/ID tables, operating points, benches |
 | KLayout 0.30 with the kit's PCells | layout |
 | Magic and Netgen | extraction and LVS, called by signoff |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
@@ -33,8 +33,8 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 |---|---|---|
 | `frame-sizer tables` | the kit's hv MOS models, the MOS corners of signoff/opamp.limits.toml and signoff/input_mux.limits.toml | build/tables/DEVICE_CORNER.npz, the gm/ID tables (`--out` for another folder) |
 | `frame-sizer figures` | build/tables/ | doc/figures/*.png, gm/ID and gm/gds curves at tt (`--out` for another folder) |
-| `frame-sizer point opamp` | specs/opamp_hand.toml, specs/basis.toml, the corners of signoff/opamp.limits.toml | designs/opamp.toml (`--out` for another file) |
-| `frame-sizer check opamp` | designs/opamp.toml | a table of each prediction against its schematic simulation |
+| `frame-sizer point opamp` | specs/opamp_hand.toml, specs/basis.toml, the corners of signoff/opamp.limits.toml, build/tables/ | designs/opamp.toml, with the predictions made from the tables (`--out` for another file) |
+| `frame-sizer check opamp` | designs/opamp.toml, specs/basis.toml | each prediction of the design point beside the same equations fed with an ngspice operating point and beside the schematic's simulation, failing beyond the tolerances of doc/opamp.rst |
 | `frame-sizer netlist opamp --writer hdl21` | designs/opamp.toml | cells/opamp.spice and build/cells/opamp.spice (`--out` for one file) |
 | `frame-sizer layout opamp` | designs/opamp.toml | build/gds/opamp.gds |
 | `frame-sizer antenna opamp` | build/gds/opamp.gds (`--gds` for another file) | build/antenna/opamp/, the kit's report and logs |
@@ -53,7 +53,7 @@ Two studies run outside CI. `python3 benches/opamp/offset_nets.py NETLIST HEADER
 
 | path | contents |
 |---|---|
-| frame_sizer/ | the package: design points, equations and predictions, netlist writers, runs, command line |
+| frame_sizer/ | the package: gm/ID tables, bias solution, design points, equations and predictions, netlist writers, runs, command line |
 | layout/ | KLayout scripts and their drawing helpers |
 | specs/ | design basis and hand-sized design points |
 | designs/ | design points written by `frame-sizer point` |
