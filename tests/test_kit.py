@@ -236,7 +236,7 @@ def test_commands_stop_before_any_run(tmp_path, monkeypatch, capsys, command):
     limit = kit.limits("nmos").min_l
     path = hand_with(tmp_path, "MB7", "l", round(limit - STEP, 6))
     basis = str(Path("specs/basis.toml").resolve())
-    options = {"point": ["--out", "designs", "--work", "runs", "--basis", basis], "check": ["--work", "runs"]}
+    options = {"point": ["--out", "designs", "--tables", "tables", "--basis", basis], "check": ["--work", "runs"]}
     out = tmp_path / "out"
     monkeypatch.chdir(tmp_path)
 
