@@ -5,6 +5,7 @@ import math
 import os
 import shutil
 import subprocess
+import threading
 import zipfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -366,6 +367,27 @@ def _existing_key(path):
         return None
 
 
+def _write(folder, key, kind, corner, parts):
+    members = {f"{name}@{i}": part[name] for i, part in enumerate(parts) for name in part}
+    path = table_path(folder, kind, corner)
+    partial = path.with_suffix(".partial.npz")
+    np.savez(
+        partial,
+        key=np.array(key),
+        settings=np.array(json.dumps(settings(), sort_keys=True)),
+        kind=np.array(kind),
+        corner=np.array(corner.name),
+        lengths=np.array(lengths(kind)),
+        widths=np.array(WIDTHS_UM),
+        vsb=np.array(VSB),
+        vds=np.array(VDS),
+        vgs=vgs_axis(),
+        **members,
+    )
+    os.replace(partial, path)
+    return path
+
+
 def sweep(limits_paths=DEFAULT_LIMITS, folder=DEFAULT_FOLDER, workers=None, log=print):
     folder = Path(folder)
     key = table_key()
@@ -376,38 +398,31 @@ def sweep(limits_paths=DEFAULT_LIMITS, folder=DEFAULT_FOLDER, workers=None, log=
         if (kind, corner) not in stale:
             log(f"tables: {table_path(folder, kind, corner)} is current (key {key})")
     jobs = [(kind, corner, length) for kind, corner in stale for length in lengths(kind)]
-    done = [0]
+    parts = {entry: {} for entry in stale}
+    written = []
+    finished = [0]
+    lock = threading.Lock()
 
+    # each table is written as soon as its last length is in, so that few sweeps are held at once
     def one(job):
         kind, corner, length = job
         run = folder / "runs" / f"{MODELS[kind]}_{corner.name}_L{length:g}"
-        arrays = sweep_length(kind, corner, length, run)
-        done[0] += 1
-        log(f"tables: {done[0]}/{len(jobs)} {MODELS[kind]} {corner.name} L = {length:g} um")
-        return arrays
+        arrays = {name: array.astype(np.float32) for name, array in sweep_length(kind, corner, length, run).items()}
+        with lock:
+            found = parts[(kind, corner)]
+            found[length] = arrays
+            finished[0] += 1
+            log(f"tables: {finished[0]}/{len(jobs)} {MODELS[kind]} {corner.name} L = {length:g} um")
+            complete = len(found) == len(lengths(kind))
+            if complete:
+                ready = [found.pop(value) for value in lengths(kind)]
+        if complete:
+            path = _write(folder, key, kind, corner, ready)
+            with lock:
+                written.append(path)
 
-    results = runs.pool_map(one, jobs, workers) if jobs else []
-    written = []
-    for kind, corner in stale:
-        parts = [arrays for (k, c, _), arrays in zip(jobs, results) if (k, c) == (kind, corner)]
-        members = {f"{name}@{i}": part[name].astype(np.float32) for i, part in enumerate(parts) for name in part}
-        path = table_path(folder, kind, corner)
-        partial = path.with_suffix(".partial.npz")
-        np.savez(
-            partial,
-            key=np.array(key),
-            settings=np.array(json.dumps(settings(), sort_keys=True)),
-            kind=np.array(kind),
-            corner=np.array(corner.name),
-            lengths=np.array(lengths(kind)),
-            widths=np.array(WIDTHS_UM),
-            vsb=np.array(VSB),
-            vds=np.array(VDS),
-            vgs=vgs_axis(),
-            **members,
-        )
-        os.replace(partial, path)
-        written.append(path)
+    if jobs:
+        runs.pool_map(one, jobs, workers)
     written.extend(sweep_resistors(limits_paths, folder, key, log))
     return key, written
 
