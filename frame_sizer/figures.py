@@ -18,8 +18,11 @@ LEAST_ID_W = 1e-11
 def curves(lookup, kind, length):
     device = lookup.device(kind, CORNER, length, WIDTH_UM, 1)
     plane = int(np.flatnonzero(np.isclose(device.table.axes["vsb"], VSB))[0])
-    ids, gm, gds = (device.curve(quantity, VDS, VSB, plane) for quantity in ("ids", "gm", "gds"))
-    kept = ids > LEAST_ID_W
+    ids, gm, gds = (device.curve(quantity, VDS, plane) for quantity in ("ids", "gm", "gds"))
+    # the sweep runs past both ends of the VGS a request may ask for, and only that range is plotted
+    low, high = tables.VGS_RANGE
+    requested = (device.vgs_axis >= low - 1e-9) & (device.vgs_axis <= high + 1e-9)
+    kept = requested & (ids > LEAST_ID_W)
     if kept.sum() < 2 or np.any(gds[kept] <= 0):
         raise tables.TableError(f"{tables.MODELS[kind]} L = {length:g} um holds no conducting range to plot")
     return ids[kept], gm[kept] / ids[kept], gm[kept] / gds[kept]

@@ -57,35 +57,39 @@ POINTS = (
 )
 CORNERS = ("tt", "fast_cold")
 
-VSB_MISS = (
-    "VSB = 0.25 V lies midway between the 0 V and 0.5 V planes, and in weak inversion the current at equal "
-    "overdrive falls to about half from one plane to the next, so the linear blend of the planes overestimates it"
+WEAK_VSB = (
+    "VSB = 0.25 V lies between the 0 V and 0.5 V planes, and in weak inversion the cubic in the logarithm through "
+    "the four planes at equal overdrive overestimates the current"
 )
-VSB_MISS_LONG = (
-    "VSB = 1.25 V lies midway between the 1.0 V and 1.5 V planes, and near weak inversion the linear blend of "
-    "the planes at equal overdrive overestimates the current"
+WEAK_FLICKER = (
+    WEAK_VSB + ", and the flicker density more, because the linear interpolation between VGS values 10 mV apart "
+    "puts it 4.2 % (nmos) and 2.8 % (pmos) high at VSB = 0 already"
 )
-VDS_MISS = (
-    "gds falls steeply with VDS in saturation, so the linear interpolation between the swept VDS values on "
-    "either side, 0.25 V or 0.5 V apart, overestimates it"
+LONG_VSB = (
+    "VSB = 1.25 V lies between the 1.0 V and 1.5 V planes, and near weak inversion (gm/ID 36 1/V at fast_cold) "
+    "the cubic in the logarithm through the four planes at equal overdrive overestimates the current"
 )
+LONG_VDS = (
+    "VDS = 1.75 V lies between the swept 1.5 V and 2.0 V, and the linear interpolation of log(gds) between them "
+    "overestimates the output conductance of the 10 um long device"
+)
+LONG_VDS_VSB = LONG_VDS + ", and the interpolation between the VSB planes on either side of 1.25 V adds about as much"
 MISSES = {
-    ("id_w", "nmos", "weak"): VSB_MISS,
-    ("gds", "nmos", "weak"): VSB_MISS,
-    ("thermal", "nmos", "weak"): VSB_MISS + ", and the thermal noise follows the current",
-    ("flicker", "nmos", "weak"): VSB_MISS + ", and the flicker noise follows the current",
-    ("gds", "nmos", "strong"): VDS_MISS,
-    ("gds", "nmos", "narrow"): VDS_MISS,
-    ("gds", "nmos", "long"): VDS_MISS,
-    ("id_w", "pmos", "weak"): VSB_MISS,
-    ("gds", "pmos", "weak"): VSB_MISS,
-    ("thermal", "pmos", "weak"): VSB_MISS + ", and the thermal noise follows the current",
-    ("flicker", "pmos", "weak"): VSB_MISS + ", and the flicker noise follows the current",
-    ("gds", "pmos", "strong"): VDS_MISS,
-    ("gds", "pmos", "narrow"): VDS_MISS,
-    ("id_w", "pmos", "long"): VSB_MISS_LONG,
-    ("gds", "pmos", "long"): VDS_MISS + ", and the blend of the VSB planes adds to it",
-    ("flicker", "pmos", "long"): VSB_MISS_LONG + ", and the flicker noise follows the current",
+    ("id_w", "nmos", "weak", "tt"): WEAK_VSB + ", by 2.84 %",
+    ("id_w", "nmos", "weak", "fast_cold"): WEAK_VSB + ", by 2.94 %",
+    ("id_w", "pmos", "weak", "tt"): WEAK_VSB + ", by 2.68 %",
+    ("id_w", "pmos", "weak", "fast_cold"): WEAK_VSB + ", by 2.77 %",
+    ("id_w", "pmos", "long", "fast_cold"): LONG_VSB + ", by 2.09 %",
+    ("gds", "pmos", "weak", "tt"): WEAK_VSB + ", and gds by 2.20 %",
+    ("gds", "pmos", "weak", "fast_cold"): WEAK_VSB + ", and gds by 2.21 %",
+    ("gds", "nmos", "long", "tt"): LONG_VDS + ", by 2.19 %",
+    ("gds", "pmos", "long", "tt"): LONG_VDS_VSB + ", 2.00 % in all",
+    ("gds", "pmos", "long", "fast_cold"): LONG_VDS_VSB + ", 2.16 % in all",
+    ("flicker", "nmos", "weak", "tt"): WEAK_FLICKER + ", 7.73 % in all",
+    ("flicker", "nmos", "weak", "fast_cold"): WEAK_FLICKER + ", 8.71 % in all",
+    ("flicker", "pmos", "weak", "tt"): WEAK_FLICKER + ", 6.95 % in all",
+    ("flicker", "pmos", "weak", "fast_cold"): WEAK_FLICKER + ", 7.09 % in all",
+    ("flicker", "pmos", "long", "fast_cold"): LONG_VSB + ", and the flicker density by 5.93 %",
 }
 
 
@@ -94,7 +98,7 @@ def cases():
     for figure in BOUNDS:
         for point in POINTS:
             for corner_name in CORNERS:
-                reason = MISSES.get((figure, point.kind, point.name))
+                reason = MISSES.get((figure, point.kind, point.name, corner_name))
                 marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
                 found.append(pytest.param(figure, point, corner_name, marks=marks, id=f"{figure}-{point.kind}-{point.name}-{corner_name}"))
     return found
@@ -280,8 +284,9 @@ TT = tables.MosCorner("tt", 27.0)
 @pytest.mark.parametrize(
     "inside, outside, message",
     [
-        ({"vgs": 3.3}, {"vgs": 3.301}, "VGS = 3.301 V is outside"),
-        ({"vgs": 0.0}, {"vgs": -0.001}, "VGS = -0.001 V is outside"),
+        ({"vgs": 3.3}, {"vgs": 3.301}, "VGS = 3.301 V is outside the table's 0 V to 3.3 V (VSB = 0 V)"),
+        ({"vgs": 0.0}, {"vgs": -0.001}, "VGS = -0.001 V is outside the table's 0 V to 3.3 V (VSB = 0 V)"),
+        ({"vgs": 3.3, "vsb": 1.5}, {"vgs": 3.301, "vsb": 1.5}, "VGS = 3.301 V is outside the table's 0 V to 3.3 V (VSB = 1.5 V)"),
         ({"vds": 3.0}, {"vds": 3.001}, "VDS = 3.001 V is outside"),
         ({"vds": 0.05}, {"vds": 0.049}, "VDS = 0.049 V is outside"),
         ({"vsb": 1.5}, {"vsb": 1.501}, "VSB = 1.501 V is outside"),
@@ -290,7 +295,6 @@ TT = tables.MosCorner("tt", 27.0)
         ({"length": 0.45}, {"length": 0.44}, "L = 0.44 um is outside"),
         ({"width": 10.0}, {"width": 10.01}, "W per finger = 10.01 um is outside the table's 1 um to 10 um"),
         ({"width": 1.0}, {"width": 0.99}, "W per finger = 0.99 um is outside the table's 1 um to 10 um"),
-        ({"vgs": 0.01, "vsb": 1.0}, {"vgs": 0.01, "vsb": 1.25}, "needs VGS outside the table"),
     ],
 )
 def test_a_request_past_the_grid_raises(lookup, inside, outside, message):
@@ -304,10 +308,55 @@ def test_a_request_past_the_grid_raises(lookup, inside, outside, message):
         request(outside)
 
 
+def cut_table(lookup, folder, low, high):
+    # the nmos tt table at L = 1 um over a shorter VGS sweep
+    index = tables.lengths("nmos").index(1.0)
+    source = tables.table_path(TABLES, "nmos", TT)
+    with np.load(source) as stored:
+        vgs = stored["vgs"]
+        kept = (vgs >= low - 1e-9) & (vgs <= high + 1e-9)
+        members = {name: stored[name] for name in ("key", "settings", "kind", "corner", "lengths", "widths", "vsb", "vds")}
+        members["vgs"] = vgs[kept]
+        for name in (*tables.QUANTITIES, *(f"{junction}2" for junction in tables.JUNCTIONS)):
+            members[f"{name}@{index}"] = stored[f"{name}@{index}"][..., kept]
+    folder.mkdir(exist_ok=True)
+    np.savez(folder / source.name, **members)
+    return tables.Lookup(folder, lookup.key)
+
+
+def test_a_vsb_plane_beyond_the_vgs_sweep_raises(lookup, tmp_path):
+    # VSB = 1.25 V at VGS = 0.01 V is read at equal overdrive on the 1.0 V plane at a VGS below 0 V
+    def request(source, vsb):
+        return source.look_up("ID_W", "nmos", TT, 1.0, 10.0, 1, 0.75, vsb, vgs=0.01)
+
+    cut = cut_table(lookup, tmp_path / "tables", *tables.VGS_RANGE)
+    assert np.isfinite(request(lookup, 1.25)) and request(lookup, 1.25) > 0
+    assert np.isfinite(request(cut, 1.0)) and request(cut, 1.0) > 0
+    with pytest.raises(tables.TableError, match=re.escape("ids at VSB = 1.25 V needs the table beyond its VGS sweep of 0 V to 3.3 V")):
+        request(cut, 1.25)
+
+
+TOP = tuple(Point("top", kind, 1.0, 10.0, 1, 3.3, 0.85, 1.0) for kind in tables.MODELS)
+
+
+@pytest.mark.parametrize("point", TOP, ids=[point.kind for point in TOP])
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_the_top_of_the_vgs_range_on_a_raised_source_agrees_with_a_direct_run(lookup, direct, point, corner_name):
+    # the 1.5 V plane is read at equal overdrive, above 3.3 V, and the request returns a value
+    mos_corner = corner(corner_name)
+    reference = direct(point, mos_corner)
+    value = looked_up(lookup, point, mos_corner)
+    for figure in ("id_w", "gm_id", "gds"):
+        print(f"{point.kind} {point.name} {corner_name} {figure}: table {value[figure]:.4e}, direct {reference[figure]:.4e}, "
+              f"{100 * (value[figure] / reference[figure] - 1):+.2f} %")
+        assert reference[figure] > 0
+        assert agrees(value[figure], reference[figure], BOUNDS[figure]), figure
+
+
 def gm_id_range(lookup, kind):
     device = lookup.device(kind, TT, 1.0, 10.0, 1)
-    ids = device.curve("ids", 0.75, 0.0, 0)
-    ratio = device.curve("gm", 0.75, 0.0, 0) / np.where(ids > 0, ids, np.nan)
+    ids = device.curve("ids", 0.75, 0)
+    ratio = device.curve("gm", 0.75, 0) / np.where(ids > 0, ids, np.nan)
     start, stop = tables._falling_branch(ratio, ids)
     return ratio[stop - 1], ratio[start]
 
@@ -323,6 +372,21 @@ def test_a_gm_id_past_its_range_raises(lookup, kind):
             lookup.look_up("VGS", kind, TT, 1.0, 10.0, 1, 0.75, 0.0, gm_id=outside)
 
 
+@pytest.mark.xfail(
+    strict=True,
+    raises=pytest.fail.Exception,
+    reason="a GM_ID request is inverted on the whole VGS sweep, up to 3.6 V, so a GM_ID of the strong-inversion end "
+    "returns VGS = 3.35 V, which a VGS request refuses as outside the table's 0 V to 3.3 V",
+)
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_a_gm_id_that_needs_a_vgs_past_the_range_raises(lookup, kind):
+    device = lookup.device(kind, TT, 1.0, 10.0, 1)
+    index = int(np.flatnonzero(np.isclose(device.vgs_axis, 3.35))[0])
+    gm_id = float(device.curve("gm", 0.75, 0)[index] / device.curve("ids", 0.75, 0)[index])
+    with pytest.raises(tables.TableError, match="VGS"):
+        lookup.look_up("VGS", kind, TT, 1.0, 10.0, 1, 0.75, 0.0, gm_id=gm_id)
+
+
 def test_a_look_up_needs_one_of_vgs_and_gm_id(lookup):
     with pytest.raises(tables.TableError, match="exactly one of VGS and GM_ID"):
         lookup.look_up("ID_W", "nmos", TT, 1.0)
@@ -333,6 +397,110 @@ def test_a_look_up_needs_one_of_vgs_and_gm_id(lookup):
 def test_an_unknown_expression_raises(lookup):
     with pytest.raises(tables.TableError, match="GM_IDS is not a table expression"):
         lookup.look_up("GM_IDS", "nmos", TT, 1.0, vgs=0.8)
+
+
+# rppd tables
+
+RESISTOR = {"width": 1.5, "length": 30.0, "volts": 0.555}
+RESISTOR_BOUND = 0.01
+
+
+def limits_corner(name):
+    for entry in runs.corners(LIMITS[0]):
+        if entry.name == name:
+            return entry
+    raise KeyError(name)
+
+
+def resistor_deck(corner, width, length, volts):
+    return "\n".join([
+        f"rppd direct operating point, {corner.res} {corner.temp:g} C",
+        f".lib cornerRES.lib res_{corner.res}",
+        f"va a 0 dc {volts:g}",
+        f"xr a 0 0 rppd w={width:g}u l={length:g}u",
+        f".temp {corner.temp:g}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let current = -i(va)",
+        "print current",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "slow_hot", "fast_cold"])
+def test_the_rppd_table_agrees_with_a_direct_run(lookup, tmp_path, corner_name):
+    entry = limits_corner(corner_name)
+    printed = runs.run_deck(resistor_deck(entry, **RESISTOR), tmp_path / "run", expect=("current",))
+    measured = RESISTOR["volts"] / printed["current"]
+    value = lookup.resistance(entry, RESISTOR["width"], RESISTOR["length"], RESISTOR["volts"])
+    print(f"rppd {entry.res} {entry.temp:g} C: table {value:.6g} ohm, direct {measured:.6g} ohm, {100 * (value / measured - 1):+.3f} %")
+
+    assert measured > 0
+    for wrong in (2 * value, value / 2, -value):
+        assert not agrees(wrong, measured, RESISTOR_BOUND)
+    for other in ("tt", "slow_hot", "fast_cold"):
+        if limits_corner(other).res != entry.res:
+            assert not agrees(lookup.resistance(limits_corner(other), *RESISTOR.values()), measured, RESISTOR_BOUND), other
+    assert agrees(value, measured, RESISTOR_BOUND)
+
+
+@pytest.mark.parametrize(
+    "inside, outside, message",
+    [
+        ({"width": 4.0}, {"width": 4.01}, "rppd 1/W = 0.249377 1/um is outside the table's 0.25 1/um to 2 1/um"),
+        ({"width": 0.5}, {"width": 0.49}, "rppd 1/W = 2.04082 1/um is outside the table's 0.25 1/um to 2 1/um"),
+        ({"length": 80.0}, {"length": 80.1}, "rppd L = 80.1 um is outside the table's 5 um to 80 um"),
+        ({"length": 5.0}, {"length": 4.9}, "rppd L = 4.9 um is outside the table's 5 um to 80 um"),
+        ({"volts": 1.0}, {"volts": 1.001}, "rppd voltage = 1.001 V is outside the table's 0.01 V to 1 V"),
+        ({"volts": 0.01}, {"volts": 0.009}, "rppd voltage = 0.009 V is outside the table's 0.01 V to 1 V"),
+    ],
+)
+def test_a_resistor_request_past_the_grid_raises(lookup, inside, outside, message):
+    def request(changes):
+        values = {**RESISTOR, **changes}
+        return lookup.resistance(limits_corner("tt"), values["width"], values["length"], values["volts"])
+
+    value = request(inside)
+    assert np.isfinite(value) and value > 0
+    with pytest.raises(tables.TableError, match=re.escape(message)):
+        request(outside)
+
+
+def copy_resistor_table(tmp_path, corner_name="tt", name=None):
+    entry = limits_corner(corner_name)
+    source = tables.resistor_path(TABLES, tables.ResistorCorner(entry.res, entry.temp))
+    folder = tmp_path / "tables"
+    folder.mkdir(exist_ok=True)
+    target = folder / (name or source.name)
+    shutil.copy(source, target)
+    return folder, target
+
+
+def test_a_missing_rppd_table_raises(lookup, tmp_path):
+    copy_table(tmp_path)
+    with pytest.raises(tables.TableError, match=re.escape("rppd_typ_27C.npz: no rppd table at typ_27C; run frame-sizer tables")):
+        tables.Lookup(tmp_path / "tables", lookup.key).resistance(limits_corner("tt"), *RESISTOR.values())
+
+
+def test_a_truncated_rppd_table_raises(lookup, tmp_path):
+    folder, path = copy_resistor_table(tmp_path)
+    path.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
+    with pytest.raises(tables.TableError, match="not a readable table"):
+        tables.Lookup(folder, lookup.key).resistance(limits_corner("tt"), *RESISTOR.values())
+
+
+def test_an_rppd_table_of_another_key_raises(lookup):
+    with pytest.raises(tables.TableError, match="swept for key .*, the kit, ngspice and settings here give 0123456789abcdef"):
+        tables.Lookup(TABLES, "0123456789abcdef").resistance(limits_corner("tt"), *RESISTOR.values())
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason="Lookup.resistance reads the corner stored in an rppd table but does not compare it with the requested corner")
+def test_an_rppd_table_of_another_corner_under_this_name_raises(lookup, tmp_path):
+    folder, _ = copy_resistor_table(tmp_path, "slow_hot", name=tables.resistor_path(TABLES, tables.ResistorCorner("typ", 27.0)).name)
+    with pytest.raises(tables.TableError, match="wcs_85C"):
+        tables.Lookup(folder, lookup.key).resistance(limits_corner("tt"), *RESISTOR.values())
 
 
 # damaged, foreign and missing tables
@@ -363,13 +531,14 @@ def test_a_table_garbled_at_its_start_raises(lookup, tmp_path):
 
 def test_a_table_garbled_inside_a_quantity_raises(lookup, tmp_path):
     folder, path = copy_table(tmp_path)
+    member = f"ids@{tables.lengths('nmos').index(1.0)}"
     with zipfile.ZipFile(path) as archive:
-        member = archive.getinfo("ids.npy")
+        member_info = archive.getinfo(f"{member}.npy")
     with path.open("r+b") as handle:
-        handle.seek(member.header_offset + 4096)
+        handle.seek(member_info.header_offset + 4096)
         handle.write(b"\x55" * 4096)
     device = tables.Lookup(folder, lookup.key).device("nmos", TT, 1.0)
-    with pytest.raises(tables.TableError, match="quantity ids is not readable"):
+    with pytest.raises(tables.TableError, match=f"{member} is not readable"):
         device.at("ids", 0.8, 0.75, 0.0)
 
 
@@ -451,7 +620,7 @@ def test_the_tables_command_sweeps_only_stale_tables(tmp_path, monkeypatch, caps
     command = ["tables", "--limits", str(CASES / "tables_tt.limits.toml"), "--out", str(tmp_path), "--workers", "2"]
 
     assert cli.main(command) == 0
-    assert "2 table(s) swept" in capsys.readouterr().out
+    assert "3 table(s) swept" in capsys.readouterr().out
     assert len(swept) == 4
     first_key = tables.table_key()
 
@@ -461,7 +630,7 @@ def test_the_tables_command_sweeps_only_stale_tables(tmp_path, monkeypatch, caps
 
     monkeypatch.setattr(tables, "VSB", (0.0, 1.0))
     assert cli.main(command) == 0
-    assert "2 table(s) swept" in capsys.readouterr().out
+    assert "3 table(s) swept" in capsys.readouterr().out
     assert len(swept) == 8
     key = tables.table_key()
     assert key != first_key
@@ -469,6 +638,8 @@ def test_the_tables_command_sweeps_only_stale_tables(tmp_path, monkeypatch, caps
         with np.load(tables.table_path(tmp_path, kind, TT)) as stored:
             assert str(stored["key"]) == key
             assert list(stored["vsb"]) == [0.0, 1.0]
+    with np.load(tables.resistor_path(tmp_path, tables.ResistorCorner("typ", 27.0))) as stored:
+        assert str(stored["key"]) == key
 
 
 # raw files
