@@ -1,7 +1,7 @@
 The sizing tool
 ===============
 
-frame-sizer sizes the project's blocks from gm/ID tables of the kit's 3.3 V devices, ``sg13_hv_nmos`` and ``sg13_hv_pmos``. The tool sweeps the tables itself in ngspice with the kit's PSP models, keeps them under build/tables/, where they are not committed, and looks them up in the terms of the gm/ID starter kit. This manual covers the sweep, the storage and the look-up of the tables, their checks against simulations of single devices, and the figures drawn from them.
+frame-sizer sizes the project's blocks from gm/ID tables of the kit's 3.3 V devices, ``sg13_hv_nmos`` and ``sg13_hv_pmos``, and from resistance tables of the kit's ``rppd`` resistor. The tool sweeps the tables itself in ngspice with the kit's models, keeps them under build/tables/, where they are not committed, and looks the MOS tables up in the terms of the gm/ID starter kit. This manual covers the sweep, the storage and the look-up of the tables, their checks against simulations of single devices, and the figures drawn from them.
 
 Commands
 --------
@@ -13,8 +13,8 @@ Commands
      - reads
      - writes
    * - ``frame-sizer tables``
-     - the kit's hv MOS models, the MOS corners of the limits files
-     - build/tables/DEVICE_CORNER.npz
+     - the kit's hv MOS and resistor models, the corners of the limits files
+     - build/tables/DEVICE_CORNER.npz and build/tables/rppd_RES_TEMPC.npz
    * - ``frame-sizer figures``
      - build/tables/
      - doc/figures/DEVICE_gm_id.png
@@ -24,7 +24,7 @@ Commands
 Sweep
 -----
 
-A table holds one device type at one MOS corner. The MOS corners are the distinct pairs of process and temperature among the corners of the limits files. The project's two limits files give five of them (tt, sf and fs at 27 C, ss at 85 C, ff at -40 C), so there are ten tables. Supply, resistor and capacitor corners do not enter a table.
+A MOS table holds one device type at one MOS corner. The MOS corners are the distinct pairs of process and temperature among the corners of the limits files. The project's two limits files give five of them (tt, sf and fs at 27 C, ss at 85 C, ff at -40 C), so there are ten MOS tables. An rppd table holds the resistor at one resistor corner, which is a distinct pair of resistor corner and temperature. The limits files give three (typ at 27 C, wcs at 85 C, bcs at -40 C), so there are three rppd tables. Supply and capacitor corners do not enter a table.
 
 .. list-table::
    :header-rows: 1
@@ -40,20 +40,26 @@ A table holds one device type at one MOS corner. The MOS corners are the distinc
    * - VSB
      - 0, 0.5, 1.0 and 1.5 V
    * - VDS
-     - 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5 and 3.0 V
+     - 0.05 V to 0.4 V in steps of 50 mV, then 0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5 and 3.0 V (17 values)
    * - VGS
-     - 0 V to 3.3 V in steps of 10 mV (331 values)
+     - -0.3 V to 3.6 V in steps of 10 mV (391 values)
 
-Every quantity is an operating-point output of the kit's PSP instance: ids, gm, gds, gmb, vth, vdss, cgg, cgs, cgd, cdg, cdd, the overlap capacitances cgsol and cgdol, the junction capacitances cjd and cjs, the thermal drain noise density sid and the flicker drain noise density sfl at 1 Hz. Currents, conductances, capacitances and noise densities are divided by the total width, so a table holds them per um. The junction capacitances are swept again with two fingers, whose shared drain has a smaller area per width. A pmos is swept with its source at ground and every other terminal mirrored, and its voltages are magnitudes.
+A request may ask for VGS from 0 V to 3.3 V only. The sweep runs 0.3 V beyond both ends because a request near an end is read on the other VSB planes at equal overdrive, which can lie outside 0 V to 3.3 V (see Look-up).
 
-ngspice runs once for each device type, corner and length, which makes 120 runs for the ten tables. A run holds 32 instances (four widths, four VSB values, one and two fingers) on one gate source and one drain source. It sweeps VGS with ``dc`` inside a ``foreach`` over the 13 VDS values and appends every sweep to one binary raw file. The runs share the cores through the project's pool, each in its own folder under build/tables/runs/ with one thread. A progress line is printed as each run ends, for example ``tables: 17/120 sg13_hv_nmos ss_85C L = 1.5 um``. A failed run, a truncated or garbled raw file, a missing quantity, a sweep that does not cover the VGS axis and a value that is not finite each stop the command.
+Every MOS quantity is an operating-point output of the kit's PSP instance: ids, gm, gds, gmb, vth, vdss, cgg, cgs, cgd, cdg, cdd, the overlap capacitances cgsol and cgdol, the junction capacitances cjd and cjs, the thermal drain noise density sid and the flicker drain noise density sfl at 1 Hz. Currents, conductances, capacitances and noise densities are divided by the total width, so a table holds them per um. The junction capacitances are swept again with two fingers, whose shared drain has a smaller area per width. A pmos is swept with its source at ground and every other terminal mirrored, and its voltages are magnitudes.
+
+ngspice runs once for each device type, MOS corner and length, which makes 120 runs for the ten MOS tables. A run holds 32 instances (four widths, four VSB values, one and two fingers) on one gate source and one drain source. It sweeps VGS with ``dc`` inside a ``foreach`` over the 17 VDS values and appends every sweep to one binary raw file. The rppd tables take one run for each resistor corner. Each such run holds twelve resistors (widths of 0.5, 1, 2 and 4 um, lengths of 5, 20 and 80 um), each with one end and its body at ground and a 0 V source in series to sense its current. ``dc`` sweeps the voltage from 0.01 V to 1.0 V in steps of 10 mV (100 values), and the table holds the voltage divided by the current.
+
+The runs share the cores through the project's pool, each in its own folder under build/tables/runs/ with one thread. A progress line is printed as each MOS run ends, for example ``tables: 17/120 sg13_hv_nmos ss_85C L = 1.5 um``, and as each rppd table is written, for example ``tables: rppd wcs_85C``. A failed run, a truncated or garbled raw file, a missing quantity or current, a sweep that does not cover its axis and a value that is not finite each stop the command. So does a resistance that is not positive.
 
 Storage and key
 ---------------
 
-Each table is a NumPy archive named after the device and the MOS corner, for example build/tables/sg13_hv_nmos_tt_27C.npz. It holds every quantity as a float32 array over L, W, VSB, VDS and VGS (12 by 4 by 4 by 13 by 331 values), together with the axes, the device type, the corner, the sweep settings and the key. One table takes 63 MB, so the ten take 630 MB. A table is written under a temporary name and renamed once it is complete.
+Each MOS table is a NumPy archive named after the device and the MOS corner, for example build/tables/sg13_hv_nmos_tt_27C.npz. It holds one float32 member for each quantity and length index, named ``QUANTITY@INDEX``, over W, VSB, VDS and VGS (4 by 4 by 17 by 391 values). For example ``ids@3`` holds the drain current at the fourth length, 1 um. The junction capacitances of two fingers are the members ``cjd2@INDEX`` and ``cjs2@INDEX``. A table holds 228 such members together with the axes, the device type, the corner, the sweep settings and the key. One table takes 97 MB, so the ten take 970 MB. A member is read only when a request first needs it.
 
-The key is the first 16 hexadecimal digits of a SHA-256 hash over the kit's MOS model files (the ngspice start-up file, cornerMOShv.lib, the hv model and parameter libraries and the PSP OSDI library), the version line of ``ngspice -v`` and the sweep settings. ``frame-sizer tables`` reports every table whose key is current and sweeps all others again, including a table that cannot be read. A change of the kit, of ngspice or of any sweep setting therefore forces a new sweep, and a run on current tables sweeps nothing.
+Each rppd table is a NumPy archive named after the resistor corner and the temperature, for example build/tables/rppd_wcs_85C.npz. It holds the resistance in ohm over width, length and voltage (4 by 3 by 100 values), together with the axes, the corner and the key, and takes 12 kB.
+
+Every table is written under a temporary name and renamed once it is complete. The key is the first 16 hexadecimal digits of a SHA-256 hash over the kit's model files (the ngspice start-up file, cornerMOShv.lib, the hv MOS model and parameter libraries, the PSP OSDI library, cornerRES.lib, the resistor model library and the R3 OSDI library), the version line of ``ngspice -v`` and the sweep settings of both kinds of table. ``frame-sizer tables`` reports every table whose key is current and sweeps all others again, including a table that cannot be read. A change of the kit, of ngspice or of any sweep setting therefore forces a new sweep of every table, and a run on current tables sweeps nothing.
 
 Look-up
 -------
@@ -78,20 +84,28 @@ Look-up
    * - VDSAT
      - vdss (V)
 
-Any quantity of the table can be asked for by its name as well.
+Any quantity of the table can be asked for by its name as well. ``resistance(corner, w, l, volts)`` gives the resistance of one rppd in ohm at the resistor corner and temperature of a corner of the limits files.
 
-L, VDS and VGS are interpolated linearly between the swept values. W per finger is interpolated linearly in 1/W, because the per-width quantities follow edge terms that scale with 1/W. VSB is interpolated at equal overdrive. The threshold vth is taken at the requested VGS on each of the four VSB planes and interpolated through them with a cubic polynomial, because it follows the square root of the body voltage. Every other quantity is then read on the two planes on either side of the request at the same overdrive (VGS less this threshold) and blended linearly in VSB. The junction capacitances are blended at equal VGS, because they depend on the drain and source voltages to bulk and not on the channel.
+L is interpolated linearly and W per finger linearly in 1/W, both at equal VGS, because the per-width quantities follow edge terms that scale with 1/W. VDS and VGS are interpolated linearly between the swept values. gds is interpolated in its logarithm in each of these, because it falls by decades near the saturation edge.
 
-A GM_ID request is made on the falling branch of gm/ID, from its peak in weak inversion to VGS = 3.3 V. Each neighbouring curve in L, W and VDS is inverted on its own branch. The results are blended with the weights of L, W and VDS above, and linearly between the two VSB planes at equal gm/ID.
+VSB is interpolated at equal overdrive. The threshold vth is taken at the requested VGS on each of the four VSB planes and interpolated through them with a cubic polynomial, because it follows the square root of the body voltage. Every other quantity is then read on each plane at the same overdrive (VGS less this threshold). The VGS of equal overdrive on a plane depends on that plane's threshold at this VGS, and is found in two fixed-point steps. The positive quantities (ids, gm, gds, gmb, sid and sfl) are combined through the four planes as a cubic polynomial in their logarithm, because at equal overdrive they still differ from plane to plane through the slope factor, in weak inversion by about half a decade of current. The capacitances and vdss are combined as a plain cubic polynomial. Near the ends of the VGS sweep the VGS of equal overdrive on a distant plane can fall outside -0.3 V to 3.6 V. Only the two planes on either side of the request are then used, linearly in VSB (in the logarithm for the positive quantities). The junction capacitances are interpolated linearly in VSB at equal VGS, because they depend on the drain and source voltages to bulk and not on the channel.
 
-A request outside the grid raises ``tables.TableError``. The look-up never extrapolates and never returns NaN. The message names the figure and the table's range, for example ``VDS = 3.001 V is outside the table's 0.05 V to 3 V``. The same error is raised for the following:
+A GM_ID request is made on each of the two VSB planes on either side of the request. On each plane the curve at the requested L, W and VDS, interpolated as above, is inverted on the falling branch of gm/ID, which starts at its peak in weak inversion and can run to the end of the sweep at VGS = 3.6 V. The two results are blended linearly in VSB at equal gm/ID.
 
-- a GM_ID beyond the branch of any neighbouring curve,
-- a VGS that would need a VGS outside 0 V to 3.3 V on a neighbouring VSB plane at equal overdrive,
-- a corner or device type that the tables do not hold,
-- a table that cannot be read, such as a truncated or garbled file, or a quantity that fails its checksum when it is first read,
-- a table of another key, or one that holds another device or corner than its name says,
+The rppd resistance is interpolated linearly in 1/W, in L and in voltage, because the resistance of a strip is linear in its length and nearly so in 1/W.
+
+Errors
+------
+
+A request outside the grid raises ``tables.TableError``. The look-up never extrapolates and never returns NaN. The message names the figure and the table's range, for example ``VDS = 3.001 V is outside the table's 0.05 V to 3 V`` or ``VGS = 3.301 V is outside the table's 0 V to 3.3 V (VSB = 1.5 V)``. The rppd width is named by its inverse, for example ``rppd 1/W = 0.249377 1/um is outside the table's 0.25 1/um to 2 1/um`` for a width of 4.01 um. The same error is raised for the following:
+
+- a VSB plane on either side of the request whose VGS at equal overdrive lies outside the VGS sweep (``ids at VSB = 1.25 V needs the table beyond its VGS sweep of 0 V to 3.3 V`` on a table swept from 0 V to 3.3 V),
+- a GM_ID beyond the falling branch of either VSB plane,
+- a corner or device type that the tables do not hold, and a missing rppd table,
+- a table that cannot be read, such as a truncated or garbled file, or a member that fails its checksum, its shape or its check for finite values when it is first read,
+- a table of another key, or a MOS table that holds another device or corner than its name says,
 - junction capacitances of an odd finger count above one,
+- a gds that is not positive, whose logarithm cannot be taken,
 - a result that is not finite.
 
 ``tables.require_lengths`` refuses a design point whose lengths are not swept lengths and names each such device, so the devices of a design point are never interpolated in L.
@@ -99,11 +113,11 @@ A request outside the grid raises ``tables.TableError``. The look-up never extra
 Table checks
 ------------
 
-tests/test_tables.py compares the look-up with a direct ngspice run of one device at ten points, five for each device type, at tt and at fast_cold (ff, -40 C). Every direct run is made in its own folder with one thread. It runs ``.op`` for the drain current and one ``.ac`` at 1 Hz for gm and gds, which a second, identical instance with the AC source on its drain provides. ``.noise`` of the drain current, sensed by a current-controlled voltage source of 1 ohm on the drain source, runs from 1 Hz to 100 kHz with one point a decade. S(f) = A + B/f^e is fitted to the six densities, A is taken as the thermal density and B/f^e at 10 kHz as the flicker density. A fit whose largest relative residual exceeds 1e-3 fails the check, because the spectrum then holds something other than thermal and flicker noise.
+tests/test_tables.py compares the look-up with a direct ngspice run of one device at twelve points, six for each device type, at tt and at fast_cold (ff, -40 C). Every direct run is made in its own folder with one thread. It runs ``.op`` for the drain current and one ``.ac`` at 1 Hz for gm and gds, which a second, identical instance with the AC source on its drain provides. ``.noise`` of the drain current, sensed by a current-controlled voltage source of 1 ohm on the drain source, runs from 1 Hz to 100 kHz with one point a decade. S(f) = A + B/f^e is fitted to the six densities, A is taken as the thermal density and B/f^e at 10 kHz as the flicker density. A fit whose largest relative residual exceeds 1e-3 fails the check, because the spectrum then holds something other than thermal and flicker noise.
 
 The table's flicker density at 10 kHz is sfl divided by (10 kHz)^e, with the exponents of the op-amp's noise prediction (1.0 for nmos and 1.152 for pmos). These are the values of the parameter efo on the kit's four hv PSP model cards, which a test reads from the cards. The fitted exponents of the direct runs are 1.0000 for every nmos point and 1.1520 to 1.1521 for every pmos point.
 
-id/W, gm/ID and gds must agree within 2 %, and the thermal and flicker densities within 5 %. Each check also asserts that twice the table value, half of it and its negative would fail.
+id/W, gm/ID and gds must agree within 2 %, and the thermal and flicker densities within 5 %. Each check of the first five points also asserts that twice the table value, half of it and its negative would fail.
 
 .. list-table::
    :header-rows: 1
@@ -150,10 +164,17 @@ id/W, gm/ID and gds must agree within 2 %, and the thermal and flicker densities
      - 0.955 and 1.055
      - 1.75
      - 1.25
+   * - top of the VGS range
+     - 1
+     - 10
+     - 1
+     - 3.3 and 3.3
+     - 0.85
+     - 1.0
 
-Apart from VSB = 0, no VGS, VDS or VSB of these points is a swept value. The weak-inversion point has the geometry of the input pair, the triode point that of the detector devices MC3 and MC4, the narrow point that of M5 and M6, and the long point that of the bleeds.
+Every VGS of the first five points lies midway between two swept values. Of their VDS and VSB, only VDS = 1.25 V (strong inversion), VDS = 0.25 V (triode) and VSB = 0 are swept values. The weak-inversion point has the geometry of the input pair, the triode point that of the detector devices MC3 and MC4, the narrow point that of M5 and M6, and the long point that of the bleeds. The top point is checked in id/W, gm/ID and gds only. A request at VGS = 3.3 V and VSB = 1.0 V returns a value and does not raise. All four planes are used, and the 1.5 V plane is read at equal overdrive at 3.39 V to 3.40 V (nmos) and 3.46 V to 3.47 V (pmos), inside the sweep.
 
-The table gives the deviation of the look-up from the direct run in %, at tt and then at fast_cold. It was printed by ``taskset -c 2-5 .venv/bin/python -m pytest -q -s tests/test_tables.py`` on commit 3f011c4, which ended in 105 passed and 32 xfailed. A value marked (miss) is beyond its bound.
+The table gives the deviation of the look-up from the direct run in %, at tt and then at fast_cold. It was printed by ``taskset -c 2-5 .venv/bin/python -m pytest -q -s tests/test_tables.py`` on commit 40a7b7f, which ended in 139 passed and 18 xfailed. A value marked (miss) is beyond its bound.
 
 .. list-table::
    :header-rows: 1
@@ -165,72 +186,89 @@ The table gives the deviation of the look-up from the direct run in %, at tt and
      - thermal noise
      - flicker noise at 10 kHz
    * - nmos weak inversion
-     - +11.89, +12.55 (miss)
-     - -1.53, -1.24
-     - +8.45, +9.27 (miss)
-     - +11.87, +12.54 (miss)
-     - +32.25, +38.07 (miss)
+     - +2.84, +2.94 (miss)
+     - -0.12, -0.08
+     - +1.63, +1.63
+     - +2.83, +2.94
+     - +7.73, +8.71 (miss)
    * - nmos strong inversion
-     - -0.01, +0.04
-     - -0.01, +0.01
-     - +3.92, +3.67 (miss)
-     - -1.27, -1.75
-     - -0.06, +0.03
+     - +0.02, +0.04
+     - +0.03, +0.02
+     - +0.03, +0.04
+     - -1.37, -1.87
+     - +0.11, +0.13
    * - nmos triode
-     - -0.85, -0.92
-     - +0.86, +0.83
-     - +0.03, +0.08
-     - -0.01, -0.05
-     - +2.80, +2.41
+     - -0.00, -0.00
+     - -0.00, -0.00
+     - -0.00, -0.00
+     - -0.07, -0.12
+     - -0.00, -0.00
    * - nmos narrow
-     - +0.27, +0.27
-     - -0.05, -0.05
-     - +4.29, +4.19 (miss)
-     - +0.17, +0.16
-     - +0.59, +0.60
+     - +0.33, +0.37
+     - -0.07, -0.09
+     - +0.29, +0.26
+     - +0.21, +0.22
+     - +0.67, +0.76
    * - nmos long
-     - +0.57, +0.55
-     - -0.27, -0.30
-     - +2.50, +2.42 (miss)
-     - +0.34, +0.24
-     - +0.73, +0.75
+     - +0.44, +0.52
+     - -0.19, -0.29
+     - +2.19 (miss), +1.97
+     - +0.24, +0.20
+     - +0.62, +0.79
+   * - nmos top of the VGS range
+     - -0.77, -0.79
+     - +0.55, +0.54
+     - -0.74, -0.77
+     -
+     -
    * - pmos weak inversion
-     - +15.27, +17.69 (miss)
-     - -1.99, -1.79
-     - +8.87, +10.04 (miss)
-     - +15.23, +17.68 (miss)
-     - +44.05, +56.04 (miss)
+     - +2.68, +2.77 (miss)
+     - -0.11, -0.08
+     - +2.20, +2.21 (miss)
+     - +2.67, +2.77
+     - +6.95, +7.09 (miss)
    * - pmos strong inversion
-     - +0.07, +0.10
-     - -0.08, -0.06
-     - +4.65, +4.72 (miss)
-     - -0.12, -0.18
-     - +0.12, +0.24
+     - -0.09, -0.07
+     - +0.03, +0.02
+     - -0.11, -0.09
+     - -0.42, -0.49
+     - -0.11, -0.08
    * - pmos triode
-     - -0.93, -0.92
-     - +1.02, +1.07
-     - +0.05, +0.03
-     - +0.08, +0.07
-     - +1.41, +1.45
+     - -0.00, -0.00
+     - +0.00, +0.00
+     - -0.00, -0.00
+     - -0.03, -0.04
+     - +0.00, +0.00
    * - pmos narrow
-     - +0.15, +0.21
-     - -0.11, -0.15
-     - +5.62, +5.50 (miss)
-     - +0.01, +0.03
-     - +0.33, +0.43
+     - +0.17, +0.25
+     - -0.12, -0.17
+     - +0.42, +0.40
+     - +0.02, +0.05
+     - +0.38, +0.54
    * - pmos long
-     - +3.07, +3.29 (miss)
-     - -0.49, -0.42
-     - +4.70, +4.84 (miss)
-     - +2.87, +3.13
-     - +8.13, +9.03 (miss)
+     - +1.75, +2.09 (miss)
+     - -0.22, -0.20
+     - +2.00, +2.16 (miss)
+     - +1.60, +1.96
+     - +4.82, +5.93 (miss)
+   * - pmos top of the VGS range
+     - -0.79, -0.77
+     - +1.07, +1.08
+     - -1.49, -1.44
+     -
+     -
 
-32 of the 100 checks miss their bounds. They stay in the test as strict expected failures, each with its reason, so that a change which mends or worsens one is seen.
+Of the 100 checks at the first five points, 15 miss their bounds. They stay in the test as strict expected failures, each with its reason and its deviation, so that a change which mends or worsens one is seen. The misses below were traced with runs of the same points with one coordinate moved to a swept value, made with the functions of the test at tt (the long pmos point at fast_cold).
 
-- Interpolation between VSB planes in weak inversion. At VSB = 0.25 V, midway between the 0 V and 0.5 V planes, the weak-inversion points overestimate id/W by 11.9 % to 17.7 %, the thermal noise with it, the flicker noise by 32 % to 56 % and gds by 8.4 % to 10.0 %. In weak inversion the current at equal overdrive falls to about half from one plane to the next, and the linear blend of the two planes overestimates it. With VSB moved to 0 V or 0.5 V, the nmos point agrees within 1.2 % in id/W (tt). The long pmos point, at VSB = 1.25 V near weak inversion (gm/ID 27), misses by 3.1 % to 3.3 % in id/W and by 8.1 % to 9.0 % in flicker noise.
-- Interpolation in VDS for gds. In saturation gds falls steeply with VDS, and linear interpolation between the swept values on either side (0.25 V or 0.5 V apart) overestimates it by 2.4 % to 5.6 % at the strong, narrow and long points. With VDS moved to the swept values on either side, the strong and narrow points agree within 0.3 % in gds (tt).
+- Interpolation between VSB planes in weak inversion. At VSB = 0.25 V, between the 0 V and 0.5 V planes, the weak-inversion points overestimate id/W by 2.68 % to 2.94 %, the pmos gds by 2.20 % and 2.21 %, and the flicker density by 6.95 % to 8.71 %. With VSB moved to 0 V or 0.5 V, id/W agrees within 1.2 % and gds within 0.6 %. The flicker density then still deviates by +4.2 % (nmos) and +2.8 % (pmos) at VSB = 0, from the linear interpolation between VGS values 10 mV apart. With VGS also moved to a swept value at VSB = 0, id/W and the flicker density agree within 0.1 %.
+- Interpolation between VSB planes near weak inversion. The long pmos point at fast_cold (gm/ID 36, VSB = 1.25 V) overestimates id/W by 2.09 % and the flicker density by 5.93 %. With VSB moved to 1.0 V, they agree within 0.7 % and 2.0 %.
+- Interpolation in VDS for gds. At VDS = 1.75 V, between the swept 1.5 V and 2.0 V, the log-linear interpolation overestimates gds of the long nmos point by 2.19 % at tt. With VDS moved to 1.5 V or 2.0 V, it agrees within 0.3 %. The long pmos point misses by 2.00 % (tt) and 2.16 % (fast_cold). At tt the VDS interpolation and the VSB interpolation each give about half of it. The long nmos point at fast_cold (+1.97 %) and the long pmos point at tt (+2.00 %) lie within 0.03 % of the bound.
 
-Every other check holds. gm/ID agrees within 2 % everywhere, the weak-inversion pmos at tt being at the edge with -1.99 %. The triode points agree within 1.1 % in id/W, gm/ID and gds, and the narrow point, 1.1 um wide between the swept 1 um and 2 um, within 0.3 % in id/W and gm/ID.
+Every other check holds. gm/ID agrees within 0.3 % at the first five points. The triode and strong-inversion points agree within 0.11 % in id/W, gm/ID and gds, and the narrow point, 1.1 um wide between the swept 1 um and 2 um, within 0.5 %.
+
+Three further strict expected failures of the test mark defects of the look-up rather than deviations. A GM_ID request is inverted on the whole VGS sweep, so a request at the gm/ID of VGS = 3.35 V (L = 1 um, VDS = 0.75 V, VSB = 0, tt) returns VGS = 3.35 V for either device type, which a VGS request refuses. An rppd table of another corner under the name of the requested one is read without an error, because ``resistance`` does not compare the corner that the table holds with the one requested.
+
+The rppd check compares ``resistance`` with ``.op`` of one rppd (W = 1.5 um, L = 30 um, 0.555 V, none of them a swept value) at the three resistor corners, within 1 %. The look-up is 0.097 % low at typ, wcs and bcs alike (5200, 5777 and 4643 ohm against 5205, 5782 and 4648 ohm). The check also asserts that the table of each other resistor corner would fail.
 
 Narrow devices
 --------------
@@ -248,7 +286,7 @@ The tables hold four finger widths because narrow devices differ from wide ones.
    * - 1 um
      - 2.675, 8.76
      - 0.2105, 7.83
-     - 1.187, 6.84
+     - 1.187, 6.83
      - 0.0930, 7.21
    * - 2 um
      - 2.126, 9.11
@@ -262,8 +300,8 @@ The tables hold four finger widths because narrow devices differ from wide ones.
      - 0.0868, 7.27
    * - 10 um
      - 1.820, 9.33
-     - 0.2446, 7.72
-     - 1.079, 6.91
+     - 0.2446, 7.71
+     - 1.079, 6.90
      - 0.0858, 7.26
 
 At L = 1 um a 1 um wide nmos carries 47 % more current per um than a 10 um wide one, and its gm/ID is 6 % lower. At L = 10 um it carries 14 % less. A pmos of 1 um carries 10 % (L = 1 um) and 8 % (L = 10 um) more than a 10 um wide one. A table of one width, scaled by W, would carry these differences into the narrow devices of the op-amp (M5, M6, M9 and M10, 1 um to 1.1 um wide).
@@ -271,7 +309,7 @@ At L = 1 um a 1 um wide nmos carries 47 % more current per um than a 10 um wide 
 Figures
 -------
 
-The figures below are generated by ``frame-sizer figures`` from the tt tables. They show gm/ID against ID/W and gm/gds against gm/ID for the lengths of the op-amp (1, 2, 4, 8 and 10 um), at a width per finger of 10 um, VDS = 0.75 V and VSB = 0. VDS = 0.75 V is a swept value, so the curves are the table's own values and carry no VDS interpolation, which the checks above show to overestimate gds between swept values. The gm/gds curves start at the peak of gm/ID. The PNG files name the command in their metadata, together with the key of the tables. They are committed, and are regenerated with the command rather than edited.
+The figures below are generated by ``frame-sizer figures`` from the tt tables, here run as ``taskset -c 2-5 .venv/bin/python -m frame_sizer.cli figures`` on the tables of key 6962438b11d77b16. They show gm/ID against ID/W and gm/gds against gm/ID for the lengths of the op-amp (1, 2, 4, 8 and 10 um), at a width per finger of 10 um, VDS = 0.75 V and VSB = 0, over the VGS that a request may ask for (0 V to 3.3 V). VDS = 0.75 V is a swept value and VSB = 0 is a plane, so the curves are the table's own values and carry no VDS or VSB interpolation. The gm/gds curves start at the peak of gm/ID. The PNG files name the command in their metadata, together with the key of the tables. They are committed, and are regenerated with the command rather than edited.
 
 .. image:: figures/sg13_hv_nmos_gm_id.png
 
@@ -280,7 +318,7 @@ The figures below are generated by ``frame-sizer figures`` from the tt tables. T
 Run time
 --------
 
-``frame-sizer tables`` was timed from an empty folder on this machine of 8 cores, whose other cores ran other work. Held to 2 cores (``taskset -c 2,3`` and ``--workers 2``), the ten tables took 116 s (221 s of CPU time) with a peak memory of 1.4 GB, because the results of all runs are held until the tables are written. Held to 4 cores (``taskset -c 2-5``, one worker per core), they took 61 s. A run on current tables sweeps nothing and took 0.15 s.
+``frame-sizer tables`` was timed from an empty folder on this machine of 8 cores, whose other cores ran other work. Held to 4 cores (``taskset -c 2-5``, one worker per core), the thirteen tables took 88 s (344 s of CPU time) with a peak memory of 2.2 GB in the Python process, because the results of all runs are held until the tables are written. A run on current tables sweeps nothing and took 0.16 s.
 
 Why not pygmid
 --------------
@@ -297,4 +335,4 @@ The project needs the width per finger as an axis (see Narrow devices), every MO
 Table-based evaluation
 ----------------------
 
-The table-based evaluation of the op-amp is described in the datasheet of the front-end op-amp (doc/opamp.rst).
+The table-based evaluation of the op-amp is described in the datasheet of the front-end op-amp.

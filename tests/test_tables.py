@@ -42,7 +42,7 @@ class Point:
     vsb: float
 
 
-# pmos voltages are magnitudes; none of VGS, VDS and VSB is a swept value unless it is 0
+# pmos voltages are magnitudes, every VGS lies midway between swept values, and VDS = 0.25 V and 1.25 V are swept values
 POINTS = (
     Point("weak", "nmos", 1.0, 10.0, 10, 0.455, 0.85, 0.25),
     Point("strong", "nmos", 2.0, 8.0, 1, 1.205, 1.25, 0.75),
