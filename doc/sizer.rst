@@ -97,7 +97,7 @@ The rppd resistance is interpolated linearly in 1/W, in L and in voltage, becaus
 Errors
 ------
 
-A request outside the grid raises ``tables.TableError``. The look-up never extrapolates and never returns NaN. The message names the figure and the table's range, for example ``VDS = 3.001 V is outside the table's 0.05 V to 3 V`` or ``VGS = 3.301 V is outside the table's 0 V to 3.3 V (VSB = 1.5 V)``. The rppd width is named by its inverse, for example ``rppd 1/W = 0.249377 1/um is outside the table's 0.25 1/um to 2 1/um`` for a width of 4.01 um. The same error is raised for the following:
+A request outside the grid raises ``tables.TableError``. The look-up never extrapolates and never returns NaN. The message names the figure and the table's range, for example ``VDS = 3.001 V is outside the table's 0.05 V to 3 V`` or ``VGS = 3.301 V is outside the table's 0 V to 3.3 V (VSB = 1.5 V)``. An rppd request names its width, for example ``rppd W = 4.01 um is outside the table's 0.5 um to 4 um``. The same error is raised for the following:
 
 - a VSB plane on either side of the request whose VGS at equal overdrive lies outside the VGS sweep (``ids at VSB = 1.25 V needs the table beyond its VGS sweep of 0 V to 3.3 V`` on a table swept from 0 V to 3.3 V),
 - a GM_ID beyond the falling branch of either VSB plane,
@@ -266,7 +266,7 @@ Of the 100 checks at the first five points, 15 miss their bounds. They stay in t
 
 Every other check holds. gm/ID agrees within 0.3 % at the first five points. The triode and strong-inversion points agree within 0.11 % in id/W, gm/ID and gds, and the narrow point, 1.1 um wide between the swept 1 um and 2 um, within 0.5 %.
 
-Three further strict expected failures of the test mark defects of the look-up rather than deviations. A GM_ID request is inverted on the whole VGS sweep, so a request at the gm/ID of VGS = 3.35 V (L = 1 um, VDS = 0.75 V, VSB = 0, tt) returns VGS = 3.35 V for either device type, which a VGS request refuses. An rppd table of another corner under the name of the requested one is read without an error, because ``resistance`` does not compare the corner that the table holds with the one requested.
+Two defects found by the test are mended in the look-up, and their tests now pass. A GM_ID request was inverted on the whole VGS sweep, so a request at the gm/ID of VGS = 3.35 V returned VGS = 3.35 V, which a VGS request refuses. It is now inverted only from 0 V to 3.3 V and raises outside. An rppd table of another corner under the name of the requested one was read without an error. ``resistance`` now compares the corner that the table holds with the one requested.
 
 The rppd check compares ``resistance`` with ``.op`` of one rppd (W = 1.5 um, L = 30 um, 0.555 V, none of them a swept value) at the three resistor corners, within 1 %. The look-up is 0.097 % low at typ, wcs and bcs alike (5200, 5777 and 4643 ohm against 5205, 5782 and 4648 ohm). The check also asserts that the table of each other resistor corner would fail.
 

@@ -522,13 +522,6 @@ class Device:
         self.geometry = [(l, w, a * b) for l, a in lengths for w, b in widths]
         self.planes = {}
         self.full = {}
-        # the threshold follows the square root of the body voltage, so it is interpolated through
-        # every VSB plane with a cubic, and the other quantities are taken at equal overdrive
-        vsb = self.vsb_axis
-        self.lagrange = [
-            [vsb[m] for m in range(len(vsb)) if m != k] + [math.prod(vsb[k] - vsb[m] for m in range(len(vsb)) if m != k)]
-            for k in range(len(vsb))
-        ]
 
     def _name(self, quantity):
         if quantity in JUNCTIONS and self.fingers > 1:
@@ -577,18 +570,28 @@ class Device:
             raise TableError(f"VGS = {vgs:.6g} V is outside the table's {low:g} V to {high:g} V (VSB = {vsb:g} V)")
         return min(max(vgs, low), high)
 
+    def _cubic(self, vsb, b):
+        # Lagrange weights of the four VSB planes around the request
+        axis = self.vsb_axis
+        size = min(4, len(axis))
+        start = min(max(b - 1, 0), len(axis) - size)
+        window = range(start, start + size)
+        weights = []
+        for k in window:
+            weight = 1.0
+            for m in window:
+                if m != k:
+                    weight *= (vsb - axis[m]) / (axis[k] - axis[m])
+            weights.append((k, weight))
+        return weights
+
     def threshold(self, vgs, vds, vsb):
+        # the threshold follows the square root of the body voltage, so it is a cubic through the planes
         vgs = self._vgs(vgs, vsb)
         d, dt = _bracket(self.vds_axis, vds, "VDS", "V")
-        _bracket(self.vsb_axis, vsb, "VSB", "V")
+        b, _ = _bracket(self.vsb_axis, vsb, "VSB", "V")
         vth = self.plane("vth")
-        value = 0.0
-        for k, coefficients in enumerate(self.lagrange):
-            term = self._point(vth[k], d, dt, vgs) / coefficients[-1]
-            for xm in coefficients[:-1]:
-                term *= vsb - xm
-            value += term
-        return value
+        return sum(weight * self._point(vth[k], d, dt, vgs) for k, weight in self._cubic(vsb, b))
 
     def at(self, quantity, vgs, vds, vsb):
         vgs = self._vgs(vgs, vsb)
@@ -602,8 +605,9 @@ class Device:
         if quantity == "vth":
             return target
         vth = self.plane("vth")
-        values = []
-        for k, plane_vsb in enumerate(self.vsb_axis):
+        weights = self._cubic(vsb, b)
+        values = {}
+        for k, _ in weights:
             # equal overdrive on plane k, the threshold's slow change with VGS taken in two steps
             shifted = vgs
             for _ in range(2):
@@ -612,30 +616,25 @@ class Device:
                     shifted = None
                     break
             if shifted is None:
-                values.append(None)
+                values[k] = None
                 continue
             value = self._point(plane[k], d, dt, shifted)
-            values.append(math.exp(value) if quantity in LOGARITHMIC else value)
-        value = self._blend(quantity, values, vsb, b, bt)
+            values[k] = math.exp(value) if quantity in LOGARITHMIC else value
+        value = self._blend(quantity, values, weights, vsb, b, bt)
         if not math.isfinite(value):
             raise TableError(f"{quantity} is not finite at VGS = {vgs:g} V, VDS = {vds:g} V, VSB = {vsb:g} V")
         return value
 
-    def _blend(self, quantity, values, vsb, b, bt):
+    def _blend(self, quantity, values, weights, vsb, b, bt):
         # the planes at equal overdrive still differ by the slope factor, by half a decade of current
-        # in weak inversion, so positive quantities follow a cubic in their logarithm through every plane;
-        # near the ends of the VGS sweep only the two planes around VSB are used
-        positive = quantity in POSITIVE and all(value is not None and value > 0 for value in values)
-        if all(value is not None for value in values):
-            total = 0.0
-            for k, coefficients in enumerate(self.lagrange):
-                term = (math.log(values[k]) if positive else values[k]) / coefficients[-1]
-                for xm in coefficients[:-1]:
-                    term *= vsb - xm
-                total += term
-            return math.exp(total) if positive else total
+        # in weak inversion, so positive quantities follow a cubic in their logarithm; near the ends
+        # of the VGS sweep only the two planes around VSB are used
+        if all(values[k] is not None for k, _ in weights):
+            if quantity in POSITIVE and all(values[k] > 0 for k, _ in weights):
+                return math.exp(sum(weight * math.log(values[k]) for k, weight in weights))
+            return sum(weight * values[k] for k, weight in weights)
         pair = _pairs(b, bt)
-        if any(values[k] is None for k, _ in pair):
+        if any(values.get(k) is None for k, _ in pair):
             raise TableError(f"{quantity} at VSB = {vsb:g} V needs the table beyond its VGS sweep of {self.vgs_start:g} V to {self.vgs_top:g} V")
         if all(values[k] > 0 for k, _ in pair) and quantity in POSITIVE:
             return math.exp(sum(weight * math.log(values[k]) for k, weight in pair))
@@ -718,11 +717,14 @@ class Lookup:
                 raise TableError(f"{path}: not a readable table ({error})") from None
             if str(stored["key"]) != self.key:
                 raise TableError(f"{path}: swept for key {stored['key']}, the kit, ngspice and settings here give {self.key}; run frame-sizer tables")
+            if str(stored["corner"]) != entry.name:
+                raise TableError(f"{path}: holds rppd at {stored['corner']}, not at {entry.name}")
             shape = (len(stored["widths"]), len(stored["lengths"]), len(stored["volts"]))
             if stored["resistance"].shape != shape or not np.all(np.isfinite(stored["resistance"])):
                 raise TableError(f"{path}: resistance has shape {stored['resistance'].shape} or values that are not finite")
             self.resistors[entry] = stored
         stored = self.resistors[entry]
+        _bracket([float(x) for x in stored["widths"]], width, "rppd W", "um")
         inverse = [1 / float(x) for x in stored["widths"][::-1]]
         i, t = _bracket(inverse, 1 / width, "rppd 1/W", "1/um")
         widths = _pairs(len(inverse) - 2 - i, 1 - t)
@@ -765,8 +767,10 @@ class Lookup:
             curves = {quantity: device.curve(quantity, vds, plane) for quantity in names | {"gm", "ids"}}
             curves["vgs"] = device.vgs_axis
             ids = curves["ids"]
+            # the sweep runs past the request range, and a GM_ID is inverted only inside it
+            inside = (device.vgs_axis >= VGS_RANGE[0] - 1e-9) & (device.vgs_axis <= VGS_RANGE[1] + 1e-9)
             with np.errstate(divide="ignore", invalid="ignore"):
-                ratio = curves["gm"] / np.where(ids > 0, ids, np.nan)
+                ratio = np.where(inside, curves["gm"] / np.where(ids > 0, ids, np.nan), np.nan)
             start, stop = _falling_branch(ratio, ids)
             low, high = ratio[stop - 1], ratio[start]
             if not (low <= gm_id <= high):

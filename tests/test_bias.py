@@ -1,5 +1,7 @@
 import math
+import shutil
 
+import numpy as np
 import pytest
 
 from frame_sizer import bias, cli, opamp, runs, tables
@@ -98,3 +100,59 @@ def test_point_without_tables_fails(tmp_path):
     status = cli.main(["point", "opamp", "--out", str(tmp_path / "p.toml"), "--tables", str(tmp_path / "none")])
     assert status == 1
     assert not (tmp_path / "p.toml").exists()
+
+
+def table_copy(tmp_path):
+    folder = tmp_path / "tables"
+    shutil.copytree(tables.DEFAULT_FOLDER, folder, ignore=shutil.ignore_patterns("runs"))
+    return folder
+
+
+def truncate(path):
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
+
+
+def rekey(path):
+    with np.load(path) as stored:
+        members = {name: stored[name] for name in stored.files}
+    members["key"] = np.array("0123456789abcdef")
+    np.savez(path, **members)
+
+
+@pytest.mark.parametrize(
+    "damage, message",
+    [
+        (lambda folder: truncate(folder / "sg13_hv_pmos_ss_85C.npz"), "sg13_hv_pmos_ss_85C.npz: not a readable table"),
+        (lambda folder: rekey(folder / "sg13_hv_nmos_tt_27C.npz"), "swept for key 0123456789abcdef"),
+        (lambda folder: (folder / "sg13_hv_nmos_ff_-40C.npz").unlink(), "no table for sg13_hv_nmos at ff_-40C"),
+        (lambda folder: (folder / "rppd_wcs_85C.npz").unlink(), "no rppd table at wcs_85C"),
+    ],
+)
+def test_point_stops_on_damaged_tables(lookup, tmp_path, capsys, damage, message):
+    folder = table_copy(tmp_path)
+    damage(folder)
+    status = cli.main(["point", "opamp", "--out", str(tmp_path / "p.toml"), "--tables", str(folder)])
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "p.toml").exists()
+
+
+def test_point_stops_on_a_length_off_the_grid(lookup, tmp_path, capsys):
+    source = tmp_path / "opamp_hand.toml"
+    text = open(HAND).read()
+    entry = text.index('name = "M9_1"')
+    length = text.index("l = 8.0", entry)
+    source.write_text(text[:length] + "l = 7.0" + text[length + len("l = 8.0"):])
+    status = cli.main(["point", "opamp", "--source", str(source), "--out", str(tmp_path / "p.toml")])
+    assert status == 1
+    assert "lengths not in the tables: M9_1 (sg13_hv_nmos) L = 7 um" in capsys.readouterr().err
+    assert not (tmp_path / "p.toml").exists()
+
+
+def test_point_stops_on_a_kit_not_on_the_machine(tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(open(LIMITS).read().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    status = cli.main(["point", "opamp", "--limits", str(limits), "--out", str(tmp_path / "p.toml")])
+    assert status == 1
+    assert "kit 'nokit' is not on this machine" in capsys.readouterr().err

@@ -356,7 +356,8 @@ def test_the_top_of_the_vgs_range_on_a_raised_source_agrees_with_a_direct_run(lo
 def gm_id_range(lookup, kind):
     device = lookup.device(kind, TT, 1.0, 10.0, 1)
     ids = device.curve("ids", 0.75, 0)
-    ratio = device.curve("gm", 0.75, 0) / np.where(ids > 0, ids, np.nan)
+    inside = (device.vgs_axis >= tables.VGS_RANGE[0]) & (device.vgs_axis <= tables.VGS_RANGE[1] + 1e-9)
+    ratio = np.where(inside, device.curve("gm", 0.75, 0) / np.where(ids > 0, ids, np.nan), np.nan)
     start, stop = tables._falling_branch(ratio, ids)
     return ratio[stop - 1], ratio[start]
 
@@ -372,18 +373,12 @@ def test_a_gm_id_past_its_range_raises(lookup, kind):
             lookup.look_up("VGS", kind, TT, 1.0, 10.0, 1, 0.75, 0.0, gm_id=outside)
 
 
-@pytest.mark.xfail(
-    strict=True,
-    raises=pytest.fail.Exception,
-    reason="a GM_ID request is inverted on the whole VGS sweep, up to 3.6 V, so a GM_ID of the strong-inversion end "
-    "returns VGS = 3.35 V, which a VGS request refuses as outside the table's 0 V to 3.3 V",
-)
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_a_gm_id_that_needs_a_vgs_past_the_range_raises(lookup, kind):
     device = lookup.device(kind, TT, 1.0, 10.0, 1)
     index = int(np.flatnonzero(np.isclose(device.vgs_axis, 3.35))[0])
     gm_id = float(device.curve("gm", 0.75, 0)[index] / device.curve("ids", 0.75, 0)[index])
-    with pytest.raises(tables.TableError, match="VGS"):
+    with pytest.raises(tables.TableError, match="GM_ID = .* is outside the table"):
         lookup.look_up("VGS", kind, TT, 1.0, 10.0, 1, 0.75, 0.0, gm_id=gm_id)
 
 
@@ -449,8 +444,8 @@ def test_the_rppd_table_agrees_with_a_direct_run(lookup, tmp_path, corner_name):
 @pytest.mark.parametrize(
     "inside, outside, message",
     [
-        ({"width": 4.0}, {"width": 4.01}, "rppd 1/W = 0.249377 1/um is outside the table's 0.25 1/um to 2 1/um"),
-        ({"width": 0.5}, {"width": 0.49}, "rppd 1/W = 2.04082 1/um is outside the table's 0.25 1/um to 2 1/um"),
+        ({"width": 4.0}, {"width": 4.01}, "rppd W = 4.01 um is outside the table's 0.5 um to 4 um"),
+        ({"width": 0.5}, {"width": 0.49}, "rppd W = 0.49 um is outside the table's 0.5 um to 4 um"),
         ({"length": 80.0}, {"length": 80.1}, "rppd L = 80.1 um is outside the table's 5 um to 80 um"),
         ({"length": 5.0}, {"length": 4.9}, "rppd L = 4.9 um is outside the table's 5 um to 80 um"),
         ({"volts": 1.0}, {"volts": 1.001}, "rppd voltage = 1.001 V is outside the table's 0.01 V to 1 V"),
@@ -496,7 +491,6 @@ def test_an_rppd_table_of_another_key_raises(lookup):
         tables.Lookup(TABLES, "0123456789abcdef").resistance(limits_corner("tt"), *RESISTOR.values())
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason="Lookup.resistance reads the corner stored in an rppd table but does not compare it with the requested corner")
 def test_an_rppd_table_of_another_corner_under_this_name_raises(lookup, tmp_path):
     folder, _ = copy_resistor_table(tmp_path, "slow_hot", name=tables.resistor_path(TABLES, tables.ResistorCorner("typ", 27.0)).name)
     with pytest.raises(tables.TableError, match="wcs_85C"):
