@@ -522,6 +522,7 @@ class Device:
         self.geometry = [(l, w, a * b) for l, a in lengths for w, b in widths]
         self.planes = {}
         self.full = {}
+        self.logs = {}
 
     def _name(self, quantity):
         if quantity in JUNCTIONS and self.fingers > 1:
@@ -532,12 +533,17 @@ class Device:
         return quantity
 
     def _arrays(self, quantity):
+        # positive quantities are held in their logarithm, because in weak inversion they grow by a
+        # third from one 10 mV step of VGS to the next; values at or below zero, which the model gives
+        # only in cut-off (sid, sfl, and gm and gmb of the pmos at fast_cold), are raised to the
+        # smallest positive value of their array first
         name = self._name(quantity)
         arrays = [(weight, self.table.array(name, l)[w]) for l, w, weight in self.geometry]
-        if quantity in LOGARITHMIC:
-            if any(np.any(array <= 0) for _, array in arrays):
-                raise TableError(f"{self.table.path}: {quantity} is not positive everywhere, so its logarithm cannot be taken")
-            arrays = [(weight, np.log(array)) for weight, array in arrays]
+        if quantity in LOGARITHMIC and not all(np.all(array > 0) for _, array in arrays):
+            raise TableError(f"{self.table.path}: {quantity} is not positive everywhere, so its logarithm cannot be taken")
+        self.logs[quantity] = quantity in POSITIVE and all(np.any(array > 0) for _, array in arrays)
+        if self.logs[quantity]:
+            arrays = [(weight, np.log(np.maximum(array, array[array > 0].min()))) for weight, array in arrays]
         return arrays
 
     def full_plane(self, quantity):
@@ -554,16 +560,21 @@ class Device:
                 self.planes[quantity] = _Rows(self._arrays(quantity))
         return self.planes[quantity]
 
-    def _point(self, plane, d, dt, vgs):
+    def _point(self, plane, d, dt, vgs, quantity=None):
         g = (vgs - self.vgs_start) / self.vgs_step
         i = min(int(g), self.vgs_last)
         f = g - i
         low = plane[d]
         value = (1 - f) * low[i] + f * low[i + 1]
+        logarithm = quantity is not None and self.logs.get(quantity, False)
         if dt > 0:
             high = plane[d + 1]
-            value = (1 - dt) * value + dt * ((1 - f) * high[i] + f * high[i + 1])
-        return value
+            other = (1 - f) * high[i] + f * high[i + 1]
+            if logarithm and quantity not in LOGARITHMIC:
+                # a triode current is linear in VDS, so only gds is taken in its logarithm along VDS
+                return (1 - dt) * math.exp(value) + dt * math.exp(other)
+            value = (1 - dt) * value + dt * other
+        return math.exp(value) if logarithm else value
 
     def _vgs(self, vgs, vsb, low=VGS_RANGE[0], high=VGS_RANGE[1]):
         if not (low - 1e-9 <= vgs <= high + 1e-9):
@@ -600,7 +611,7 @@ class Device:
         plane = self.plane(quantity)
         if quantity in JUNCTIONS:
             # junctions see the drain or source to bulk voltage, not the channel
-            return sum(weight * self._point(plane[k], d, dt, vgs) for k, weight in _pairs(b, bt))
+            return sum(weight * self._point(plane[k], d, dt, vgs, quantity) for k, weight in _pairs(b, bt))
         target = self.threshold(vgs, vds, vsb)
         if quantity == "vth":
             return target
@@ -618,8 +629,7 @@ class Device:
             if shifted is None:
                 values[k] = None
                 continue
-            value = self._point(plane[k], d, dt, shifted)
-            values[k] = math.exp(value) if quantity in LOGARITHMIC else value
+            values[k] = self._point(plane[k], d, dt, shifted, quantity)
         value = self._blend(quantity, values, weights, vsb, b, bt)
         if not math.isfinite(value):
             raise TableError(f"{quantity} is not finite at VGS = {vgs:g} V, VDS = {vds:g} V, VSB = {vsb:g} V")
@@ -644,8 +654,11 @@ class Device:
         # one VSB plane of the table over the whole VGS axis
         d, dt = _bracket(self.vds_axis, vds, "VDS", "V")
         array = self.full_plane(quantity)[plane]
-        values = (1 - dt) * array[d] + dt * array[d + 1]
-        return np.exp(values) if quantity in LOGARITHMIC else values
+        if not self.logs[quantity]:
+            return (1 - dt) * array[d] + dt * array[d + 1]
+        if quantity in LOGARITHMIC:
+            return np.exp((1 - dt) * array[d] + dt * array[d + 1])
+        return (1 - dt) * np.exp(array[d]) + dt * np.exp(array[d + 1])
 
 
 EXPRESSIONS = ("GM_ID", "ID_W", "GM_CGG", "GM_GDS", "VGS", "VDSAT")

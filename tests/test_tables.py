@@ -59,15 +59,7 @@ CORNERS = ("tt", "fast_cold")
 
 WEAK_VSB = (
     "VSB = 0.25 V lies between the 0 V and 0.5 V planes, and in weak inversion the cubic in the logarithm through "
-    "the four planes at equal overdrive overestimates the current"
-)
-WEAK_FLICKER = (
-    WEAK_VSB + ", and the flicker density more, because the linear interpolation between VGS values 10 mV apart "
-    "puts it 4.2 % (nmos) and 2.8 % (pmos) high at VSB = 0 already"
-)
-LONG_VSB = (
-    "VSB = 1.25 V lies between the 1.0 V and 1.5 V planes, and near weak inversion (gm/ID 36 1/V at fast_cold) "
-    "the cubic in the logarithm through the four planes at equal overdrive overestimates the current"
+    "the four planes at equal overdrive overestimates the output conductance"
 )
 LONG_VDS = (
     "VDS = 1.75 V lies between the swept 1.5 V and 2.0 V, and the linear interpolation of log(gds) between them "
@@ -75,21 +67,11 @@ LONG_VDS = (
 )
 LONG_VDS_VSB = LONG_VDS + ", and the interpolation between the VSB planes on either side of 1.25 V adds about as much"
 MISSES = {
-    ("id_w", "nmos", "weak", "tt"): WEAK_VSB + ", by 2.84 %",
-    ("id_w", "nmos", "weak", "fast_cold"): WEAK_VSB + ", by 2.94 %",
-    ("id_w", "pmos", "weak", "tt"): WEAK_VSB + ", by 2.68 %",
-    ("id_w", "pmos", "weak", "fast_cold"): WEAK_VSB + ", by 2.77 %",
-    ("id_w", "pmos", "long", "fast_cold"): LONG_VSB + ", by 2.09 %",
-    ("gds", "pmos", "weak", "tt"): WEAK_VSB + ", and gds by 2.20 %",
-    ("gds", "pmos", "weak", "fast_cold"): WEAK_VSB + ", and gds by 2.21 %",
+    ("gds", "pmos", "weak", "tt"): WEAK_VSB + ", by 2.20 %",
+    ("gds", "pmos", "weak", "fast_cold"): WEAK_VSB + ", by 2.21 %",
     ("gds", "nmos", "long", "tt"): LONG_VDS + ", by 2.19 %",
     ("gds", "pmos", "long", "tt"): LONG_VDS_VSB + ", 2.00 % in all",
     ("gds", "pmos", "long", "fast_cold"): LONG_VDS_VSB + ", 2.16 % in all",
-    ("flicker", "nmos", "weak", "tt"): WEAK_FLICKER + ", 7.73 % in all",
-    ("flicker", "nmos", "weak", "fast_cold"): WEAK_FLICKER + ", 8.71 % in all",
-    ("flicker", "pmos", "weak", "tt"): WEAK_FLICKER + ", 6.95 % in all",
-    ("flicker", "pmos", "weak", "fast_cold"): WEAK_FLICKER + ", 7.09 % in all",
-    ("flicker", "pmos", "long", "fast_cold"): LONG_VSB + ", and the flicker density by 5.93 %",
 }
 
 
