@@ -33,7 +33,7 @@ Operation
 
 IBIAS flows into the diode MB1. MB2, four times MB1 with RB (about 10 kohm of rppd) in its source, forms a degenerated mirror. Its current (5.6 uA at tt) is set by RB and the logarithm of the mirror ratio, in the manner of a constant-gm reference. The input pair's transconductance ranges from 1.39 mS at slow_hot to 1.95 mS at fast_cold (designs/opamp.toml), and its unity-gain frequency with it. The PMOS diode MB3 turns this current into PB, from which the tail M0 (32 units, 178 uA), the NMOS bias NB for the bleeds, the cascode biases VCN and VCP, the detector bias VBX and the fixed sources M10 are derived.
 
-The input pair M1 and M2 (12 instances of 100/1 um each) runs in weak inversion at gm/ID 18 (tt). The bleeds M3B and M4B take 78.7 uA of the 89.4 uA of each side, so the diodes M3 and M4 carry 10.7 uA and the preamplifier gain gm1/gm3 is 19. Each output is sunk by M6 from its own side (gate P1 for OUTP) and sourced by M8, which mirrors the diode M7 of the opposite side. M5 feeds M7 at three times the M6 current, which moves the mirror pole away from the unity-gain frequency. Both output paths are cascoded (M6C, M8C). M10 sources a fixed 0.14 uA at each output, so the common-mode sinks M9 carry a designed current in every mismatch sample.
+The input pair M1 and M2 (12 instances of 100/1 um each) runs in weak inversion at gm/ID 18 (tt). The bleeds M3B and M4B take 78.7 uA of the 89.3 uA of each side, so the diodes M3 and M4 carry 10.7 uA and the preamplifier gain gm1/gm3 is 19. Each output is sunk by M6 from its own side (gate P1 for OUTP) and sourced by M8, which mirrors the diode M7 of the opposite side. M5 feeds M7 at three times the M6 current, which moves the mirror pole away from the unity-gain frequency. Both output paths are cascoded (M6C, M8C). M10 sources a fixed 0.14 uA at each output, so the common-mode sinks M9 carry a designed current in every mismatch sample.
 
 The common-mode detector senses the outputs with a pair of NMOS devices in triode (MC3, MC4), whose summed conductance follows the output common mode and not the difference. A reference pair at VCM (MC7, MC8) sets the target. Both pairs sit under cascodes (MC2, MC6) that hold their drains between 0.21 V and 0.29 V over the corners, in the table-based operating points of designs/opamp.toml. The difference of the two branch currents, on a standing current from MC14, flows into the diode MC10 that drives the M9 gates.
 
@@ -69,7 +69,7 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
      - 100/1
      - 10
      - 12
-     - 89.4
+     - 89.3
      - 18.1
    * - M3, M4
      - nmos
@@ -93,7 +93,7 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
      - 1.1/10
      - 1
      - 3
-     - 0.878
+     - 0.877
      - 7.2
    * - M6_1, M6_2
      - nmos
@@ -110,15 +110,15 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
      - 1
      - 1
      - 0.428
-     - 15.3
+     - 15.4
    * - M7_1, M7_2
      - pmos
      - mirror diodes
      - 2/2
      - 1
      - 3
-     - 0.878
-     - 11.5
+     - 0.877
+     - 11.6
    * - M8_1, M8_2
      - pmos
      - output sources
@@ -126,7 +126,7 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
      - 1
      - 1
      - 0.291
-     - 11.5
+     - 11.6
    * - M8C_1, M8C_2
      - pmos
      - source cascodes
@@ -290,7 +290,7 @@ Predictions against simulation
 
 The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/sizer.rst). ``frame-sizer point opamp`` solves the bias at each corner from the tables: the IBIAS diode MB1, the constant-gm loop of MB2 and RB (RB from the kit's rppd model at the corner's resistor corner and temperature, tabulated beside the transistors), the mirrors from PB, NB, VCN, VBX and VCP, the tail and P nodes, the mirror node G7, the detector and reference branches, the node CMG, and the output cascode nodes. The output common mode is the rest point of the common-mode loop, where the sourced and sunk output currents are equal. Every node is a bracketed one-dimensional solution inside the tables, and a node without a solution there is an error that names it. Every device's operating point then feeds the hand equations (frame_sizer/equations.py), the same ones that ``frame-sizer check`` feeds with ngspice operating points.
 
-``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (564 kHz to 609 kHz). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. The table shows tt from ``frame-sizer check opamp`` on commit 50666ea.
+``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (563 kHz to 607 kHz). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. The table shows tt from ``frame-sizer check opamp`` on commit 8d2c664.
 
 .. list-table::
    :header-rows: 1
@@ -311,32 +311,32 @@ The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/
      - 118.3 dB
      - -0.23 dB
    * - phase margin
-     - 74.71 deg
+     - 74.70 deg
      - 74.73 deg
      - 74.78 deg
-     - -0.07 deg
+     - -0.08 deg
    * - noise at 10 kHz
-     - 12.04 nV/rtHz
+     - 12.03 nV/rtHz
      - 12.04 nV/rtHz
      - 12.06 nV/rtHz
-     - -0.16 %
-   * - thermal noise (586 kHz)
-     - 8.174 nV/rtHz
+     - -0.24 %
+   * - thermal noise (585 kHz)
+     - 8.173 nV/rtHz
      - 8.183 nV/rtHz
      - 8.264 nV/rtHz
-     - -1.09 %
+     - -1.11 %
    * - supply current
-     - 263.3 uA
+     - 263.1 uA
      - 262.6 uA
      - 262.6 uA
-     - +0.25 %
+     - +0.17 %
    * - common-mode phase margin
      - 89.42 deg
      - 89.42 deg
      - 89.27 deg
      - +0.15 deg
 
-Over the five corners of the same run the table-based column is within +0.97 % to +1.09 % on the unity-gain frequency, -0.26 dB to -0.22 dB on gain, 0.07 degree on phase margin, 0.18 % on noise at 10 kHz, -1.01 % to -1.14 % on thermal noise, +0.17 % to +0.27 % on supply current and 0.17 degree on the common-mode phase margin. Every corner and figure is inside its goal. The table-based solution puts the output common mode at rest 3.5 mV to 5.8 mV below VCM.
+Over the five corners of the same run the table-based column is within +0.93 % to +1.04 % on the unity-gain frequency, -0.36 dB to -0.22 dB on gain, 0.08 degree on phase margin, 0.25 % on noise at 10 kHz, -1.04 % to -1.14 % on thermal noise, +0.10 % to +0.23 % on supply current and 0.17 degree on the common-mode phase margin. Every corner and figure is inside its goal. The table-based solution puts the output common mode at rest 3.5 mV to 5.8 mV below VCM, where the op bench of the CI run on commit 09fde5c gave -2.27 mV to +0.59 mV with RC extraction. This figure is not gated.
 
 The common-mode loop is predicted from the detector's transconductance (MC3 and MC4 under the cascode MC2), the mirror MC9 against MC1, the conductance of the node CMG, the gm of both M9 devices and the common-mode output resistance and capacitance, with poles at the outputs, XS, CP1, CMG and the N nodes. At tt its DC gain is 88.1 dB, its unity-gain frequency 78 kHz and its phase margin 89.4 degrees. The output pole dominates, and the next pole (CMG, 70 Mrad/s) is about 900 times higher, so the 5 degree gate tests the dominant pole and little else. The noise efficiency factor of the whole op-amp, with its thermal noise and supply current, is 5.0 to 5.4 over the corners.
 
