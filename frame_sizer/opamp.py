@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -309,8 +310,18 @@ def evaluate(design, corner, lookup, basis):
     return prediction, groups, summary(design, op)
 
 
+def _evaluate_corner(task):
+    source, corner, basis, folder, key = task
+    return evaluate(load(source), corner, tables.Lookup(folder, key), basis)
+
+
 def point(source, limits, basis, folder=tables.DEFAULT_FOLDER):
-    design = load(source)
-    lookup = tables.Lookup(folder)
-    results = {corner.name: evaluate(design, corner, lookup, basis) for corner in runs.corners(limits)}
-    return render(design, Path(source), results, lookup.key)
+    # one process a corner, each reading only its own corner's tables
+    load(source)
+    key = tables.table_key()
+    selected = runs.corners(limits)
+    tasks = [(source, corner, basis, folder, key) for corner in selected]
+    workers = max(1, min(len(tasks), len(os.sched_getaffinity(0))))
+    with ProcessPoolExecutor(max_workers=workers) as executor:
+        results = dict(zip((corner.name for corner in selected), executor.map(_evaluate_corner, tasks)))
+    return render(load(source), Path(source), results, key)
