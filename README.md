@@ -31,7 +31,7 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 
 | command | reads | writes |
 |---|---|---|
-| `frame-sizer tables` | the kit's hv MOS models, the MOS corners of signoff/opamp.limits.toml and signoff/input_mux.limits.toml | build/tables/DEVICE_CORNER.npz, the gm/ID tables (`--out` for another folder) |
+| `frame-sizer tables` | the kit's hv MOS and rppd models, the corners of signoff/opamp.limits.toml and signoff/input_mux.limits.toml | build/tables/DEVICE_CORNER.npz, the gm/ID tables, and build/tables/rppd_CORNER.npz (`--out` for another folder) |
 | `frame-sizer figures` | build/tables/ | doc/figures/*.png, gm/ID and gm/gds curves at tt (`--out` for another folder) |
 | `frame-sizer point opamp` | specs/opamp_hand.toml, specs/basis.toml, the corners of signoff/opamp.limits.toml, build/tables/ | designs/opamp.toml, with the predictions made from the tables (`--out` for another file) |
 | `frame-sizer check opamp` | designs/opamp.toml, specs/basis.toml | each prediction of the design point beside the same equations fed with an ngspice operating point and beside the schematic's simulation, failing beyond the tolerances of doc/opamp.rst |
