@@ -203,7 +203,7 @@ def _reference(circuit):
     _diode(circuit, "VCP", "MB8", "MB9")
 
 
-def _detector(circuit, gate, sense, cascode, load, node, supply):
+def _detector(circuit, sense, cascode, load, node, supply):
     # triode sensing pair under a cascode into a pmos diode
     def residual():
         current = sum(circuit.current(name) for name in sense)
@@ -228,7 +228,7 @@ def _output(circuit):
     up = circuit.current("M8C_1")
 
     # detector, CMG, and the nmos path under its cascode
-    _detector(circuit, "OUTP", ("MC3", "MC4"), "MC2", "MC1", "XS", "CP1")
+    _detector(circuit, ("MC3", "MC4"), "MC2", "MC1", "XS", "CP1")
     circuit.solve(
         "CMG",
         lambda: circuit.current("MC9") + circuit.current("MC14") - circuit.current("MC10") - circuit.current("MC13"),
@@ -240,10 +240,11 @@ def _output(circuit):
 def solve(design, corner, lookup, vdd, vcm, ibias):
     circuit = Circuit(design, corner, lookup, vdd, vcm, ibias)
     _reference(circuit)
-    _detector(circuit, "VCM", ("MC7", "MC8"), "MC6", "MC5", "XR", "CP2")
+    _detector(circuit, ("MC7", "MC8"), "MC6", "MC5", "XR", "CP2")
     _diode(circuit, "CR", "MC11", "MC12")
 
-    # the common-mode loop's rest point: the output voltage where source and sink currents meet
+    # the common-mode loop's rest point: the output voltage, within half a volt of VCM, where the
+    # sourced and sunk output currents meet
     def residual():
         _preamplifier(circuit)
         return _output(circuit)

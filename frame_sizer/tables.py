@@ -30,10 +30,11 @@ LENGTHS_UM = (0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
 WIDTHS_UM = (1.0, 2.0, 4.0, 10.0)
 VSB = (0.0, 0.5, 1.0, 1.5)
 VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
-# the output conductance falls by decades near the saturation edge, so it is interpolated in its logarithm
+# held in their logarithm, and gds also interpolated in it along VDS, because it falls by decades
+# near the saturation edge
+POSITIVE = ("ids", "gm", "gds", "gmb", "sid", "sfl")
 LOGARITHMIC = ("gds",)
 SOLVED = ("ids", "vth")
-POSITIVE = ("ids", "gm", "gds", "gmb", "sid", "sfl")
 RPPD_WIDTHS_UM = (0.5, 1.0, 2.0, 4.0)
 RPPD_LENGTHS_UM = (5.0, 20.0, 80.0)
 RPPD_STOP = 1.0
