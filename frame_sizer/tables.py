@@ -84,24 +84,21 @@ class ResistorCorner:
         return f"{self.res}_{self.temp:g}C"
 
 
-def mos_corners(limits_paths):
+def _distinct(limits_paths, entry):
     found = []
     for path in limits_paths:
         for corner in runs.corners(path):
-            entry = MosCorner(corner.process, corner.temp)
-            if entry not in found:
-                found.append(entry)
+            if entry(corner) not in found:
+                found.append(entry(corner))
     return found
+
+
+def mos_corners(limits_paths):
+    return _distinct(limits_paths, lambda corner: MosCorner(corner.process, corner.temp))
 
 
 def resistor_corners(limits_paths):
-    found = []
-    for path in limits_paths:
-        for corner in runs.corners(path):
-            entry = ResistorCorner(corner.res, corner.temp)
-            if entry not in found:
-                found.append(entry)
-    return found
+    return _distinct(limits_paths, lambda corner: ResistorCorner(corner.res, corner.temp))
 
 
 def lengths(kind):
