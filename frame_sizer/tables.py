@@ -565,6 +565,21 @@ class Device:
         low = plane[d]
         value = (1 - f) * low[i] + f * low[i + 1]
         logarithm = quantity is not None and self.logs.get(quantity, False)
+        if dt > 0 and quantity in LOGARITHMIC:
+            # gds bends sharply at the saturation edge, so it is a cubic in VDS through four swept values
+            axis = self.vds_axis
+            vds = axis[d] + dt * (axis[d + 1] - axis[d])
+            start = min(max(d - 1, 0), len(axis) - 4)
+            window = range(start, start + 4)
+            total = 0.0
+            for k in window:
+                weight = 1.0
+                for m in window:
+                    if m != k:
+                        weight *= (vds - axis[m]) / (axis[k] - axis[m])
+                row = plane[k]
+                total += weight * ((1 - f) * row[i] + f * row[i + 1])
+            return math.exp(total)
         if dt > 0:
             high = plane[d + 1]
             other = (1 - f) * high[i] + f * high[i + 1]

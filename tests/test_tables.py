@@ -57,32 +57,13 @@ POINTS = (
 )
 CORNERS = ("tt", "fast_cold")
 
-WEAK_VSB = (
-    "VSB = 0.25 V lies between the 0 V and 0.5 V planes, and in weak inversion the cubic in the logarithm through "
-    "the four planes at equal overdrive overestimates the output conductance"
-)
-LONG_VDS = (
-    "VDS = 1.75 V lies between the swept 1.5 V and 2.0 V, and the linear interpolation of log(gds) between them "
-    "overestimates the output conductance of the 10 um long device"
-)
-LONG_VDS_VSB = LONG_VDS + ", and the interpolation between the VSB planes on either side of 1.25 V adds about as much"
-MISSES = {
-    ("gds", "pmos", "weak", "tt"): WEAK_VSB + ", by 2.20 %",
-    ("gds", "pmos", "weak", "fast_cold"): WEAK_VSB + ", by 2.21 %",
-    ("gds", "nmos", "long", "tt"): LONG_VDS + ", by 2.19 %",
-    ("gds", "pmos", "long", "tt"): LONG_VDS_VSB + ", 2.00 % in all",
-    ("gds", "pmos", "long", "fast_cold"): LONG_VDS_VSB + ", 2.16 % in all",
-}
-
 
 def cases():
     found = []
     for figure in BOUNDS:
         for point in POINTS:
             for corner_name in CORNERS:
-                reason = MISSES.get((figure, point.kind, point.name, corner_name))
-                marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-                found.append(pytest.param(figure, point, corner_name, marks=marks, id=f"{figure}-{point.kind}-{point.name}-{corner_name}"))
+                found.append(pytest.param(figure, point, corner_name, id=f"{figure}-{point.kind}-{point.name}-{corner_name}"))
     return found
 
 
