@@ -290,7 +290,7 @@ Predictions against simulation
 
 The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/sizer.rst). ``frame-sizer point opamp`` solves the bias at each corner from the tables: the IBIAS diode MB1, the constant-gm loop of MB2 and RB (RB from the kit's rppd model at the corner's resistor corner and temperature, tabulated beside the transistors), the mirrors from PB, NB, VCN, VBX and VCP, the tail and P nodes, the mirror node G7, the detector and reference branches, the node CMG, and the output cascode nodes. The output common mode is the rest point of the common-mode loop, where the sourced and sunk output currents are equal. Every node is a bracketed one-dimensional solution inside the tables, and a node without a solution there is an error that names it. Every device's operating point then feeds the hand equations (frame_sizer/equations.py), the same ones that ``frame-sizer check`` feeds with ngspice operating points.
 
-``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (563 kHz to 607 kHz). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. The table shows tt from ``frame-sizer check opamp`` on commit 8d2c664.
+``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (564 kHz to 607 kHz). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. The table shows tt from ``frame-sizer check opamp`` on commit 3033f8f.
 
 .. list-table::
    :header-rows: 1
@@ -301,15 +301,15 @@ The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/
      - schematic
      - tables deviation
    * - unity-gain frequency
-     - 2.461 MHz
+     - 2.462 MHz
      - 2.455 MHz
      - 2.437 MHz
-     - +0.99 %
+     - +1.03 %
    * - DC gain
-     - 118.1 dB
+     - 118.4 dB
      - 118.3 dB
      - 118.3 dB
-     - -0.23 dB
+     - +0.07 dB
    * - phase margin
      - 74.70 deg
      - 74.73 deg
@@ -321,10 +321,10 @@ The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/
      - 12.06 nV/rtHz
      - -0.24 %
    * - thermal noise (585 kHz)
-     - 8.173 nV/rtHz
+     - 8.171 nV/rtHz
      - 8.183 nV/rtHz
      - 8.264 nV/rtHz
-     - -1.11 %
+     - -1.13 %
    * - supply current
      - 263.1 uA
      - 262.6 uA
@@ -336,9 +336,9 @@ The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/
      - 89.27 deg
      - +0.15 deg
 
-Over the five corners of the same run the table-based column is within +0.93 % to +1.04 % on the unity-gain frequency, -0.36 dB to -0.22 dB on gain, 0.08 degree on phase margin, 0.25 % on noise at 10 kHz, -1.04 % to -1.14 % on thermal noise, +0.10 % to +0.23 % on supply current and 0.17 degree on the common-mode phase margin. Every corner and figure is inside its goal. The table-based solution puts the output common mode at rest 3.5 mV to 5.8 mV below VCM, where the op bench of the CI run on commit 09fde5c gave -2.27 mV to +0.59 mV with RC extraction. This figure is not gated.
+Over the five corners of the same run the table-based column is within +0.93 % to +1.09 % on the unity-gain frequency, -0.02 dB to +0.14 dB on gain, 0.08 degree on phase margin, 0.25 % on noise at 10 kHz, -1.06 % to -1.17 % on thermal noise, +0.10 % to +0.23 % on supply current and 0.16 degree on the common-mode phase margin. Every corner and figure is inside its goal. The table-based solution puts the output common mode at rest 3.5 mV to 5.8 mV below VCM, where the op bench of the CI run on commit 09fde5c gave -2.27 mV to +0.59 mV with RC extraction. This figure is not gated.
 
-The common-mode loop is predicted from the detector's transconductance (MC3 and MC4 under the cascode MC2), the mirror MC9 against MC1, the conductance of the node CMG, the gm of both M9 devices and the common-mode output resistance and capacitance, with poles at the outputs, XS, CP1, CMG and the N nodes. At tt its DC gain is 88.1 dB, its unity-gain frequency 78 kHz and its phase margin 89.4 degrees. The output pole dominates, and the next pole (CMG, 70 Mrad/s) is about 900 times higher, so the 5 degree gate tests the dominant pole and little else. The noise efficiency factor of the whole op-amp, with its thermal noise and supply current, is 5.0 to 5.4 over the corners.
+The common-mode loop is predicted from the detector's transconductance (MC3 and MC4 under the cascode MC2), the mirror MC9 against MC1, the conductance of the node CMG, the gm of both M9 devices and the common-mode output resistance and capacitance, with poles at the outputs, XS, CP1, CMG and the N nodes. At tt its DC gain is 88.4 dB, its unity-gain frequency 78 kHz and its phase margin 89.4 degrees. The output pole dominates, and the next pole (CMG, 70 Mrad/s) is about 900 times higher, so the 5 degree gate tests the dominant pole and little else. The noise efficiency factor of the whole op-amp, with its thermal noise and supply current, is 5.0 to 5.4 over the corners.
 
 The noise prediction sums the thermal and 10 kHz flicker drain noise of every device that reaches the differential output, each referred by its own gain. Flicker is taken from the PSP density at 1 Hz with the kit's flicker exponents (1.0 for NMOS, 1.152 for PMOS). Bias, tail and detector devices act on the common mode only and drop out. At slow_hot the prediction splits as follows (nV/rtHz at 10 kHz): input pair 7.3, diode loads and bleeds 6.1, output sinks and sources 8.1, mirror path 4.7, common-mode sinks and fixed sources 4.7, output cascodes 0.05.
 

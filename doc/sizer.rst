@@ -86,7 +86,7 @@ Look-up
 
 Any quantity of the table can be asked for by its name as well. ``resistance(corner, w, l, volts)`` gives the resistance of one rppd in ohm at the resistor corner and temperature of a corner of the limits files.
 
-L is interpolated linearly and W per finger linearly in 1/W, both at equal VGS, because the per-width quantities follow edge terms that scale with 1/W. VGS and VDS are interpolated linearly between the swept values. The positive quantities (ids, gm, gds, gmb, sid and sfl) are held in their logarithm along L, W and VGS, because in weak inversion a current grows by about a third from one 10 mV step of VGS to the next. Along VDS only gds is taken in its logarithm, because it falls by decades near the saturation edge, while a triode current is linear in VDS. Values at or below zero, which the model gives only in cut-off (sid and sfl, and gm and gmb of the pmos at fast_cold), are raised to the smallest positive value of their array before the logarithm is taken.
+L is interpolated linearly and W per finger linearly in 1/W, both at equal VGS, because the per-width quantities follow edge terms that scale with 1/W. VGS and VDS are interpolated linearly between the swept values. The positive quantities (ids, gm, gds, gmb, sid and sfl) are held in their logarithm along L, W and VGS, because in weak inversion a current grows by about a third from one 10 mV step of VGS to the next. Along VDS only gds is taken in its logarithm, as a cubic through the four swept values around the request, because it falls by decades and bends sharply at the saturation edge, while a triode current is linear in VDS. The other quantities are linear in VDS. Values at or below zero, which the model gives only in cut-off (sid and sfl, and gm and gmb of the pmos at fast_cold), are raised to the smallest positive value of their array before the logarithm is taken.
 
 VSB is interpolated at equal overdrive. The threshold vth is taken at the requested VGS on each of the four VSB planes and interpolated through them with a cubic polynomial, because it follows the square root of the body voltage. Every other quantity is then read on each plane at the same overdrive (VGS less this threshold). The VGS of equal overdrive on a plane depends on that plane's threshold at this VGS, and is found in two fixed-point steps. The positive quantities (ids, gm, gds, gmb, sid and sfl) are combined through the four planes as a cubic polynomial in their logarithm, because at equal overdrive they still differ from plane to plane through the slope factor, in weak inversion by about half a decade of current. The capacitances and vdss are combined as a plain cubic polynomial. Near the ends of the VGS sweep the VGS of equal overdrive on a distant plane can fall outside -0.3 V to 3.6 V. Only the two planes on either side of the request are then used, linearly in VSB (in the logarithm for the positive quantities). The junction capacitances are interpolated linearly in VSB at equal VGS, because they depend on the drain and source voltages to bulk and not on the channel.
 
@@ -174,7 +174,7 @@ id/W, gm/ID and gds must agree within 2 %, and the thermal and flicker densities
 
 Every VGS of the first five points lies midway between two swept values. Of their VDS and VSB, only VDS = 1.25 V (strong inversion), VDS = 0.25 V (triode) and VSB = 0 are swept values. The weak-inversion point has the geometry of the input pair, the triode point that of the detector devices MC3 and MC4, the narrow point that of M5 and M6, and the long point that of the bleeds. The top point is checked in id/W, gm/ID and gds only. A request at VGS = 3.3 V and VSB = 1.0 V returns a value and does not raise. All four planes are used, and the 1.5 V plane is read at equal overdrive at 3.39 V to 3.40 V (nmos) and 3.46 V to 3.47 V (pmos), inside the sweep.
 
-The table gives the deviation of the look-up from the direct run in %, at tt and then at fast_cold. It was printed by ``taskset -c 4-7 .venv/bin/python -m pytest -q -s tests/test_tables.py`` on commit 58f390d, which ended in 152 passed and 5 xfailed. A value marked (miss) is beyond its bound.
+The table gives the deviation of the look-up from the direct run in %, at tt and then at fast_cold. It was printed by ``taskset -c 4-7 .venv/bin/python -m pytest -q -s tests/test_tables.py`` on commit 3033f8f, which ended in 157 passed.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +188,7 @@ The table gives the deviation of the look-up from the direct run in %, at tt and
    * - nmos weak inversion
      - +1.75, +1.76
      - -0.12, -0.09
-     - +1.63, +1.63
+     - +1.59, +1.63
      - +1.75, +1.76
      - +3.37, +3.49
    * - nmos strong inversion
@@ -206,25 +206,25 @@ The table gives the deviation of the look-up from the direct run in %, at tt and
    * - nmos narrow
      - +0.13, +0.10
      - +0.03, +0.05
-     - +0.29, +0.26
+     - -0.06, -0.08
      - +0.11, +0.09
      - +0.34, +0.30
    * - nmos long
      - +0.33, +0.18
      - -0.13, -0.09
-     - +2.19 (miss), +1.97
+     - -0.26, -0.40
      - +0.19, +0.05
      - +0.42, +0.20
    * - nmos top of the VGS range
      - -0.77, -0.79
      - +0.55, +0.54
-     - -0.74, -0.77
+     - -0.01, -0.01
      -
      -
    * - pmos weak inversion
      - +1.83, +1.95
      - -0.11, -0.08
-     - +2.20 (miss), +2.21 (miss)
+     - +1.67, +1.79
      - +1.82, +1.95
      - +3.48, +3.77
    * - pmos strong inversion
@@ -242,32 +242,27 @@ The table gives the deviation of the look-up from the direct run in %, at tt and
    * - pmos narrow
      - +0.02, +0.02
      - -0.03, -0.03
-     - +0.42, +0.40
+     - +0.01, -0.00
      - -0.05, -0.06
      - +0.01, -0.00
    * - pmos long
      - +0.95, +1.03
      - -0.14, -0.12
-     - +2.00 (miss), +2.16 (miss)
+     - +0.60, +0.35
      - +0.86, +0.95
      - +1.75, +1.97
    * - pmos top of the VGS range
      - -0.79, -0.77
      - +1.07, +1.08
-     - -1.49, -1.44
+     - -0.08, -0.08
      -
      -
 
-Of the 100 checks at the first five points, 5 miss their bounds, all of them on gds. They stay in the test as strict expected failures, each with its reason and its deviation, so that a change which mends or worsens one is seen. The causes were traced on the commit of the first table checks (40a7b7f), with runs of the same points with one coordinate moved to a swept value, made with the functions of the test.
+Every one of the 100 checks at the first five points holds. The largest deviations are +1.95 % in id/W and in the thermal density, +1.79 % in gds and +3.77 % in the flicker density, all at the weak pmos point at fast_cold, and -0.14 % in gm/ID. The triode and strong-inversion points agree within 0.12 % in id/W, gm/ID and gds, and the narrow point, 1.1 um wide between the swept 1 um and 2 um, within 0.13 %.
 
-- Interpolation between VSB planes in weak inversion. At VSB = 0.25 V, between the 0 V and 0.5 V planes, the pmos weak-inversion point overestimates gds by 2.20 % (tt) and 2.21 % (fast_cold). With VSB moved to 0 V or 0.5 V, gds agrees within 0.6 %.
-- Interpolation in VDS for gds. At VDS = 1.75 V, between the swept 1.5 V and 2.0 V, the log-linear interpolation overestimates gds of the long nmos point by 2.19 % at tt. With VDS moved to 1.5 V or 2.0 V, it agrees within 0.3 %. The long pmos point misses by 2.00 % (tt) and 2.16 % (fast_cold). At tt the VDS interpolation and the VSB interpolation each give about half of it. The long nmos point at fast_cold (+1.97 %) and the long pmos point at tt (+2.00 %) lie within 0.03 % of the bound.
-
-On that commit the weak-inversion points also missed in id/W (+2.68 % to +2.94 %) and in the flicker density (+6.95 % to +8.71 %), and the long pmos point at fast_cold in id/W (+2.09 %) and flicker (+5.93 %). With VSB on a plane the flicker density still deviated by +4.2 % (nmos) and +2.8 % (pmos), from the linear interpolation between VGS values 10 mV apart, where a weak-inversion current grows by about a third from one step to the next. The positive quantities are now held in their logarithm along VGS, L and W, which brought these checks inside their bounds (id/W +1.75 % to +1.95 %, flicker +3.37 % to +3.77 % at the weak-inversion points).
+Earlier forms of the look-up missed bounds at these points, and the causes were traced with runs of the same points with one coordinate moved to a swept value, made with the functions of the test (commit 40a7b7f). At VSB = 0.25 V the weak-inversion points overestimated id/W by 2.68 % to 2.94 % and the flicker density by 6.95 % to 8.71 %, the long pmos point at fast_cold id/W by 2.09 % and flicker by 5.93 %, and gds missed by up to 2.21 %. With VSB on a plane the flicker density still deviated by +4.2 % (nmos) and +2.8 % (pmos), from the linear interpolation between VGS values 10 mV apart, where a weak-inversion current grows by about a third from one step to the next. Holding the positive quantities in their logarithm brought id/W and flicker inside their bounds (commit 8d2c664). gds of the long devices at VDS = 1.75 V, between the swept 1.5 V and 2.0 V, stayed 2.0 % to 2.2 % high with a linear interpolation of its logarithm, and agreed within 0.3 % with VDS moved onto a swept value. The cubic through four swept VDS values (commit 3033f8f) puts it within 0.6 %.
 
 Seven VSB planes (0 V to 1.5 V in 0.25 V steps) were tried once outside the tests, with the four-plane cubic taken on the four planes around the request. At VSB = 0.35 V and 1.1 V, which lie off both grids, the weak-inversion and long points then agreed within 0.4 % in every figure but gds of the long devices (+0.9 % to +2.0 %), against up to +2.5 % (flicker) and +2.1 % (gds) with four planes. The sweep of one length took 5.4 s against 3.1 s, so the full sweep would take about 1.75 times as long. The four planes of the architecture were kept.
-
-Every other check holds. gm/ID agrees within 0.3 % at the first five points. The triode and strong-inversion points agree within 0.11 % in id/W, gm/ID and gds, and the narrow point, 1.1 um wide between the swept 1 um and 2 um, within 0.5 %.
 
 Two defects found by the test are mended in the look-up, and their tests now pass. A GM_ID request was inverted on the whole VGS sweep, so a request at the gm/ID of VGS = 3.35 V returned VGS = 3.35 V, which a VGS request refuses. It is now inverted only from 0 V to 3.3 V and raises outside. An rppd table of another corner under the name of the requested one was read without an error. ``resistance`` now compares the corner that the table holds with the one requested.
 
