@@ -156,3 +156,14 @@ def test_point_stops_on_a_kit_not_on_the_machine(tmp_path, capsys):
     status = cli.main(["point", "opamp", "--limits", str(limits), "--out", str(tmp_path / "p.toml")])
     assert status == 1
     assert "kit 'nokit' is not on this machine" in capsys.readouterr().err
+
+
+def test_span_of_a_node_by_hand(lookup):
+    # P1 is the drain of M1 (source TAIL) and of the diode M3 and the bleed M3B, and the gate of M5 and M6
+    circuit = bias.solve(opamp.load("designs/opamp.toml"), TT, lookup, 3.3, 1.65, 5e-6)
+    tail = circuit.volts["TAIL"]
+    low, high = circuit.span("P1", set())
+    assert low == pytest.approx(tables.VDS[0], abs=1e-12)
+    assert high == pytest.approx(tail - tables.VDS[0], abs=1e-12)
+    # with TAIL still searched, only the devices to VSS bound P1
+    assert circuit.span("P1", {"TAIL"}) == pytest.approx((tables.VDS[0], tables.VDS[-1]), abs=1e-12)
