@@ -171,7 +171,7 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
 Figures
 -------
 
-The figures below come from ``signoff run signoff/opamp.toml``, run by ``.ci/run`` on a clean clone of commit 09fde5c on 2 cores, which ended in SIGNOFF OPEN. Every row is judged on the netlist that signoff extracted from the layout with wire resistance and capacitance (``parasitics = "rc"``, 2.31 pF and 1 763 resistors of wiring, 28 402 um2), at the five corners of the specification, over 10 mismatch samples at tt (20 for the offset) and over 20 samples at each of tt, fast_cold and slow_hot for the output common mode. The worst corner is given.
+The figures below come from ``signoff run signoff/opamp.toml``, run by ``.ci/run`` on a clean clone of commit f4cb769 on 2 cores, which ended in SIGNOFF OPEN. Every row is judged on the netlist that signoff extracted from the layout with wire resistance and capacitance (``parasitics = "rc"``, 2.31 pF and 1 823 resistors of wiring, 28 402 um2), at the five corners of the specification, over 10 mismatch samples at tt (20 for the offset) and over 20 samples at each of tt, fast_cold and slow_hot for the output common mode. The worst corner is given.
 
 .. list-table::
    :header-rows: 1
@@ -196,9 +196,9 @@ The figures below come from ``signoff run signoff/opamp.toml``, run by ``.ci/run
      - at most 400 uA
      - 271.9 uA
      - fast_cold
-   * - ugb_prediction
+   * - ugb_prediction (table-based prediction)
      - at most 25 %
-     - 0.55 %
+     - 0.88 %
      - slow_hot
    * - cm_phase_margin
      - at least 45 deg
@@ -237,7 +237,7 @@ The figures below come from ``signoff run signoff/opamp.toml``, run by ``.ci/run
      - 0.70 V/us, unmet
      - fast_cold
 
-The quarter_input_pair fault (the input pair's width divided by four in the design point, netlist and layout rebuilt from it) was caught by the noise row, at 22.8 nV/rtHz at slow_hot.
+The quarter_input_pair fault (the input pair's width divided by four in the design point, netlist and layout rebuilt from it) was caught by the noise row, at 22.8 nV/rtHz at slow_hot. The CI run on commit 09fde5c, whose predictions came from ngspice operating points of the schematic, gave the same figures to the digits shown, apart from ugb_prediction (0.55 %).
 
 The CI run on commit 82d0411, with the same design point and layout extracted with capacitance alone, gave a phase margin of 66.9 deg at fast_cold, 14.14 nV/rtHz at slow_hot, an offset of 0.80 mV and a swing of 3.53 V at fast_cold and 4.005 V at tt. With wire resistance the phase margin falls by 2.2 deg, the offset rises to 1.81 mV, and the swing at tt falls to 3.994 V, below the stretch row. The output_swing row misses at tt (3.994 V), slow_fast (3.853 V) and fast_cold (3.537 V).
 
@@ -359,19 +359,19 @@ Verification
 
    * - check
      - tool and deck
-     - result on the layout of commit 09fde5c
+     - result on the layout of commit f4cb769
    * - DRC
      - signoff, with the kit's KLayout deck ihp-sg13g2.drc (front end and back end) and its sg13g2_maximal.drc
      - no violation
    * - antennas
      - ``frame-sizer antenna opamp``, the kit's rule_decks/antenna.drc through the kit's run_drc.py (``--antenna_only``)
-     - no violation in any of the deck's 31 rule categories, 4.1 s on 1 thread
+     - no violation in any of the deck's 31 rule categories, 2.9 s on 1 thread
    * - LVS
      - signoff, Magic and Netgen
      - match, 115 devices
    * - extraction
      - signoff, Magic with wire resistance and capacitance
-     - 2.31 pF and 1 763 resistors
+     - 2.31 pF and 1 823 resistors
    * - density and fill
      - not run
      - they apply to a finished tile only
@@ -406,8 +406,14 @@ Run time
      - 568 s
      - 189 s
      - 851 s
+   * - f4cb769
+     - resistance and capacitance
+     - 183 s
+     - 556 s
+     - 180 s
+     - 1016 s
 
-The RC extraction takes about 3 minutes, once for the run and once for the fault's rebuilt layout. The swing and slew benches were shortened for it. The swing bench checks each side in 8 DC steps of 425 mV, sweeps the step that holds the edge in 128 points and bisects it in 7 checks, and takes each check's operating point from its ``.ac`` run. The slew bench holds each level for 8 us. On the schematic (``signoff sim signoff/opamp.toml swing --schematic`` and ``slew --schematic`` on commits 82d0411 and 8052923) the figures moved by at most 0.0004 % (swing) and 0.034 % (slew) at every corner, and the two commands took 27 s and 14 s on 2 cores against 90 s and 30 s before.
+The RC extraction takes about 3 minutes, once for the run and once for the fault's rebuilt layout. From commit f4cb769 the run also sweeps the gm/ID tables from nothing (about 3 minutes on 2 cores) and runs their checks against direct ngspice runs in the tests. The swing and slew benches were shortened for it. The swing bench checks each side in 8 DC steps of 425 mV, sweeps the step that holds the edge in 128 points and bisects it in 7 checks, and takes each check's operating point from its ``.ac`` run. The slew bench holds each level for 8 us. On the schematic (``signoff sim signoff/opamp.toml swing --schematic`` and ``slew --schematic`` on commits 82d0411 and 8052923) the figures moved by at most 0.0004 % (swing) and 0.034 % (slew) at every corner, and the two commands took 27 s and 14 s on 2 cores against 90 s and 30 s before.
 
 Open items
 ----------
