@@ -336,7 +336,7 @@ Run time
 
 The goal of 60 s on 8 cores is met. A run on current tables sweeps nothing and takes about 0.2 s. The thirteen tables take 0.97 GB on disk.
 
-``frame-sizer point opamp`` evaluates the five corners in parallel processes, each of which reads only the tables of its own corner. The whole command, Python start-up and the key included, took 2.44 s on one core, 1.62 s on two and 1.31 s on eight (``taskset -c 0``, ``0,1`` and ``0-7`` on commit 2d31cfc). In one process on one core the five corners took 2.35 s to 2.46 s when the tables are read first, and 1.02 s to 1.06 s with the tables already in memory. The goal of 1 s for the evaluation at every corner is therefore not reached on fewer than eight cores.
+``frame-sizer point opamp`` evaluates the five corners in parallel processes, each of which reads only the tables of its own corner. The evaluation (``opamp.point``, the key, the five corners with their table reads, and the rendering) was timed three times on commit 881cc4e, on a machine whose other cores ran other work at times. It took 2.3 s to 3.7 s on one core, 1.5 s to 2.3 s on two and 0.87 s to 0.98 s on eight (``taskset -c 0``, ``0,1`` and ``0-7``). The whole command, with Python start-up, took 1.33 s on eight cores. The goal of 1 s for the evaluation at every corner is met on eight cores and not on two.
 
 Why not pygmid
 --------------
