@@ -271,7 +271,7 @@ The rppd check compares ``resistance`` with ``.op`` of one rppd (W = 1.5 um, L =
 Narrow devices
 --------------
 
-The tables hold four finger widths because narrow devices differ from wide ones. The table below gives the drain current per um and gm/ID at tt, VDS = 0.75 V and VSB = 0, read from the tables at swept values (VGS = 0.8 V for nmos and 0.9 V for pmos).
+The tables hold four finger widths because narrow devices differ from wide ones. The table below gives the drain current per um and gm/ID at tt, VDS = 0.75 V and VSB = 0, read from the tables of key 6962438b11d77b16 at swept values (VGS = 0.8 V for nmos and 0.9 V for pmos), so no interpolation enters them.
 
 .. list-table::
    :header-rows: 1

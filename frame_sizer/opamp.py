@@ -1,6 +1,5 @@
 import math
 import os
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -227,21 +226,13 @@ def corner_header(corner):
 def simulate_cmloop(design, corner, folder):
     # probe.py takes its netlist, corner header and run folder from the environment, as a signoff bench command does
     folder = Path(folder).resolve()
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    root = runs.kit_root()
-    shutil.copy(root / Path(*runs.MODEL_DIR) / ".spiceinit", folder / ".spiceinit")
+    environment = runs.prepare(folder)
     (folder / "cells.spice").write_text(netlist.write_plain(design, design.path))
     (folder / "header.spice").write_text(corner_header(corner))
-    environment = dict(
-        os.environ,
+    environment.update(
         SIGNOFF_DIR=str(folder),
         SIGNOFF_NETLIST=str(folder / "cells.spice"),
         SIGNOFF_HEADER=str(folder / "header.spice"),
-        PDK=runs.KIT,
-        PDK_ROOT=str(root.parent),
-        OMP_NUM_THREADS="1",
     )
     command = [sys.executable, str(BENCHES / "probe.py"), str(BENCHES / "cmloop.sp"), "pm_deg"]
     done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)

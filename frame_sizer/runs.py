@@ -80,17 +80,23 @@ def parse_figures(text):
     return figures
 
 
-def run_deck(deck, folder, expect=()):
+def prepare(folder):
+    # an emptied run folder with the kit's ngspice start-up file, and the environment of a run in it
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     root = kit_root()
     shutil.copy(root / Path(*MODEL_DIR) / ".spiceinit", folder / ".spiceinit")
+    return dict(os.environ, PDK=KIT, PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1")
+
+
+def run_deck(deck, folder, expect=()):
+    folder = Path(folder)
+    environment = prepare(folder)
     (folder / "deck.sp").write_text(deck)
     if shutil.which("ngspice") is None:
         raise RunError("ngspice is not on PATH")
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1")
     result = subprocess.run(
         ["ngspice", "-b", "deck.sp"],
         cwd=folder,
