@@ -57,9 +57,24 @@ def _netlist(args):
 
 
 def _point(args):
-    source = Path(args.source or f"specs/{args.block}_hand.toml")
+    source = Path(args.source or f"specs/{args.block}.toml")
     limits = args.limits or f"signoff/{args.block}.limits.toml"
     text = BLOCKS[args.block].point(source, limits, _read_toml(args.basis), args.tables)
+    out = Path(args.out or f"designs/{args.block}.toml")
+    netlist.write(out, text)
+    print(f"wrote {out}")
+
+
+def _size(args):
+    from . import sizer
+
+    limits = args.limits or f"signoff/{args.block}.limits.toml"
+    config = args.config or f"signoff/{args.block}.toml"
+    text, printed = sizer.size(
+        Path(args.topology or f"specs/{args.block}.toml"), _read_toml(args.basis), limits, config, args.pending,
+        args.tables, args.workers,
+    )
+    print(printed)
     out = Path(args.out or f"designs/{args.block}.toml")
     netlist.write(out, text)
     print(f"wrote {out}")
@@ -119,7 +134,8 @@ def _layout(args):
 
     source = Path(args.design or f"designs/{args.block}.toml")
     BLOCKS[args.block].load(source)
-    out = layout.build(args.block, source, Path(args.out or f"build/gds/{args.block}.gds"))
+    out, printed = layout.build(args.block, source, Path(args.out or f"build/gds/{args.block}.gds"))
+    print(printed.strip())
     print(f"wrote {out}")
 
 
@@ -148,14 +164,26 @@ def main(argv=None):
     command.add_argument("--out", default="doc/figures", help="figure folder (default doc/figures)")
     command.set_defaults(run=_figures)
 
-    command = commands.add_parser("point", help="evaluate a hand-sized design point at every corner from the gm/ID tables")
+    command = commands.add_parser("point", help="evaluate a given design point at every corner from the gm/ID tables")
     command.add_argument("block", choices=BLOCKS)
-    command.add_argument("--source", help="hand sizes (default specs/BLOCK_hand.toml)")
+    command.add_argument("--source", help="design point without predictions (default specs/BLOCK.toml)")
     command.add_argument("--out", help="design point (default designs/BLOCK.toml)")
     command.add_argument("--limits", help="limits file with the corners (default signoff/BLOCK.limits.toml)")
     command.add_argument("--basis", default="specs/basis.toml")
     command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER), help="table folder (default build/tables)")
     command.set_defaults(run=_point)
+
+    command = commands.add_parser("size", help="size a block from the design basis and the gm/ID tables")
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("--topology", help="devices, nets and starting sizes (default specs/BLOCK.toml)")
+    command.add_argument("--out", help="design point (default designs/BLOCK.toml)")
+    command.add_argument("--limits", help="limits file with the rows and corners (default signoff/BLOCK.limits.toml)")
+    command.add_argument("--config", help="signoff configuration with the held goals (default signoff/BLOCK.toml)")
+    command.add_argument("--pending", default="signoff/pending", help="pending list, naming the goals not met yet")
+    command.add_argument("--basis", default="specs/basis.toml")
+    command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER), help="table folder (default build/tables)")
+    command.add_argument("--workers", type=int, help="evaluation processes (default one per available core, at most 8)")
+    command.set_defaults(run=_size)
 
     command = commands.add_parser("check", help="compare the predictions with schematic simulations")
     command.add_argument("block", choices=BLOCKS)

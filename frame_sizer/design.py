@@ -101,8 +101,14 @@ def load(path, required=()):
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"{path}: no such design point")
+    return parse(path.read_text(), path, required)
+
+
+def parse(text, path, required=()):
+    # path names the design point in messages, and need not exist
+    path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not readable as TOML ({error})") from None
     block = data.get("block")

@@ -116,7 +116,16 @@ def common_mode_loop(g, load_f, r_outputs):
     return {"gain": gain, "unity": unity, "margin": margin, "poles": poles, "detector": detector, "gm9": gm9}
 
 
-def predict(design, op, corner, load_f):
+def current_mismatch(g, device, mismatch):
+    # variance of a group's drain current from the kit's threshold and current-factor terms, each
+    # instance drawn on its own, so the area is that of every instance together
+    area = device.w * device.l * device.count
+    coefficients = mismatch[device.kind]
+    gm, ids = g(device.name, "gm"), g(device.name, "ids")
+    return (gm**2 * coefficients.threshold_v_um**2 + ids**2 * coefficients.current_factor_um**2) / area
+
+
+def predict(design, op, corner, load_f, mismatch=None):
     g = Totals(design, op)
     kt4 = 4 * BOLTZMANN * (corner.temp + 273.15)
 
@@ -152,7 +161,7 @@ def predict(design, op, corner, load_f):
             (max(g("M6_1", "gds") / g("M6C_1", "gm"), g("M8_1", "gds") / g("M8C_1", "gm")) / output_gm) ** 2,
         ),
     }
-    thermal = flicker = 0.0
+    thermal = flicker = offset = 0.0
     groups = {}
     for group, (names, factor) in referral.items():
         part_thermal = part_flicker = 0.0
@@ -160,6 +169,8 @@ def predict(design, op, corner, load_f):
             white, pink = current_noise(name, SPOT_HZ)
             part_thermal += white * factor
             part_flicker += pink * factor
+            if mismatch is not None:
+                offset += current_mismatch(g, design.device(name), mismatch) * factor
         thermal += part_thermal
         flicker += part_flicker
         groups[group] = math.sqrt(part_thermal + part_flicker) * 1e9
@@ -197,6 +208,7 @@ def predict(design, op, corner, load_f):
         "m9_ua": g("M9_1", "ids") * 1e6,
         "gamma_input_pair": g("M1", "sid") / (kt4 * gm1),
         "nef": nef,
+        **({"offset_3sigma_mv": 3 * math.sqrt(offset) * 1e3} if mismatch is not None else {}),
         "cm_loop_gain_db": 20 * math.log10(loop["gain"]) if loop["gain"] > 0 else math.nan,
         "cm_ugb_mhz": loop["unity"] / (2 * math.pi) / 1e6,
         "cm_pm_deg": loop["margin"],

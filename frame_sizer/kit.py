@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .design import DesignError
-from .runs import KIT
+from .runs import KIT, kit_root
 
 # the technology file that the kit's KLayout PCells load
 TECHNOLOGY = {KIT: ("libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")}
@@ -133,3 +133,38 @@ def check(devices, where, kit=KIT):
         lines.extend(faults(device, found[device.kind]))
     if lines:
         raise DesignError(f"{where}: sizes outside the kit's limits ({path})\n" + "\n".join(lines))
+
+
+# Pelgrom coefficients of the kit's mismatch sections, per square root of gate area in um
+MISMATCH_FILE = ("libs.tech", "ngspice", "models", "sg13g2_moshv_mismatch.lib")
+MISMATCH_MODELS = {"nmos": "sg13g2_hv_nmos", "pmos": "sg13g2_hv_pmos"}
+PARAMETER = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Mismatch:
+    threshold_v_um: float
+    current_factor_um: float
+
+
+def mismatch(kit=KIT):
+    path = kit_root(kit).joinpath(*MISMATCH_FILE)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: not readable ({error})") from None
+    values = {}
+    for line in lines:
+        match = PARAMETER.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    found = {}
+    for kind, model in MISMATCH_MODELS.items():
+        names = (f"{model}_delvto_mm", f"{model}_factuo_mm")
+        absent = [name for name in names if name not in values]
+        if absent:
+            raise DesignError(f"{path}: no {', '.join(absent)}")
+        if not all(values[name] > 0 for name in names):
+            raise DesignError(f"{path}: {', '.join(f'{name} = {values[name]:g}' for name in names)} are not all positive")
+        found[kind] = Mismatch(*(values[name] for name in names))
+    return found

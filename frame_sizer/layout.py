@@ -3,6 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from . import runs
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPTS = ROOT / "layout"
 KIT_KLAYOUT = ("ihp-sg13g2", "libs.tech", "klayout")
@@ -38,4 +40,13 @@ def build(block, design_path, out_path):
         raise RuntimeError(f"klayout failed on {block} (exit {result.returncode}): {message}")
     if not out_path.is_file():
         raise RuntimeError(f"klayout wrote no GDS for {block} at {out_path}: {message}")
-    return out_path
+    return out_path, result.stdout
+
+
+def drawn_area(block, design_path, out_path):
+    # the bounding box of the top cell, as the layout script prints it
+    _, printed = build(block, design_path, out_path)
+    area = runs.parse_figures(printed).get("area_um2")
+    if area is None or not area > 0:
+        raise RuntimeError(f"the layout script of {block} printed no area for {design_path}")
+    return area

@@ -81,6 +81,7 @@ def build(design_path, out_path):
 
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     canvas.write(out_path)
+    print(f"area_um2 = {canvas.top.dbbox().area():.3f}")
 
 
 missing = [name for name in ("design", "out") if name not in globals()]

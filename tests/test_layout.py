@@ -46,7 +46,7 @@ def read_back(gds, folder):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    return read_back(layout.build("opamp", SOURCE, folder / "opamp.gds"), folder)
+    return read_back(layout.build("opamp", SOURCE, folder / "opamp.gds")[0], folder)
 
 
 def without_device(text, name):
@@ -103,7 +103,7 @@ pins = { d = "P1", g = "NB", s = "VSS", b = "VSS" }
     source.write_text(text)
     point = design_module.load(source)
     assert point.device("M1").w == design_module.load(SOURCE).device("M1").w / 2
-    found = read_back(layout.build("opamp", source, tmp_path / "opamp.gds"), tmp_path)
+    found = read_back(layout.build("opamp", source, tmp_path / "opamp.gds")[0], tmp_path)
     drawn, expected = device_counts(found, point)
     assert drawn == expected
 
