@@ -31,7 +31,7 @@ test: venvs tables
 
 # committed views, regenerated only on request and never in CI
 views: venvs tables
-	$(foreach block,$(BLOCKS),$(SIZER) point $(block) &&) true
+	$(foreach block,$(BLOCKS),$(SIZER) size $(block) &&) true
 	$(foreach block,$(BLOCKS),$(SIZER) netlist $(block) --writer hdl21 &&) true
 
 # built views, from the committed design points
@@ -40,7 +40,7 @@ build-views: venvs tables
 	$(foreach block,$(BLOCKS),$(SIZER) layout $(block) &&) true
 
 build: build-views tables
-	$(foreach block,$(BLOCKS),$(SIZER) point $(block) --out build/designs/$(block).toml &&) true
+	$(foreach block,$(BLOCKS),$(SIZER) size $(block) --out build/designs/$(block).toml &&) true
 	$(foreach block,$(BLOCKS),$(SIZER) check $(block) --work build/runs/check-$(block) &&) true
 
 # the kit's antenna deck, which signoff does not run

@@ -3,7 +3,8 @@ import math
 BOLTZMANN = 1.380649e-23
 ELEMENTARY_CHARGE = 1.602176634e-19
 # effective wiring of a node: wiring less the junction area that the layout shares, fitted so that the
-# predicted phase margins meet those extracted from the first layout of this design point
+# predicted phase margins met those extracted from the layout of the hand-sized point, and kept unchanged
+# for the sized point
 WIRING_BASE_F = 20e-15
 WIRING_PER_UM_F = 0.15e-15
 SPOT_HZ = 1e4

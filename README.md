@@ -1,10 +1,10 @@
 # frame-sizer
 
-frame-sizer sizes precision read-out blocks on IHP SG13G2 with the 3.3 V `sg13_hv` devices. It sweeps its own gm/ID tables in ngspice, evaluates a design point from them at every corner of the block's specification, writes the schematic netlist with Hdl21 and ihp-hdl21, draws the layout with KLayout, and hands both to `signoff`. The first block is the front-end op-amp of a single-bit delta-sigma modulator (a preamplifier followed by a class-AB stage). Its datasheet is doc/opamp.rst.
+frame-sizer sizes precision read-out blocks on IHP SG13G2 with the 3.3 V `sg13_hv` devices. It sweeps its own gm/ID tables in ngspice, sizes a block from the design basis with predictions made from them at every corner of the block's specification, writes the schematic netlist with Hdl21 and ihp-hdl21, draws the layout with KLayout, and hands both to `signoff`. The first block is the front-end op-amp of a single-bit delta-sigma modulator (a preamplifier followed by a class-AB stage). Its datasheet is doc/opamp.rst.
 
 ## Set-up
 
-The main job runs on the default design basis (specs/basis.toml). It sweeps the gm/ID tables into build/tables (again only when the kit, ngspice or the grid change), evaluates the committed design point from them at every corner, writes the netlist and the layout, and compares every prediction with a schematic simulation:
+The main job runs on the default design basis (specs/basis.toml). It sweeps the gm/ID tables into build/tables (again only when the kit, ngspice or the grid change), writes the netlist and the layout of the committed design point, sizes the op-amp again from the tables into build/designs/ for signoff to compare with the committed point, and compares every prediction with a schematic simulation:
 
     make build
 
@@ -33,7 +33,8 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 |---|---|---|
 | `frame-sizer tables` | the kit's hv MOS and rppd models, the corners of signoff/opamp.limits.toml and signoff/input_mux.limits.toml | build/tables/DEVICE_CORNER.npz, the gm/ID tables, and build/tables/rppd_CORNER.npz (`--out` for another folder) |
 | `frame-sizer figures` | build/tables/ | doc/figures/*.png, gm/ID and gm/gds curves at tt (`--out` for another folder) |
-| `frame-sizer point opamp` | specs/opamp_hand.toml, specs/basis.toml, the corners of signoff/opamp.limits.toml, build/tables/ | designs/opamp.toml, with the predictions made from the tables (`--out` for another file) |
+| `frame-sizer size opamp` | specs/opamp.toml (topology and starting sizes), specs/basis.toml, the rows and corners of signoff/opamp.limits.toml, the goals of signoff/opamp.toml, signoff/pending, build/tables/ | designs/opamp.toml, the sized point with its predictions and the search's result (`--out` for another file), and a report of each row's worst corner and margin |
+| `frame-sizer point opamp` | a design point without predictions (default specs/opamp.toml, `--source` for another), specs/basis.toml, the corners of signoff/opamp.limits.toml, build/tables/ | the point with the predictions made from the tables (`--out` for another file, default designs/opamp.toml) |
 | `frame-sizer check opamp` | designs/opamp.toml, specs/basis.toml | each prediction of the design point beside the same equations fed with an ngspice operating point and beside the schematic's simulation, failing beyond the tolerances of doc/opamp.rst |
 | `frame-sizer netlist opamp --writer hdl21` | designs/opamp.toml | cells/opamp.spice and build/cells/opamp.spice (`--out` for one file) |
 | `frame-sizer layout opamp` | designs/opamp.toml | build/gds/opamp.gds |
@@ -47,7 +48,7 @@ Every command that reads a design point first compares each device's L, W per fi
 
 Two studies run outside CI. `python3 benches/opamp/offset_nets.py NETLIST HEADER` takes the RC-extracted netlist and the corner header of a signoff run of the op bench, shorts the wiring resistance of each net in turn, and ranks the nets by the offset that it causes. `python3 benches/opamp/threshold_sensitivity.py --corner tt` places a 1 mV source in series with the gate of each kit MOS instance of build/cells/opamp.spice in turn (written by `make build-views`), runs the op bench on each copy, and prints the change of vocm_err_mv per mV of gate shift, the threshold sigma that the kit's mismatch library gives the instance, and their product, with the root sum of squares of the products. The corner's model lines, temperature and supply are taken from signoff/opamp.limits.toml.
 
-`--writer plain` writes the same netlist without Hdl21, for a user without `.venv-hdl21`. The writer is named in the netlist's first line. `make views` regenerates the committed design points and netlists. CI never writes them, and signoff compares them with the ones it builds.
+`--writer plain` writes the same netlist without Hdl21, for a user without `.venv-hdl21`. The writer is named in the netlist's first line. `make views` sizes the committed design points again and regenerates the netlists. CI never writes them, and signoff compares them with the ones it builds.
 
 ## Layout of the repository
 
@@ -55,8 +56,8 @@ Two studies run outside CI. `python3 benches/opamp/offset_nets.py NETLIST HEADER
 |---|---|
 | frame_sizer/ | the package: gm/ID tables, bias solution, design points, equations and predictions, netlist writers, runs, command line |
 | layout/ | KLayout scripts and their drawing helpers |
-| specs/ | design basis and hand-sized design points |
-| designs/ | design points written by `frame-sizer point` |
+| specs/ | design basis and the topology with the starting sizes of each block |
+| designs/ | design points written by `frame-sizer size` |
 | cells/ | schematic netlists written by `frame-sizer netlist` |
 | benches/ | ngspice benches and the post scripts that signoff runs, and the offset and threshold studies |
 | signoff/ | configurations, the locked limits, the pending list |
