@@ -70,6 +70,42 @@ def root(function, low, high, what, clamp=False, guess=None):
     raise BiasError(f"{what}: no convergence within {ITERATIONS} steps")
 
 
+def terminals(kind, d, g, s, b):
+    # vgs, vds and vsb, magnitudes for a pmos
+    if kind == "nmos":
+        return g - s, d - s, s - b
+    return s - g, s - d, b - s
+
+
+def span(design, net, volts, inner=(), mapping=None):
+    # the voltages of net that keep every device on it inside the tables, other nets held
+    mapping = mapping or {}
+    low, high = -math.inf, math.inf
+    limits = {"vgs": tables.VGS_RANGE, "vds": (MARGIN_V, tables.VDS[-1]), "vsb": (tables.VSB[0], tables.VSB[-1])}
+    for device in design.devices:
+        if device.kind not in tables.MODELS:
+            continue
+        pins = {pin: mapping.get(device.pins[pin], device.pins[pin]) for pin in ("d", "g", "s", "b")}
+        if net not in pins.values():
+            continue
+        sign = 1 if device.kind == "nmos" else -1
+        for quantity, (plus, minus) in {"vgs": ("g", "s"), "vds": ("d", "s"), "vsb": ("s", "b")}.items():
+            if quantity == "vsb":
+                plus, minus = ("s", "b") if sign > 0 else ("b", "s")
+            elif sign < 0:
+                plus, minus = minus, plus
+            coefficient = (pins[plus] == net) - (pins[minus] == net)
+            others = [pins[pin] for pin in (plus, minus) if pins[pin] != net]
+            if coefficient == 0 or any(other in inner or other not in volts for other in others):
+                continue
+            offset = sum(volts[pins[pin]] * (1 if pin == plus else -1) for pin in (plus, minus) if pins[pin] != net)
+            bottom, top = limits[quantity]
+            # coefficient x net + offset within bottom and top
+            edges = sorted(((bottom - offset) / coefficient, (top - offset) / coefficient))
+            low, high = max(low, edges[0]), min(high, edges[1])
+    return low, high
+
+
 class Circuit:
     def __init__(self, design, corner, lookup, vdd, vcm, ibias):
         self.design = design
@@ -101,12 +137,9 @@ class Circuit:
     def terminals(self, name):
         device, pins, _ = self.devices[name]
         try:
-            d, g, s, b = (self.volts[net] for net in pins)
+            return terminals(device.kind, *(self.volts[net] for net in pins))
         except KeyError as error:
             raise BiasError(f"net {error.args[0]} has no voltage yet") from None
-        if device.kind == "nmos":
-            return g - s, d - s, s - b
-        return s - g, s - d, b - s
 
     def current(self, name):
         # drain current of every instance together, positive in the conducting sense
@@ -117,31 +150,7 @@ class Circuit:
             raise BiasError(f"{name}: {error}") from None
 
     def span(self, net, inner):
-        # the voltages of net that keep every device on it inside the tables, other nets held
-        low, high = -math.inf, math.inf
-        limits = {"vgs": tables.VGS_RANGE, "vds": (MARGIN_V, tables.VDS[-1]), "vsb": (tables.VSB[0], tables.VSB[-1])}
-        for device in self.design.devices:
-            if device.kind not in tables.MODELS:
-                continue
-            pins = {pin: SYMMETRIC.get(device.pins[pin], device.pins[pin]) for pin in ("d", "g", "s", "b")}
-            if net not in pins.values():
-                continue
-            sign = 1 if device.kind == "nmos" else -1
-            for quantity, (plus, minus) in {"vgs": ("g", "s"), "vds": ("d", "s"), "vsb": ("s", "b")}.items():
-                if quantity == "vsb":
-                    plus, minus = ("s", "b") if sign > 0 else ("b", "s")
-                elif sign < 0:
-                    plus, minus = minus, plus
-                coefficient = (pins[plus] == net) - (pins[minus] == net)
-                others = [pins[pin] for pin in (plus, minus) if pins[pin] != net]
-                if coefficient == 0 or any(other in inner or other not in self.volts for other in others):
-                    continue
-                offset = sum(self.volts[pins[pin]] * (1 if pin == plus else -1) for pin in (plus, minus) if pins[pin] != net)
-                bottom, top = limits[quantity]
-                # coefficient x net + offset within bottom and top
-                edges = sorted(((bottom - offset) / coefficient, (top - offset) / coefficient))
-                low, high = max(low, edges[0]), min(high, edges[1])
-        return low, high
+        return span(self.design, net, self.volts, inner, SYMMETRIC)
 
     def solve(self, net, residual, inner=(), low=-math.inf, high=math.inf, guess=None):
         span_low, span_high = self.span(net, set(inner))
@@ -237,6 +246,93 @@ def _output(circuit):
     return up - circuit.current("M6C_1")
 
 
+# the devices of each preamplifier side and of the output that its M6 sinks from, whose M8 is
+# mirrored from the opposite side's diode
+SIDES = {
+    side: {
+        "p": f"P{side}", "load": load, "bleed": f"{load}B", "feed": f"M5_{side}", "diode": f"M7_{side}",
+        "mirror": f"G7_{side}", "sink": f"M6_{side}", "cm_sink": f"M9_{side}", "cascode_n": f"M6C_{side}",
+        "n": f"N{side}", "source": f"M8_{side}", "fixed": f"M10_{side}", "cascode_p": f"M8C_{side}",
+        "q": f"Q{side}",
+    }
+    for side, load in ((1, "M3"), (2, "M4"))
+}
+REST_NETS = ("VDD", "VSS", "NB", "PB", "VCN", "VCP", "CMG")
+
+
+class Step:
+    # both sides of the op-amp at one instant, the bias nets held at rest
+    def __init__(self, circuit, volts):
+        self.circuit = circuit
+        self.volts = dict(volts)
+
+    def terminals(self, name):
+        device = self.circuit.devices[name][0]
+        return terminals(device.kind, *(self.volts[device.pins[pin]] for pin in ("d", "g", "s", "b")))
+
+    def at(self, name, quantity):
+        try:
+            return self.circuit.models[name].at(quantity, *self.terminals(name))
+        except tables.TableError as error:
+            raise BiasError(f"{name} in a slewing step: {error}") from None
+
+    def current(self, name):
+        return self.at(name, "ids") * self.circuit.devices[name][2]
+
+    def solve(self, net, residual):
+        low, high = span(self.circuit.design, net, self.volts)
+        what = f"node {net} of a slewing step at {self.circuit.corner.name}"
+        if not low < high:
+            raise BiasError(f"{what}: no voltage keeps its devices inside the tables ({low:.4g} V to {high:.4g} V)")
+
+        def function(value):
+            self.volts[net] = value
+            return residual()
+
+        self.volts[net] = root(function, low, high, what)
+
+
+def slewing_step(circuit, side, tail):
+    # the whole tail in the input device of one side, both outputs at their common mode at rest, the
+    # middle of the slew bench's 20 % to 80 % window
+    driven = SIDES[side]
+    starved = SIDES[3 - side]
+    volts = {net: circuit.voltage(net) for net in REST_NETS}
+    volts["OUTP"] = volts["OUTN"] = circuit.voltage("OUTP")
+    step = Step(circuit, volts)
+    step.solve(driven["p"], lambda: step.current(driven["load"]) + step.current(driven["bleed"]) - tail)
+    step.solve(driven["mirror"], lambda: step.current(driven["feed"]) - step.current(driven["diode"]))
+
+    # the bleed pulls the starved P node to VSS, and the starved mirror diode carries nothing, so the gate it drives rises to VDD
+    step.volts[starved["p"]] = step.volts["VSS"]
+    step.volts[starved["mirror"]] = step.volts["VDD"]
+
+    for half in (driven, starved):
+        step.solve(half["n"], lambda: step.current(half["sink"]) + step.current(half["cm_sink"]) - step.current(half["cascode_n"]))
+        step.solve(half["q"], lambda: step.current(half["source"]) + step.current(half["fixed"]) - step.current(half["cascode_p"]))
+
+    sink, idle_source = step.current(driven["cascode_n"]), step.current(driven["cascode_p"])
+    source, idle_sink = step.current(starved["cascode_p"]), step.current(starved["cascode_n"])
+    return {
+        # the driven side's output falls and the other one rises, so both currents add to the difference
+        "current": sink - idle_source + source - idle_sink,
+        "sink": sink,
+        "source": source,
+        "idle_sink": idle_sink,
+        "idle_source": idle_source,
+        "m6": step.current(driven["sink"]),
+        "m8": step.current(starved["source"]),
+        "m6_margin": step.terminals(driven["sink"])[1] - float(step.at(driven["sink"], "vdss")),
+        "m8_margin": step.terminals(starved["source"])[1] - float(step.at(starved["source"], "vdss")),
+        "nodes": {net: value for net, value in step.volts.items() if net not in REST_NETS},
+    }
+
+
+def large_signal(circuit):
+    tail = circuit.current("M0")
+    return {f"P{side}": slewing_step(circuit, side, tail) for side in SIDES}
+
+
 def solve(design, corner, lookup, vdd, vcm, ibias):
     circuit = Circuit(design, corner, lookup, vdd, vcm, ibias)
     _reference(circuit)
@@ -276,4 +372,4 @@ def operating_point(design, corner, lookup, vdd, vcm, ibias, nodes):
         if device.kind == "pmos" and device.pins["s"] == "VDD":
             idd += values["ids"] * device.count
     volts = {node: circuit.voltage(node) for node in nodes}
-    return {"idd": idd, "nodes": volts, "devices": devices}
+    return {"idd": idd, "nodes": volts, "devices": devices, "large_signal": large_signal(circuit)}
