@@ -116,6 +116,43 @@ def common_mode_loop(g, load_f, r_outputs):
     return {"gain": gain, "unity": unity, "margin": margin, "poles": poles, "detector": detector, "gm9": gm9}
 
 
+def slew(steps, c_out):
+    # the bench reports the slower of the two steps, each output charged by its sink or source less the idle one
+    step = min(steps.values(), key=lambda step: step["current"])
+    return {
+        "slew_v_per_us": step["current"] / c_out / 1e6,
+        "slew_sink_ua": step["sink"] * 1e6,
+        "slew_source_ua": step["source"] * 1e6,
+        "slew_idle_sink_ua": step["idle_sink"] * 1e6,
+        "slew_idle_source_ua": step["idle_source"] * 1e6,
+        "slew_m6_ua": step["m6"] * 1e6,
+        "slew_m8_ua": step["m8"] * 1e6,
+        "slew_m6_margin_v": step["m6_margin"],
+        "slew_m8_margin_v": step["m8_margin"],
+    }
+
+
+def output_swing(op, corner):
+    # each output's range where M6C and M8C stay in saturation (VDS at least the VDSAT of the tables), the
+    # N and Q nodes under them held at rest. The common-mode loop moves the outputs in opposite directions
+    # about their common mode at rest.
+    devices = op["devices"]
+
+    def drop(name, quantity):
+        return abs(devices[name][quantity])
+
+    common = op["nodes"]["OUTP"]
+    low = {side: drop(f"M6_{side}", "vds") + drop(f"M6C_{side}", "vdss") for side in (1, 2)}
+    high = {side: corner.vdd - drop(f"M8_{side}", "vds") - drop(f"M8C_{side}", "vdss") for side in (1, 2)}
+
+    # the cascodes hold M6 and M8 where they are at rest, so either one in triode there leaves no range
+    saturated = all(drop(name, "vds") >= drop(name, "vdss") for name in ("M6_1", "M6_2", "M8_1", "M8_2"))
+    up = min(high[1] - common, common - low[2])
+    down = min(high[2] - common, common - low[1])
+    swing = 2 * (max(up, 0.0) + max(down, 0.0)) if saturated else 0.0
+    return {"swing_v": swing, "swing_low_v": max(low.values()), "swing_high_v": min(high.values())}
+
+
 def predict(design, op, corner, load_f):
     g = Totals(design, op)
     kt4 = 4 * BOLTZMANN * (corner.temp + 273.15)
@@ -164,11 +201,6 @@ def predict(design, op, corner, load_f):
         flicker += part_flicker
         groups[group] = math.sqrt(part_thermal + part_flicker) * 1e9
 
-    tail = g("M0", "ids")
-    bleed = g("M3B", "ids")
-    current_ratio = g("M3", "ids") / g("M6_1", "ids")
-    slew = 2 * (tail - bleed) / (current_ratio * c_out)
-
     # noise efficiency factor of the white floor, Itot the supply current
     thermal_voltage = BOLTZMANN * (corner.temp + 273.15) / ELEMENTARY_CHARGE
     nef = math.sqrt(thermal) * math.sqrt(2 * op["idd"] / (math.pi * thermal_voltage * kt4))
@@ -184,7 +216,6 @@ def predict(design, op, corner, load_f):
         "vn_thermal_nv": math.sqrt(thermal) * 1e9,
         "vn_flicker_10k_nv": math.sqrt(flicker) * 1e9,
         "idd_ua": op["idd"] * 1e6,
-        "slew_v_per_us": slew / 1e6,
         "apre": apre,
         "gm3_over_gm6": ratio,
         "gm1_us": gm1 * 1e6,
@@ -203,5 +234,9 @@ def predict(design, op, corner, load_f):
         "cm_detector_gm_us": loop["detector"] * 1e6,
         "cm_m9_gm_us": loop["gm9"] * 1e6,
         **{f"cm_pole_{node}_mrad_s": pole / 1e6 for node, pole in loop["poles"].items()},
+        **output_swing(op, corner),
     }
+    # an ngspice operating point carries no slewing state, so its prediction has no slew
+    if "large_signal" in op:
+        prediction.update(slew(op["large_signal"], c_out))
     return prediction, groups

@@ -17,7 +17,7 @@ def flat_op(point, **values):
     for key, value in values.items():
         name, quantity = key.split("__")
         devices[name][quantity] = value
-    return {"idd": 250e-6, "nodes": {}, "devices": devices}
+    return {"idd": 250e-6, "nodes": {"OUTP": 1.65}, "devices": devices}
 
 
 def test_unity_gain_frequency_is_eq9_by_hand():
