@@ -344,7 +344,47 @@ The noise prediction sums the thermal and 10 kHz flicker drain noise of every de
 
 The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/C7 and zero at twice that frequency), the cascode nodes and the gm/cdg zero of each device in the signal path. The last term is about 6 degrees at fast_cold in the operating point of designs/opamp.toml, from the long weak-inversion devices M5 and M6. The prediction with wiring (pm_deg in the design point) adds an effective wiring capacitance to each node of 20 fF plus 0.15 fF for each um of device width on the node. The estimate was fitted to the capacitance-only extraction of the first layout of this design point, where the P nodes carry about 340 fF of wiring, so it is not an independent prediction of that layout. It predicts 67.3 deg at fast_cold against 66.9 deg with capacitance alone and 64.7 deg with wire resistance, because the estimate carries no resistance.
 
-The predicted slew rate, 2 (I0 - Ib) / (r Cout), gives 0.99 V/us to 1.08 V/us from the tables, and the slew bench measures 0.70 V/us to 0.72 V/us with wire resistance. The formula ignores that M6 leaves saturation at the peak current. The row is open.
+The slew rate is predicted from a slewing state solved with the tables. The whole tail current flows in one input device, and both outputs are held at their common mode at rest, the middle of the slew bench's 20 % to 80 % window. The driven P node follows from its diode and bleed, the bleed pulls the starved P node to VSS, and the mirror gate and the nodes under the four cascodes (N and Q) are solved with VCN, VCP, PB and CMG at rest. The cascodes pull N and Q so far that M6 and M8 leave saturation at the peak. At tt M6 carries 1.68 uA and M8 1.99 uA, where (I0 - Ib)/r gives 2.67 uA, and their VDS lies 0.30 V and 0.12 V below VDSAT. The differential slew rate is the current of each output's driven device less the idle M9 or M10 current on the same output, summed over both outputs and divided by Cout. Both steps are solved, and the slower one is kept, as the bench keeps the slower of rise and fall. The solution takes about 14 ms per corner.
+
+The output swing is predicted as the differential range in which M6, M6C, M8 and M8C stay in saturation (VDS at least the VDSAT of the tables). N and Q stay at rest while the outputs move, so each output spans from the VDS of M6 plus the VDSAT of M6C up to VDD less the VSD of M8 and the VDSAT of M8C. The outputs move in opposite directions about their common mode at rest, and the swing is twice the sum of the differences reached in the two directions. With M6 or M8 in triode at rest the swing is zero. The swing bench stops where the output common mode leaves VCM by 50 mV, which the prediction does not model. The detector loses the common mode before the output devices leave saturation, so the prediction lies 8 % to 41 % above the bench.
+
+The table gives the predictions of ``frame-sizer point opamp`` on commit feae174 beside ``signoff sim signoff/opamp.toml slew --schematic`` and ``swing --schematic`` with ``--corner`` at each corner, on the same design point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - slew predicted
+     - slew bench
+     - swing predicted
+     - swing bench
+   * - tt
+     - 0.7165 V/us
+     - 0.7165 V/us
+     - 4.674 V
+     - 4.005 V
+   * - slow_hot
+     - 0.7271 V/us
+     - 0.7253 V/us
+     - 4.408 V
+     - 4.071 V
+   * - fast_cold
+     - 0.7020 V/us
+     - 0.7016 V/us
+     - 4.964 V
+     - 3.526 V
+   * - slow_fast
+     - 0.7174 V/us
+     - 0.7174 V/us
+     - 4.680 V
+     - 3.865 V
+   * - fast_slow
+     - 0.7160 V/us
+     - 0.7161 V/us
+     - 4.667 V
+     - 4.107 V
+
+With RC extraction the slew bench gave 0.702 V/us at fast_cold and at most 0.724 V/us (signoff/pending), within 0.2 % of the schematic. The slew row is open.
 
 Layout
 ------
@@ -421,8 +461,7 @@ Open items
 The open items are listed in signoff/pending.
 
 - The output_cm_error row is unmet (-64.5 mV to +84.5 mV at fast_cold). The detector's mirror and load devices set the spread.
-- The slew stretch row is unmet (0.70 V/us at fast_cold against 3.3 V/us). The class-AB peak current per output is (I0 - Ib)/r, near 2.7 uA.
+- The slew stretch row is unmet (0.70 V/us at fast_cold against 3.3 V/us). The output cascodes push M6 and M8 into triode at the peak, where they carry 1.6 uA to 2.0 uA against 2.5 uA to 2.8 uA from (I0 - Ib)/r.
 - The output_swing stretch row is unmet at fast_cold (3.54 V), slow_fast (3.85 V) and tt (3.994 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output. Its gain at 0.6 V and 2.7 V per output is 21 % to 32 % of its centre value over the five corners (``signoff sim signoff/opamp.toml cmdetect --schematic`` on commit 7d1e5dd). The complementary PMOS sensing pair named in the architecture is not built, and the detector bench at slow, -40 C and fast, 85 C has not been run.
-- The slew prediction is 1.4 times the simulation.
 - The wiring estimate of the phase-margin prediction was fitted to one layout with capacitance alone.
 - The crossings of the specification's ranges (3.0 V, slow and cold, fast and hot) have not been run.
