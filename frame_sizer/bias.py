@@ -303,7 +303,8 @@ def slewing_step(circuit, side, tail):
     step.solve(driven["p"], lambda: step.current(driven["load"]) + step.current(driven["bleed"]) - tail)
     step.solve(driven["mirror"], lambda: step.current(driven["feed"]) - step.current(driven["diode"]))
 
-    # the bleed pulls the starved P node to VSS, and the starved mirror diode carries nothing, so the gate it drives rises to VDD
+    # the bleed pulls the starved P node to VSS, and the starved mirror diode carries nothing, so the
+    # gate that it drives rises to VDD
     step.volts[starved["p"]] = step.volts["VSS"]
     step.volts[starved["mirror"]] = step.volts["VDD"]
 
