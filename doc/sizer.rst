@@ -1,7 +1,7 @@
 The sizing tool
 ===============
 
-frame-sizer sizes the project's blocks from gm/ID tables of the kit's 3.3 V devices, ``sg13_hv_nmos`` and ``sg13_hv_pmos``, and from resistance tables of the kit's ``rppd`` resistor. The tool sweeps the tables itself in ngspice with the kit's models, keeps them under build/tables/, where they are not committed, and looks the MOS tables up in the terms of the gm/ID starter kit. This manual covers the sweep, the storage and the look-up of the tables, their checks against simulations of single devices, and the figures drawn from them.
+frame-sizer sizes the project's blocks from gm/ID tables of the kit's 3.3 V devices, ``sg13_hv_nmos`` and ``sg13_hv_pmos``, and from resistance tables of the kit's ``rppd`` resistor. The tool sweeps the tables itself in ngspice with the kit's models, keeps them under build/tables/, where they are not committed, and looks the MOS tables up in the terms of the gm/ID starter kit. This manual covers the sweep, the storage and the look-up of the tables, their checks against simulations of single devices, the figures drawn from them, and the sizing search that chooses the op-amp's sizes from them.
 
 Commands
 --------
@@ -18,6 +18,9 @@ Commands
    * - ``frame-sizer figures``
      - build/tables/
      - doc/figures/DEVICE_gm_id.png
+   * - ``frame-sizer size opamp``
+     - specs/opamp.toml, specs/basis.toml, the rows and corners of signoff/opamp.limits.toml, the goals of signoff/opamp.toml, signoff/pending, build/tables/
+     - designs/opamp.toml (``--out`` for another file) and a report of the rows
 
 ``frame-sizer tables`` takes ``--limits`` (the limits files whose corners are swept, signoff/opamp.limits.toml and signoff/input_mux.limits.toml by default), ``--out`` (the table folder) and ``--workers`` (parallel ngspice runs, one per available core by default). ``frame-sizer figures`` takes ``--tables`` and ``--out``. Both commands exit non-zero with a message on any error, and ``frame-sizer tables`` refuses a limits file that names a kit which is not on the machine.
 
@@ -356,3 +359,64 @@ Table-based evaluation
 ``frame-sizer point`` solves the op-amp's bias and the operating point of every device from the tables alone (frame_sizer/bias.py) and feeds them to the hand equations. Each node is found by a bracketed root search (Illinois false position with a bisection step, at most 200 steps, to 0.1 uV) inside the span of voltages that keeps every device on the node inside the tables. The search of a node starts from its last value and widens its bracket from 10 mV. Inner nodes may rest at an end of their span while an outer node is still searching, but never in the solution, where every node is solved once more at its outer nodes' values and a node without a root is an error that names it and the corner. The rppd of the constant-gm reference is read from the rppd table of the corner's resistor corner and temperature. The datasheet of the front-end op-amp gives the order of the solution and the comparison with simulation.
 
 The tables, and so the design point, do not depend on the number of workers. The thirteen tables swept with 2 and with 8 workers (above) held equal arrays in every member, and ``frame-sizer point opamp --tables`` on the 8-worker tables wrote a file byte-equal to designs/opamp.toml, which was written from the 2-worker tables. Another machine was not tried.
+
+Sizing
+------
+
+``frame-sizer size opamp`` chooses the sizes of the op-amp's device groups from the design basis and writes designs/opamp.toml with the predictions of the chosen point at every corner. specs/opamp.toml holds the topology, the sizes of the bias and common-mode devices, which the search keeps, and the starting sizes of the groups that it changes (the hand-sized point, which is also kept as tests/cases/opamp_hand.toml).
+
+The search changes one variable of the architecture at a time, each along a ladder of sizes that the tables hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variable
+     - devices
+     - ladder
+     - sets
+   * - tail current
+     - M0 count
+     - 2 to 12 instances of 40/2 um
+     - I0, 22 uA an instance at tt
+   * - input pair width
+     - M1, M2 count
+     - 2 to 24 instances of 100 um
+     - gm/ID of the pair, its area
+   * - input pair length
+     - M1, M2 l
+     - 0.8 um to 4 um
+     - flicker noise, P node capacitance
+   * - bleed current
+     - M3B, M4B count
+     - 1 to 30 instances
+     - Ib, and with it Apre
+   * - bleed length
+     - M3B, M4B l
+     - 4 um to 10 um
+     - bleed noise and capacitance
+   * - diode width and length
+     - M3, M4
+     - 1.5 um to 20 um, 1 um to 4 um
+     - gm/ID of the diodes, gm3
+   * - sink width and length
+     - M6, M5 unit
+     - 1 um to 5 um, 4 um to 10 um
+     - gm6 and r = gm3/gm6
+   * - mirror ratio
+     - M5, M7 count
+     - 1 to 5
+     - k, the mirror pole
+   * - source width and length
+     - M8, M7 unit
+     - 1 um to 6 um, 1 um to 4 um
+     - gm/ID of the PMOS path
+
+The fixed sources M10 are not a variable of the search. After every move the shape of M10 (width 1 um to 4 um, length 2 um to 10 um) is chosen so that its current at the first corner of the limits file (tt) is nearest half the M6 current there, and M9 sinks the rest. Each candidate is a whole design point, evaluated at a corner by the table-based evaluation above, one worker process a corner and candidate.
+
+The rows come from the limits file and the configuration. A binding row must hold at every corner with the design margin of specs/basis.toml ([margins]): 15 % on noise (17 nV/rtHz against 20), 8 degrees on the phase margin with the wiring estimate and on the common-mode phase margin, 3 dB on DC gain and 20 % on supply current. A stretch row that signoff/opamp.toml holds as a goal and that signoff/pending does not list is held like a binding row, with a margin of its own: 5 % on the unity-gain frequency (2.058 MHz against 1.96 MHz), 20 % on the offset and 10 % on the area. The offset is the 3-sigma input offset from the kit's Pelgrom coefficients (the threshold and current-factor terms of its hv mismatch library) over every device that reaches the differential output, referred as the noise is. The area is the drawn area of the starting point scaled by the sum of the instances' footprints, and the chosen point is then drawn by the layout generator, whose bounding box must hold the area row. The rows that signoff judges over mismatch samples (dc_gain_mc, phase_margin_mc, output_cm_error) and the prediction error itself (ugb_prediction) are left to signoff, and the report says so.
+
+Each candidate is judged by its violation, the sum over the held rows of the shortfall at the row's worst corner relative to the target. Among the candidates that hold every row, the cost is the worst-corner supply current plus the input pair area at 100 um2 a microampere ([sizing] pair_area_um2_per_ua). From the starting point the search moves to the best of all one-step neighbours, and when no one-step neighbour is better, it tries a step of the tail current together with a step of every other variable. It works on the corners that set a row at the starting point, and widens to every corner that sets a row at the point where it stops, until the set no longer grows. The search is deterministic and bounded by [sizing] candidates (3000), a count of evaluated candidates. Where the point at which it stops misses a row, the command stops with an error that names each missed row, its worst corner and figure, and the best figure that any candidate reached.
+
+The stretch rows still pending (slew and output_swing) are then raised from the chosen point, one at a time, by the same search with the stretch figure as the objective and every held row as a constraint. A stretch row that is reached is held from then on, and the cost is minimised again. A stretch row that is not reached is reported with the best figure and the held rows that the steps which would raise it further miss.
+
+The report prints each row's kind, limit, target, worst-corner figure and relative slack, marks the row with the least slack as binding, and prints the architecture's variables at tt. designs/opamp.toml holds the same in its [sizing] tables, with the binding row of each corner. CI sizes the op-amp again from the tables it has swept, into build/designs/opamp.toml, and signoff's ``[[rebuilt]]`` item compares that file with the committed one.
