@@ -243,6 +243,8 @@ def device_text(devices):
 def design_text(topology, devices, method):
     ports = ", ".join(f'"{port}"' for port in topology.ports)
     head = [
+        "# widths and lengths in um; w is the total width of one instance, count repeats the instance",
+        "",
         "[block]",
         f'name = "{topology.name}"',
         f"ports = [{ports}]",

@@ -47,7 +47,7 @@ def draw_planted(gds):
 @pytest.fixture(scope="module")
 def decks(tmp_path_factory):
     folder = tmp_path_factory.mktemp("antenna")
-    opamp = layout.build("opamp", ROOT / "designs" / "opamp.toml", folder / "opamp.gds")
+    opamp, _ = layout.build("opamp", ROOT / "designs" / "opamp.toml", folder / "opamp.gds")
     planted = draw_planted(folder / "planted.gds")
     return {"opamp": opamp, "clean": antenna.run(opamp, folder / "clean").report.path,
             "planted": planted, "violations": antenna.run(planted, folder / "violations").report.path}

@@ -6,7 +6,7 @@ import pytest
 
 from frame_sizer import bias, cli, opamp, runs, tables
 
-HAND = "specs/opamp_hand.toml"
+HAND = "tests/cases/opamp_hand.toml"
 LIMITS = "signoff/opamp.limits.toml"
 TT = runs.Corner("tt", "tt", 3.3, 27.0)
 FAST_COLD = runs.Corner("fast_cold", "ff", 3.3, -40.0, "bcs", "bcs")

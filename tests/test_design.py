@@ -2,7 +2,7 @@ import pytest
 
 from frame_sizer import design, opamp
 
-HAND = "specs/opamp_hand.toml"
+HAND = "tests/cases/opamp_hand.toml"
 
 
 def edited(tmp_path, old, new, count=1):

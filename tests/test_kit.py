@@ -6,7 +6,7 @@ import pytest
 
 from frame_sizer import cli, design, hdl21_writer, kit, layout, opamp, runs
 
-HAND = "specs/opamp_hand.toml"
+HAND = "tests/cases/opamp_hand.toml"
 STEP = 0.001
 KEYS = {"min_l": "minL", "max_l": "maxL", "min_w": "minW", "max_w": "maxW", "max_ng": "maxNG"}
 

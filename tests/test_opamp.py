@@ -4,7 +4,7 @@ import pytest
 
 from frame_sizer import cli, design, equations, opamp, runs
 
-HAND = "specs/opamp_hand.toml"
+HAND = "tests/cases/opamp_hand.toml"
 LIMITS = "signoff/opamp.limits.toml"
 TT = runs.Corner("tt", "tt", 3.3, 27.0)
 
@@ -391,10 +391,16 @@ def test_predictions_agree_with_a_second_simulation(tmp_path):
         assert not cli.beyond(cli.TOLERANCE, row.figure, row.op_point, row.schematic), row
 
 
-def test_committed_design_point_is_current(tmp_path):
+def test_committed_predictions_are_current(tmp_path):
+    # the sizes come from frame-sizer size, which signoff's rebuilt item repeats; the predictions of
+    # those sizes must be what the tables and equations give now
     basis = cli._read_toml("specs/basis.toml")
-    text = opamp.point(HAND, LIMITS, basis)
-    assert text == open("designs/opamp.toml").read()
+    committed = open("designs/opamp.toml").read()
+    sizes, predictions = committed.split("\n[prediction.", 1)
+    source = tmp_path / "sized.toml"
+    source.write_text(sizes.split("\n", 1)[1])
+    text = opamp.point(source, LIMITS, basis)
+    assert text.split("\n[prediction.", 1)[1] == predictions
 
 
 def test_stale_design_point_differs(tmp_path):

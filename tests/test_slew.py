@@ -4,7 +4,7 @@ import pytest
 
 from frame_sizer import bias, cli, equations, netlist, opamp, runs, tables
 
-HAND = "specs/opamp_hand.toml"
+HAND = "tests/cases/opamp_hand.toml"
 TT = runs.Corner("tt", "tt", 3.3, 27.0)
 COMMON_MODE_V = 1.65
 
