@@ -157,7 +157,10 @@ def mismatch(kit=KIT):
     for line in lines:
         match = PARAMETER.match(line)
         if match:
-            values[match.group(1).lower()] = float(match.group(2))
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise DesignError(f"{path}: {match.group(1)} = {match.group(2)} is not a number") from None
     found = {}
     for kind, model in MISMATCH_MODELS.items():
         names = (f"{model}_delvto_mm", f"{model}_factuo_mm")

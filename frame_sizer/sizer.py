@@ -118,10 +118,10 @@ def target(name, sense, limit, margins):
         return limit
     key, kind = MARGINS[name]
     if key not in margins:
-        raise SizingError(f"specs/basis.toml: [margins] has no {key}")
+        raise SizingError(f"design basis: [margins] has no {key}")
     margin = margins[key]
     if isinstance(margin, bool) or not isinstance(margin, (int, float)) or not math.isfinite(margin) or margin < 0:
-        raise SizingError(f"specs/basis.toml: [margins] {key} = {margin!r} is not a number of at least zero")
+        raise SizingError(f"design basis: [margins] {key} = {margin!r} is not a number of at least zero")
     if kind == "pct":
         return limit * (1 + margin / 100) if sense == "min" else limit * (1 - margin / 100)
     return limit + margin if sense == "min" else limit - margin
@@ -284,13 +284,13 @@ class Sizer:
         margins = basis.get("margins")
         sizing = basis.get("sizing")
         if not isinstance(margins, dict) or not isinstance(sizing, dict):
-            raise SizingError("specs/basis.toml: needs [margins] and [sizing]")
+            raise SizingError("design basis: needs [margins] and [sizing]")
         self.budget = sizing.get("candidates")
         self.weight = sizing.get("pair_area_um2_per_ua")
         if isinstance(self.budget, bool) or not isinstance(self.budget, int) or self.budget < 1:
-            raise SizingError(f"specs/basis.toml: [sizing] candidates = {self.budget!r} is not a positive count")
+            raise SizingError(f"design basis: [sizing] candidates = {self.budget!r} is not a positive count")
         if isinstance(self.weight, bool) or not isinstance(self.weight, (int, float)) or not self.weight > 0:
-            raise SizingError(f"specs/basis.toml: [sizing] pair_area_um2_per_ua = {self.weight!r} is not a positive number")
+            raise SizingError(f"design basis: [sizing] pair_area_um2_per_ua = {self.weight!r} is not a positive number")
         self.rows, self.left = rows(limits_path, config_path, pending_path, margins)
         self.corners = runs.corners(limits_path)
         self.folder = str(folder)
@@ -458,6 +458,9 @@ class Sizer:
         # search on the corners that set a row, then widen to every corner where another corner sets one
         active = list(self.corners)
         self.evaluate([current], active, executor)
+        if current.errors:
+            corner, message = next(iter(current.errors.items()))
+            raise SizingError(f"the starting point of the search cannot be evaluated at {corner}: {message}")
         names = {worst(row, self.figures(current, row))[0] for row in self.rows if self.figures(current, row)}
         active = [corner for corner in self.corners if corner.name in names or corner is self.corners[0]]
         while True:

@@ -221,8 +221,6 @@ def test_missing_pending_list_fails(tmp_path):
         sizer.rows(LIMITS, CONFIG, tmp_path / "pending", MARGINS)
 
 
-@pytest.mark.xfail(strict=True, reason="the prediction has no swing_v yet, so frame-sizer size opamp with the project's "
-                   "pending list stops in its stretch stage with 'output_swing: no corner to judge' (exit 1)")
 def test_every_row_has_a_predicted_figure(project_rows, lookup, corners):
     prediction, _, _ = opamp.evaluate(opamp.load(TOPOLOGY), corners["tt"], lookup, read_basis(BASIS))
     missing = [row.key for row in project_rows[0].values() if row.key not in prediction and row.key not in sizer.BLOCK_FIGURES]
@@ -282,8 +280,6 @@ def test_candidate_count_that_is_not_a_positive_integer_fails(value):
         sizer.Sizer(TOPOLOGY, basis, LIMITS, CONFIG, PENDING, tables.DEFAULT_FOLDER)
 
 
-@pytest.mark.xfail(strict=True, reason="the evaluation errors of every candidate are set aside, and the run then stops "
-                   "in unmet() with 'dc_gain: no corner to judge', which names neither the tables nor their folder")
 def test_missing_tables_fail_naming_them(tmp_path):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(sizer, "rows", held_rows)
@@ -439,9 +435,6 @@ def test_mismatch_file_with_a_garbled_parameter_fails(tmp_path, monkeypatch, nam
         kit.mismatch()
 
 
-@pytest.mark.xfail(strict=True, reason="kit.mismatch() passes every value that its pattern of digits, signs, points and "
-                   "e admits to float() unguarded, so a value such as 0..004 or 4e raises ValueError, not DesignError, "
-                   "which the cli and the sizer's workers do not catch")
 @pytest.mark.parametrize("value", ["0..004", "4e", "-"])
 def test_mismatch_value_of_digits_that_is_no_number_fails(tmp_path, monkeypatch, value):
     mismatch_kit(tmp_path, monkeypatch, with_value("sg13g2_hv_pmos_delvto_mm", value))
