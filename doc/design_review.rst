@@ -86,21 +86,21 @@ After the first pass of the op-amp, one reviewer read the requirements, the arch
      - serious
      - No binding row bounds the UGB from below. A least-current search lowers it onto the held goal of 1.96 MHz, and extraction (2 % lower on the first layout) then fails the goal.
      - A UGB margin in specs/basis.toml. Every goal held in signoff/opamp.toml is a constraint of the search, and the phase-margin margin applies to the prediction with wiring.
-     - Not built yet. The search belongs to ``frame-sizer size`` (pending row ``sizer:size``). Until then the ugb goal of signoff/opamp.toml holds the met stretch row at every corner on the extracted netlist, so a lower UGB fails the run.
+     - specs/basis.toml holds a UGB margin of 5 % ([margins] ugb_pct), and ``frame-sizer size`` holds the ugb, offset and area goals of signoff/opamp.toml as constraints, with the phase-margin margin on the prediction with the wiring estimate (doc/sizer.rst, Sizing). tests/test_sizer.py: ``test_ugb_margin_binds_at_the_chosen_point`` and ``test_chosen_point_holds_the_raised_ugb_target`` size with a basis whose UGB margin is 17 % (tests/cases/sizer_basis_ugb.toml), where the chosen point's binding row is ugb. ``test_margin_just_inside_holds_and_just_past_fails`` places a figure just inside and just past each target, ``test_kinds_of_the_project_rows`` and ``test_goal_on_the_pending_list_is_a_stretch_row`` check which rows are held. The ugb goal of signoff/opamp.toml still holds the stretch row on the extracted netlist at every corner.
    * - 12
      - serious
      - The sizer must hold cm_phase_margin and the mismatch rows, but the common-mode loop has no prediction, and a search over the output-stage currents can shrink the M10 current that keeps M9 sinking (finding 1).
      - Common-mode loop gain and phase margin in the hand equations, compared with the cmloop bench. M10 stays at about half the M6 current outside the search. The mismatch rows are judged by signoff alone.
-     - The op bench prints the M9 current at every corner and mismatch sample (m9_ua), and the cm_phase_margin row is judged at every corner on the extracted netlist. The hand equations give the common-mode loop's gain, unity-gain frequency and phase margin (frame_sizer/equations.py), from the table-based operating point in designs/opamp.toml. ``frame-sizer check opamp`` compares the phase margin with the cmloop bench on the schematic at every corner and fails ``make build`` beyond 5 degrees. tests/test_opamp.py holds hand calculations of the loop gain, the poles and the crossing (with unequal M9 sides and the poles in both orders), and the comparison with the cmloop bench at tt. tests/test_bias.py holds the table-based M9 current within 2 % of an ngspice ``.op`` of the schematic at tt and fast_cold. The search that keeps M10 at about half the M6 current belongs to ``frame-sizer size`` (pending row ``sizer:size``).
+     - The op bench prints the M9 current at every corner and mismatch sample (m9_ua), and the cm_phase_margin row is judged at every corner on the extracted netlist. The hand equations give the common-mode loop's gain, unity-gain frequency and phase margin (frame_sizer/equations.py), from the table-based operating point in designs/opamp.toml. ``frame-sizer check opamp`` compares the phase margin with the cmloop bench on the schematic at every corner and fails ``make build`` beyond 5 degrees. tests/test_opamp.py holds hand calculations of the loop gain, the poles and the crossing (with unequal M9 sides and the poles in both orders), and the comparison with the cmloop bench at tt. tests/test_bias.py holds the table-based M9 current within 2 % of an ngspice ``.op`` of the schematic at tt and fast_cold. ``frame-sizer size`` keeps M10 outside its variables and chooses its shape after every move so that its current at tt is nearest half the M6 current (``sizer.FIXED_SHARE``), and it leaves dc_gain_mc, phase_margin_mc and output_cm_error to signoff, which its report says. ``test_chosen_point_holds_every_held_row`` re-evaluates the chosen point at every corner, ``test_worst_corner_has_the_least_slack`` picks the worst corner with unequal values in both orders, and ``test_unreachable_noise_names_row_corner_and_best_figure`` stops a search asking for 2 nV/rtHz with the error that names the row, the corner and the best figure.
    * - 13
      - serious
      - ``frame-sizer check`` fails the build beyond its tolerances. If the table-based column were only reported, nothing that can fail would compare noise, gain or phase margin, and the thermal noise behind the NEF would be compared with nothing.
      - The landed tolerances gate the table-based column, with 5 % and 10 % as goals inside them. The thermal noise is compared with a ``.noise`` run where flicker is negligible, and the NEF with a hand calculation at one point.
-     - The predictions of designs/opamp.toml come from the gm/ID tables (frame_sizer/bias.py). ``frame-sizer check`` in ``make build`` prints them beside the same equations fed with an ngspice operating point and beside the schematic's simulation, and fails the build when the table-based column is beyond its tolerance. It compares the thermal noise with a ``.noise`` run at the frequency where the predicted flicker is 2 % of the thermal power. tests/test_opamp.py holds cases just inside and just past each tolerance and goal, the check's failure on the table-based column only, the thermal-noise frequency with both flicker exponents in both orders, and the NEF against a hand calculation. tests/test_tables.py compares the tables with direct ngspice runs of single devices.
+     - The predictions of designs/opamp.toml come from the gm/ID tables (frame_sizer/bias.py). ``frame-sizer check`` in ``make build`` prints them beside the same equations fed with an ngspice operating point and beside the schematic's simulation, and fails the build when the table-based column is beyond its tolerance. It compares the thermal noise with a ``.noise`` run at the frequency where the predicted flicker is 2 % of the thermal power. tests/test_opamp.py holds cases just inside and just past each tolerance and goal, the check's failure on the table-based column only, the thermal-noise frequency with both flicker exponents in both orders, and the NEF against a hand calculation. ``test_noise_efficiency_factor_by_hand`` of tests/test_sizer.py does the same for the NEF of the sized design point at fast_cold. tests/test_tables.py compares the tables with direct ngspice runs of single devices.
    * - 14
      - serious
      - A mismatch row with samples and no corners is judged at tt alone, and a signed figure with only a max passes a large negative error. The output common mode at rest reached 56 mV below VCM at other corners.
      - The output common-mode row holds mean plus and minus 3 sigma between -50 mV and +50 mV, at tt, fast_cold and slow_hot, with its reason.
      - The op bench prints vocm_err_mv (output common mode less VCM, signed) at every corner and sample. The output_cm_error row of signoff/opamp.toml holds its mean plus and minus 3 sigma over 20 samples between -50 mV and +50 mV at tt, fast_cold and slow_hot. tests/test_bench_decks.py checks the printed figure and its sign on two stand-ins, one above VCM and one below. In the CI run on commit 09fde5c the row is unmet, at -64.5 mV to +84.5 mV at fast_cold, and open (pending row ``opamp:spec:output_cm_error``).
 
-The review also found that the quarter_input_pair patch is cut against the hand-sized width of the input pair, so it stops applying once a sized design point is written and must then be cut again from that point. ``frame-sizer size`` is not built, so the patch still applies to designs/opamp.toml.
+The review also found that the quarter_input_pair patch is cut against the hand-sized width of the input pair, so it stops applying once a sized design point is written and must then be cut again from that point. The patch was cut again from the design point written by ``frame-sizer size``, and it still divides the input pair's width by four.
