@@ -77,6 +77,11 @@ SIGNOFF_ONLY = {
     "phase_margin_mc": "it is judged over mismatch samples",
     "output_cm_error": "it is judged over mismatch samples",
 }
+# what a prediction leaves out that its bench measures
+LEFT_OUT = {
+    "output_swing": "the prediction counts the saturation of the output devices only, not the common-mode "
+    "detector, which sets the swing bench's edge",
+}
 # figures of the whole block, the same at every corner
 BLOCK_FIGURES = ("area_um2",)
 
@@ -633,6 +638,9 @@ def report(sizer, chosen, judged, stretch, drawn, least):
         if not found["met"]:
             stops = ", ".join(f"{row} at {where}" for row, where in found["stops"].items()) or "no step of any variable raises it"
             lines.append(f"{name}: at most {found['value']:.4g} at {found['corner']} while every held row holds; stopped by {stops}")
+    for row in sizer.rows:
+        if row.name in LEFT_OUT:
+            lines.append(f"{row.name}: {LEFT_OUT[row.name]}")
     for name, reason in sizer.left:
         lines.append(f"{name}: judged by signoff alone, because {reason}")
     lines.append(f"area: {drawn:.0f} um2 as drawn by the layout generator, {sizer.area(chosen):.0f} um2 estimated in the search")
