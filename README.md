@@ -48,7 +48,7 @@ Every command that reads a design point first compares each device's L, W per fi
 
 Three studies run outside CI. `python3 benches/opamp/offset_nets.py NETLIST HEADER` takes the RC-extracted netlist and the corner header of a signoff run of the op bench, shorts the wiring resistance of each net in turn, and ranks the nets by the offset that it causes. `python3 benches/opamp/threshold_sensitivity.py --corner tt` places a 1 mV source in series with the gate of each kit MOS instance of build/cells/opamp.spice in turn (written by `make build-views`), runs the op bench on each copy, and prints the change of vocm_err_mv per mV of gate shift, the threshold sigma that the kit's mismatch library gives the instance, and their product, with the root sum of squares of the products. The corner's model lines, temperature and supply are taken from signoff/opamp.limits.toml.
 
-`python3 benches/opamp/crossings.py --netlist NETLIST` runs the ac, noise, op and cmloop benches on an RC-extracted netlist at the crossings of the specification's ranges, which the binding rows do not cover. These are slow_hot at -40 C, fast_cold at 85 C, every corner of signoff/opamp.limits.toml at 3.0 V and 3.6 V, fast_cold with res wcs and slow_hot with res bcs. The five corners of the limits file are run beside them for comparison, and the cmdetect bench is added at these and at the first two crossings. Each run has its own folder under build/crossings/ with the corner header it was given, and the figures are printed against the limits of the rows. A run that fails is printed as failed and the command exits non-zero.
+`python3 benches/opamp/crossings.py --netlist NETLIST` runs the ac, noise, op and cmloop benches on an RC-extracted netlist at the crossings of the specification's ranges, which the binding rows do not cover. These are slow_hot at -40 C, fast_cold at 85 C, every corner of signoff/opamp.limits.toml at 3.0 V and 3.6 V, fast_cold with res wcs and slow_hot with res bcs. The five corners of the limits file are run beside them for comparison, and the cmdetect bench runs at those five corners and at slow_hot at -40 C and fast_cold at 85 C. Each run has its own folder under build/crossings/ with the corner header it was given, and the figures are printed against the limits of the rows. A run that fails is printed as failed and the command exits non-zero.
 
 `--writer plain` writes the same netlist without Hdl21, for a user without `.venv-hdl21`. The writer is named in the netlist's first line. `make views` sizes the committed design points again and regenerates the netlists. CI never writes them, and signoff compares them with the ones it builds.
 
