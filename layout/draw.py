@@ -1,4 +1,5 @@
 import math
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 
 import pya
@@ -39,6 +40,11 @@ POLY_OVER_CONT = 70
 TRACK_PITCH = 900
 COLUMN_PITCH = 900
 SLOT_GAP = 1000
+AXIS_GAP = 1000
+SUPPLY_SLOTS = 2
+SPINE_WIRE = 1400
+VIA_ARRAY_PITCH = 480
+VIA_ARRAY_INSET = 100
 TAP = 1000
 TAP_METAL_INSET = 80
 TAP_JOINT = 300
@@ -77,16 +83,31 @@ class Canvas:
         self.layout.technology_name = TECHNOLOGY
         self.top = self.layout.create_cell(name)
         self.variants = {}
+        self.axis = None
+        self.devices = []
 
     def layer(self, pair):
         return self.layout.layer(*pair)
 
+    # everything drawn inside is mirrored about the vertical line x = axis
+    @contextmanager
+    def mirrored(self, axis):
+        self.axis = axis
+        try:
+            yield
+        finally:
+            self.axis = None
+
+    def flip(self, x):
+        return x if self.axis is None else 2 * self.axis - x
+
     def box(self, name, x0, y0, x1, y1):
+        x0, x1 = self.flip(x0), self.flip(x1)
         box = pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
         self.top.shapes(self.layer(LAYERS[name])).insert(box)
 
     def text(self, metal, string, x, y):
-        self.top.shapes(self.layer(TEXT[metal])).insert(pya.Text(string, pya.Trans(x, y)))
+        self.top.shapes(self.layer(TEXT[metal])).insert(pya.Text(string, pya.Trans(self.flip(x), y)))
 
     def via(self, level, x, y):
         half = WIRE // 2
@@ -94,6 +115,19 @@ class Canvas:
         self.box(lower, x - half, y - half, x + half, y + half)
         self.box(upper, x - half, y - half, x + half, y + half)
         self.box(f"Via{level}", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+    def via_array(self, level, x0, y0, x1, y1):
+        """Vias on a pitch that keeps the spacing of large arrays, inside a crossing that both metals cover."""
+        columns = (x1 - x0 - 2 * VIA_ARRAY_INSET - VIA) // VIA_ARRAY_PITCH + 1
+        rows = (y1 - y0 - 2 * VIA_ARRAY_INSET - VIA) // VIA_ARRAY_PITCH + 1
+        if columns < 1 or rows < 1:
+            raise LayoutError(f"a crossing of {x1 - x0} by {y1 - y0} nm has no room for a Via{level}")
+        left = x0 + (x1 - x0 - (columns - 1) * VIA_ARRAY_PITCH - VIA) // 2 // 5 * 5
+        bottom = y0 + (y1 - y0 - (rows - 1) * VIA_ARRAY_PITCH - VIA) // 2 // 5 * 5
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * VIA_ARRAY_PITCH, bottom + j * VIA_ARRAY_PITCH
+                self.box(f"Via{level}", x, y, x + VIA, y + VIA)
 
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
@@ -105,9 +139,13 @@ class Canvas:
         return self.variants[key]
 
     def place(self, cell, trans, tag=None):
+        if self.axis is not None:
+            trans = pya.Trans(pya.Trans.M90, 2 * self.axis, 0) * trans
         instance = self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
         if tag is not None:
             instance.set_property(DEVICE_PROPERTY, tag)
+            box = cell.bbox().transformed(trans)
+            self.devices.append({"tag": tag, "mirrored": trans.is_mirror(), "box": [box.left, box.bottom, box.right, box.top]})
         return instance
 
     def boxes(self, cell, name):
@@ -128,6 +166,8 @@ class Terminal:
     net: str
     x: int
     y: int
+    device: str = ""
+    pin: str = ""
 
 
 class Mos:
@@ -187,9 +227,9 @@ class Mos:
 
         middle = x + snap(self.width / 2)
         return [
-            Terminal(self.nets["s"], middle - STUB_PITCH, top + STRAP_GAP + WIRE // 2),
-            Terminal(self.nets["d"], middle, y + (DRAIN_STRAP[0] + DRAIN_STRAP[1]) // 2),
-            Terminal(self.nets["g"], middle + STUB_PITCH, centre),
+            Terminal(self.nets["s"], canvas.flip(middle - STUB_PITCH), top + STRAP_GAP + WIRE // 2, self.tag, "s"),
+            Terminal(self.nets["d"], canvas.flip(middle), y + (DRAIN_STRAP[0] + DRAIN_STRAP[1]) // 2, self.tag, "d"),
+            Terminal(self.nets["g"], canvas.flip(middle + STUB_PITCH), centre, self.tag, "g"),
         ]
 
 
@@ -221,19 +261,8 @@ class Resistor:
         terminals = []
         for pin, pad in zip(("a", "b"), self.pads):
             pad = pad.moved(dx, dy)
-            terminals.append(Terminal(self.nets[pin], snap(pad.center().x), snap(pad.center().y)))
+            terminals.append(Terminal(self.nets[pin], canvas.flip(snap(pad.center().x)), snap(pad.center().y), self.tag, pin))
         return terminals
-
-
-def common_centroid(first, second):
-    units = []
-    for k in range(0, max(len(first), len(second)), 2):
-        a, b = first[k : k + 2], second[k : k + 2]
-        if len(a) == 2 and len(b) == 2:
-            units.append([a[0], b[0], b[1], a[1]])
-        else:
-            units.append(a + b)
-    return units
 
 
 def block_width(items):
@@ -252,9 +281,9 @@ def pack(blocks, width):
     return rows
 
 
-def row_nets(row, extra=()):
+def row_nets(items, extra=()):
     nets = list(extra)
-    for item in row:
+    for item in items:
         for net in item.nets.values():
             if net not in nets:
                 nets.append(net)
@@ -262,17 +291,84 @@ def row_nets(row, extra=()):
 
 
 @dataclass
-class Channel:
-    bottom: int
-    nets: list
-    stubs: list = field(default_factory=list)
+class Plan:
+    image: dict
+    sides: dict
+    ties: tuple
+    mirrored: set = field(default_factory=set)
+    axis: int = 0
+    routes: dict = field(default_factory=lambda: {"pairs": [], "centre": [], "stubs": [], "tracks": [], "columns": [], "ports": []})
 
-    def track(self, net):
-        return self.bottom + TRACK_PITCH // 2 + self.nets.index(net) * TRACK_PITCH
+
+@dataclass
+class Row:
+    middle: list = field(default_factory=list)
+    left: list = field(default_factory=list)
+    right: list = field(default_factory=list)
+
+    @property
+    def items(self):
+        return self.middle + self.left + self.right
+
+    @property
+    def width(self):
+        if self.left:
+            return max(2 * block_width(self.left) + AXIS_GAP, block_width(self.middle) if self.middle else 0)
+        return block_width(self.middle)
 
     @property
     def height(self):
-        return len(self.nets) * TRACK_PITCH
+        return max(item.height for item in self.items)
+
+
+def pack_halves(pairs, width):
+    partner = {id(left): right for left, right in pairs}
+    rows = pack([[left] for left, _ in pairs], width)
+    return [Row(left=row, right=[partner[id(item)] for item in row]) for row in rows]
+
+
+def channel_slots(row, plan, extra=()):
+    """Track slots of the channel below a row. A net that only left items touch shares its track with its mirror
+    image when only right items touch that, so that both lie at the same height. Supply tracks take more slots."""
+    left, right, middle = (set(row_nets(items)) for items in (row.left, row.right, row.middle))
+
+    def only(net, here, there):
+        return net in here and net not in there and net not in middle
+
+    slots, used = {}, 0
+    for net in row_nets(row.items, extra):
+        if net in slots:
+            continue
+        size = SUPPLY_SLOTS if net in plan.ties else 1
+        slots[net] = (used, size)
+        partner = plan.image.get(net, net)
+        if partner != net and net in plan.sides and partner in plan.sides:
+            if (only(net, left, right) and only(partner, right, left)) or (only(net, right, left) and only(partner, left, right)):
+                slots[partner] = (used, size)
+        used += size
+    return slots
+
+
+@dataclass
+class Channel:
+    bottom: int
+    slots: dict
+    stubs: list = field(default_factory=list)
+
+    @property
+    def nets(self):
+        return list(self.slots)
+
+    def track(self, net):
+        first, size = self.slots[net]
+        return self.bottom + first * TRACK_PITCH + size * TRACK_PITCH // 2
+
+    def wire(self, net):
+        return self.slots[net][1] * TRACK_PITCH - (TRACK_PITCH - WIRE)
+
+    @property
+    def height(self):
+        return max(first + size for first, size in self.slots.values()) * TRACK_PITCH
 
 
 @dataclass
@@ -315,65 +411,96 @@ def draw_taps(canvas, kind, frame, strips):
         joint(right - TAP - TAP_JOINT, y, right - TAP, y + TAP)
 
 
-def stack(rows, tie, y0):
+def stack(rows, tie, y0, plan):
     placed = []
     cursor = y0 + TAP + CHANNEL_GAP
     for index, row in enumerate(rows):
-        channel = Channel(cursor, row_nets(row, [tie] if index == 0 else []))
+        channel = Channel(cursor, channel_slots(row, plan, [tie] if index == 0 else []))
         base = channel.bottom + channel.height + CHANNEL_GAP + BELOW
-        strip = base + max(item.height for item in row) + TAP_GAP
+        strip = base + row.height + TAP_GAP
         placed.append((channel, base, strip))
         cursor = strip + TAP + CHANNEL_GAP
     return placed
 
 
 def content_width(rows):
-    return max(block_width(row) for row in rows)
+    return max(row.width for row in rows)
 
 
-def well_size(rows, tie, width):
-    placed = stack(rows, tie, 0)
+def well_size(rows, tie, width, plan):
+    placed = stack(rows, tie, 0, plan)
     return width + 2 * TAP + MARGIN_LEFT + MARGIN_RIGHT, placed[-1][2] + TAP
 
 
-def draw_well(canvas, kind, tie, rows, x0, y0, width):
-    content_left = x0 + TAP + MARGIN_LEFT
+def axis_of(x0, width):
+    return x0 + TAP + MARGIN_LEFT + snap(width / 2)
+
+
+def draw_well(canvas, kind, tie, rows, x0, y0, width, plan):
     channels = []
-    placed = stack(rows, tie, y0)
+    placed = stack(rows, tie, y0, plan)
     for row, (channel, base, strip) in zip(rows, placed):
         channels.append(channel)
-        x = content_left
-        for item in row:
+        if row.middle and row.left:
+            raise LayoutError("a row holds either centre items or mirrored halves, not both")
+        x = plan.axis - block_width(row.middle) // 20 * 10
+        for item in row.middle:
             channel.stubs += item.draw(canvas, x, base)
+            plan.routes["centre"].append(item.tag)
+            x += item.width + SLOT_GAP
+
+        # each right item is its left partner drawn in the mirror of the axis
+        x = plan.axis - AXIS_GAP // 2 - block_width(row.left)
+        for item, partner in zip(row.left, row.right):
+            channel.stubs += item.draw(canvas, x, base)
+            with canvas.mirrored(plan.axis):
+                channel.stubs += partner.draw(canvas, x, base)
+            plan.routes["pairs"].append([item.tag, partner.tag])
             x += item.width + SLOT_GAP
     strips = [strip for _, _, strip in placed]
-    frame_width, frame_height = well_size(rows, tie, width)
+    frame_width, frame_height = well_size(rows, tie, width, plan)
     frame = pya.Box(x0, y0, x0 + frame_width, y0 + frame_height)
     draw_taps(canvas, kind, frame, strips[:-1])
 
     # the ring joins the tie net in the lowest channel
-    channels[0].stubs.append(Terminal(tie, x0 + TAP + MARGIN_LEFT // 2, y0 + TAP // 2))
+    channels[0].stubs.append(Terminal(tie, x0 + TAP + MARGIN_LEFT // 2, y0 + TAP // 2, "ring", "tie"))
     return Well(kind, tie, frame, channels)
 
 
-def centroid_rows(units, dummy, width):
-    unit = max(block_width(items) + SLOT_GAP for items in units)
-    ends = 2 * (dummy.width + SLOT_GAP)
-    per_row = min(len(units), max(1, (width - ends + SLOT_GAP) // unit))
-    count = math.ceil(len(units) / per_row)
-    per_row = math.ceil(len(units) / count)
+def pair_rows(first, second, dummy, width):
+    """Rows of the input pair, each half an ABBA sequence of both devices and its mirror image the other half with
+    the devices swapped, so that the two devices see the same wiring and share their centroid. A dummy ends each row."""
+    count = len(first)
+    unit = max(item.width for item in first + second) + SLOT_GAP
+    per_row = max(1, (width - AXIS_GAP) // 2 // unit - 1)
+    lines = math.ceil(count / per_row)
+    per_row = math.ceil(count / lines)
+    letters = []
+    for line in range(lines):
+        size = min(per_row, count - line * per_row)
+        letters.append((("ABBA" if line % 2 == 0 else "BAAB") * size)[:size])
+    used = {"A": 0, "B": 0}
+    spare = {"A": sum(text.count("B") for text in letters), "B": sum(text.count("A") for text in letters)}
+    pools = {"A": first, "B": second}
     rows = []
-    for start in range(0, len(units), per_row):
-        rows.append([dummy] + [item for items in units[start : start + per_row] for item in items] + [dummy])
+    for text in letters:
+        left, right = [dummy], [dummy]
+        for letter in text:
+            other = "B" if letter == "A" else "A"
+            left.append(pools[letter][used[letter]])
+            right.append(pools[other][spare[other]])
+            used[letter] += 1
+            spare[other] += 1
+        rows.append(Row(left=left, right=right))
     return rows
 
 
-def choose_width(arrange, low, high, step=2000, aspect=2.0):
+def choose_width(arrange, low, high, plan, step=2000, aspect=2.0):
     best = None
     for width in range(snap(low), snap(high) + step, step):
         wells = arrange(width)
         used = max(content_width(rows) for rows in wells.values())
-        sizes = [well_size(rows, tie, used) for (kind, tie), rows in wells.items()]
+        sizes = [well_size(rows, tie, used, plan) for (kind, tie), rows in wells.items()]
         block_w = sizes[0][0]
         block_h = sum(height for _, height in sizes) + WELL_GAP * (len(sizes) - 1)
         if max(block_w, block_h) > aspect * min(block_w, block_h):
@@ -385,7 +512,73 @@ def choose_width(arrange, low, high, step=2000, aspect=2.0):
     return best[1]
 
 
-def route(canvas, channels, left, right):
+def place_columns(tracks, channels, left, right, plan):
+    """Metal4 columns on slots placed symmetrically about the axis. The supply spines take the axis, the two nets
+    of a mirrored pair take mirrored slots, and a slot holds several nets whose columns do not overlap."""
+    reach = (min(plan.axis - left, right - plan.axis) - COLUMN_PITCH) // COLUMN_PITCH
+    taken = {plan.axis + k * COLUMN_PITCH: [] for k in range(-reach, reach + 1)}
+    shared = [net for net in tracks if len(tracks[net]) > 1]
+
+    def span(net):
+        ys = [channels[index].track(net) for index in tracks[net]]
+        return min(ys) - TRACK_PITCH, max(ys) + TRACK_PITCH
+
+    def free(slot, net):
+        low, high = span(net)
+        return slot in taken and all(high < start or end < low for start, end in taken[slot])
+
+    def median(net):
+        xs = sorted(x for found in tracks[net].values() for x in found)
+        return xs[len(xs) // 2]
+
+    columns = {}
+    for net in shared:
+        if net in plan.ties:
+            slots = [plan.axis + k * COLUMN_PITCH for k in (-1, 0, 1)]
+            if not all(free(slot, net) for slot in slots):
+                raise LayoutError(f"the {net} spine has no room on the axis")
+            for slot in slots:
+                taken[slot].append(span(net))
+            columns[net] = [plan.axis]
+
+    for net in sorted(shared, key=lambda net: -sum(len(xs) for xs in tracks[net].values())):
+        if net in columns:
+            continue
+        partner = plan.image.get(net, net)
+        if partner == net and net in plan.mirrored and free(plan.axis, net):
+            taken[plan.axis].append(span(net))
+            columns[net] = [plan.axis]
+            continue
+        if partner == net and net in plan.mirrored:
+            options = [slot for slot in taken if slot < plan.axis and free(slot, net) and free(2 * plan.axis - slot, net)]
+            if not options:
+                raise LayoutError(f"{len(shared)} nets need Metal4 columns, and {net} finds no free pair of slots")
+            best = max(options)
+            taken[best].append(span(net))
+            taken[2 * plan.axis - best].append(span(net))
+            columns[net] = [best, 2 * plan.axis - best]
+            continue
+        if partner != net and partner in shared:
+            on_right = plan.sides[net] > 0 if net in plan.sides else median(net) > median(partner)
+            if on_right:
+                net, partner = partner, net
+            wanted = min(median(net), plan.axis - COLUMN_PITCH)
+            options = [slot for slot in taken if slot < plan.axis and free(slot, net) and free(2 * plan.axis - slot, partner)]
+        else:
+            wanted = median(net)
+            options = [slot for slot in taken if free(slot, net)]
+        if not options:
+            raise LayoutError(f"{len(shared)} nets need Metal4 columns, and {net} finds no free slot")
+        best = min(options, key=lambda slot: (abs(slot - wanted), slot))
+        taken[best].append(span(net))
+        columns[net] = [best]
+        if partner != net and partner in shared:
+            taken[2 * plan.axis - best].append(span(partner))
+            columns[partner] = [2 * plan.axis - best]
+    return columns
+
+
+def route(canvas, channels, left, right, plan):
     tracks = {}
     for index, channel in enumerate(channels):
         for stub in channel.stubs:
@@ -395,44 +588,48 @@ def route(canvas, channels, left, right):
             low, high = sorted((stub.y, y))
             canvas.box("Metal2", stub.x - WIRE // 2, low - WIRE // 2, stub.x + WIRE // 2, high + WIRE // 2)
             tracks.setdefault(stub.net, {}).setdefault(index, []).append(stub.x)
+            plan.routes["stubs"].append({"net": stub.net, "device": stub.device, "pin": stub.pin, "x": stub.x, "y": stub.y, "track": y})
 
-    # one Metal4 column for every net whose tracks lie in more than one channel
-    slots = list(range(snap(left + COLUMN_PITCH), right - COLUMN_PITCH, COLUMN_PITCH))
-    columns = {}
-    shared = [net for net in tracks if len(tracks[net]) > 1]
-    if len(shared) > len(slots):
-        raise LayoutError(f"{len(shared)} nets need Metal4 columns, the block has room for {len(slots)}")
-    for net in sorted(shared, key=lambda net: -sum(len(xs) for xs in tracks[net].values())):
-        xs = sorted(x for found in tracks[net].values() for x in found)
-        wanted = xs[len(xs) // 2]
-        best = min(slots, key=lambda slot: abs(slot - wanted))
-        slots.remove(best)
-        columns[net] = best
-
+    columns = place_columns(tracks, channels, left, right, plan)
     for net, found in tracks.items():
+        spine = net in plan.ties and net in columns
         for index, xs in found.items():
-            y = channels[index].track(net)
-            ends = xs + ([columns[net]] if net in columns else [])
+            channel = channels[index]
+            y, wire = channel.track(net), channel.wire(net)
+            ends = xs + columns.get(net, [])
+            if net in plan.ties:
+                ends += [plan.axis - SPINE_WIRE // 2 + WIRE // 2, plan.axis + SPINE_WIRE // 2 - WIRE // 2]
             low, high = min(ends), max(ends)
             if high - low < 2 * WIRE:
-                high = low + 2 * WIRE
-            canvas.box("Metal3", low - WIRE // 2, y - WIRE // 2, high + WIRE // 2, y + WIRE // 2)
-            if net in columns:
-                canvas.via(3, columns[net], y)
-        if net in columns:
-            ys = [channels[index].track(net) for index in found]
-            x = columns[net]
-            canvas.box("Metal4", x - WIRE // 2, min(ys) - WIRE // 2, x + WIRE // 2, max(ys) + WIRE // 2)
+                if high < plan.axis:
+                    low = high - 2 * WIRE
+                else:
+                    high = low + 2 * WIRE
+            canvas.box("Metal3", low - WIRE // 2, y - wire // 2, high + WIRE // 2, y + wire // 2)
+            plan.routes["tracks"].append({"net": net, "y": y, "x0": low - WIRE // 2, "x1": high + WIRE // 2, "wire": wire})
+            for x in columns.get(net, []):
+                if spine:
+                    canvas.via_array(3, x - SPINE_WIRE // 2, y - wire // 2, x + SPINE_WIRE // 2, y + wire // 2)
+                else:
+                    canvas.via(3, x, y)
+        ys = [channels[index].track(net) for index in found]
+        ends = max(channels[index].wire(net) for index in found) // 2
+        half = (SPINE_WIRE if spine else WIRE) // 2
+        for x in columns.get(net, []):
+            canvas.box("Metal4", x - half, min(ys) - ends, x + half, max(ys) + ends)
+            plan.routes["columns"].append({"net": net, "x": x, "y0": min(ys), "y1": max(ys), "wire": 2 * half})
     return tracks
 
 
-def label_ports(canvas, channels, tracks, ports):
+def label_ports(canvas, channels, tracks, ports, plan):
     for port in ports:
         if port not in tracks:
             raise LayoutError(f"port {port} has no wire to be labelled on")
         index = min(tracks[port])
-        x = min(tracks[port][index])
-        canvas.text("Metal3", port, x, channels[index].track(port))
+        x = plan.axis if port in plan.ties else min(tracks[port][index])
+        y = channels[index].track(port)
+        canvas.text("Metal3", port, x, y)
+        plan.routes["ports"].append({"net": port, "x": x, "y": y})
 
 
 def cover(canvas, wells):

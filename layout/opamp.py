@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -5,6 +6,7 @@ HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE.parent)]
 
 import draw
+import symmetry
 from frame_sizer import design as design_module
 
 PAIR = ("M1", "M2")
@@ -32,55 +34,95 @@ def well_of(device, substrate):
     return ("nmos", substrate)
 
 
+def sides_of(halves):
+    left = {net for pairs in halves.values() for item, _ in pairs for net in item.nets.values()}
+    right = {net for pairs in halves.values() for _, item in pairs for net in item.nets.values()}
+    sides = {net: -1 for net in left - right}
+    sides.update({net: 1 for net in right - left})
+    return sides
+
+
 def build(design_path, out_path):
     point = design_module.load(design_path, required=PAIR)
     canvas = draw.Canvas(point.name)
     substrate = substrate_net(point)
-
-    blocks = {}
-    for device in point.devices:
-        if device.name not in PAIR:
-            blocks.setdefault(well_of(device, substrate), []).extend([item] for item in instances(canvas, device))
-
-    # input pair, common centroid with a dummy at each end of its rows
     first, second = (point.device(name) for name in PAIR)
+    try:
+        pairs, centre, image = symmetry.mirror_pairs(point.devices, (first, second))
+    except symmetry.SymmetryError as error:
+        raise draw.LayoutError(str(error)) from None
+
+    # mirrored halves and centre items of each well; a device on self-mirrored nets is split between the halves
+    halves, blocks = {}, {}
+    for left, right in pairs:
+        well = well_of(left, substrate)
+        if well != well_of(right, substrate):
+            raise draw.LayoutError(f"{left.name} and {right.name} sit in different wells")
+        halves.setdefault(well, []).extend(zip(instances(canvas, left), instances(canvas, right)))
+    for device in centre:
+        items = list(instances(canvas, device))
+        well = well_of(device, substrate)
+        if all(image.get(net, net) == net for net in device.pins.values()) and len(items) > 1:
+            half = len(items) // 2
+            halves.setdefault(well, []).extend(zip(items[:half], items[half : 2 * half]))
+            items = items[2 * half :]
+        blocks.setdefault(well, []).extend([item] for item in items)
+    ties = tuple(sorted({tie for _, tie in [*halves, *blocks]}))
+
+    # input pair, its two devices mirrored about the axis, with a dummy at each end of its rows
     if len({(device.kind, device.w, device.l, device.ng, device.count, device.pins["b"]) for device in (first, second)}) != 1:
         raise draw.LayoutError(f"input pair {' and '.join(PAIR)} differ in kind, size, count or body")
-    units = draw.common_centroid(list(instances(canvas, first)), list(instances(canvas, second)))
+    first_items, second_items = list(instances(canvas, first)), list(instances(canvas, second))
     body = first.pins["b"]
     dummy = draw.Mos(canvas, first.kind, first.w / first.ng, first.l, 1, dict.fromkeys("dgs", body), "dummy")
     pair_well = well_of(first, substrate)
-    blocks.setdefault(pair_well, [])
+    wells = sorted({*halves, *blocks, pair_well}, key=lambda key: (key[0] != "nmos", key[1]))
+    mirrored = {net for found in halves.values() for pair in found for item in pair for net in item.nets.values()}
+    mirrored |= {net for item in first_items + second_items + [dummy] for net in item.nets.values()}
+    plan = draw.Plan(image, sides_of(halves), ties, mirrored)
 
+    # the NMOS halves lie next to the PMOS well and the input pair, which keeps the P nodes short
     def arrange(width):
         rows = {}
-        for key, found in blocks.items():
-            extra = draw.centroid_rows(units, dummy, width) if key == pair_well else []
-            rows[key] = draw.pack(extra + found, width)
+        for key in wells:
+            pair_rows = draw.pair_rows(first_items, second_items, dummy, width) if key == pair_well else []
+            half_rows = draw.pack_halves(halves.get(key, []), (width - draw.AXIS_GAP) // 2)
+            centre_rows = [draw.Row(middle=row) for row in draw.pack(blocks.get(key, []), width)]
+            if key[0] == "nmos":
+                rows[key] = centre_rows + half_rows + pair_rows
+            else:
+                rows[key] = pair_rows + half_rows + centre_rows
         return rows
 
     widest = max((draw.block_width(block) for found in blocks.values() for block in found), default=0)
-    smallest_pair = draw.block_width([dummy, *units[0], dummy])
+    widest_half = max((2 * item.width + draw.AXIS_GAP for found in halves.values() for item, _ in found), default=0)
+    smallest_pair = 2 * draw.block_width([dummy, first_items[0]]) + draw.AXIS_GAP
+    low = max(widest, widest_half, smallest_pair)
     total = sum(draw.block_width(block) + draw.SLOT_GAP for found in blocks.values() for block in found)
-    total += sum(draw.block_width(unit) + draw.SLOT_GAP for unit in units)
-    width = draw.choose_width(arrange, max(widest, smallest_pair), max(widest, smallest_pair, total))
-    wells = arrange(width)
-    width = max(draw.content_width(rows) for rows in wells.values())
+    total += sum(2 * (item.width + draw.SLOT_GAP) for found in halves.values() for item, _ in found)
+    total += sum(item.width + draw.SLOT_GAP for item in first_items + second_items)
+    width = draw.choose_width(arrange, low, max(low, total), plan)
+    rows = arrange(width)
+    width = max(draw.content_width(found) for found in rows.values())
+    width += width % 20
+    plan.axis = draw.axis_of(0, width)
 
     drawn = []
     y = 0
-    for kind, tie in sorted(wells, key=lambda key: (key[0] != "nmos", key[1])):
-        well = draw.draw_well(canvas, kind, tie, wells[(kind, tie)], 0, y, width)
+    for kind, tie in wells:
+        well = draw.draw_well(canvas, kind, tie, rows[(kind, tie)], 0, y, width, plan)
         drawn.append(well)
         y = well.frame.top + draw.WELL_GAP
 
     channels = [channel for well in drawn for channel in well.channels]
-    tracks = draw.route(canvas, channels, 0, max(well.frame.right for well in drawn))
-    draw.label_ports(canvas, channels, tracks, point.ports)
+    tracks = draw.route(canvas, channels, 0, max(well.frame.right for well in drawn), plan)
+    draw.label_ports(canvas, channels, tracks, point.ports, plan)
     draw.cover(canvas, drawn)
 
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     canvas.write(out_path)
+    routes = dict(plan.routes, axis=plan.axis, devices=canvas.devices)
+    Path(out_path).with_suffix(".routes.json").write_text(json.dumps(routes, indent=1))
 
 
 missing = [name for name in ("design", "out") if name not in globals()]
