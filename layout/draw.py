@@ -472,7 +472,7 @@ def pair_rows(first, second, dummy, width):
     the devices swapped, so that the two devices see the same wiring and share their centroid. A dummy ends each row."""
     count = len(first)
     unit = max(item.width for item in first + second) + SLOT_GAP
-    per_row = max(1, (width - AXIS_GAP) // 2 // unit - 1)
+    per_row = max(1, ((width - AXIS_GAP) // 2 - dummy.width) // unit)
     lines = math.ceil(count / per_row)
     per_row = math.ceil(count / lines)
     letters = []
@@ -480,7 +480,7 @@ def pair_rows(first, second, dummy, width):
         size = min(per_row, count - line * per_row)
         letters.append((("ABBA" if line % 2 == 0 else "BAAB") * size)[:size])
     used = {"A": 0, "B": 0}
-    spare = {"A": sum(text.count("B") for text in letters), "B": sum(text.count("A") for text in letters)}
+    spare = {letter: sum(text.count(letter) for text in letters) for letter in "AB"}
     pools = {"A": first, "B": second}
     rows = []
     for text in letters:

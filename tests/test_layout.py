@@ -1,8 +1,11 @@
+import heapq
 import json
 import re
 import subprocess
+import sys
 import tomllib
 from collections import Counter
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -13,6 +16,18 @@ from frame_sizer import layout
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "designs" / "opamp.toml"
 PCELLS = {"nmosHV": "nmos", "pmosHV": "pmos", "rppd": "rppd"}
+CASES = ROOT / "tests" / "cases"
+SOURCES = [SOURCE, CASES / "opamp_layout_narrow.toml", CASES / "opamp_layout_large.toml"]
+
+sys.path.insert(0, str(ROOT / "layout"))
+import symmetry  # noqa: E402
+
+# mirrored device pairs of the op-amp, first the left one, and the devices split between the halves
+MIRRORED = [
+    ("M3", "M4"), ("M3B", "M4B"), ("M5_1", "M5_2"), ("M6_1", "M6_2"), ("M6C_1", "M6C_2"), ("M7_1", "M7_2"),
+    ("M8_1", "M8_2"), ("M8C_1", "M8C_2"), ("M9_1", "M9_2"), ("M10_1", "M10_2"), ("MC3", "MC4"),
+]
+SPLIT = ["M0", "MB2"]
 
 # read back by KLayout itself, so the tests need no KLayout Python module
 READER = """
@@ -23,14 +38,18 @@ layout = pya.Layout()
 layout.read(gds)
 top = layout.top_cells()[0]
 found = {"top": [cell.name for cell in layout.top_cells()], "devices": [], "labels": []}
+found["placed"] = []
 for instance in top.each_inst():
     found["devices"].append([instance.cell.basic_name(), instance.property(1)])
+    box = instance.bbox()
+    found["placed"].append([instance.property(1), box.left, box.bottom, box.right, box.top, instance.trans.is_mirror()])
 for metal in (8, 10, 30, 50):
     wires = pya.Region(top.begin_shapes_rec(layout.layer(metal, 0)))
     for shape in top.shapes(layout.layer(metal, 25)).each():
         if shape.is_text():
             spot = pya.Region(pya.Box(shape.text_pos, shape.text_pos).enlarged(1, 1))
             found["labels"].append([shape.text_string, metal, not wires.interacting(spot).is_empty()])
+            found.setdefault("label_at", {})[shape.text_string] = [shape.text_pos.x, shape.text_pos.y]
 with open(report, "w") as handle:
     json.dump(found, handle)
 """
@@ -129,3 +148,204 @@ def test_missing_klayout_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(RuntimeError, match="klayout"):
         layout.build("opamp", SOURCE, tmp_path / "opamp.gds")
+
+
+@dataclass
+class Device:
+    name: str
+    pins: dict
+    kind: str = "nmos"
+    group: str = "g"
+    w: float = 1.0
+    l: float = 1.0
+    ng: int = 1
+    count: int = 1
+
+
+def names(pairs):
+    return [(left.name, right.name) for left, right in pairs]
+
+
+def test_mirror_pairs_of_the_design_point():
+    point = design_module.load(SOURCE)
+    pairs, centre, image = symmetry.mirror_pairs(point.devices, (point.device("M1"), point.device("M2")))
+    assert names(pairs) == MIRRORED
+    assert {"M0", "MB5", "MB3", "MC7", "MC8", "RB"} <= {device.name for device in centre}
+    assert image["P1"] == "P2" and image["G7_2"] == "G7_1" and image["OUTN"] == "OUTP"
+    assert not {"VSS", "VDD", "NB", "PB", "TAIL"} & set(image)
+
+
+def test_first_listed_device_is_the_left_one():
+    pair = (Device("A", {"d": "P1", "g": "INP"}), Device("B", {"d": "P2", "g": "INN"}))
+    first = Device("X1", {"d": "P1", "s": "VSS"})
+    second = Device("X2", {"d": "P2", "s": "VSS"})
+    assert names(symmetry.mirror_pairs([*pair, first, second], pair)[0]) == [("X1", "X2")]
+    assert names(symmetry.mirror_pairs([*pair, second, first], pair)[0]) == [("X2", "X1")]
+
+
+def test_copies_on_the_same_nets_stay_in_the_centre():
+    pair = (Device("A", {"d": "P1", "g": "INP"}), Device("B", {"d": "P2", "g": "INN"}))
+    copies = [Device("C1", {"d": "X", "g": "VCM"}), Device("C2", {"d": "X", "g": "VCM"})]
+    pairs, centre, _ = symmetry.mirror_pairs([*pair, *copies], pair)
+    assert pairs == [] and [device.name for device in centre] == ["C1", "C2"]
+
+
+def test_different_sizes_are_no_pair():
+    pair = (Device("A", {"d": "P1", "g": "INP"}), Device("B", {"d": "P2", "g": "INN"}))
+    first, second = Device("X1", {"d": "P1"}, w=2.0), Device("X2", {"d": "P2"}, w=2.5)
+    pairs, centre, _ = symmetry.mirror_pairs([*pair, first, second], pair)
+    assert pairs == [] and len(centre) == 2
+
+
+def test_net_taken_as_shared_then_linked_fails():
+    pair = (Device("A", {"d": "P1", "g": "INP"}), Device("B", {"d": "P2", "g": "INN"}))
+    shared = [Device("X1", {"d": "N", "g": "P1"}, group="x"), Device("X2", {"d": "N", "g": "P2"}, group="x")]
+    linking = [Device("Y1", {"d": "N", "g": "INP"}, group="y"), Device("Y2", {"d": "M", "g": "INN"}, group="y")]
+    with pytest.raises(symmetry.SymmetryError, match="X1 and X2"):
+        symmetry.mirror_pairs([*pair, *shared, *linking], pair)
+
+
+def test_unequal_input_pair_fails():
+    pair = (Device("A", {"d": "P1", "g": "INP"}), Device("B", {"d": "P2", "g": "INN"}, count=2))
+    with pytest.raises(symmetry.SymmetryError, match="input pair"):
+        symmetry.mirror_pairs(list(pair), pair)
+
+
+@pytest.fixture(scope="module", params=SOURCES, ids=lambda path: path.stem)
+def drawn(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mirror")
+    gds = layout.build("opamp", request.param, folder / "opamp.gds")
+    routes = json.loads(gds.with_suffix(".routes.json").read_text())
+    return design_module.load(request.param), read_back(gds, folder), routes
+
+
+def device_of(point):
+    return {tag: device.name for device in point.devices for tag in device.instance_names()}
+
+
+def test_every_device_of_a_mirrored_pair_is_placed_once(drawn):
+    point, _, routes = drawn
+    owner = device_of(point)
+    pairs = [(owner[left], owner[right]) for left, right in routes["pairs"] if left != "dummy"]
+    found = Counter(pairs)
+    for left, right in MIRRORED:
+        assert found[(left, right)] == point.device(left).count
+    for name in SPLIT:
+        assert found[(name, name)] == point.device(name).count // 2
+    count = point.device("M1").count
+    assert found[("M1", "M2")] + found[("M1", "M1")] + found[("M2", "M2")] + found[("M2", "M1")] == count
+    tags = [tag for pair in routes["pairs"] for tag in pair if tag != "dummy"] + routes["centre"]
+    assert sorted(tags) == sorted(owner)
+
+
+def test_pairs_are_mirror_images_about_one_axis(drawn):
+    _, found, routes = drawn
+    axis = routes["axis"]
+    placed = {tag: (left, bottom, right, top, mirror) for tag, left, bottom, right, top, mirror in found["placed"] if tag}
+    checked = 0
+    for left, right in routes["pairs"]:
+        if left == "dummy":
+            continue
+        a, b = placed[left], placed[right]
+        assert a[0] + b[2] == 2 * axis and a[2] + b[0] == 2 * axis
+        assert (a[1], a[3]) == (b[1], b[3])
+        assert not a[4] and b[4]
+        checked += 1
+    assert checked > 30
+
+
+def test_input_pair_shares_its_centroid_on_the_axis(drawn):
+    point, found, routes = drawn
+    owner = device_of(point)
+    centres = {"M1": [], "M2": []}
+    for tag, left, bottom, right, top, _ in found["placed"]:
+        if tag in owner and owner[tag] in centres:
+            centres[owner[tag]].append(((left + right) / 2, (bottom + top) / 2))
+    for side in centres.values():
+        assert len(side) == point.device("M1").count
+    mean = {name: [sum(axis) / len(side) for axis in zip(*side)] for name, side in centres.items()}
+    assert mean["M1"] == pytest.approx(mean["M2"], abs=1)
+    assert mean["M1"][0] == pytest.approx(routes["axis"], abs=1)
+
+
+def test_supply_ports_on_the_axis(drawn):
+    _, found, routes = drawn
+    for port in ("VSS", "VDD"):
+        assert found["label_at"][port][0] == routes["axis"]
+
+
+def squares_to_port(routes, net):
+    """Squares of wire from the port of a net to every device pin on it, along the shortest path through the
+    stubs, tracks and columns of the generator's route description."""
+    port = next(item for item in routes["ports"] if item["net"] == net)
+    tracks = [track for track in routes["tracks"] if track["net"] == net]
+    columns = [column for column in routes["columns"] if column["net"] == net]
+    stubs = [stub for stub in routes["stubs"] if stub["net"] == net]
+    edges = {}
+
+    def join(a, b, squares):
+        edges.setdefault(a, []).append((b, squares))
+        edges.setdefault(b, []).append((a, squares))
+
+    for track in tracks:
+        xs = {stub["x"] for stub in stubs if stub["track"] == track["y"]}
+        xs |= {column["x"] for column in columns if column["y0"] <= track["y"] <= column["y1"]}
+        xs |= {port["x"]} if port["y"] == track["y"] else set()
+        xs = sorted(x for x in xs if track["x0"] <= x <= track["x1"])
+        for a, b in zip(xs, xs[1:]):
+            join((a, track["y"]), (b, track["y"]), (b - a) / track["wire"])
+    for column in columns:
+        ys = sorted(track["y"] for track in tracks if column["y0"] <= track["y"] <= column["y1"])
+        for a, b in zip(ys, ys[1:]):
+            join((column["x"], a), (column["x"], b), (b - a) / column["wire"])
+    for stub in stubs:
+        join(("pin", stub["device"], stub["pin"]), (stub["x"], stub["track"]), abs(stub["y"] - stub["track"]) / 400)
+
+    start = (port["x"], port["y"])
+    assert start in edges, f"the {net} port lies on no wire of the description"
+    distance = {start: 0.0}
+    queue = [(0.0, start)]
+    while queue:
+        here, node = heapq.heappop(queue)
+        if here > distance[node]:
+            continue
+        for other, squares in edges[node]:
+            if here + squares < distance.get(other, float("inf")):
+                distance[other] = here + squares
+                heapq.heappush(queue, (here + squares, other))
+    return {(node[1], node[2]): value for node, value in distance.items() if node[0] == "pin"}
+
+
+def test_supply_paths_of_the_halves_are_equal(drawn):
+    _, _, routes = drawn
+    seen = set()
+    for net in ("VSS", "VDD"):
+        squares = squares_to_port(routes, net)
+        pins = [(stub["device"], stub["pin"]) for stub in routes["stubs"] if stub["net"] == net]
+        assert all(pin in squares for pin in pins), f"a {net} pin has no path to its port"
+        for left, right in routes["pairs"]:
+            for pin in "sdgab":
+                if (left, pin) in squares:
+                    assert squares[(left, pin)] == pytest.approx(squares[(right, pin)], abs=1e-6)
+                    seen.add((left, pin))
+    assert {("XM3B_0", "s"), ("XM3", "s"), ("XM5_1_0", "s"), ("XM7_1_0", "s"), ("XM0_0", "s")} <= seen
+    left = {pair[0] for pair in routes["pairs"]}
+    assert seen == {(stub["device"], stub["pin"]) for stub in routes["stubs"] if stub["device"] in left and stub["net"] in ("VSS", "VDD")}
+
+
+def test_path_of_an_unequal_description_differs():
+    routes = {
+        "ports": [{"net": "VSS", "x": 0, "y": 0}],
+        "tracks": [{"net": "VSS", "y": 0, "x0": -5000, "x1": 6000, "wire": 1000}],
+        "columns": [],
+        "stubs": [
+            {"net": "VSS", "device": "L", "pin": "s", "x": -5000, "y": 800, "track": 0},
+            {"net": "VSS", "device": "R", "pin": "s", "x": 6000, "y": 800, "track": 0},
+        ],
+    }
+    squares = squares_to_port(routes, "VSS")
+    assert squares[("L", "s")] == pytest.approx(7.0)
+    assert squares[("R", "s")] == pytest.approx(8.0)
+    routes["ports"][0]["y"] = 300
+    with pytest.raises(AssertionError, match="no wire"):
+        squares_to_port(routes, "VSS")
