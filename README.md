@@ -36,7 +36,7 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 | `frame-sizer point opamp` | specs/opamp_hand.toml, specs/basis.toml, the corners of signoff/opamp.limits.toml, build/tables/ | designs/opamp.toml, with the predictions made from the tables (`--out` for another file) |
 | `frame-sizer check opamp` | designs/opamp.toml, specs/basis.toml | each prediction of the design point beside the same equations fed with an ngspice operating point and beside the schematic's simulation, failing beyond the tolerances of doc/opamp.rst |
 | `frame-sizer netlist opamp --writer hdl21` | designs/opamp.toml | cells/opamp.spice and build/cells/opamp.spice (`--out` for one file) |
-| `frame-sizer layout opamp` | designs/opamp.toml | build/gds/opamp.gds |
+| `frame-sizer layout opamp` | designs/opamp.toml (`--design` for another file) | build/gds/opamp.gds, and beside it opamp.routes.json with the placed devices, mirrored pairs and wires (`--out` for another file) |
 | `frame-sizer antenna opamp` | build/gds/opamp.gds (`--gds` for another file) | build/antenna/opamp/, the kit's report and logs |
 
 The tables, their look-up, their checks against direct ngspice runs and the figures are described in doc/sizer.rst.
