@@ -35,7 +35,8 @@ class Variable:
 
 VARIABLES = (
     Variable("tail current", ("M0",), "count", tuple(range(2, 13))),
-    Variable("input pair width", ("M1", "M2"), "count", tuple(range(2, 25))),
+    # even counts, so that each half of the pair's common-centroid rows holds as many units of M1 as of M2
+    Variable("input pair width", ("M1", "M2"), "count", tuple(range(2, 25, 2))),
     Variable("input pair length", ("M1", "M2"), "l", (0.8, 1.0, 1.5, 2.0, 3.0, 4.0)),
     Variable("bleed current", ("M3B", "M4B"), "count", tuple(range(1, 31))),
     Variable("bleed length", ("M3B", "M4B"), "l", (4.0, 5.0, 6.0, 8.0, 10.0)),

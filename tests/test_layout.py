@@ -214,7 +214,7 @@ def test_unequal_input_pair_fails():
 @pytest.fixture(scope="module", params=SOURCES, ids=lambda path: path.stem)
 def drawn(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp("mirror")
-    gds = layout.build("opamp", request.param, folder / "opamp.gds")
+    gds, _ = layout.build("opamp", request.param, folder / "opamp.gds")
     routes = json.loads(gds.with_suffix(".routes.json").read_text())
     return design_module.load(request.param), read_back(gds, folder), routes
 
