@@ -31,9 +31,9 @@ Ports
 Operation
 ---------
 
-IBIAS flows into the diode MB1. MB2, four times MB1 with RB (about 10 kohm of rppd) in its source, forms a degenerated mirror. Its current (5.6 uA at tt) is set by RB and the logarithm of the mirror ratio, in the manner of a constant-gm reference. The input pair's transconductance ranges from 1.38 mS at slow_hot to 1.91 mS at fast_cold (designs/opamp.toml), and its unity-gain frequency with it. The PMOS diode MB3 turns this current into PB, from which the tail M0 (32 units, 178 uA), the NMOS bias NB for the bleeds, the cascode biases VCN and VCP, the detector bias VBX and the fixed sources M10 are derived.
+IBIAS flows into the diode MB1. MB2, four times MB1 with RB (about 10 kohm of rppd) in its source, forms a degenerated mirror. Its current (5.6 uA at tt) is set by RB and the logarithm of the mirror ratio, in the manner of a constant-gm reference. The input pair's transconductance ranges from 1.48 mS at slow_hot to 2.07 mS at fast_cold (designs/opamp.toml), and its unity-gain frequency with it. The PMOS diode MB3 turns this current into PB, from which the tail M0 (32 units, 178 uA), the NMOS bias NB for the bleeds, the cascode biases VCN and VCP, the detector bias VBX and the fixed sources M10 are derived.
 
-The input pair M1 and M2 (9 instances of 100/0.8 um each) runs in weak inversion at gm/ID 18 (tt). The bleeds M3B and M4B take 78.7 uA of the 89.3 uA of each side, so the diodes M3 and M4 carry 10.7 uA and the preamplifier gain gm1/gm3 is 18.5. Each output is sunk by M6 from its own side (gate P1 for OUTP) and sourced by M8, which mirrors the diode M7 of the opposite side. M5 feeds M7 at twice the M6 current, which moves the mirror pole away from the unity-gain frequency. Both output paths are cascoded (M6C, M8C). M10 sources a fixed 0.14 uA at each output, so the common-mode sinks M9 carry a designed current in every mismatch sample.
+The input pair M1 and M2 (12 instances of 100/0.8 um each) runs in weak inversion at gm/ID 19 (tt). The bleeds M3B and M4B take 78.7 uA of the 89.3 uA of each side, so the diodes M3 and M4 carry 10.7 uA and the preamplifier gain gm1/gm3 is 19.8. Each output is sunk by M6 from its own side (gate P1 for OUTP) and sourced by M8, which mirrors the diode M7 of the opposite side. M5 feeds M7 at twice the M6 current, which moves the mirror pole away from the unity-gain frequency. Both output paths are cascoded (M6C, M8C). M10 sources a fixed 0.14 uA at each output, so the common-mode sinks M9 carry a designed current in every mismatch sample.
 
 The common-mode detector senses the outputs with a pair of NMOS devices in triode (MC3, MC4), whose summed conductance follows the output common mode and not the difference. A reference pair at VCM (MC7, MC8) sets the target. Both pairs sit under cascodes (MC2, MC6) that hold their drains between 0.21 V and 0.29 V over the corners, in the table-based operating points of designs/opamp.toml. The difference of the two branch currents, on a standing current from MC14, flows into the diode MC10 that drives the M9 gates.
 
@@ -68,9 +68,9 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
      - input pair
      - 100/0.8
      - 10
-     - 9
+     - 12
      - 89.3
-     - 18
+     - 19
    * - M3, M4
      - nmos
      - diode loads
@@ -109,31 +109,31 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
      - 2/2
      - 1
      - 1
-     - 0.428
+     - 0.427
      - 15
    * - M7_1, M7_2
      - pmos
      - mirror diodes
-     - 1/1.5
+     - 1.5/1
      - 1
      - 2
      - 0.585
-     - 10
+     - 14
    * - M8_1, M8_2
      - pmos
      - output sources
-     - 1/1.5
+     - 1.5/1
      - 1
      - 1
      - 0.29
-     - 10
+     - 14
    * - M8C_1, M8C_2
      - pmos
      - source cascodes
      - 2/2
      - 1
      - 1
-     - 0.428
+     - 0.427
      - 10
    * - M9_1, M9_2
      - nmos
@@ -142,7 +142,7 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
      - 1
      - 1
      - 0.143
-     - 9.8
+     - 9.9
    * - M10_1, M10_2
      - pmos
      - fixed sources
@@ -180,44 +180,44 @@ Sizing
      - target
      - predicted, worst corner
      - slack
-   * - noise
-     - at most 17 nV/rtHz
-     - 16.70 nV/rtHz, slow_hot
-     - 1.7 %
-   * - ugb (goal)
-     - at least 2.058 MHz
-     - 2.103 MHz, slow_hot
-     - 2.2 %
    * - phase_margin
      - at least 68 deg
-     - 70.55 deg, fast_cold
-     - 3.8 %
+     - 68.46 deg, fast_cold
+     - 0.7 %
+   * - noise
+     - at most 17 nV/rtHz
+     - 16.68 nV/rtHz, slow_hot
+     - 1.9 %
+   * - ugb (goal)
+     - at least 2.058 MHz
+     - 2.245 MHz, slow_hot
+     - 9.1 %
    * - supply_current
      - at most 320 uA
      - 273.6 uA, fast_cold
      - 14.5 %
-   * - offset (goal, 3 sigma)
-     - at most 1.6 mV
-     - 1.177 mV, fast_slow
-     - 26 %
    * - area (goal)
      - at most 36 000 um2
-     - as drawn, see Figures
-     -
+     - 29 261 um2 as drawn
+     - 18.7 %
+   * - offset (goal, 3 sigma)
+     - at most 1.6 mV
+     - 1.229 mV, slow_hot
+     - 23 %
    * - dc_gain
      - at least 83 dB
-     - 117.1 dB, fast_cold
-     - 41 %
+     - 117.7 dB, fast_cold
+     - 42 %
    * - cm_phase_margin
      - at least 53 deg
      - 89.37 deg, fast_cold
      - 69 %
 
-Noise binds the point at slow_hot. At each of the other four corners the row with the least slack is the phase margin. The tail current stayed at 8 instances (179 uA at tt), because no candidate with one instance less, alone or with one step of another variable, held every row. The search lowered the input pair from 12 instances of 100/1 um to 9 of 100/0.8 um, which raised the P node pole from 102 Mrad/s to 129 Mrad/s at tt, and it lowered the mirror ratio k from 3 to 2 and the mirror devices from 2/2 um to 1/1.5 um. The fixed sources stayed at 1/8 um, which carries 0.48 times the M6 current at tt.
+The phase margin at fast_cold binds the point. The phase margin is also the row with the least slack at tt, slow_fast and fast_slow, and noise at slow_hot. The tail current stayed at 8 instances (179 uA at tt), because no candidate with one instance less, alone or with one step of another variable, held every row. The search kept the input pair at 12 instances and shortened it from 1 um to 0.8 um, which raised the P node pole from 102 Mrad/s to 108 Mrad/s at tt, and it lowered the mirror ratio k from 3 to 2 and the mirror devices from 2/2 um to 1.5/1 um. The pair's count takes even values only, so that each half of its mirrored common-centroid rows holds as many units of M1 as of M2. The fixed sources stayed at 1/8 um, which carries 0.48 times the M6 current at tt.
 
-The stretch rows still open were raised from the chosen point with every held row kept. The predicted output swing already exceeds 4 V at every corner (4.41 V at slow_hot), but the prediction counts only the saturation of the output devices, and the swing bench stops where the common-mode detector loses the output common mode (Predictions against simulation). The slew rate reached at most 0.91 V/us at fast_cold, where the steps that would raise it further miss the noise row at slow_hot, the output swing at tt or the phase margin at fast_cold. The slew row needs another circuit (a class-AB input stage or a slew boost), not other sizes.
+The stretch rows still open were raised from the chosen point with every held row kept. The predicted output swing already exceeds 4 V at every corner (4.41 V at slow_hot), but the prediction counts only the saturation of the output devices, and the swing bench stops where the common-mode detector loses the output common mode (Predictions against simulation). The slew rate reached at most 0.74 V/us at fast_cold, where the steps that would raise it further miss the noise row at slow_hot, the output swing at tt or the phase margin at fast_cold. The slew row needs another circuit (a class-AB input stage or a slew boost), not other sizes.
 
-The noise efficiency factor, NEF = vn sqrt(2 Itot / (pi UT 4kT)) with vn the thermal input noise density and Itot the whole supply current, is 5.27 at tt and 5.14 to 5.56 over the corners (designs/opamp.toml). The low-noise integrator paper (Sections 1 and 5) gives its op-amp an input-referred noise floor of -171 dB and its whole integrator 2.8 mW from 3.0 V. Read as a density of -171 dB relative to 1 V2/Hz (2.8 nV/rtHz) with all of the integrator's 0.93 mA in the op-amp at 300 K, that op-amp's NEF would be at most 3.3. The paper does not give the op-amp's own current, so this is a bound from the integrator's power, not the op-amp's figure.
+The noise efficiency factor, NEF = vn sqrt(2 Itot / (pi UT 4kT)) with vn the thermal input noise density and Itot the whole supply current, is 5.16 at tt and 5.06 to 5.43 over the corners (designs/opamp.toml). The low-noise integrator paper (Sections 1 and 5) gives its op-amp an input-referred noise floor of -171 dB and its whole integrator 2.8 mW from 3.0 V. Read as a density of -171 dB relative to 1 V2/Hz (2.8 nV/rtHz) with all of the integrator's 0.93 mA in the op-amp at 300 K, that op-amp's NEF would be at most 3.3. The paper does not give the op-amp's own current, so this is a bound from the integrator's power, not the op-amp's figure.
 
 Figures
 -------
@@ -341,7 +341,7 @@ Predictions against simulation
 
 The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/sizer.rst). ``frame-sizer point opamp`` solves the bias at each corner from the tables: the IBIAS diode MB1, the constant-gm loop of MB2 and RB (RB from the kit's rppd model at the corner's resistor corner and temperature, tabulated beside the transistors), the mirrors from PB, NB, VCN, VBX and VCP, the tail and P nodes, the mirror node G7, the detector and reference branches, the node CMG, and the output cascode nodes. The output common mode is the rest point of the common-mode loop, where the sourced and sunk output currents are equal. Every node is a bracketed one-dimensional solution inside the tables, and a node without a solution there is an error that names it. Every device's operating point then feeds the hand equations (frame_sizer/equations.py), the same ones that ``frame-sizer check`` feeds with ngspice operating points.
 
-``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (564 kHz to 607 kHz). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. The table shows tt from ``frame-sizer check opamp`` on the sized point (commit af47251, the same sizes as designs/opamp.toml).
+``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (564 kHz to 607 kHz). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. The table shows tt from ``frame-sizer check opamp`` on the sized point (commit 52c5a5f).
 
 .. list-table::
    :header-rows: 1
@@ -352,54 +352,54 @@ The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/
      - schematic
      - tables deviation
    * - unity-gain frequency
-     - 2.396 MHz
-     - 2.390 MHz
-     - 2.381 MHz
-     - +0.64 %
+     - 2.569 MHz
+     - 2.562 MHz
+     - 2.545 MHz
+     - +0.95 %
    * - DC gain
-     - 118.0 dB
-     - 118.0 dB
-     - 118.0 dB
-     - -0.02 dB
+     - 118.5 dB
+     - 118.5 dB
+     - 118.5 dB
+     - -0.03 dB
    * - phase margin
-     - 77.71 deg
-     - 77.73 deg
-     - 77.59 deg
-     - +0.12 deg
+     - 76.34 deg
+     - 76.37 deg
+     - 76.17 deg
+     - +0.17 deg
    * - noise at 10 kHz
+     - 14.31 nV/rtHz
      - 14.33 nV/rtHz
-     - 14.34 nV/rtHz
-     - 14.36 nV/rtHz
-     - -0.18 %
-   * - thermal noise (943 kHz)
-     - 8.434 nV/rtHz
-     - 8.445 nV/rtHz
-     - 8.524 nV/rtHz
-     - -1.06 %
+     - 14.35 nV/rtHz
+     - -0.27 %
+   * - thermal noise (998 kHz)
+     - 8.269 nV/rtHz
+     - 8.284 nV/rtHz
+     - 8.359 nV/rtHz
+     - -1.07 %
    * - supply current
      - 262.5 uA
      - 262.1 uA
      - 262.1 uA
-     - +0.17 %
+     - +0.16 %
    * - common-mode phase margin
      - 89.42 deg
      - 89.42 deg
      - 89.27 deg
      - +0.15 deg
 
-Over the five corners of the same run the table-based column is within +0.52 % to +0.75 % on the unity-gain frequency, -0.11 dB to +0.08 dB on gain, 0.13 degree on phase margin, 0.23 % on noise at 10 kHz, -1.01 % to -1.11 % on thermal noise (907 kHz to 991 kHz), +0.12 % to +0.23 % on supply current and 0.16 degree on the common-mode phase margin. Every corner and figure is inside its goal. The hand-sized point (tests/cases/opamp_hand.toml) gave +0.93 % to +1.09 % on the unity-gain frequency and similar spreads on the other figures in the same kind of run on commit 3033f8f. The output common mode at rest in the table-based solution is not gated.
+Over the five corners of the same run the table-based column is within +0.67 % to +1.13 % on the unity-gain frequency, -0.15 dB to +0.07 dB on gain, 0.21 degree on phase margin, 0.28 % on noise at 10 kHz, -0.99 % to -1.12 % on thermal noise (950 kHz to 1070 kHz), +0.12 % to +0.23 % on supply current and 0.16 degree on the common-mode phase margin. Every corner and figure is inside its goal. The hand-sized point (tests/cases/opamp_hand.toml) gave similar spreads in the same kind of run on commit 3033f8f. The output common mode at rest in the table-based solution is not gated.
 
-The common-mode loop is predicted from the detector's transconductance (MC3 and MC4 under the cascode MC2), the mirror MC9 against MC1, the conductance of the node CMG, the gm of both M9 devices and the common-mode output resistance and capacitance, with poles at the outputs, XS, CP1, CMG and the N nodes. At tt its DC gain is 88.3 dB, its unity-gain frequency 78 kHz and its phase margin 89.4 degrees. The output pole dominates, and the next pole (CMG, 70 Mrad/s) is about 900 times higher, so the 5 degree gate tests the dominant pole and little else. The noise efficiency factor is given under Sizing.
+The common-mode loop is predicted from the detector's transconductance (MC3 and MC4 under the cascode MC2), the mirror MC9 against MC1, the conductance of the node CMG, the gm of both M9 devices and the common-mode output resistance and capacitance, with poles at the outputs, XS, CP1, CMG and the N nodes. At tt its DC gain is 88.2 dB, its unity-gain frequency 78 kHz and its phase margin 89.4 degrees. The output pole dominates, and the next pole (CMG, 70 Mrad/s) is about 900 times higher, so the 5 degree gate tests the dominant pole and little else. The noise efficiency factor is given under Sizing.
 
-The noise prediction sums the thermal and 10 kHz flicker drain noise of every device that reaches the differential output, each referred by its own gain. Flicker is taken from the PSP density at 1 Hz with the kit's flicker exponents (1.0 for NMOS, 1.152 for PMOS). Bias, tail and detector devices act on the common mode only and drop out. At slow_hot the prediction splits as follows (nV/rtHz at 10 kHz): input pair 8.8, diode loads and bleeds 6.1, output sinks and sources 9.7, mirror path 6.9, common-mode sinks and fixed sources 4.8, output cascodes 0.05.
+The noise prediction sums the thermal and 10 kHz flicker drain noise of every device that reaches the differential output, each referred by its own gain. Flicker is taken from the PSP density at 1 Hz with the kit's flicker exponents (1.0 for NMOS, 1.152 for PMOS). Bias, tail and detector devices act on the common mode only and drop out. At slow_hot the prediction splits as follows (nV/rtHz at 10 kHz): input pair 7.7, diode loads and bleeds 5.7, output sinks and sources 10.5, mirror path 7.4, common-mode sinks and fixed sources 4.4, output cascodes 0.05.
 
-The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/C7 and zero at twice that frequency), the cascode nodes and the gm/cdg zero of each device in the signal path. The last term is 5.3 degrees at fast_cold in the operating point of designs/opamp.toml, summed over the input pair and the long weak-inversion devices M5, M6 and M8. The prediction with wiring (pm_deg in the design point) adds an effective wiring capacitance to each node of 20 fF plus 0.15 fF for each um of device width on the node. The estimate was fitted to the capacitance-only extraction of the layout of the hand-sized point, where the P nodes carried about 340 fF of wiring. For that point it predicted 67.3 deg at fast_cold against 66.9 deg with capacitance alone and 64.7 deg with wire resistance, because the estimate carries no resistance. It was kept unchanged for the sized point, whose layout it did not see, so the sized point's extraction tests it (Figures). It puts 179 fF of wiring on each P node of the sized point.
+The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/C7 and zero at twice that frequency), the cascode nodes and the gm/cdg zero of each device in the signal path. The last term is 5.6 degrees at fast_cold in the operating point of designs/opamp.toml, summed over the input pair and the long weak-inversion devices M5, M6 and M8. The prediction with wiring (pm_deg in the design point) adds an effective wiring capacitance to each node of 20 fF plus 0.15 fF for each um of device width on the node. The estimate was fitted to the capacitance-only extraction of the layout of the hand-sized point, where the P nodes carried about 340 fF of wiring. For that point it predicted 67.3 deg at fast_cold against 66.9 deg with capacitance alone and 64.7 deg with wire resistance, because the estimate carries no resistance. It was kept unchanged for the sized point, whose layout it did not see, so the sized point's extraction tests it (Figures). It puts 224 fF of wiring on each P node of the sized point.
 
-The slew rate is predicted from a slewing state solved with the tables. The whole tail current flows in one input device, and both outputs are held at their common mode at rest, the middle of the slew bench's 20 % to 80 % window. The driven P node follows from its diode and bleed, the bleed pulls the starved P node to VSS, and the mirror gate and the nodes under the four cascodes (N and Q) are solved with VCN, VCP, PB and CMG at rest. The cascodes pull N and Q so far that M6 and M8 leave saturation at the peak. At tt M6 carries 1.68 uA and M8 1.86 uA, where (I0 - Ib)/r gives 2.67 uA, and their VDS lies 0.30 V and 0.15 V below VDSAT. The differential slew rate is the current of each output's driven device less the idle M9 or M10 current on the same output, summed over both outputs and divided by Cout. Both steps are solved, and the slower one is kept, as the bench keeps the slower of rise and fall. The solution takes about 14 ms per corner.
+The slew rate is predicted from a slewing state solved with the tables. The whole tail current flows in one input device, and both outputs are held at their common mode at rest, the middle of the slew bench's 20 % to 80 % window. The driven P node follows from its diode and bleed, the bleed pulls the starved P node to VSS, and the mirror gate and the nodes under the four cascodes (N and Q) are solved with VCN, VCP, PB and CMG at rest. The cascodes pull N and Q so far that M6 and M8 leave saturation at the peak. At tt M6 carries 1.68 uA and M8 2.10 uA, where (I0 - Ib)/r gives 2.67 uA, and their VDS lies 0.30 V and 0.08 V below VDSAT. The differential slew rate is the current of each output's driven device less the idle M9 or M10 current on the same output, summed over both outputs and divided by Cout. Both steps are solved, and the slower one is kept, as the bench keeps the slower of rise and fall. The solution takes about 14 ms per corner.
 
 The output swing is predicted as the differential range in which M6, M6C, M8 and M8C stay in saturation (VDS at least the VDSAT of the tables). N and Q stay at rest while the outputs move, so each output spans from the VDS of M6 plus the VDSAT of M6C up to VDD less the VSD of M8 and the VDSAT of M8C. The outputs move in opposite directions about their common mode at rest, and the swing is twice the sum of the differences reached in the two directions. With M6 or M8 in triode at rest the swing is zero. The swing bench stops where the output common mode leaves VCM by 50 mV, which the prediction does not model. The detector loses the common mode before the output devices leave saturation, so the prediction lies 8 % to 41 % above the bench.
 
-The table gives the predictions of designs/opamp.toml beside ``signoff sim signoff/opamp.toml slew --schematic`` and ``swing --schematic`` on the same sizes (commit af47251).
+The table gives the predictions of designs/opamp.toml beside ``signoff sim signoff/opamp.toml slew --schematic`` and ``swing --schematic`` on the same sizes (commit 52c5a5f).
 
 .. list-table::
    :header-rows: 1
@@ -410,30 +410,30 @@ The table gives the predictions of designs/opamp.toml beside ``signoff sim signo
      - swing predicted
      - swing bench
    * - tt
-     - 0.6914 V/us
-     - 0.6924 V/us
-     - 4.675 V
-     - 4.001 V
+     - 0.7391 V/us
+     - 0.7384 V/us
+     - 4.676 V
+     - 3.998 V
    * - slow_hot
-     - 0.7020 V/us
-     - 0.7002 V/us
-     - 4.409 V
-     - 4.067 V
+     - 0.7493 V/us
+     - 0.7486 V/us
+     - 4.410 V
+     - 4.064 V
    * - fast_cold
-     - 0.6785 V/us
-     - 0.6788 V/us
-     - 4.965 V
-     - 3.523 V
+     - 0.7201 V/us
+     - 0.7211 V/us
+     - 4.966 V
+     - 3.517 V
    * - slow_fast
-     - 0.6924 V/us
-     - 0.6933 V/us
-     - 4.680 V
-     - 3.861 V
+     - 0.7402 V/us
+     - 0.7393 V/us
+     - 4.681 V
+     - 3.858 V
    * - fast_slow
-     - 0.6909 V/us
-     - 0.6918 V/us
-     - 4.668 V
-     - 4.103 V
+     - 0.7384 V/us
+     - 0.7379 V/us
+     - 4.669 V
+     - 4.099 V
 
 With RC extraction the slew bench gave 0.702 V/us at fast_cold and at most 0.724 V/us (signoff/pending), within 0.2 % of the schematic. The slew row is open.
 
