@@ -380,7 +380,7 @@ The search changes one variable of the architecture at a time, each along a ladd
      - I0, 22 uA an instance at tt
    * - input pair width
      - M1, M2 count
-     - 2 to 24 instances of 100 um
+     - 2 to 24 instances of 100 um, even counts only
      - gm/ID of the pair, its area
    * - input pair length
      - M1, M2 l
