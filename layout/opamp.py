@@ -34,6 +34,17 @@ def well_of(device, substrate):
     return ("nmos", substrate)
 
 
+def interleaved(first, second):
+    """A pair that differs in its gates alone is one differential stage on shared drain and source nets. It is kept
+    together in ABBA order in a centre row, where its differential currents cancel before they reach the supply
+    wiring. Split between the halves they would flow in the supply of each half, which the output sinks share."""
+    items = []
+    for k in range(0, len(first), 2):
+        a, b = first[k : k + 2], second[k : k + 2]
+        items += [a[0], b[0], *b[1:], *a[1:]]
+    return items
+
+
 def sides_of(halves):
     left = {net for pairs in halves.values() for item, _ in pairs for net in item.nets.values()}
     right = {net for pairs in halves.values() for _, item in pairs for net in item.nets.values()}
@@ -58,7 +69,11 @@ def build(design_path, out_path):
         well = well_of(left, substrate)
         if well != well_of(right, substrate):
             raise draw.LayoutError(f"{left.name} and {right.name} sit in different wells")
-        halves.setdefault(well, []).extend(zip(instances(canvas, left), instances(canvas, right)))
+        lefts, rights = list(instances(canvas, left)), list(instances(canvas, right))
+        if all(left.pins[pin] == right.pins[pin] for pin in left.pins if pin != "g"):
+            blocks.setdefault(well, []).append(interleaved(lefts, rights))
+        else:
+            halves.setdefault(well, []).extend(zip(lefts, rights))
     for device in centre:
         items = list(instances(canvas, device))
         well = well_of(device, substrate)

@@ -22,11 +22,13 @@ SOURCES = [SOURCE, CASES / "opamp_layout_narrow.toml", CASES / "opamp_layout_lar
 sys.path.insert(0, str(ROOT / "layout"))
 import symmetry  # noqa: E402
 
-# mirrored device pairs of the op-amp, first the left one, and the devices split between the halves
+# mirrored device pairs of the op-amp, first the left one, the pair kept together in a centre row because only
+# its gates differ, and the devices split between the halves
 MIRRORED = [
     ("M3", "M4"), ("M3B", "M4B"), ("M5_1", "M5_2"), ("M6_1", "M6_2"), ("M6C_1", "M6C_2"), ("M7_1", "M7_2"),
-    ("M8_1", "M8_2"), ("M8C_1", "M8C_2"), ("M9_1", "M9_2"), ("M10_1", "M10_2"), ("MC3", "MC4"),
+    ("M8_1", "M8_2"), ("M8C_1", "M8C_2"), ("M9_1", "M9_2"), ("M10_1", "M10_2"),
 ]
+TOGETHER = ("MC3", "MC4")
 SPLIT = ["M0", "MB2"]
 
 # read back by KLayout itself, so the tests need no KLayout Python module
@@ -169,7 +171,7 @@ def names(pairs):
 def test_mirror_pairs_of_the_design_point():
     point = design_module.load(SOURCE)
     pairs, centre, image = symmetry.mirror_pairs(point.devices, (point.device("M1"), point.device("M2")))
-    assert names(pairs) == MIRRORED
+    assert names(pairs) == [*MIRRORED, TOGETHER]
     assert {"M0", "MB5", "MB3", "MC7", "MC8", "RB"} <= {device.name for device in centre}
     assert image["P1"] == "P2" and image["G7_2"] == "G7_1" and image["OUTN"] == "OUTP"
     assert not {"VSS", "VDD", "NB", "PB", "TAIL"} & set(image)
@@ -236,6 +238,17 @@ def test_every_device_of_a_mirrored_pair_is_placed_once(drawn):
     assert found[("M1", "M2")] + found[("M1", "M1")] + found[("M2", "M2")] + found[("M2", "M1")] == count
     tags = [tag for pair in routes["pairs"] for tag in pair if tag != "dummy"] + routes["centre"]
     assert sorted(tags) == sorted(owner)
+
+
+def test_pair_differing_in_its_gates_sits_together_in_the_centre(drawn):
+    point, found, routes = drawn
+    owner = device_of(point)
+    assert not {owner[tag] for pair in routes["pairs"] for tag in pair if tag != "dummy"} & set(TOGETHER)
+    boxes = {tag: (left, bottom, right) for tag, left, bottom, right, _, _ in found["placed"] if tag}
+    first, second = (boxes[f"X{name}"] for name in TOGETHER)
+    assert first[1] == second[1]
+    between = [tag for tag, (left, bottom, _) in boxes.items() if bottom == first[1] and first[2] < left < second[0]]
+    assert second[0] > first[2] and between == []
 
 
 def test_pairs_are_mirror_images_about_one_axis(drawn):
