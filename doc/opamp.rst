@@ -334,7 +334,7 @@ The output_cm_error row is therefore unmet. ``benches/opamp/threshold_sensitivit
 Systematic offset with wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With wire resistance the op-amp has an input offset of 1.03 mV at tt without mismatch (1.00 mV to 1.06 mV over the corners, op bench of the run above), where the schematic and the capacitance-only extraction give less than 1e-8 mV (``signoff sim signoff/opamp.toml op --corner tt`` on each netlist, commit 82d0411). It comes from the VSS wiring under the bleeds M3B and M4B. ``benches/opamp/offset_nets.py`` (run on commit b939fe4, on the tt folder of ``signoff sim signoff/opamp.toml op --corner tt`` with RC extraction of the same layout) shorts the wiring resistance of each net in turn. Shorting VSS removes 1.24 mV, and with VSS as the only resistive net the offset is 1.23 mV. The VDD wiring of the mirror diodes M7 takes back 0.19 mV, and no other net moves the offset by more than 0.07 mV. The sources of the P1-side bleeds sit closer to the VSS port than those of the P2-side bleeds, while the diode that sets their gate NB sits further along the VSS wiring than both, so the P1-side bleeds sink more current, which the input pair must supply. Operating points printed from a copy of the tt run folder of the study (not committed) put the P1-side bleed sources 3.5 mV above the port on average, the P2-side ones 6.9 mV and the NB diode's source 7.35 mV, and give the P1-side bleeds 1.96 uA more current. The wiring of the two halves must be symmetric in resistance to remove it, which belongs to the layout of the sized point.
+This section describes the layout of the hand-sized point, which the mirrored layout (Layout) replaced. With wire resistance that op-amp had an input offset of 1.03 mV at tt without mismatch (1.00 mV to 1.06 mV over the corners, op bench of the run above), where the schematic and the capacitance-only extraction give less than 1e-8 mV (``signoff sim signoff/opamp.toml op --corner tt`` on each netlist, commit 82d0411). It comes from the VSS wiring under the bleeds M3B and M4B. ``benches/opamp/offset_nets.py`` (run on commit b939fe4, on the tt folder of ``signoff sim signoff/opamp.toml op --corner tt`` with RC extraction of the same layout) shorts the wiring resistance of each net in turn. Shorting VSS removes 1.24 mV, and with VSS as the only resistive net the offset is 1.23 mV. The VDD wiring of the mirror diodes M7 takes back 0.19 mV, and no other net moves the offset by more than 0.07 mV. The sources of the P1-side bleeds sit closer to the VSS port than those of the P2-side bleeds, while the diode that sets their gate NB sits further along the VSS wiring than both, so the P1-side bleeds sink more current, which the input pair must supply. Operating points printed from a copy of the tt run folder of the study (not committed) put the P1-side bleed sources 3.5 mV above the port on average, the P2-side ones 6.9 mV and the NB diode's source 7.35 mV, and give the P1-side bleeds 1.96 uA more current. The wiring of the two halves must be symmetric in resistance to remove it, which belongs to the layout of the sized point.
 
 Predictions against simulation
 ------------------------------
@@ -440,7 +440,13 @@ With RC extraction the slew bench gave 0.702 V/us at fast_cold and at most 0.724
 Layout
 ------
 
-``frame-sizer layout opamp`` draws the layout from the design point with the kit's SG13_dev PCells. The devices are placed in rows by type. The input pair is interleaved as ABBA units along each of its three rows, with a one-finger dummy at each end of each row, tied to the body. NMOS rows sit in a ptap ring and PMOS rows in an ntap ring, with a tap strip over every row. Each net has a Metal3 track in the channel below each row it touches, and Metal4 columns join the tracks. The ports are labelled on Metal3 in the top cell. The first layout of an earlier design point (mirror devices of 4 um, mirror current ratio 2) was extracted with ``signoff run signoff/opamp.toml --only drc,lvs,pex`` and simulated with the ``.ac`` bench of ``frame-sizer check``. Its phase margin at fast_cold was 61.8 degrees against 69.8 degrees on its schematic, lost mostly to the P node wiring. Shortening the mirror devices M7 and M8 to 2 um and raising the mirror current ratio to 3 gave 66.8 degrees in the same kind of run.
+``frame-sizer layout opamp`` draws the layout from the design point with the kit's SG13_dev PCells. The two halves of the op-amp are mirror images about one vertical axis. Devices whose pins are mirror images under the net map grown from the input pair (M1 and M2, P1 and P2, OUTP and OUTN) are placed as mirrored pairs, the right device drawn as the mirror of the left one. A device that is its own mirror image and has several instances is split between the halves, and the rest sit in rows on the axis. The detector's sensing pair MC3 and MC4, which differ only in their gates and share their drain, is kept together in ABBA order in one row on the axis. Split into the two halves, its differential current flowed in the VSS wiring of each half, which the output sinks share, and the positive feedback on the output conductance raised the extracted DC gain. In the CI run on commit 52c5a5f, whose layout split the pair, the extracted gain at tt was 129.9 dB against 118.5 dB on the schematic.
+
+The input pair's rows hold ABBA sequences in each half, with the other half as their mirror image with the devices swapped, and a one-finger dummy at each end of each row, tied to the body. The pair count is even, so each half holds as many units of M1 as of M2. NMOS rows sit in a ptap ring and PMOS rows in an ntap ring, with a tap strip over every row. VSS and VDD have a two-slot track in every channel and a 1.4 um Metal4 spine on the axis, joined by via arrays, and their ports are labelled on the axis. Every other net has a Metal3 track in the channel below each row it touches, and Metal4 columns join the tracks. The generator writes a route description beside the GDS (build/gds/opamp.routes.json), from which tests/test_layout.py checks the mirrored instance boxes, the common centroid of the input pair, the supply ports on the axis and equal supply path squares of the two halves.
+
+The layout of the hand-sized point had the sources of the P1-side bleeds nearer the VSS port than those of the P2-side bleeds, which gave 1.03 mV of input offset at tt with wire resistance and no mismatch (Systematic offset with wire resistance). In the mirrored layout the op bench gives -3.3e-5 mV at tt, slow_hot and fast_cold (RC extraction, CI run on commit 52c5a5f).
+
+The first layout of an earlier design point (mirror devices of 4 um, mirror current ratio 2) lost 8 degrees of phase margin at fast_cold to its P node wiring. Shortening the mirror devices M7 and M8 to 2 um and raising the mirror current ratio to 3 recovered 5 degrees in the same kind of run, which the hand-sized point kept.
 
 Verification
 ------------
