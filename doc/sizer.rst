@@ -341,7 +341,7 @@ The goal of 60 s on 8 cores is met. A run on current tables sweeps nothing and t
 
 ``frame-sizer point opamp`` evaluates the five corners in parallel processes, each of which reads only the tables of its own corner. The evaluation (``opamp.point``, the key, the five corners with their table reads, and the rendering) was timed three times on commit 881cc4e, on a machine whose other cores ran other work at times. It took 2.3 s to 3.7 s on one core, 1.5 s to 2.3 s on two and 0.87 s to 0.98 s on eight (``taskset -c 0``, ``0,1`` and ``0-7``). The whole command, with Python start-up, took 1.33 s on eight cores. The goal of 1 s for the evaluation at every corner is met on eight cores and not on two.
 
-``frame-sizer size opamp`` was timed from cached tables on this machine of 8 cores while other work ran on some of them. With the search of commit 52c5a5f it evaluated 279 candidates and took 51.7 s on six cores (``taskset -c 0-5``), one worker process a core. An earlier version of the ladders (odd pair counts allowed) evaluated 411 candidates and took 86.7 s on six cores and 219 s on two (``taskset -c 4,5``), with a peak resident memory of 2.1 GB, and wrote the same file with two and with six workers. The goal of 10 s is not met. Each candidate costs about 0.22 s at each corner it is evaluated at, mostly in the nested root searches of the bias solution, and the search evaluates most candidates at three or four corners. The search and the stretch phase take about half of the candidates each.
+``frame-sizer size opamp`` was timed from cached tables on this machine of 8 cores while other work ran on some of them. With the search of commit 52c5a5f it evaluated 279 candidates and took 51.7 s on six cores (``taskset -c 0-5``), one worker process a core. An earlier version of the ladders (odd pair counts allowed) evaluated 411 candidates and took 86.7 s on six cores and 219 s on two (``taskset -c 4,5``), with a peak resident memory of 2.1 GB, and wrote the same file with two and with six workers. The goal of 10 s is not met. Each candidate costs about 0.22 s at each corner it is evaluated at, mostly in the nested root searches of the bias solution, and the search evaluates most candidates at three or four corners. In the earlier version the search without its stretch phase evaluated 214 candidates, so the stretch phase took the other 197.
 
 Why not pygmid
 --------------
