@@ -352,7 +352,7 @@ def test_unreachable_noise_stops_at_the_candidate_count(noise_unreachable):
     assert 0 < search.count <= 40
 
 
-# noise efficiency factor and offset by hand
+# noise efficiency factor and offset against hand calculations
 
 def test_noise_efficiency_factor_by_hand(evaluated, corners):
     prediction, _, _ = evaluated["fast_cold"]
