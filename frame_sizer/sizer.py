@@ -514,12 +514,12 @@ class Sizer:
         if row.holds(value):
             return {"met": True, "corner": corner, "value": value}
         stops = {}
-        for candidate in self.neighbours(reached):
-            self.evaluate([candidate], self.corners, executor)
+        around = self.neighbours(reached)
+        self.evaluate(around, self.corners, executor)
+        for candidate in around:
             if candidate.errors:
                 continue
-            figures = self.figures(candidate, row)
-            if worst(row, figures)[1] == value or row.slack(worst(row, figures)[1]) <= row.slack(value):
+            if row.slack(worst(row, self.figures(candidate, row))[1]) <= row.slack(value):
                 continue
             for other in self.rows:
                 if other.kind == "stretch" and other.name not in self.held:
