@@ -222,7 +222,7 @@ The noise efficiency factor, NEF = vn sqrt(2 Itot / (pi UT 4kT)) with vn the the
 Figures
 -------
 
-The figures below come from ``signoff run signoff/opamp.toml``, run by ``.ci/run`` on a clean clone of commit f4cb769 on 2 cores, which ended in SIGNOFF OPEN. Every row is judged on the netlist that signoff extracted from the layout with wire resistance and capacitance (``parasitics = "rc"``, 2.31 pF and 1 823 resistors of wiring, 28 402 um2), at the five corners of the specification, over 10 mismatch samples at tt (20 for the offset) and over 20 samples at each of tt, fast_cold and slow_hot for the output common mode. The worst corner is given.
+The figures below come from ``signoff run signoff/opamp.toml`` on commit 5528229, run in the project's working tree on 4 cores (``taskset -c 4-7``), which ended in SIGNOFF OPEN. Every row is judged on the netlist that signoff extracted from the layout with wire resistance and capacitance (``parasitics = "rc"``, 2.38 pF and 1 869 resistors of wiring, 29 544 um2), at the five corners of the specification, over 10 mismatch samples at tt (20 for the offset) and over 20 samples at each of tt, fast_cold and slow_hot for the output common mode. The worst corner is given.
 
 .. list-table::
    :header-rows: 1
@@ -233,69 +233,131 @@ The figures below come from ``signoff run signoff/opamp.toml``, run by ``.ci/run
      - worst at
    * - dc_gain
      - at least 80 dB
-     - 118.2 dB
+     - 117.3 dB
      - fast_cold
    * - noise (10 kHz, input referred)
      - at most 20 nV/rtHz
-     - 13.79 nV/rtHz
+     - 16.82 nV/rtHz
      - slow_hot
    * - phase_margin
      - at least 60 deg
-     - 64.7 deg
+     - 68.8 deg
      - fast_cold
    * - supply_current
      - at most 400 uA
-     - 271.9 uA
+     - 269.8 uA
      - fast_cold
    * - ugb_prediction (table-based prediction)
      - at most 25 %
-     - 0.88 %
+     - 2.42 %
      - slow_hot
    * - cm_phase_margin
      - at least 45 deg
-     - 88.7 deg
+     - 88.6 deg
      - fast_cold
    * - dc_gain_mc
      - at least 80 dB
-     - 118.2 dB
-     - tt, sample 6
+     - 116.0 dB
+     - tt, sample 2
    * - phase_margin_mc
      - at least 60 deg
-     - 64.5 deg
-     - tt, sample 7
+     - 68.6 deg
+     - tt, sample 6
    * - output_cm_error (mean plus and minus 3 sigma)
      - -50 mV to +50 mV
-     - -64.5 mV to +84.5 mV, unmet
+     - -96.4 mV to +81.8 mV, unmet
      - fast_cold
    * - ugb (stretch)
      - at least 1.96 MHz
-     - 2.13 MHz
+     - 2.19 MHz
      - slow_hot
    * - offset (stretch, 3 sigma)
      - at most 2 mV
-     - 1.81 mV
+     - 1.10 mV (mean less 3 sigma -1.28 mV)
      - tt
    * - area (stretch)
      - at most 40 000 um2
-     - 28 402 um2
-     -
+     - 29 544 um2
+     - 
    * - output_swing (stretch)
      - at least 4.0 V
-     - 3.54 V, unmet
+     - 3.56 V, unmet
      - fast_cold
    * - slew (stretch)
      - at least 3.3 V/us
-     - 0.70 V/us, unmet
+     - 0.714 V/us, unmet
      - fast_cold
 
-The quarter_input_pair fault (the input pair's width divided by four in the design point, netlist and layout rebuilt from it) was caught by the noise row, at 22.8 nV/rtHz at slow_hot. The CI run on commit 09fde5c, whose predictions came from ngspice operating points of the schematic, gave the same figures to the digits shown, apart from ugb_prediction (0.55 %).
+The quarter_input_pair fault (the input pair's width divided by four in the design point, netlist and layout rebuilt from it) was caught by the noise row, at 26.5 nV/rtHz at slow_hot. The offset row's samples span -1.28 mV to +1.10 mV in mean plus and minus 3 sigma, and the offset without mismatch is -3.3e-5 mV at every corner.
 
-The CI run on commit 82d0411, with the same design point and layout extracted with capacitance alone, gave a phase margin of 66.9 deg at fast_cold, 14.14 nV/rtHz at slow_hot, an offset of 0.80 mV and a swing of 3.53 V at fast_cold and 4.005 V at tt. With wire resistance the phase margin falls by 2.2 deg, the offset rises to 1.81 mV, and the swing at tt falls to 3.994 V, below the stretch row. The output_swing row misses at tt (3.994 V), slow_fast (3.853 V) and fast_cold (3.537 V).
+The table-based predictions of designs/opamp.toml against the extracted netlist of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - UGB predicted
+     - UGB extracted
+     - deviation
+     - noise predicted
+     - noise extracted
+     - deviation
+     - phase margin predicted
+     - phase margin extracted
+   * - tt
+     - 2.559 MHz
+     - 2.501 MHz
+     - +2.31 %
+     - 14.31 nV/rtHz
+     - 14.45 nV/rtHz
+     - -0.99 %
+     - 69.48 deg
+     - 69.87 deg
+   * - slow_hot
+     - 2.245 MHz
+     - 2.192 MHz
+     - +2.42 %
+     - 16.68 nV/rtHz
+     - 16.82 nV/rtHz
+     - -0.85 %
+     - 69.95 deg
+     - 70.32 deg
+   * - fast_cold
+     - 2.976 MHz
+     - 2.915 MHz
+     - +2.08 %
+     - 11.69 nV/rtHz
+     - 11.82 nV/rtHz
+     - -1.12 %
+     - 68.46 deg
+     - 68.83 deg
+   * - slow_fast
+     - 2.576 MHz
+     - 2.518 MHz
+     - +2.31 %
+     - 14.16 nV/rtHz
+     - 14.29 nV/rtHz
+     - -0.89 %
+     - 69.34 deg
+     - 69.73 deg
+   * - fast_slow
+     - 2.541 MHz
+     - 2.484 MHz
+     - +2.29 %
+     - 14.47 nV/rtHz
+     - 14.62 nV/rtHz
+     - -1.03 %
+     - 69.63 deg
+     - 70.02 deg
+
+Extraction lowers the unity-gain frequency by about 2 % against the prediction with the wiring estimate, within the UGB margin of 5 %, and the phase-margin prediction with the wiring estimate, which was fitted on the hand-sized point's layout, lies 0.37 to 0.39 degrees below the extracted phase margin of the sized point. The slew bench gives 0.714 V/us to 0.740 V/us, 0.9 % to 1.3 % below the predictions (Predictions against simulation).
+
+The CI run on commit 52c5a5f, whose layout split the detector's sensing pair between the halves (Layout), gave 129.1 dB to 133.0 dB of DC gain and an output common-mode spread of -46.5 mV to +55.6 mV at fast_cold. Its other rows differed from the table above by at most 2.5 % (output swing 3.648 V), apart from the offset (1.54 mV) and ugb_prediction (1.84 %).
 
 Output common mode at rest
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The op bench prints vocm_err_mv, the output common mode less VCM, at every corner and mismatch sample. In the run above it lies between -2.27 mV (slow_hot) and +0.59 mV (fast_cold) at the five corners without mismatch. Over the mismatch samples the figures are as follows.
+The op bench prints vocm_err_mv, the output common mode less VCM, at every corner and mismatch sample. In the run above it lies between -5.56 mV (slow_hot) and -3.61 mV (fast_cold) at the five corners without mismatch. Over the mismatch samples the figures are as follows.
 
 .. list-table::
    :header-rows: 1
@@ -308,28 +370,28 @@ The op bench prints vocm_err_mv, the output common mode less VCM, at every corne
      - mean less 3 sigma
      - mean plus 3 sigma
    * - tt
-     - -43.9 mV
-     - 57.3 mV
-     - 8.3 mV
-     - 23.8 mV
-     - -63.3 mV
-     - 79.8 mV
+     - -57.6 mV
+     - 41.3 mV
+     - -8.1 mV
+     - 28.6 mV
+     - -93.8 mV
+     - 77.6 mV
    * - fast_cold
-     - -45.0 mV
-     - 59.2 mV
-     - 10.0 mV
-     - 24.8 mV
-     - -64.5 mV
-     - 84.5 mV
+     - -56.8 mV
+     - 45.2 mV
+     - -7.3 mV
+     - 29.7 mV
+     - -96.4 mV
+     - 81.8 mV
    * - slow_hot
-     - -41.3 mV
-     - 52.8 mV
-     - 6.2 mV
-     - 22.0 mV
-     - -59.7 mV
-     - 72.2 mV
+     - -56.0 mV
+     - 35.9 mV
+     - -8.8 mV
+     - 26.4 mV
+     - -88.0 mV
+     - 70.4 mV
 
-The output_cm_error row is therefore unmet. ``benches/opamp/threshold_sensitivity.py --corner tt`` on the schematic places 1 mV in series with each gate in turn and weights the change of vocm_err_mv with the threshold sigma of the kit's mismatch library. Threshold mismatch alone gives 23.4 mV of sigma at tt (run on commit 8c9379a), and 24.3 mV at fast_cold and 21.6 mV at slow_hot (runs on commit 92e24f6, with the same corner lines and schematic). The NMOS mirror of the detector (MC12 and MC13, 4/2 um, 5.6 mV of common mode per mV of threshold) gives 14 mV each, and MC1, MC2, MC5, MC6, MC9 and MC11 give about 5 mV each. The triode sensing and reference devices (MC3, MC4, MC7, MC8) give 0.8 mV each. Larger detector mirror, load and cascode devices, or a detector of higher gain, are the mends, and belong to the detector work. The M9 current stays between 0.141 uA and 0.176 uA over these 60 samples, so M9 sinks a designed current in every sample.
+The output_cm_error row is therefore unmet. The hand-sized point gave a sigma of 22.0 mV to 24.8 mV on its layout (CI run on commit f4cb769). ``benches/opamp/threshold_sensitivity.py --corner tt`` on the hand-sized point's schematic places 1 mV in series with each gate in turn and weights the change of vocm_err_mv with the threshold sigma of the kit's mismatch library. Threshold mismatch alone gives 23.4 mV of sigma at tt (run on commit 8c9379a), and 24.3 mV at fast_cold and 21.6 mV at slow_hot (runs on commit 92e24f6, with the same corner lines and schematic). The NMOS mirror of the detector (MC12 and MC13, 4/2 um, 5.6 mV of common mode per mV of threshold) gives 14 mV each, and MC1, MC2, MC5, MC6, MC9 and MC11 give about 5 mV each. The triode sensing and reference devices (MC3, MC4, MC7, MC8) give 0.8 mV each. Larger detector mirror, load and cascode devices, or a detector of higher gain, are the mends, and belong to the detector work. The M9 current stays between 0.111 uA and 0.166 uA over the 60 samples of the run above, so M9 sinks a designed current in every sample.
 
 Systematic offset with wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -435,7 +497,7 @@ The table gives the predictions of designs/opamp.toml beside ``signoff sim signo
      - 4.669 V
      - 4.099 V
 
-With RC extraction the slew bench gave 0.702 V/us at fast_cold and at most 0.724 V/us (signoff/pending), within 0.2 % of the schematic. The slew row is open.
+With RC extraction the slew bench gives 0.714 V/us to 0.740 V/us (Figures), 1 % below the schematic. The slew row is open.
 
 Layout
 ------
@@ -456,19 +518,19 @@ Verification
 
    * - check
      - tool and deck
-     - result on the layout of commit f4cb769
+     - result on the layout of commit 5528229
    * - DRC
      - signoff, with the kit's KLayout deck ihp-sg13g2.drc (front end and back end) and its sg13g2_maximal.drc
      - no violation
    * - antennas
      - ``frame-sizer antenna opamp``, the kit's rule_decks/antenna.drc through the kit's run_drc.py (``--antenna_only``)
-     - no violation in any of the deck's 31 rule categories, 2.9 s on 1 thread
+     - no violation in any of the deck's 31 rule categories, 4.7 s on 1 thread
    * - LVS
      - signoff, Magic and Netgen
-     - match, 115 devices
+     - match, 111 device instances (56 after Netgen merges parallel devices)
    * - extraction
      - signoff, Magic with wire resistance and capacitance
-     - 2.31 pF and 1 823 resistors
+     - 2.38 pF and 1 869 resistors
    * - density and fill
      - not run
      - they apply to a finished tile only
@@ -509,16 +571,64 @@ Run time
      - 556 s
      - 180 s
      - 1016 s
+   * - 52c5a5f
+     - resistance and capacitance
+     - 314 s
+     - 868 s
+     - 240 s
+     - 1679 s
 
-The RC extraction takes about 3 minutes, once for the run and once for the fault's rebuilt layout. From commit f4cb769 the run also sweeps the gm/ID tables from nothing (about 3 minutes on 2 cores) and runs their checks against direct ngspice runs in the tests. The swing and slew benches were shortened for it. The swing bench checks each side in 8 DC steps of 425 mV, sweeps the step that holds the edge in 128 points and bisects it in 7 checks, and takes each check's operating point from its ``.ac`` run. The slew bench holds each level for 8 us. On the schematic (``signoff sim signoff/opamp.toml swing --schematic`` and ``slew --schematic`` on commits 82d0411 and 8052923) the figures moved by at most 0.0004 % (swing) and 0.034 % (slew) at every corner, and the two commands took 27 s and 14 s on 2 cores against 90 s and 30 s before.
+The RC extraction takes 3 to 5 minutes, once for the run and once for the fault's rebuilt layout. From commit 52c5a5f ``make build`` sizes the op-amp again from the tables (about 3 minutes on 2 cores), and the tests run two further sizings. From commit f4cb769 the run also sweeps the gm/ID tables from nothing (about 3 minutes on 2 cores) and runs their checks against direct ngspice runs in the tests. The swing and slew benches were shortened for it. The swing bench checks each side in 8 DC steps of 425 mV, sweeps the step that holds the edge in 128 points and bisects it in 7 checks, and takes each check's operating point from its ``.ac`` run. The slew bench holds each level for 8 us. On the schematic (``signoff sim signoff/opamp.toml swing --schematic`` and ``slew --schematic`` on commits 82d0411 and 8052923) the figures moved by at most 0.0004 % (swing) and 0.034 % (slew) at every corner, and the two commands took 27 s and 14 s on 2 cores against 90 s and 30 s before.
+
+Crossings
+---------
+
+The rows bind at 3.3 V at the five corners of the limits file. The crossings of the specification's ranges were run once, outside CI, on the RC-extracted netlist of the run under Figures (commit 5528229), with ``python3 benches/opamp/crossings.py --netlist build/crossings_input/opamp.spice`` (a copy of build/signoff/opamp/netlists/opamp.spice) on 4 cores, in 5 min 41 s. The runner writes a corner header for each case and runs the ac, noise, op and cmloop benches (and cmdetect where named) in their own folders, one ngspice thread each. The cases are slow (ss, wcs) at -40 C, fast (ff, bcs) at 85 C, each of the five corners at 3.0 V and at 3.6 V, ff at -40 C with the resistors at wcs and ss at 85 C with the resistors at bcs. The sf and fs cases take the kit's typical diode corner, because the kit has no skewed one. At the five corners themselves the runner gave the figures of the signoff run to the digits printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - least over corners and crossings
+     - greatest over corners and crossings
+     - limit of the row
+   * - DC gain
+     - 117.06 dB (ff, res wcs, -40 C)
+     - 119.30 dB (ss, res bcs, 85 C)
+     - at least 80 dB
+   * - unity-gain frequency
+     - 2.152 MHz (slow_hot at 3.0 V)
+     - 2.960 MHz (fast_cold at 3.6 V)
+     - at least 1.96 MHz (stretch)
+   * - phase margin
+     - 68.71 deg (fast_cold at 3.0 V)
+     - 70.34 deg (slow_hot at 3.6 V)
+     - at least 60 deg
+   * - noise at 10 kHz
+     - 11.80 nV/rtHz (fast_cold at 3.0 V)
+     - 16.88 nV/rtHz (slow_hot at 3.0 V)
+     - at most 20 nV/rtHz
+   * - supply current
+     - 230.7 uA (ss, -40 C)
+     - 289.6 uA (ff, 85 C)
+     - at most 400 uA
+   * - common-mode phase margin
+     - 88.61 deg (ss, -40 C)
+     - 88.74 deg (ff, 85 C)
+     - at least 45 deg
+   * - output common mode less VCM at rest
+     - -8.66 mV (ff, 85 C)
+     - -1.22 mV (ss, -40 C)
+     - row judged over mismatch samples only
+
+No crossing misses a limit. The detector bench (cmdetect) keeps 14.2 % of its centre gain at 0.6 V and 2.7 V on an output at ss and -40 C, and 47.2 % at ff and 85 C, against 21.1 % to 32.4 % at the five corners. Not run at the crossings: the swing, slew and offset benches, every statistic over mismatch samples, the detector bench at 3.0 V, 3.6 V and the resistor crossings, and ugb_prediction, for which the design point holds no prediction at those conditions. The benches keep VCM at 1.65 V and IBIAS at 5 uA at every supply.
 
 Open items
 ----------
 
 The open items are listed in signoff/pending.
 
-- The output_cm_error row is unmet (-64.5 mV to +84.5 mV at fast_cold). The detector's mirror and load devices set the spread.
-- The slew stretch row is unmet (0.70 V/us at fast_cold against 3.3 V/us). The output cascodes push M6 and M8 into triode at the peak, where they carry 1.6 uA to 2.0 uA against 2.5 uA to 2.8 uA from (I0 - Ib)/r.
-- The output_swing stretch row is unmet at fast_cold (3.54 V), slow_fast (3.85 V) and tt (3.994 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output. Its gain at 0.6 V and 2.7 V per output is 21 % to 32 % of its centre value over the five corners (``signoff sim signoff/opamp.toml cmdetect --schematic`` on commit 7d1e5dd). The complementary PMOS sensing pair named in the architecture is not built, and the detector bench at slow, -40 C and fast, 85 C has not been run.
-- The wiring estimate of the phase-margin prediction was fitted to one layout with capacitance alone.
-- The crossings of the specification's ranges (3.0 V, slow and cold, fast and hot) have not been run.
+- The output_cm_error row is unmet (-96.4 mV to +81.8 mV at fast_cold, sigma 26 mV to 30 mV). On the hand-sized point the threshold study put most of the spread in the detector's mirror and load devices.
+- The slew stretch row is unmet (0.714 V/us at fast_cold against 3.3 V/us). The output cascodes push M6 and M8 into triode at the peak, and ``frame-sizer size`` reaches at most 0.744 V/us (predicted) with every held row kept, so the row needs a class-AB input stage or a slew boost.
+- The output_swing stretch row is unmet at fast_cold (3.56 V) and slow_fast (3.89 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output (Crossings). The complementary PMOS sensing pair named in the architecture is not built.
+- The crossings were run once on the sized point, and the benches named under Crossings were not run there.
