@@ -21,7 +21,7 @@ Three reviewers received only the requirements, the architecture, the locked lim
      - serious
      - M9 carried no designed current. Sink and source were equal by design, so M9 sank only what channel-length modulation left, and in 3.6 % to 17 % of mismatch samples it had to source, which it cannot. The output common mode then fell and the gain collapsed.
      - M10 adds a fixed PMOS current at each output, and eq. 9 uses the mean of the two paths' transconductances.
-     - M10_1 and M10_2 are biased from PB. designs/opamp.toml predicts the M9 current (m9_ua, 0.142 uA to 0.145 uA over the corners). The op bench prints the M9 current at every corner and mismatch sample, and the dc_gain_mc and phase_margin_mc rows hold every sample. The predicted transconductance is the mean of the sink and source paths (gm6_sink_us, gm6_source_us), tested against a hand calculation in tests/test_opamp.py.
+     - M10_1 and M10_2 are biased from PB. designs/opamp.toml predicts the M9 current (m9_ua, 0.142 uA to 0.144 uA over the corners). The op bench prints the M9 current at every corner and mismatch sample, and the dc_gain_mc and phase_margin_mc rows hold every sample. The predicted transconductance is the mean of the sink and source paths (gm6_sink_us, gm6_source_us), tested against a hand calculation in tests/test_opamp.py.
    * - 2
      - serious
      - The noise budget left out the output stage, diodes and bleeds, and took gamma as 2/3 where the kit gives about 0.9.
