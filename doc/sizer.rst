@@ -360,7 +360,7 @@ Table-based evaluation
 
 ``frame-sizer point`` solves the op-amp's bias and the operating point of every device from the tables alone (frame_sizer/bias.py) and feeds them to the hand equations. Each node is found by a bracketed root search (Illinois false position with a bisection step, at most 200 steps, to 0.1 uV) inside the span of voltages that keeps every device on the node inside the tables. The search of a node starts from its last value and widens its bracket from 10 mV. Inner nodes may rest at an end of their span while an outer node is still searching, but never in the solution, where every node is solved once more at its outer nodes' values and a node without a root is an error that names it and the corner. The rppd of the constant-gm reference is read from the rppd table of the corner's resistor corner and temperature. The datasheet of the front-end op-amp gives the order of the solution and the comparison with simulation.
 
-The tables, and so the design point, do not depend on the number of workers. The thirteen tables swept with 2 and with 8 workers (above) held equal arrays in every member, and ``frame-sizer point opamp --tables`` on the 8-worker tables wrote a file byte-equal to the design point of that time (commit 881cc4e), which was written from the 2-worker tables. ``frame-sizer size opamp`` wrote the same file with two and with six evaluation workers. Another machine was not tried.
+The tables, and so the design point, do not depend on the number of workers. The thirteen tables swept with 2 and with 8 workers (above) held equal arrays in every member, and ``frame-sizer point opamp --tables`` on the 8-worker tables wrote a file byte-equal to the design point of that time (commit 881cc4e), which was written from the 2-worker tables. ``frame-sizer size opamp`` with an earlier version of its ladders wrote the same file with two and with six evaluation workers. Another machine was not tried.
 
 Sizing
 ------
