@@ -51,7 +51,7 @@ Three reviewers received only the requirements, the architecture, the locked lim
      - moderate
      - The class-AB peak current is (I0 - Ib)/r, so the slew rate is about 1 V/us against the 3.3 V/us stretch row.
      - Slew as a sizing constraint reported by the tool. No claim of linear settling until the row is met.
-     - designs/opamp.toml predicts the slew at every corner (slew_v_per_us, near 1 V/us), and the slew bench measures it. The slew stretch row is unmet and open (pending row ``opamp:goals:spec.slew``), and the prediction is 1.4 times the bench (pending row ``sizer:slew_prediction``). No document of the project claims linear settling.
+     - designs/opamp.toml predicts the slew at every corner from a slewing state solved with the tables, where M6 and M8 leave saturation (slew_v_per_us, 0.72 V/us to 0.75 V/us), and the slew bench measures it. The prediction lies within 0.3 % of the bench on the schematic and within 1.3 % with RC extraction (doc/opamp.rst), and tests/test_slew.py compares the slewing state with an ngspice operating point and a hand calculation. ``frame-sizer size`` reports the slew and the rows that stop it from rising. The slew stretch row is unmet and open (pending row ``opamp:goals:spec.slew``). No document of the project claims linear settling.
    * - 8
      - moderate
      - ``[[rebuilt]]`` compared the committed views with themselves, and a fault's rebuild could undo its own patch.
