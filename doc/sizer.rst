@@ -417,7 +417,7 @@ The fixed sources M10 are not a variable of the search. After every move the sha
 
 The rows come from the limits file and the configuration. A binding row must hold at every corner with the design margin of specs/basis.toml ([margins]): 15 % on noise (17 nV/rtHz against 20), 8 degrees on the phase margin with the wiring estimate and on the common-mode phase margin, 3 dB on DC gain and 20 % on supply current. A stretch row that signoff/opamp.toml holds as a goal and that signoff/pending does not list is held like a binding row, with a margin of its own: 5 % on the unity-gain frequency (2.058 MHz against 1.96 MHz), 20 % on the offset and 10 % on the area. The offset is the 3-sigma input offset from the kit's Pelgrom coefficients (the threshold and current-factor terms of its hv mismatch library) over every device that reaches the differential output, referred as the noise is. The area is the drawn area of the starting point scaled by the sum of the instances' footprints, and the chosen point is then drawn by the layout generator, whose bounding box must hold the area row. The rows that signoff judges over mismatch samples (dc_gain_mc, phase_margin_mc, output_cm_error) and the prediction error itself (ugb_prediction) are left to signoff, and the report says so.
 
-Each candidate is judged by its violation, the sum over the held rows of the shortfall at the row's worst corner relative to the target. Among the candidates that hold every row, the cost is the worst-corner supply current plus the input pair area at 100 um2 a microampere ([sizing] pair_area_um2_per_ua). From the starting point the search moves to the best of all one-step neighbours, and when no one-step neighbour is better, it tries a step of the tail current together with a step of every other variable. It works on the corners that set a row at the starting point, and widens to every corner that sets a row at the point where it stops, until the set no longer grows. The search is deterministic and bounded by [sizing] candidates (3000), a count of evaluated candidates. Where the point at which it stops misses a row, the command stops with an error that names each missed row, its worst corner and figure, and the best figure that any candidate reached.
+A candidate whose bias has no solution inside the tables at a corner is never chosen, and a starting point that cannot be evaluated stops the command with the reason. Each candidate is judged by its violation, the sum over the held rows of the shortfall at the row's worst corner relative to the target. Among the candidates that hold every row, the cost is the worst-corner supply current plus the input pair area at 100 um2 a microampere ([sizing] pair_area_um2_per_ua). From the starting point the search moves to the best of all one-step neighbours, and when no one-step neighbour is better, it tries a step of the tail current together with a step of every other variable. It works on the corners that set a row at the starting point, and widens to every corner that sets a row at the point where it stops, until the set no longer grows. The search is deterministic and bounded by [sizing] candidates (3000), a count of evaluated candidates. Where the point at which it stops misses a row, the command stops with an error that names each missed row, its worst corner and figure, and the best figure that any candidate reached.
 
 The stretch rows still pending (slew and output_swing) are then raised from the chosen point, one at a time, by the same search with the stretch figure as the objective and every held row as a constraint. A stretch row that is reached is held from then on, and the cost is minimised again. A stretch row that is not reached is reported with the best figure and the held rows that the steps which would raise it further miss.
 

@@ -226,10 +226,7 @@ def _number(value):
 
 def device_text(devices):
     lines = []
-    group = None
     for device in devices:
-        if device.group != group:
-            group = device.group
         pins = ", ".join(f"{pin} = \"{net}\"" for pin, net in device.pins.items())
         lines += [
             "[[device]]",
