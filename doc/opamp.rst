@@ -583,7 +583,7 @@ The RC extraction takes 3 to 5 minutes, once for the run and once for the fault'
 Crossings
 ---------
 
-The rows bind at 3.3 V at the five corners of the limits file. The crossings of the specification's ranges were run once, outside CI, on the RC-extracted netlist of the run under Figures (commit 5528229), with ``python3 benches/opamp/crossings.py --netlist build/crossings_input/opamp.spice`` (a copy of build/signoff/opamp/netlists/opamp.spice) on 4 cores, in 5 min 41 s. The runner writes a corner header for each case and runs the ac, noise, op and cmloop benches (and cmdetect where named) in their own folders, one ngspice thread each. The cases are slow (ss, wcs) at -40 C, fast (ff, bcs) at 85 C, each of the five corners at 3.0 V and at 3.6 V, ff at -40 C with the resistors at wcs and ss at 85 C with the resistors at bcs. The sf and fs cases take the kit's typical diode corner, because the kit has no skewed one. At the five corners themselves the runner gave the figures of the signoff run to the digits printed.
+The rows bind at 3.3 V at the five corners of the limits file. The crossings of the specification's ranges were run once, outside CI, on the RC-extracted netlist of the run under Figures (commit 5528229), with ``python3 benches/opamp/crossings.py --netlist build/crossings_input/opamp.spice`` (a copy of build/signoff/opamp/netlists/opamp.spice) with its default of two parallel runs, held to four cores, in 5 min 41 s. The runner writes a corner header for each case and runs the ac, noise, op and cmloop benches (and cmdetect where named) in their own folders, one ngspice thread each. The cases are slow (ss, wcs) at -40 C, fast (ff, bcs) at 85 C, each of the five corners at 3.0 V and at 3.6 V, ff at -40 C with the resistors at wcs and ss at 85 C with the resistors at bcs. The sf and fs cases take the kit's typical diode corner, because the kit has no skewed one. At the five corners themselves the runner gave the figures of the signoff run to the digits printed.
 
 .. list-table::
    :header-rows: 1
