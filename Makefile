@@ -39,9 +39,18 @@ build-views: venvs tables
 	$(foreach block,$(BLOCKS),$(SIZER) netlist $(block) --writer hdl21 --out build/cells/$(block).spice &&) true
 	$(foreach block,$(BLOCKS),$(SIZER) layout $(block) &&) true
 
+# ends with one line on what was built and how the check went, also when the check fails
 build: build-views tables
 	$(foreach block,$(BLOCKS),$(SIZER) size $(block) --out build/designs/$(block).toml &&) true
-	$(foreach block,$(BLOCKS),$(SIZER) check $(block) --work build/runs/check-$(block) &&) true
+	@status=0; \
+	$(foreach block,$(BLOCKS),$(SIZER) check $(block) --work build/runs/check-$(block) || status=1;) \
+	where="$(foreach block,$(BLOCKS),$(block) in build/designs/$(block).toml build/cells/$(block).spice build/gds/$(block).gds)"; \
+	if [ $$status = 0 ]; then \
+		echo "build: sized, netlisted and drawn $$where; every figure of frame-sizer check within its tolerance"; \
+	else \
+		echo "build: sized, netlisted and drawn $$where; frame-sizer check found figures beyond their tolerance (above)"; \
+	fi; \
+	exit $$status
 
 # the kit's antenna deck, which signoff does not run
 antenna: build-views

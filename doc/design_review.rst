@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of frame-sizer was reviewed twice, and each finding changed it. The findings are numbered as in the Design review of the architecture, and the tables below give each with the part of this project that covers it. Where that part is not built yet, the row says so, and signoff/pending holds the open item.
+The architecture of frame-sizer went through the three design reviews of the Design review of the architecture, and each finding changed it. The findings are numbered as in the Design review of the architecture, and the tables below give each with the part of this project that covers it. Where that part is not built yet, the row says so, and signoff/pending holds the open item.
 
 First review, before any design work
 ------------------------------------
@@ -104,3 +104,43 @@ After the first pass of the op-amp, one reviewer read the requirements, the arch
      - The op bench prints vocm_err_mv (output common mode less VCM, signed) at every corner and sample. The output_cm_error row of signoff/opamp.toml holds its mean plus and minus 3 sigma over 20 samples between -50 mV and +50 mV at tt, fast_cold and slow_hot. tests/test_bench_decks.py checks the printed figure and its sign on two stand-ins, one above VCM and one below. In the CI run on commit 09fde5c the row is unmet, at -64.5 mV to +84.5 mV at fast_cold, and open (pending row ``opamp:spec:output_cm_error``).
 
 The review also found that the quarter_input_pair patch is cut against the hand-sized width of the input pair, so it stops applying once a sized design point is written and must then be cut again from that point. The patch was cut again from the design point written by ``frame-sizer size``, and it still divides the input pair's width by four.
+
+Third review, before the detector repair, the Fig. 6(b) study and the input mux
+-------------------------------------------------------------------------------
+
+After the sized op-amp landed, one reviewer read the requirements, the architecture with its new parts (detector accuracy and range, switch sizing, the Fig. 6(b) study) and the drafts of the next work, and worked cases with kit simulations of its own (Design review of the architecture, section "Third review, before the detector repair, the Fig. 6(b) study and the input mux"). None of the work that these findings ask for is built yet. Each row names that work, and signoff/pending holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 28 24 34
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 15
+     - serious
+     - Complementary NMOS and PMOS triode pairs with ideal cascodes keep only 31 % to 49 % of their centre gain at 0.6 V and 2.7 V on an output, and leave the output common mode 111 mV to 133 mV off at 4.0 V peak-to-peak at fast_cold.
+     - The swing is a step apart from the mismatch repair. The deciding figure is the output common-mode shift with the outputs at VCM plus and minus 1.0 V, at most 25 mV at the five corners and at slow -40 C and fast 85 C, and candidate detectors are compared on it by simulation before one is laid out.
+     - Not built yet. The cmdetect bench prints the detector's gain today, not the shift that decides. The detector candidates, their comparison and the swing bench after extraction belong to the swing work (pending row ``opamp:goals:spec.output_swing``).
+   * - 16
+     - serious
+     - A budget of 10 mV systematic error and 12 mV sigma fails signoff's 20-sample estimate of mean plus and minus 3 sigma with a probability of 0.24 a corner.
+     - Sigma at most 9 mV and systematic error at most 8 mV. The sizer holds the predicted magnitude of the mean plus 3.9 sigma at most 50 mV.
+     - Not built yet. The predicted sigma of the output common mode and the sizing of the detector's mirrors and cascodes belong to the detector repair (pending rows ``opamp:spec:output_cm_error`` and ``sizer:detector_sizing``).
+   * - 17
+     - serious
+     - The Fig. 6(b) study scales the output stage below the tables' 1 um finger width for every r above the sized point's, so the look-up raises an error, and extrapolation would be 7.7 % off.
+     - The width grid reaches the kit's minimum finger width for both device types, with table checks at the narrow end. No study point extrapolates, and a point that the kit cannot draw is an error naming its r.
+     - Not built yet. The tables' width grid still starts at 1 um (doc/sizer.rst), and the study is not written (pending rows ``sizer:tables`` and ``sizer:tradeoff``).
+   * - 18
+     - moderate
+     - Gates sized to 330 ohm at slow_hot and 3.3 V give 484 ohm at slow_hot and 3.0 V, and wiring at the wide gates takes part of the rest, so the 3.0 V crossing would miss the 500 ohm row.
+     - The mux sizing evaluates the slow corners at 3.0 V as well, with the margin of the design basis.
+     - Not built yet. The sizing of the mux and its crossings on the extracted netlist come with the mux (pending rows ``input_mux:*`` and ``crossings:*``).
+   * - 19
+     - minor
+     - The supply budget gave the detector 15 uA, but the drawn detector takes 48.7 uA at tt and 61.7 uA at fast_cold, and a PMOS half of equal gain would add as much again.
+     - The budget holds the drawn detector current, and any change of the detector stays within 30 uA of it.
+     - Not built yet. The detector's supply current is part of the supply_current row today, which holds at 273.6 uA predicted at fast_cold. A bound on the detector's own current belongs to the detector repair (pending row ``sizer:detector_sizing``).

@@ -198,8 +198,8 @@ Sizing
      - 14.5 %
    * - area (goal)
      - at most 36 000 um2
-     - 29 261 um2 as drawn
-     - 18.7 %
+     - 29 544 um2 as drawn
+     - 17.9 %
    * - offset (goal, 3 sigma)
      - at most 1.6 mV
      - 1.229 mV, slow_hot
@@ -403,7 +403,7 @@ Predictions against simulation
 
 The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/sizer.rst). ``frame-sizer point opamp`` solves the bias at each corner from the tables: the IBIAS diode MB1, the constant-gm loop of MB2 and RB (RB from the kit's rppd model at the corner's resistor corner and temperature, tabulated beside the transistors), the mirrors from PB, NB, VCN, VBX and VCP, the tail and P nodes, the mirror node G7, the detector and reference branches, the node CMG, and the output cascode nodes. The output common mode is the rest point of the common-mode loop, where the sourced and sunk output currents are equal. Every node is a bracketed one-dimensional solution inside the tables, and a node without a solution there is an error that names it. Every device's operating point then feeds the hand equations (frame_sizer/equations.py), the same ones that ``frame-sizer check`` feeds with ngspice operating points.
 
-``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (564 kHz to 607 kHz). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. The table shows tt from ``frame-sizer check opamp`` on the sized point (commit 52c5a5f).
+``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (950 kHz to 1070 kHz over the five corners of the sized point). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. Every deck that the check writes carries the load, VCM and IBIAS of the design basis and names them in its second line. The table shows tt from ``frame-sizer check opamp`` on the sized point (commit 52c5a5f, run again with the same figures on the commit that renamed the printed figures). Each figure is printed under its key in the design point, given in the first column.
 
 .. list-table::
    :header-rows: 1
@@ -413,37 +413,37 @@ The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/
      - op-point
      - schematic
      - tables deviation
-   * - unity-gain frequency
+   * - unity-gain frequency (ugb_schematic_mhz)
      - 2.569 MHz
      - 2.562 MHz
      - 2.545 MHz
      - +0.95 %
-   * - DC gain
+   * - DC gain (gain_db)
      - 118.5 dB
      - 118.5 dB
      - 118.5 dB
      - -0.03 dB
-   * - phase margin
+   * - phase margin (pm_schematic_deg)
      - 76.34 deg
      - 76.37 deg
      - 76.17 deg
      - +0.17 deg
-   * - noise at 10 kHz
+   * - noise at 10 kHz (vn_10k_nv)
      - 14.31 nV/rtHz
      - 14.33 nV/rtHz
      - 14.35 nV/rtHz
      - -0.27 %
-   * - thermal noise (998 kHz)
+   * - thermal noise at 998 kHz (vn_thermal_nv)
      - 8.269 nV/rtHz
      - 8.284 nV/rtHz
      - 8.359 nV/rtHz
      - -1.07 %
-   * - supply current
+   * - supply current (idd_ua)
      - 262.5 uA
      - 262.1 uA
      - 262.1 uA
      - +0.16 %
-   * - common-mode phase margin
+   * - common-mode phase margin (cm_pm_deg)
      - 89.42 deg
      - 89.42 deg
      - 89.27 deg

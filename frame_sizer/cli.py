@@ -10,16 +10,16 @@ BLOCKS = {"opamp": opamp}
 
 # agreement of the schematic simulation with the design point's prediction, beyond which check fails
 TOLERANCE = {
-    "ugb_mhz": ("pct", 10.0),
+    "ugb_schematic_mhz": ("pct", 10.0),
     "gain_db": ("abs", 3.0),
-    "pm_deg": ("abs", 5.0),
+    "pm_schematic_deg": ("abs", 5.0),
     "vn_10k_nv": ("pct", 10.0),
     "vn_thermal_nv": ("pct", 10.0),
     "idd_ua": ("pct", 2.0),
     "cm_pm_deg": ("abs", 5.0),
 }
 # goals inside the tolerances, marked in the printout without failing (a figure without a goal is marked at its tolerance)
-GOAL = {"ugb_mhz": ("pct", 5.0), "vn_10k_nv": ("pct", 10.0), "vn_thermal_nv": ("pct", 10.0)}
+GOAL = {"ugb_schematic_mhz": ("pct", 5.0), "vn_10k_nv": ("pct", 10.0), "vn_thermal_nv": ("pct", 10.0)}
 
 
 def _read_toml(path):
@@ -72,7 +72,7 @@ def _size(args):
     config = args.config or f"signoff/{args.block}.toml"
     text, printed = sizer.size(
         Path(args.topology or f"specs/{args.block}.toml"), _read_toml(args.basis), limits, config, args.pending,
-        args.tables, args.workers,
+        args.tables, args.workers, progress=lambda line: print(line, file=sys.stderr, flush=True),
     )
     print(printed)
     out = Path(args.out or f"designs/{args.block}.toml")
@@ -120,8 +120,15 @@ def _check(args):
     print("goals on both columns: " + ", ".join(_limit(figure, value) for figure, value in GOAL.items())
           + ", every other figure its tolerance")
     print("! marks a tables deviation beyond its tolerance, which fails the check, and * a deviation beyond its goal")
+    corners = len({row.corner for row in rows})
+    if not rows:
+        raise RuntimeError(f"the check of {path} compared no figure")
     if failed:
         raise RuntimeError(f"{failed} predictions of the design point disagree with the schematic simulation")
+    print(
+        f"check {args.block}: {len(rows)} figures at {corners} corner{'s' if corners != 1 else ''}, "
+        "every tables figure within its tolerance"
+    )
 
 
 def _limit(figure, value):

@@ -26,17 +26,37 @@ def load(path):
     return design_module.load(path, required=DEVICES)
 
 
-def bench(design, corner, control, mismatch=False):
+@dataclass(frozen=True)
+class Surroundings:
+    # what a bench of the tool's own puts around the op-amp, from the [opamp] table of the design basis
+    load_pf: float
+    common_mode_v: float
+    bias_current_ua: float
+
+    @classmethod
+    def of(cls, basis):
+        table = basis["opamp"]
+        return cls(float(table["load_pf"]), float(table["common_mode_v"]), float(table["bias_current_ua"]))
+
+    def comment(self):
+        return (
+            f"* design basis: load {self.load_pf:g} pF on each output, VCM {self.common_mode_v:g} V, "
+            f"IBIAS {self.bias_current_ua:g} uA"
+        )
+
+
+def bench(design, corner, control, surroundings, mismatch=False):
     lines = [
         f"{design.name} operating point at {corner.name}",
+        surroundings.comment(),
         *corner.library_lines(mismatch),
         netlist.write_plain(design, design.path).rstrip(),
         f"vdd vdd 0 {corner.vdd}",
-        "vcm vcm 0 1.65",
-        "ibias vdd ibias 5u",
+        f"vcm vcm 0 {surroundings.common_mode_v:g}",
+        f"ibias vdd ibias {surroundings.bias_current_ua:g}u",
         "xdut vdd 0 inp inn outp outn vcm ibias opamp",
-        "cloadp outp 0 5p",
-        "cloadn outn 0 5p",
+        f"cloadp outp 0 {surroundings.load_pf:g}p",
+        f"cloadn outn 0 {surroundings.load_pf:g}p",
         # dc loop closed through the inductors, open above a microhertz, below the dominant pole near 1 Hz
         "lfbp outp inn 1e15",
         "lfbn outn inp 1e15",
@@ -73,7 +93,7 @@ def op_control(design):
     return control
 
 
-def operating_point(design, corner, folder):
+def operating_point(design, corner, folder, surroundings):
     expect = ["idd"] + [f"v_{node.lower()}" for node in NODES]
     expect += [
         f"{device.name.lower()}.{quantity}"
@@ -81,7 +101,7 @@ def operating_point(design, corner, folder):
         if device.kind != "rppd"
         for quantity in QUANTITIES
     ]
-    figures = runs.run_deck(bench(design, corner, op_control(design)), folder, expect)
+    figures = runs.run_deck(bench(design, corner, op_control(design), surroundings), folder, expect)
     devices = {}
     for device in design.devices:
         if device.kind == "rppd":
@@ -143,9 +163,8 @@ def render_text(header, body, results):
     return "\n".join(lines).rstrip() + "\n"
 
 
-CHECKED = ("ugb_mhz", "gain_db", "pm_deg", "vn_10k_nv", "vn_thermal_nv", "idd_ua", "cm_pm_deg")
 # the schematic carries no wiring, so it is held to the predictions without the wiring estimate
-SCHEMATIC_KEY = {"ugb_mhz": "ugb_schematic_mhz", "pm_deg": "pm_schematic_deg"}
+CHECKED = ("ugb_schematic_mhz", "gain_db", "pm_schematic_deg", "vn_10k_nv", "vn_thermal_nv", "idd_ua", "cm_pm_deg")
 BENCHES = Path(__file__).resolve().parents[1] / "benches" / "opamp"
 CHECK_BENCHES = ("op", "small_signal", "cmloop")
 # the thermal floor is simulated where the predicted flicker power is at most this share of the thermal power
@@ -203,17 +222,17 @@ def small_signal_control(thermal_hz):
     ]
 
 
-def simulate(design, corner, folder, thermal_hz):
+def simulate(design, corner, folder, thermal_hz, surroundings):
     expect = ("ugb_mhz", "gain_db", "pm_deg", "vn_10k_nv", "vn_thermal_nv", "thermal_hz", "idd_ua")
-    figures = runs.run_deck(bench(design, corner, small_signal_control(thermal_hz)), folder, expect)
+    figures = runs.run_deck(bench(design, corner, small_signal_control(thermal_hz), surroundings), folder, expect)
     if not math.isclose(figures["thermal_hz"], float(f"{thermal_hz:.6g}"), rel_tol=1e-6):
         raise runs.RunError(
             f"ngspice in {folder} ran the thermal noise at {figures['thermal_hz']:g} Hz, not {thermal_hz:g} Hz"
         )
     return {
-        "ugb_mhz": figures["ugb_mhz"] / 1e6,
+        "ugb_schematic_mhz": figures["ugb_mhz"] / 1e6,
         "gain_db": figures["gain_db"],
-        "pm_deg": 180 + figures["pm_deg"],
+        "pm_schematic_deg": 180 + figures["pm_deg"],
         "vn_10k_nv": figures["vn_10k_nv"] * 1e9,
         "vn_thermal_nv": figures["vn_thermal_nv"] * 1e9,
         "idd_ua": -figures["idd_ua"] * 1e6,
@@ -225,18 +244,37 @@ def corner_header(corner):
     return "\n".join(lines) + "\n"
 
 
-def simulate_cmloop(design, corner, folder):
+def cmloop_deck(surroundings):
+    # the signoff bench with the design basis in place of the specification's load, VCM and IBIAS
+    text = (BENCHES / "cmloop.sp").read_text()
+    lines = text.splitlines()
+    replaced = {
+        "cp outp 0 5p": f"cp outp 0 {surroundings.load_pf:g}p",
+        "cn outn 0 5p": f"cn outn 0 {surroundings.load_pf:g}p",
+        "vcm vcm 0 1.65": f"vcm vcm 0 {surroundings.common_mode_v:g}",
+        "ibias vdd ibias 5u": f"ibias vdd ibias {surroundings.bias_current_ua:g}u",
+    }
+    for old, new in replaced.items():
+        places = [i for i, line in enumerate(lines) if line.strip() == old]
+        if len(places) != 1:
+            raise runs.RunError(f"{BENCHES / 'cmloop.sp'}: the line '{old}' occurs {len(places)} times, not once")
+        lines[places[0]] = new
+    return "\n".join([lines[0], surroundings.comment(), *lines[1:]]) + "\n"
+
+
+def simulate_cmloop(design, corner, folder, surroundings):
     # probe.py takes its netlist, corner header and run folder from the environment, as a signoff bench command does
     folder = Path(folder).resolve()
     environment = runs.prepare(folder)
     (folder / "cells.spice").write_text(netlist.write_plain(design, design.path))
     (folder / "header.spice").write_text(corner_header(corner))
+    (folder / "cmloop.sp").write_text(cmloop_deck(surroundings))
     environment.update(
         SIGNOFF_DIR=str(folder),
         SIGNOFF_NETLIST=str(folder / "cells.spice"),
         SIGNOFF_HEADER=str(folder / "header.spice"),
     )
-    command = [sys.executable, str(BENCHES / "probe.py"), str(BENCHES / "cmloop.sp"), "pm_deg"]
+    command = [sys.executable, str(BENCHES / "probe.py"), str(folder / "cmloop.sp"), "pm_deg"]
     done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
     if done.returncode:
         reason = (done.stderr.strip().splitlines() or [f"exit {done.returncode}"])[-1]
@@ -254,7 +292,7 @@ def _predictions(path, design, selected):
     missing = [corner.name for corner in selected if not isinstance(predictions.get(corner.name), dict)]
     if missing:
         raise design_module.DesignError(f"{path}: no prediction for {', '.join(missing)}")
-    keys = [SCHEMATIC_KEY.get(figure, figure) for figure in CHECKED] + ["vn_flicker_10k_nv"]
+    keys = [*CHECKED, "vn_flicker_10k_nv"]
     for corner in selected:
         for key in keys:
             value = predictions[corner.name].get(key)
@@ -269,17 +307,18 @@ def check(path, limits, basis, work):
     design = load(path)
     selected = runs.corners(limits)
     predictions = _predictions(path, design, selected)
-    load_f = basis["opamp"]["load_pf"] * 1e-12
+    surroundings = Surroundings.of(basis)
+    load_f = surroundings.load_pf * 1e-12
     frequencies = {corner.name: thermal_frequency(predictions[corner.name]) for corner in selected}
 
     def one(task):
         corner, kind = task
         folder = Path(work) / corner.name / kind
         if kind == "op":
-            return operating_point(design, corner, folder)
+            return operating_point(design, corner, folder, surroundings)
         if kind == "small_signal":
-            return simulate(design, corner, folder, frequencies[corner.name])
-        return simulate_cmloop(design, corner, folder)
+            return simulate(design, corner, folder, frequencies[corner.name], surroundings)
+        return simulate_cmloop(design, corner, folder, surroundings)
 
     tasks = [(corner, kind) for corner in selected for kind in CHECK_BENCHES]
     results = {(corner.name, kind): result for (corner, kind), result in zip(tasks, runs.pool_map(one, tasks))}
@@ -289,8 +328,7 @@ def check(path, limits, basis, work):
         live, _ = equations.predict(design, results[(corner.name, "op")], corner, load_f)
         schematic = results[(corner.name, "small_signal")] | results[(corner.name, "cmloop")]
         for figure in CHECKED:
-            key = SCHEMATIC_KEY.get(figure, figure)
-            rows.append(Row(corner.name, figure, float(predictions[corner.name][key]), live[key], schematic[figure]))
+            rows.append(Row(corner.name, figure, float(predictions[corner.name][figure]), live[figure], schematic[figure]))
     return rows, frequencies
 
 

@@ -1,6 +1,7 @@
 import math
 import os
 import tempfile
+import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -85,6 +86,10 @@ LEFT_OUT = {
 }
 # figures of the whole block, the same at every corner
 BLOCK_FIGURES = ("area_um2",)
+UGB_ROW = "ugb"
+MODULATOR_KEYS = ("bandwidth_rad_s", "oversampling_ratio", "unity_gain_factor")
+# seconds between progress lines of a long search; the output only, never a limit
+PROGRESS_S = 3.0
 
 
 @dataclass(frozen=True)
@@ -96,6 +101,9 @@ class Row:
     target: float
     kind: str
     unit: str = ""
+    origin: str = "the specification's row"
+    # the limit or goal of the specification, before a higher target of the design basis
+    specified: float = None
 
     def slack(self, value):
         # distance from the target towards failure, relative to the target, negative when missed
@@ -152,9 +160,24 @@ def pending_keys(path, block):
     return {key for key in keys if key.startswith(f"{block}:")}
 
 
-def rows(limits_path, config_path, pending_path, margins, block="opamp"):
+def unity_gain_target(modulator):
+    # wt = factor x OSR x 2 x bandwidth, the six-times rule of the low-noise integrator paper (Section 5)
+    if not isinstance(modulator, dict):
+        raise SizingError("design basis: needs a [modulator] table")
+    values = {}
+    for key in MODULATOR_KEYS:
+        value = modulator.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"design basis: [modulator] {key} = {value!r} is not a positive number")
+        values[key] = float(value)
+    wt = values["unity_gain_factor"] * values["oversampling_ratio"] * 2 * values["bandwidth_rad_s"]
+    return wt / (2 * math.pi) / 1e6
+
+
+def rows(limits_path, config_path, pending_path, margins, block="opamp", modulator=None):
     # binding rows hold with their margin, goals once met are held like them, and stretch rows
-    # still pending are met where the search can; rows over mismatch samples are left to signoff
+    # still pending are met where the search can; rows over mismatch samples are left to signoff;
+    # the ugb row is raised to the modulator's unity-gain target where that is higher
     limits = _read(limits_path)
     config = _read(config_path)
     goals = {}
@@ -184,7 +207,18 @@ def rows(limits_path, config_path, pending_path, margins, block="opamp"):
             kind = "stretch"
         goal = float(goals[name][sense]) if name in goals and sense in goals[name] else limit
         bound = max(limit, goal) if sense == "min" else min(limit, goal)
-        found.append(Row(name, FIGURES[name], sense, bound, target(name, sense, bound, margins), kind, entry.get("unit", "")))
+        origin = "the specification's goal" if name in goals and goal == bound else "the specification's row"
+        specified = bound
+        if name == UGB_ROW and modulator is not None:
+            wanted = unity_gain_target(modulator)
+            if wanted > bound:
+                bound, origin = wanted, "the design basis"
+        found.append(
+            Row(
+                name, FIGURES[name], sense, bound, target(name, sense, bound, margins), kind, entry.get("unit", ""),
+                origin, specified,
+            )
+        )
     if not found:
         raise SizingError(f"{limits_path}: no spec rows")
     return found, left
@@ -281,7 +315,9 @@ def _evaluate(task):
 
 
 class Sizer:
-    def __init__(self, topology_path, basis, limits_path, config_path, pending_path, folder, workers=None, log=print):
+    def __init__(
+        self, topology_path, basis, limits_path, config_path, pending_path, folder, workers=None, log=print, progress=None
+    ):
         self.topology = opamp.load(topology_path)
         self.basis = basis
         margins = basis.get("margins")
@@ -294,14 +330,20 @@ class Sizer:
             raise SizingError(f"design basis: [sizing] candidates = {self.budget!r} is not a positive count")
         if isinstance(self.weight, bool) or not isinstance(self.weight, (int, float)) or not self.weight > 0:
             raise SizingError(f"design basis: [sizing] pair_area_um2_per_ua = {self.weight!r} is not a positive number")
-        self.rows, self.left = rows(limits_path, config_path, pending_path, margins)
+        self.rows, self.left = rows(limits_path, config_path, pending_path, margins, modulator=basis.get("modulator"))
         self.corners = runs.corners(limits_path)
         self.folder = str(folder)
         self.key = tables.table_key()
         self.lookup = tables.Lookup(folder, self.key)
         self.workers = workers or max(1, min(8, len(os.sched_getaffinity(0))))
         self.log = log
+        self.progress = progress
         self.count = 0
+        self.visits = 0
+        self.stopped = False
+        self.phase = "feasible"
+        self.current = None
+        self.shown = None
         self.best = {}
         self.cache = {}
         self.start_area = None
@@ -333,9 +375,29 @@ class Sizer:
     def area(self, candidate):
         return self.start_area * footprint(self.devices(candidate)) / footprint(self.devices(self.origin))
 
+    def label(self, candidate):
+        # the variables in which a candidate differs from the starting point
+        steps = [
+            f"{variable.name} {_number(variable.ladder[index])}"
+            for variable, index, start in zip(VARIABLES, candidate.indices, self.origin.indices)
+            if index != start
+        ]
+        if candidate.fixed != self.origin.fixed:
+            steps.append(f"fixed source {_number(candidate.fixed[0])}/{_number(candidate.fixed[1])} um")
+        return "the starting point" + (" with " + ", ".join(steps) if steps else "")
+
     # evaluation
 
+    def affords(self, count):
+        # one visit stays in hand for the evaluation of the kept point at every corner
+        return self.visits + count + 1 <= self.budget
+
     def evaluate(self, candidates, corners, executor):
+        # a visit is a candidate that lacks a corner asked for, whether evaluated or taken from the cache
+        self.visits += sum(
+            1 for candidate in candidates
+            if any(corner.name not in candidate.results and corner.name not in candidate.errors for corner in corners)
+        )
         tasks, owners = [], []
         for candidate in candidates:
             text = self.text(candidate)
@@ -355,6 +417,7 @@ class Sizer:
             self._store(candidate, corner, result)
         for candidate in candidates:
             self._record(candidate)
+        self.show()
 
     def _store(self, candidate, corner, result):
         if isinstance(result, str):
@@ -393,7 +456,39 @@ class Sizer:
             corner, value = worst(row, figures)
             known = self.best.get(row.name)
             if known is None or row.slack(value) > row.slack(known[1]):
-                self.best[row.name] = (corner, value)
+                self.best[row.name] = (corner, value, self.label(candidate), tuple(candidate.results))
+
+    def least(self, candidate):
+        # the held row with the least slack over the corners evaluated
+        found = None
+        for row in self.rows:
+            if row.kind == "stretch" and row.name not in self.held:
+                continue
+            figures = self.figures(candidate, row)
+            if not figures:
+                continue
+            corner, value = worst(row, figures)
+            if found is None or row.slack(value) < found[2]:
+                found = (row, corner, row.slack(value))
+        return found
+
+    def show(self, force=False):
+        # a progress line at most every PROGRESS_S seconds
+        if self.progress is None:
+            return
+        now = time.monotonic()
+        if not force and self.shown is not None and now - self.shown < PROGRESS_S:
+            return
+        self.shown = now
+        stage = "done" if self.phase == "done" else f"{self.phase} phase"
+        line = f"size: {stage}, {self.visits} of {self.budget} candidates ({self.count} evaluated)"
+        current = self.current
+        if current is not None and current.results and not current.errors:
+            violation, cost = self.judge(current)
+            row, corner, slack = self.least(current)
+            state = f"cost {cost:.5g}" if violation == 0 else f"rows missed by {violation:.3g} in all"
+            line += f", point {state}, binding {row.name} at {corner} ({100 * slack:+.1f} %)"
+        self.progress(line)
 
     # search
 
@@ -431,21 +526,32 @@ class Sizer:
         return choice[1]
 
     def descend(self, current, active, key, executor):
-        tried = {current.fixed}
+        # to the best neighbour while one costs less, with M10 fitted again at every point; a point once
+        # left is not taken again, because a refit can lead back to it
+        left = set()
+
+        def move(candidate):
+            left.add((current.indices, current.fixed))
+            return candidate
+
         while True:
+            self.current = current
+            if not self.affords(1):
+                return self.stop(current)
             self.evaluate([current], active, executor)
             fixed = self.fixed_source(current) if self.corners[0].name in current.results else current.fixed
             # the M10 shape moves the M10 bias a little, so a shape is fitted once per point
-            if fixed not in tried:
-                tried.add(fixed)
-                current = Candidate(current.indices, fixed)
+            if fixed != current.fixed and (current.indices, fixed) not in left:
+                current = move(Candidate(current.indices, fixed))
                 continue
             best = current
             for width in (1, 2):
-                around = self.neighbours(current, width)
-                if self.count + len(around) > self.budget:
-                    self.log(f"size: the search stops at its count of {self.budget} candidates")
-                    return current, True
+                around = [
+                    candidate for candidate in self.neighbours(current, width)
+                    if (candidate.indices, candidate.fixed) not in left
+                ]
+                if not self.affords(len(around)):
+                    return self.stop(current)
                 self.evaluate(around, active, executor)
                 for candidate in around:
                     if key(candidate) < key(best):
@@ -454,12 +560,22 @@ class Sizer:
                     break
             if best is current:
                 return current, False
-            current = Candidate(best.indices, best.fixed, dict(best.results), dict(best.errors))
-            tried = {current.fixed}
+            current = move(Candidate(best.indices, best.fixed, dict(best.results), dict(best.errors)))
+
+    def stop(self, current):
+        if not self.stopped:
+            self.log(
+                f"size: the search stopped at its count of {self.budget} candidates in the {self.phase} phase "
+                "and keeps the best point so far"
+            )
+        self.stopped = True
+        return current, True
 
     def settle(self, current, key, executor):
         # search on the corners that set a row, then widen to every corner where another corner sets one
         active = list(self.corners)
+        self.current = current
+        self.show(force=True)
         self.evaluate([current], active, executor)
         if current.errors:
             corner, message = next(iter(current.errors.items()))
@@ -487,13 +603,18 @@ class Sizer:
             chosen, stopped = self.settle(self.origin, self.judge, executor)
             violation, _ = self.judge(chosen)
             if violation > 0:
-                raise SizingError(self.unmet(chosen, stopped))
+                raise SizingError(self.unmet(chosen))
             stretch = {}
             for row in [row for row in self.rows if row.kind == "stretch"]:
+                self.phase = f"{row.name} stretch"
                 stretch[row.name] = self.stretch(row, chosen, executor)
                 if stretch[row.name]["met"]:
                     self.held.add(row.name)
-                    chosen, _ = self.settle(chosen, self.judge, executor)
+                    self.phase = f"feasible with {row.name} held"
+                    chosen, _ = self.settle(stretch[row.name]["point"], self.judge, executor)
+        self.phase = "done"
+        self.current = chosen
+        self.show(force=True)
         return chosen, stretch
 
     def stretch(self, row, chosen, executor):
@@ -509,9 +630,11 @@ class Sizer:
         reached, _ = self.settle(chosen, key, executor)
         corner, value = worst(row, self.figures(reached, row))
         if row.holds(value):
-            return {"met": True, "corner": corner, "value": value}
-        stops = {}
+            return {"met": True, "corner": corner, "value": value, "point": reached}
         around = self.neighbours(reached)
+        if not self.affords(len(around)):
+            return {"met": False, "corner": corner, "value": value, "stops": None}
+        stops = {}
         self.evaluate(around, self.corners, executor)
         for candidate in around:
             if candidate.errors:
@@ -526,19 +649,25 @@ class Sizer:
                     stops.setdefault(other.name, where)
         return {"met": False, "corner": corner, "value": value, "stops": stops}
 
-    def unmet(self, chosen, stopped):
-        lines = ["no design point holds every row" + (f" within {self.budget} candidates" if stopped else "")]
+    def unmet(self, chosen):
+        # a local search that ends without a point has not shown that none exists
+        used = f"{self.visits} of its {self.budget} candidates ({self.count} evaluated)"
+        ending = "and stopped at that count" if self.stopped else "and found no step that lowers the rows' shortfall"
+        lines = [
+            f"no point found that holds every row: the {self.phase} phase looked at {used} from the starting point "
+            f"{self.topology.path} {ending}; the search is local and has not shown that no such point exists"
+        ]
         for row in self.rows:
             if row.kind == "stretch" and row.name not in self.held:
                 continue
             corner, value = worst(row, self.figures(chosen, row))
             if row.holds(value):
                 continue
-            best_corner, best = self.best.get(row.name, (corner, value))
+            best_corner, best, label, evaluated = self.best.get(row.name, (corner, value, self.label(chosen), tuple(chosen.results)))
             lines.append(
                 f"{row.name}: {row.key} {value:.4g} {row.unit} at {corner} against {'at least' if row.sense == 'min' else 'at most'} "
-                f"{row.target:.4g} {row.unit} (limit {row.limit:g} with the design margin); best figure reached "
-                f"{best:.4g} {row.unit} at {best_corner}"
+                f"{row.target:.4g} {row.unit} (limit {row.limit:g} with the design margin) at {self.label(chosen)}; "
+                f"best figure reached {best:.4g} {row.unit} at {best_corner} by {label} (evaluated at {', '.join(evaluated)})"
             )
         return "\n".join(lines)
 
@@ -562,8 +691,8 @@ def _value(value):
     return opamp._number(float(value))
 
 
-def size(topology_path, basis, limits_path, config_path, pending_path, folder, workers=None, log=print):
-    sizer = Sizer(topology_path, basis, limits_path, config_path, pending_path, folder, workers, log)
+def size(topology_path, basis, limits_path, config_path, pending_path, folder, workers=None, log=print, progress=None):
+    sizer = Sizer(topology_path, basis, limits_path, config_path, pending_path, folder, workers, log, progress)
     chosen, stretch = sizer.run()
     devices = sizer.devices(chosen)
     body = design_text(sizer.topology, devices, "sized by frame-sizer size from the gm/ID tables")
@@ -605,7 +734,7 @@ def size(topology_path, basis, limits_path, config_path, pending_path, folder, w
     if stretch:
         lines += ["", "[sizing.stretch]"]
         for name, found in stretch.items():
-            stops = ", ".join(f'"{row} at {where}"' for row, where in found.get("stops", {}).items())
+            stops = ", ".join(f'"{row} at {where}"' for row, where in (found.get("stops") or {}).items())
             lines.append(
                 f'{name} = {{ met = {str(found["met"]).lower()}, corner = "{found["corner"]}", '
                 f"figure = {_value(found['value'])}, stopped_by = [{stops}] }}"
@@ -633,9 +762,22 @@ def report(sizer, chosen, judged, stretch, drawn, least):
             f"{100 * row.slack(value):>+7.1f}%{mark}"
         )
     for name, found in stretch.items():
-        if not found["met"]:
+        if not found["met"] and found["stops"] is None:
+            lines.append(
+                f"{name}: at most {found['value']:.4g} at {found['corner']} while every held row holds; not analysed further, "
+                "because the search used up its count of candidates"
+            )
+        elif not found["met"]:
             stops = ", ".join(f"{row} at {where}" for row, where in found["stops"].items()) or "no step of any variable raises it"
             lines.append(f"{name}: at most {found['value']:.4g} at {found['corner']} while every held row holds; stopped by {stops}")
+    ugb = next((row for row in sizer.rows if row.name == UGB_ROW), None)
+    if ugb is not None:
+        modulator = sizer.basis["modulator"]
+        lines.append(
+            f"ugb: the design basis asks for {unity_gain_target(modulator):.4g} MHz ({modulator['unity_gain_factor']:g} x "
+            f"{modulator['oversampling_ratio']:g} x 2 x {modulator['bandwidth_rad_s']:g} rad/s) and the specification for "
+            f"{ugb.specified:g} MHz, so {ugb.origin} binds, {ugb.target:.4g} MHz with the design margin"
+        )
     for row in sizer.rows:
         if row.name in LEFT_OUT:
             lines.append(f"{row.name}: {LEFT_OUT[row.name]}")
@@ -652,5 +794,5 @@ def report(sizer, chosen, judged, stretch, drawn, least):
     for group in ("M1", "M3", "M3B", "M5_1", "M6_1", "M7_1", "M8_1", "M10_1"):
         device = next(device for device in sizer.devices(chosen) if device.name == group)
         lines.append(f"  {group:<6} gm/ID {table[group]['gm_id']:>5.3g} 1/V, L {device.l:g} um, W {device.w:g} um x {device.count}")
-    lines.append(f"{sizer.count} candidates evaluated")
+    lines.append(f"{sizer.count} candidates evaluated, {sizer.visits} looked at of the count of {sizer.budget}")
     return "\n".join(lines)

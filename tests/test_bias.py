@@ -62,7 +62,7 @@ def test_bias_matches_a_whole_circuit_operating_point(lookup, tmp_path):
     point = opamp.load("designs/opamp.toml")
     for corner in (TT, FAST_COLD):
         solved = bias.operating_point(point, corner, lookup, 3.3, 1.65, 5e-6, opamp.NODES)
-        simulated = opamp.operating_point(point, corner, tmp_path / corner.name)
+        simulated = opamp.operating_point(point, corner, tmp_path / corner.name, opamp.Surroundings(5.0, 1.65, 5.0))
         for node in opamp.NODES:
             assert solved["nodes"][node] == pytest.approx(simulated["nodes"][node], abs=5e-3), (corner.name, node)
         for name in ("M0", "M1", "M3", "M3B", "M6_1", "M8_1", "M9_1", "M10_1", "MC3", "MC10", "MB2"):

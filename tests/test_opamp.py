@@ -198,16 +198,16 @@ def test_noise_efficiency_factor_by_hand():
 @pytest.mark.parametrize(
     "figure, predicted, simulated, passes",
     [
-        ("ugb_mhz", 2.1999, 2.0, True),
-        ("ugb_mhz", 2.2001, 2.0, False),
-        ("ugb_mhz", 1.8001, 2.0, True),
-        ("ugb_mhz", 1.7999, 2.0, False),
+        ("ugb_schematic_mhz", 2.1999, 2.0, True),
+        ("ugb_schematic_mhz", 2.2001, 2.0, False),
+        ("ugb_schematic_mhz", 1.8001, 2.0, True),
+        ("ugb_schematic_mhz", 1.7999, 2.0, False),
         ("gain_db", 102.99, 100.0, True),
         ("gain_db", 103.01, 100.0, False),
         ("gain_db", 96.99, 100.0, False),
-        ("pm_deg", 64.99, 60.0, True),
-        ("pm_deg", 65.01, 60.0, False),
-        ("pm_deg", 54.99, 60.0, False),
+        ("pm_schematic_deg", 64.99, 60.0, True),
+        ("pm_schematic_deg", 65.01, 60.0, False),
+        ("pm_schematic_deg", 54.99, 60.0, False),
         ("vn_10k_nv", 16.49, 15.0, True),
         ("vn_10k_nv", 16.51, 15.0, False),
         ("vn_10k_nv", 13.49, 15.0, False),
@@ -234,17 +234,17 @@ def test_check_tolerance_just_inside_and_past(figure, predicted, simulated, pass
 @pytest.mark.parametrize(
     "figure, predicted, simulated, inside",
     [
-        ("ugb_mhz", 2.0999, 2.0, True),
-        ("ugb_mhz", 2.1001, 2.0, False),
-        ("ugb_mhz", 1.9001, 2.0, True),
-        ("ugb_mhz", 1.8999, 2.0, False),
+        ("ugb_schematic_mhz", 2.0999, 2.0, True),
+        ("ugb_schematic_mhz", 2.1001, 2.0, False),
+        ("ugb_schematic_mhz", 1.9001, 2.0, True),
+        ("ugb_schematic_mhz", 1.8999, 2.0, False),
         ("vn_10k_nv", 16.49, 15.0, True),
         ("vn_10k_nv", 16.51, 15.0, False),
         ("vn_thermal_nv", 7.201, 8.0, True),
         ("vn_thermal_nv", 7.199, 8.0, False),
         ("gain_db", 102.99, 100.0, True),
         ("gain_db", 103.01, 100.0, False),
-        ("ugb_mhz", math.nan, 2.0, False),
+        ("ugb_schematic_mhz", math.nan, 2.0, False),
     ],
 )
 def test_check_goal_just_inside_and_past(figure, predicted, simulated, inside):
@@ -327,7 +327,7 @@ def test_cmloop_fails_when_the_sinks_are_not_found(tmp_path):
     path = tmp_path / "point.toml"
     path.write_text(text.replace(marker, marker.replace('"CMG"', '"CMX"')))
     with pytest.raises(runs.RunError, match="cmloop bench failed in .*M9 is not found"):
-        opamp.simulate_cmloop(opamp.load(path), TT, tmp_path / "cmloop")
+        opamp.simulate_cmloop(opamp.load(path), TT, tmp_path / "cmloop", opamp.Surroundings.of(basis()))
 
 
 def fake_check(rows):
@@ -338,7 +338,7 @@ def fake_check(rows):
 
 def test_check_printout_of_the_new_figures(monkeypatch, capsys):
     rows = [
-        ("tt", "ugb_mhz", 2.0, 2.11, 2.0),
+        ("tt", "ugb_schematic_mhz", 2.0, 2.11, 2.0),
         ("tt", "vn_thermal_nv", 8.0, 8.1, 8.2),
         ("tt", "cm_pm_deg", 89.4, 89.4, 89.3),
     ]
@@ -347,10 +347,17 @@ def test_check_printout_of_the_new_figures(monkeypatch, capsys):
     out = capsys.readouterr().out.splitlines()
     header = out[0].split()
     assert header == ["corner", "figure", "tables", "op-point", "schematic", "tables", "dev", "op-point", "dev"]
-    assert out[1].split() == ["tt", "ugb_mhz", "2", "2.11", "2", "+0.00", "%", "+5.50", "%*"]
+    assert out[1].split() == ["tt", "ugb_schematic_mhz", "2", "2.11", "2", "+0.00", "%", "+5.50", "%*"]
     assert out[2].split() == ["tt", "vn_thermal_nv", "8", "8.1", "8.2", "-2.44", "%", "-1.22", "%"]
     assert out[3].split() == ["tt", "cm_pm_deg", "89.4", "89.4", "89.3", "+0.10", "+0.10"]
     assert "vn_thermal_nv at tt: .noise at 583 kHz" in out[4]
+    assert out[-1] == "check opamp: 3 figures at 1 corner, every tables figure within its tolerance"
+
+
+def test_check_without_a_figure_fails(monkeypatch, capsys):
+    monkeypatch.setattr(opamp, "check", fake_check([]))
+    assert cli.main(["check", "opamp"]) == 1
+    assert "compared no figure" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize(
@@ -361,8 +368,8 @@ def test_check_printout_of_the_new_figures(monkeypatch, capsys):
         (("tt", "cm_pm_deg", 80.0, 85.1, 80.0), 0),
         (("tt", "vn_thermal_nv", 8.0, 9.0, 8.0), 0),
         (("tt", "vn_thermal_nv", 9.0, 8.0, 8.0), 1),
-        (("tt", "ugb_mhz", 2.0, math.nan, 2.0), 0),
-        (("tt", "ugb_mhz", math.nan, 2.0, 2.0), 1),
+        (("tt", "ugb_schematic_mhz", 2.0, math.nan, 2.0), 0),
+        (("tt", "ugb_schematic_mhz", math.nan, 2.0, 2.0), 1),
     ],
 )
 def test_check_gates_the_tables_column_alone(monkeypatch, capsys, row, status):
@@ -389,6 +396,31 @@ def test_predictions_agree_with_a_second_simulation(tmp_path):
     for row in rows:
         assert not cli.beyond(cli.TOLERANCE, row.figure, row.tables, row.schematic), row
         assert not cli.beyond(cli.TOLERANCE, row.figure, row.op_point, row.schematic), row
+
+
+def test_check_simulates_the_load_of_the_basis(tmp_path):
+    # the committed sizes evaluated for 10 pF on each output; a bench left at the specification's 5 pF gives
+    # nearly twice the unity-gain frequency of eq. 9
+    load_pf = 10.0
+    changed = basis()
+    changed["opamp"]["load_pf"] = load_pf
+    limits = tmp_path / "limits.toml"
+    limits.write_text(open(LIMITS).read().split("[[corner]]\nname = \"slow_hot\"")[0].split("[[spec]]")[0])
+    source = tmp_path / "sized.toml"
+    source.write_text(open("designs/opamp.toml").read().split("\n[prediction.", 1)[0].split("\n", 1)[1])
+    path = tmp_path / "point.toml"
+    path.write_text(opamp.point(source, limits, changed))
+    prediction = opamp.load(path).tables["prediction"]["tt"]
+    assert load_pf < prediction["cout_pf"] < load_pf + 0.5
+
+    rows, _ = opamp.check(path, limits, changed, tmp_path / "work")
+    simulated = {row.figure: row.schematic for row in rows}
+    eq9_mhz = 2 * prediction["gm1_us"] * 1e-6 / (prediction["gm3_over_gm6"] * prediction["cout_pf"] * 1e-12) / (2e6 * math.pi)
+    assert simulated["ugb_schematic_mhz"] == pytest.approx(eq9_mhz, rel=0.10)
+    for deck in ("small_signal/deck.sp", "op/deck.sp", "cmloop/cmloop.sp"):
+        text = (tmp_path / "work" / "tt" / deck).read_text()
+        assert "load 10 pF on each output" in text.splitlines()[1], deck
+        assert " 5p" not in text, deck
 
 
 def test_committed_predictions_are_current(tmp_path):

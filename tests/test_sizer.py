@@ -216,6 +216,50 @@ def test_goal_on_the_pending_list_is_a_stretch_row():
     assert kinds["offset"] == kinds["area"] == kinds["output_swing"] == kinds["slew"] == "goal"
 
 
+# the modulator's unity-gain target
+
+MODULATOR = {"bandwidth_rad_s": 1000.0, "oversampling_ratio": 1024, "unity_gain_factor": 6.0}
+
+
+@pytest.mark.parametrize(
+    "changes, limit, origin",
+    [
+        # 6 x 1024 x 2 x 1000 rad/s is 1.9557 MHz, below the goal of 1.96 MHz
+        ({}, 1.96, "the specification's goal"),
+        ({"bandwidth_rad_s": 1010.0}, 6 * 1024 * 2 * 1010.0 / (2 * math.pi) / 1e6, "the design basis"),
+        ({"oversampling_ratio": 2048}, 6 * 2048 * 2 * 1000.0 / (2 * math.pi) / 1e6, "the design basis"),
+        ({"oversampling_ratio": 512, "bandwidth_rad_s": 2000.0}, 1.96, "the specification's goal"),
+        ({"oversampling_ratio": 512, "bandwidth_rad_s": 4000.0}, 6 * 512 * 2 * 4000.0 / (2 * math.pi) / 1e6, "the design basis"),
+    ],
+)
+def test_modulator_sets_the_ugb_target_where_it_asks_more_than_the_goal(changes, limit, origin):
+    found, _ = sizer.rows(LIMITS, CONFIG, PENDING, MARGINS, modulator=dict(MODULATOR, **changes))
+    ugb = next(row for row in found if row.name == "ugb")
+    assert ugb.limit == pytest.approx(limit, rel=1e-9)
+    assert ugb.target == pytest.approx(limit * 1.05, rel=1e-9)
+    assert ugb.origin == origin
+    assert ugb.specified == 1.96
+
+
+def test_sizer_reads_the_modulator_of_its_basis():
+    basis = read_basis(BASIS)
+    basis["modulator"] = dict(MODULATOR, oversampling_ratio=2048)
+    search = sizer.Sizer(TOPOLOGY, basis, LIMITS, CONFIG, PENDING, tables.DEFAULT_FOLDER, log=lambda text: None)
+    ugb = next(row for row in search.rows if row.name == "ugb")
+    assert ugb.limit == pytest.approx(3.9114, rel=1e-4)
+    assert ugb.origin == "the design basis"
+
+
+@pytest.mark.parametrize("key", sorted(MODULATOR))
+@pytest.mark.parametrize("value", [0, -1.0, "1024", True, math.nan, None])
+def test_garbled_modulator_fails(key, value):
+    modulator = dict(MODULATOR, **{key: value})
+    if value is None:
+        del modulator[key]
+    with pytest.raises(sizer.SizingError, match=rf"\[modulator\] {key} = .* is not a positive number$"):
+        sizer.rows(LIMITS, CONFIG, PENDING, MARGINS, modulator=modulator)
+
+
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(sizer.SizingError, match="no pending list"):
         sizer.rows(LIMITS, CONFIG, tmp_path / "pending", MARGINS)
@@ -295,7 +339,7 @@ def test_ugb_margin_binds_at_the_chosen_point(ugb_bound):
     found = point.tables["sizing"]
     assert found["binding_row"] == "ugb"
     assert [line.split()[0] for line in printed.splitlines() if line.endswith(" binds")] == ["ugb"]
-    assert not [message for message in messages if "stops at its count" in message]
+    assert not [message for message in messages if "stopped at its count" in message]
     assert found["candidates"] <= read_basis(UGB_BASIS)["sizing"]["candidates"]
     assert found["rows"]["ugb"]["kind"] == "goal"
     assert found["rows"]["ugb"]["target"] == pytest.approx(1.96 * 1.17, rel=5e-4)
@@ -333,13 +377,19 @@ def test_unreachable_noise_names_row_corner_and_best_figure(noise_unreachable, c
     search, message, messages = noise_unreachable
     assert message is not None, "the run held a noise target of 2 nV/rtHz"
     lines = message.splitlines()
-    assert lines[0] == "no design point holds every row within 40 candidates"
+    assert re.fullmatch(
+        r"no point found that holds every row: the feasible phase looked at \d+ of its 40 candidates \(\d+ evaluated\) "
+        r"from the starting point specs/opamp\.toml and stopped at that count; "
+        r"the search is local and has not shown that no such point exists",
+        lines[0],
+    ), lines[0]
     pattern = (
-        rf"noise: vn_10k_nv ({NUMBER}) nV/rtHz at (\w+) against at most 2 nV/rtHz \(limit 20 with the design margin\); "
-        rf"best figure reached ({NUMBER}) nV/rtHz at (\w+)"
+        rf"noise: vn_10k_nv ({NUMBER}) nV/rtHz at (\w+) against at most 2 nV/rtHz \(limit 20 with the design margin\) "
+        rf"at the starting point[^;]*; best figure reached ({NUMBER}) nV/rtHz at (\w+) by the starting point.* "
+        rf"\(evaluated at [\w, ]+\)"
     )
     found = [match for match in map(re.compile(pattern).fullmatch, lines[1:]) if match]
-    assert len(found) == 1
+    assert len(found) == 1, lines
     figure, corner, best, best_corner = found[0].groups()
     assert corner in corners and best_corner in corners
     assert 2 < float(best) <= float(figure)
@@ -348,8 +398,10 @@ def test_unreachable_noise_names_row_corner_and_best_figure(noise_unreachable, c
 
 def test_unreachable_noise_stops_at_the_candidate_count(noise_unreachable):
     search, _, messages = noise_unreachable
-    assert messages == ["size: the search stops at its count of 40 candidates"]
-    assert 0 < search.count <= 40
+    assert messages == [
+        "size: the search stopped at its count of 40 candidates in the feasible phase and keeps the best point so far"
+    ]
+    assert 0 < search.count <= search.visits <= 40
 
 
 # noise efficiency factor and offset against hand calculations
