@@ -7,6 +7,7 @@ import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import runs
 from .runs import KIT
 
 DRC = ("libs.tech", "klayout", "tech", "drc")
@@ -142,7 +143,7 @@ def _tail(text, lines=12):
 
 def _run_runner(command, folder, environment):
     started = time.monotonic()
-    process = subprocess.run(command, cwd=folder, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    process = runs.run_process(command, cwd=folder, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     output = process.stdout
     seconds = time.monotonic() - started
     (folder / "runner.log").write_text(output)

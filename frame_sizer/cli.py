@@ -1,4 +1,5 @@
 import argparse
+import signal
 import sys
 import tomllib
 from pathlib import Path
@@ -214,11 +215,19 @@ def main(argv=None):
     command.set_defaults(run=_antenna)
 
     args = parser.parse_args(argv)
+    # SIGTERM is raised as an exception, so that the pools and the files being written are cleaned up as for Ctrl-C
+    previous = signal.signal(signal.SIGTERM, runs.stop_on_signal)
     try:
         args.run(args)
     except (design_module.DesignError, runs.RunError, RuntimeError, OSError) as error:
         print(f"frame-sizer: {error}", file=sys.stderr)
         return 1
+    except (KeyboardInterrupt, runs.Stopped) as stop:
+        name = str(stop) if isinstance(stop, runs.Stopped) else "SIGINT"
+        print(f"frame-sizer: stopped by {name}", file=sys.stderr)
+        return 128 + signal.Signals[name]
+    finally:
+        signal.signal(signal.SIGTERM, previous)
     return 0
 
 

@@ -1,6 +1,5 @@
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 from . import runs
@@ -20,6 +19,14 @@ def kit_klayout():
     return path
 
 
+def _stamp(path):
+    try:
+        found = path.stat()
+    except FileNotFoundError:
+        return None
+    return found.st_ino, found.st_mtime_ns
+
+
 def build(block, design_path, out_path):
     script = SCRIPTS / f"{block}.py"
     if not script.is_file():
@@ -30,15 +37,20 @@ def build(block, design_path, out_path):
     design_path = Path(design_path).resolve()
     out_path = Path(out_path).resolve()
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.unlink(missing_ok=True)
+    before = _stamp(out_path)
 
     command = [klayout, "-zz", "-r", str(script), "-rd", f"design={design_path}", "-rd", f"out={out_path}"]
     env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout()))
-    result = subprocess.run(command, env=env, capture_output=True, text=True, cwd=ROOT)
+    # the script renames its outputs into place, and a killed KLayout leaves its temporaries behind
+    try:
+        result = runs.run_process(command, env=env, capture_output=True, text=True, cwd=ROOT)
+    finally:
+        for path in (out_path, out_path.with_suffix(".routes.json")):
+            runs.partial_path(path).unlink(missing_ok=True)
     message = "\n".join(text.strip() for text in (result.stderr, result.stdout) if text.strip())
     if result.returncode != 0:
         raise RuntimeError(f"klayout failed on {block} (exit {result.returncode}): {message}")
-    if not out_path.is_file():
+    if _stamp(out_path) in (None, before):
         raise RuntimeError(f"klayout wrote no GDS for {block} at {out_path}: {message}")
     return out_path, result.stdout
 

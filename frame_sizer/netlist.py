@@ -1,6 +1,5 @@
-from pathlib import Path
-
 from . import design as design_module
+from . import runs
 
 
 def _um(value):
@@ -32,6 +31,4 @@ def write_plain(design, source):
 
 
 def write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    return runs.write_atomic(path, text)

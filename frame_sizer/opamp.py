@@ -1,8 +1,6 @@
 import math
 import os
-import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -237,7 +235,7 @@ def simulate_cmloop(design, corner, folder):
         SIGNOFF_HEADER=str(folder / "header.spice"),
     )
     command = [sys.executable, str(BENCHES / "probe.py"), str(BENCHES / "cmloop.sp"), "pm_deg"]
-    done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
+    done = runs.run_process(command, cwd=folder, env=environment, capture_output=True, text=True)
     if done.returncode:
         reason = (done.stderr.strip().splitlines() or [f"exit {done.returncode}"])[-1]
         raise runs.RunError(f"cmloop bench failed in {folder}: {reason}")
@@ -315,6 +313,6 @@ def point(source, limits, basis, folder=tables.DEFAULT_FOLDER):
     selected = runs.corners(limits)
     tasks = [(source, corner, basis, folder, key) for corner in selected]
     workers = max(1, min(len(tasks), len(os.sched_getaffinity(0))))
-    with ProcessPoolExecutor(max_workers=workers) as executor:
+    with runs.process_pool(workers) as executor:
         results = dict(zip((corner.name for corner in selected), executor.map(_evaluate_corner, tasks)))
     return render(load(source), Path(source), results, key)

@@ -1,9 +1,14 @@
+import contextlib
+import csv
+import io
 import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +19,16 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$
 
 class RunError(RuntimeError):
     pass
+
+
+class Stopped(BaseException):
+    pass
+
+
+# live child processes, and whether new ones are refused while a pool ends
+_children = set()
+_children_lock = threading.Lock()
+_halted = False
 
 
 @dataclass(frozen=True)
@@ -97,13 +112,7 @@ def run_deck(deck, folder, expect=()):
     (folder / "deck.sp").write_text(deck)
     if shutil.which("ngspice") is None:
         raise RunError("ngspice is not on PATH")
-    result = subprocess.run(
-        ["ngspice", "-b", "deck.sp"],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
+    result = run_process(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     if result.returncode != 0 or re.search(r"^\s*error\b|fatal|no such", output, re.IGNORECASE | re.MULTILINE):
@@ -119,7 +128,121 @@ def run_deck(deck, folder, expect=()):
     return figures
 
 
+def stop_on_signal(number, frame):
+    raise Stopped(signal.Signals(number).name)
+
+
+def run_process(command, capture_output=False, **options):
+    # each child leads a process group of its own, so that ending it also ends the processes it started
+    if capture_output:
+        options.update(stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    with _children_lock:
+        if _halted:
+            raise RunError(f"{command[0]} was not started, because the command is stopping")
+        process = subprocess.Popen(command, start_new_session=True, **options)
+        _children.add(process)
+    with process:
+        try:
+            output, errors = process.communicate()
+        except BaseException:
+            _end(process)
+            process.wait()
+            raise
+        finally:
+            with _children_lock:
+                _children.discard(process)
+    return subprocess.CompletedProcess(command, process.returncode, output, errors)
+
+
+def _end(process):
+    if process.returncode is None:
+        with contextlib.suppress(ProcessLookupError):
+            os.killpg(process.pid, signal.SIGKILL)
+
+
+def _halt(halted):
+    global _halted
+    with _children_lock:
+        _halted = halted
+        if halted:
+            for process in _children:
+                _end(process)
+
+
 def pool_map(function, items, workers=None):
     workers = workers or max(1, min(len(items), len(os.sched_getaffinity(0))))
-    with ThreadPoolExecutor(max_workers=workers) as executor:
-        return list(executor.map(function, items))
+    executor = ThreadPoolExecutor(max_workers=workers)
+    futures = []
+    try:
+        futures.extend(executor.submit(function, item) for item in items)
+        for future in as_completed(futures):
+            future.result()
+    except BaseException:
+        executor.shutdown(wait=False, cancel_futures=True)
+        _halt(True)
+        raise
+    finally:
+        executor.shutdown()
+        _halt(False)
+    return [future.result() for future in futures]
+
+
+def _default_signals():
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
+@contextlib.contextmanager
+def process_pool(workers):
+    executor = ProcessPoolExecutor(max_workers=workers, initializer=_default_signals)
+    try:
+        yield executor
+    except BaseException:
+        # Python 3.11 has no public call that ends the workers, and shutdown waits for every submitted task
+        processes = list(executor._processes.values())
+        executor.shutdown(wait=False, cancel_futures=True)
+        for process in processes:
+            process.terminate()
+        for process in processes:
+            process.join()
+        raise
+    executor.shutdown()
+
+
+def partial_path(path):
+    path = Path(path)
+    return path.with_suffix(".partial" + path.suffix)
+
+
+@contextlib.contextmanager
+def replacing(path):
+    # written under a temporary name beside the target and renamed over it, so a reader finds the old file or the new one
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = partial_path(path)
+    try:
+        yield partial
+        os.replace(partial, path)
+    except BaseException:
+        partial.unlink(missing_ok=True)
+        raise
+
+
+def write_atomic(path, data):
+    with replacing(path) as partial:
+        if isinstance(data, bytes):
+            partial.write_bytes(data)
+        else:
+            partial.write_text(data)
+    return Path(path)
+
+
+def write_csv(path, header, rows):
+    text = io.StringIO()
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(header)
+    for number, row in enumerate(rows, 1):
+        if len(row) != len(header):
+            raise ValueError(f"{path}: row {number} has {len(row)} fields where the header has {len(header)}")
+        writer.writerow(row)
+    return write_atomic(path, text.getvalue())

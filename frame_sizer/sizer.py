@@ -2,7 +2,6 @@ import math
 import os
 import tempfile
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -483,7 +482,7 @@ class Sizer:
         self.held = set()
         with tempfile.TemporaryDirectory() as folder:
             self.start_area = layout.drawn_area("opamp", self.topology.path, Path(folder) / "start.gds")
-        with ProcessPoolExecutor(max_workers=self.workers) as executor:
+        with runs.process_pool(self.workers) as executor:
             chosen, stopped = self.settle(self.origin, self.judge, executor)
             violation, _ = self.judge(chosen)
             if violation > 0:

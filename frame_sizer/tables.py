@@ -2,7 +2,6 @@ import bisect
 import hashlib
 import json
 import math
-import os
 import shutil
 import subprocess
 import threading
@@ -341,17 +340,16 @@ def sweep_resistors(limits_paths, folder, key, log=print):
             log(f"tables: {path} is current (key {key})")
             continue
         resistance = sweep_resistor(corner, Path(folder) / "runs" / f"rppd_{corner.name}")
-        partial = path.with_suffix(".partial.npz")
-        np.savez(
-            partial,
-            key=np.array(key),
-            corner=np.array(corner.name),
-            widths=np.array(RPPD_WIDTHS_UM),
-            lengths=np.array(RPPD_LENGTHS_UM),
-            volts=np.array(rppd_volts()),
-            resistance=resistance,
-        )
-        os.replace(partial, path)
+        with runs.replacing(path) as partial:
+            np.savez(
+                partial,
+                key=np.array(key),
+                corner=np.array(corner.name),
+                widths=np.array(RPPD_WIDTHS_UM),
+                lengths=np.array(RPPD_LENGTHS_UM),
+                volts=np.array(rppd_volts()),
+                resistance=resistance,
+            )
         log(f"tables: rppd {corner.name}")
         written.append(path)
     return written
@@ -368,21 +366,20 @@ def _existing_key(path):
 def _write(folder, key, kind, corner, parts):
     members = {f"{name}@{i}": part[name] for i, part in enumerate(parts) for name in part}
     path = table_path(folder, kind, corner)
-    partial = path.with_suffix(".partial.npz")
-    np.savez(
-        partial,
-        key=np.array(key),
-        settings=np.array(json.dumps(settings(), sort_keys=True)),
-        kind=np.array(kind),
-        corner=np.array(corner.name),
-        lengths=np.array(lengths(kind)),
-        widths=np.array(WIDTHS_UM),
-        vsb=np.array(VSB),
-        vds=np.array(VDS),
-        vgs=vgs_axis(),
-        **members,
-    )
-    os.replace(partial, path)
+    with runs.replacing(path) as partial:
+        np.savez(
+            partial,
+            key=np.array(key),
+            settings=np.array(json.dumps(settings(), sort_keys=True)),
+            kind=np.array(kind),
+            corner=np.array(corner.name),
+            lengths=np.array(lengths(kind)),
+            widths=np.array(WIDTHS_UM),
+            vsb=np.array(VSB),
+            vds=np.array(VDS),
+            vgs=vgs_axis(),
+            **members,
+        )
     return path
 
 

@@ -8,6 +8,7 @@ sys.path[:0] = [str(HERE), str(HERE.parent)]
 import draw
 import symmetry
 from frame_sizer import design as design_module
+from frame_sizer import runs
 
 PAIR = ("M1", "M2")
 
@@ -134,10 +135,10 @@ def build(design_path, out_path):
     draw.label_ports(canvas, channels, tracks, point.ports, plan)
     draw.cover(canvas, drawn)
 
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    canvas.write(out_path)
+    with runs.replacing(out_path) as partial:
+        canvas.write(partial)
     routes = dict(plan.routes, axis=plan.axis, devices=canvas.devices)
-    Path(out_path).with_suffix(".routes.json").write_text(json.dumps(routes, indent=1))
+    runs.write_atomic(Path(out_path).with_suffix(".routes.json"), json.dumps(routes, indent=1))
     print(f"area_um2 = {canvas.top.dbbox().area():.3f}")
 
 
