@@ -55,6 +55,8 @@ ngspice runs once for each device type, MOS corner and length, which makes 120 r
 
 The runs share the cores through the project's pool, each in its own folder under build/tables/runs/ with one thread. A progress line is printed as each MOS run ends, for example ``tables: 17/120 sg13_hv_nmos ss_85C L = 1.5 um``, and as each rppd table is written, for example ``tables: rppd wcs_85C``. A failed run, a truncated or garbled raw file, a missing quantity or current, a sweep that does not cover its axis and a value that is not finite each stop the command. So does a resistance that is not positive.
 
+A failed run ends the runs that are still going in the pool. A command that is stopped by SIGTERM or Ctrl-C ends the ngspice and KLayout runs and the evaluation processes that it started, together with the processes that these started, and exits with 128 plus the signal number after the line ``frame-sizer: stopped by SIGTERM`` (or ``SIGINT``). Every file that the tool writes (tables, figures, design points, netlists, layouts and their routes) is written under a temporary name beside it (NAME.partial.SUFFIX) and renamed over it when it is complete, so a stopped or failed command leaves either the old file or the new one.
+
 Storage and key
 ---------------
 

@@ -42,6 +42,8 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 
 The tables, their look-up, their checks against direct ngspice runs and the figures are described in doc/sizer.rst.
 
+A command stopped by SIGTERM or Ctrl-C ends the processes that it started and exits non-zero with a line saying so. Every file is written under a temporary name and renamed once it is complete, so a stopped command leaves either the old file or the new one (doc/sizer.rst, Sweep).
+
 Every command that reads a design point first compares each device's L, W per finger (w / ng) and ng with the minima and maxima of the kit's PCell technology file, and stops with an error that names the device, the figure and the kit's limit before any simulation, netlist or layout is made.
 
 `frame-sizer antenna` runs the kit's antenna deck, which signoff leaves out, through the kit's DRC runner with `PYTHON_EXE`. It fails on any violation, and on a run that leaves no readable report declaring every antenna rule of the deck. `make antenna` runs it for every block, and `make signoff` runs it before signoff.
