@@ -140,7 +140,10 @@ def test_stopped_size_ends_its_workers(tmp_path, stop):
             command.kill()
             command.wait()
         end_left(workers)
-    assert (tmp_path / "stderr.txt").read_text().strip().splitlines() == [f"frame-sizer: stopped by {stop.name}"]
+    # the progress lines of the search come before the one line of the stop
+    lines = (tmp_path / "stderr.txt").read_text().strip().splitlines()
+    assert lines[-1] == f"frame-sizer: stopped by {stop.name}"
+    assert all(line.startswith("size: ") for line in lines[:-1]), lines
     assert not out.exists()
 
 
