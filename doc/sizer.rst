@@ -419,8 +419,12 @@ The fixed sources M10 are not a variable of the search. After every move the sha
 
 The rows come from the limits file and the configuration. A binding row must hold at every corner with the design margin of specs/basis.toml ([margins]): 15 % on noise (17 nV/rtHz against 20), 8 degrees on the phase margin with the wiring estimate and on the common-mode phase margin, 3 dB on DC gain and 20 % on supply current. A stretch row that signoff/opamp.toml holds as a goal and that signoff/pending does not list is held like a binding row, with a margin of its own: 5 % on the unity-gain frequency (2.058 MHz against 1.96 MHz), 20 % on the offset and 10 % on the area. The offset is the 3-sigma input offset from the kit's Pelgrom coefficients (the threshold and current-factor terms of its hv mismatch library) over every device that reaches the differential output, referred as the noise is. The area is the drawn area of the starting point scaled by the sum of the instances' footprints, and the chosen point is then drawn by the layout generator, whose bounding box must hold the area row. The rows that signoff judges over mismatch samples (dc_gain_mc, phase_margin_mc, output_cm_error) and the prediction error itself (ugb_prediction) are left to signoff, and the report says so.
 
-A candidate whose bias has no solution inside the tables at a corner is never chosen, and a starting point that cannot be evaluated stops the command with the reason. Each candidate is judged by its violation, the sum over the held rows of the shortfall at the row's worst corner relative to the target. Among the candidates that hold every row, the cost is the worst-corner supply current plus the input pair area at 100 um2 a microampere ([sizing] pair_area_um2_per_ua). From the starting point the search moves to the best of all one-step neighbours, and when no one-step neighbour is better, it tries a step of the tail current together with a step of every other variable. It works on the corners that set a row at the starting point, and widens to every corner that sets a row at the point where it stops, until the set no longer grows. The search is deterministic and bounded by [sizing] candidates (3000), a count of evaluated candidates. Where the point at which it stops misses a row, the command stops with an error that names each missed row, its worst corner and figure, and the best figure that any candidate reached.
+The ugb row is bounded by the higher of the specification's figure and the unity-gain target of the modulator in [modulator] of the design basis, wt = unity_gain_factor x oversampling_ratio x 2 x bandwidth_rad_s (low-noise integrator paper, Section 5). The project's basis gives 12.29 Mrad/s, which is 1.956 MHz, so the goal of 1.96 MHz binds there. A basis of a higher sampling rate raises the target (OSR 2048 gives 3.911 MHz), and the UGB margin applies to whichever bound binds. The report prints both bounds and names the one that binds.
 
-The stretch rows still pending (slew and output_swing) are then raised from the chosen point, one at a time, by the same search with the stretch figure as the objective and every held row as a constraint. A stretch row that is reached is held from then on, and the cost is minimised again. A stretch row that is not reached is reported with the best figure and the held rows that the steps which would raise it further miss.
+A candidate whose bias has no solution inside the tables at a corner is never chosen, and a starting point that cannot be evaluated stops the command with the reason. Each candidate is judged by its violation, the sum over the held rows of the shortfall at the row's worst corner relative to the target. Among the candidates that hold every row, the cost is the worst-corner supply current plus the input pair area at 100 um2 a microampere ([sizing] pair_area_um2_per_ua). From the starting point the search moves to the best of all one-step neighbours, and when no one-step neighbour is better, it tries a step of the tail current together with a step of every other variable. It works on the corners that set a row at the starting point, and widens to every corner that sets a row at the point where it stops, until the set no longer grows. After every move M10 is fitted again, and the fitted shape can lead back to a point that the search has left. Within one descent a point once left is never taken again, so the search cannot alternate between two points. The search is deterministic and bounded by [sizing] candidates (3000), a count of the candidates that it looks at, whether it evaluates them or takes them from its cache. On the project's basis it looks at 445 candidates and evaluates 279 of them. When the count is reached, the search ends with the best point so far and prints a line that says so, and a stretch row that it has not analysed is reported as such. Where the point at which it ends misses a row, the command stops with an error that begins with "no point found". The error gives the phase, the candidates used of the count and the starting point, and for each missed row its worst corner and figure, the best figure that any candidate reached, that candidate (its steps from the starting point) and the corners at which it was evaluated. The search is local, so the error does not claim that no point exists.
+
+While it runs, ``frame-sizer size`` prints a progress line on standard error at most every 3 seconds. The line gives the phase, the candidates looked at of the count and those evaluated, the cost of the present point (or the sum of its shortfalls) and the row with the least slack with its corner.
+
+The stretch rows still pending (slew and output_swing) are then raised from the chosen point, one at a time, by the same search with the stretch figure as the objective and every held row as a constraint. A stretch row that is reached is held from then on, and the cost is minimised again from the point that reached it. A stretch row that is not reached is reported with the best figure and the held rows that the steps which would raise it further miss.
 
 The report prints each row's kind, limit, target, worst-corner figure and relative slack, marks the row with the least slack as binding, and prints the architecture's variables at tt. designs/opamp.toml holds the same in its [sizing] tables, with the binding row of each corner. CI sizes the op-amp again from the tables it has swept, into build/designs/opamp.toml, and signoff's ``[[rebuilt]]`` item compares that file with the committed one.
