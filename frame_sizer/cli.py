@@ -1,8 +1,8 @@
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
+from . import basis as basis_module
 from . import design as design_module
 from . import netlist, opamp, runs, tables
 
@@ -20,14 +20,6 @@ TOLERANCE = {
 }
 # goals inside the tolerances, marked in the printout without failing (a figure without a goal is marked at its tolerance)
 GOAL = {"ugb_mhz": ("pct", 5.0), "vn_10k_nv": ("pct", 10.0), "vn_thermal_nv": ("pct", 10.0)}
-
-
-def _read_toml(path):
-    path = Path(path)
-    try:
-        return tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise design_module.DesignError(f"{path}: {error}") from None
 
 
 def _tables(args):
@@ -59,7 +51,7 @@ def _netlist(args):
 def _point(args):
     source = Path(args.source or f"specs/{args.block}.toml")
     limits = args.limits or f"signoff/{args.block}.limits.toml"
-    text = BLOCKS[args.block].point(source, limits, _read_toml(args.basis), args.tables)
+    text = BLOCKS[args.block].point(source, limits, basis_module.read(args.basis), args.tables)
     out = Path(args.out or f"designs/{args.block}.toml")
     netlist.write(out, text)
     print(f"wrote {out}")
@@ -71,7 +63,7 @@ def _size(args):
     limits = args.limits or f"signoff/{args.block}.limits.toml"
     config = args.config or f"signoff/{args.block}.toml"
     text, printed = sizer.size(
-        Path(args.topology or f"specs/{args.block}.toml"), _read_toml(args.basis), limits, config, args.pending,
+        Path(args.topology or f"specs/{args.block}.toml"), basis_module.read(args.basis), limits, config, args.pending,
         args.tables, args.workers,
     )
     print(printed)
@@ -96,7 +88,7 @@ def _check(args):
     path = Path(args.design or f"designs/{args.block}.toml")
     limits = args.limits or f"signoff/{args.block}.limits.toml"
     BLOCKS[args.block].load(path)
-    rows, frequencies = BLOCKS[args.block].check(path, limits, _read_toml(args.basis), args.work)
+    rows, frequencies = BLOCKS[args.block].check(path, limits, basis_module.read(args.basis), args.work)
 
     def column(figure, predicted, simulated, gated):
         unit = "%" if TOLERANCE[figure][0] == "pct" else ""
@@ -149,68 +141,83 @@ def _antenna(args):
     print(f"report {report.path}")
 
 
+BLOCK_HELP = f"block, one of {', '.join(BLOCKS)} (required)"
+
+
+def _count(text):
+    if not (text.isascii() and text.isdigit()) or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive integer")
+    return int(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="frame-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("tables", help="sweep the gm/ID tables of every device type at every MOS corner in ngspice")
-    command.add_argument("--limits", nargs="+", default=[str(path) for path in tables.DEFAULT_LIMITS], help="limits files whose corners are swept")
-    command.add_argument("--out", default=str(tables.DEFAULT_FOLDER), help="table folder (default build/tables)")
-    command.add_argument("--workers", type=int, help="parallel ngspice runs (default one per available core)")
+    command.add_argument("--limits", nargs="+", default=[str(path) for path in tables.DEFAULT_LIMITS],
+                         help=f"limits files whose corners are swept (default {' '.join(map(str, tables.DEFAULT_LIMITS))})")
+    command.add_argument("--out", default=str(tables.DEFAULT_FOLDER), help="table folder (default %(default)s)")
+    command.add_argument("--workers", type=_count, help="parallel ngspice runs, a positive integer (default one per available core)")
     command.set_defaults(run=_tables)
 
     command = commands.add_parser("figures", help="plot gm/ID and gm/gds curves of both device types from the tables")
-    command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER), help="table folder (default build/tables)")
-    command.add_argument("--out", default="doc/figures", help="figure folder (default doc/figures)")
+    command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER), help="table folder (default %(default)s)")
+    command.add_argument("--out", default="doc/figures",
+                         help="figure folder (default %(default)s, whose committed figures are overwritten)")
     command.set_defaults(run=_figures)
 
     command = commands.add_parser("point", help="evaluate a given design point at every corner from the gm/ID tables")
-    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("block", choices=BLOCKS, help=BLOCK_HELP)
     command.add_argument("--source", help="design point without predictions (default specs/BLOCK.toml)")
-    command.add_argument("--out", help="design point (default designs/BLOCK.toml)")
+    command.add_argument("--out", help="design point written (default designs/BLOCK.toml, overwriting the committed point)")
     command.add_argument("--limits", help="limits file with the corners (default signoff/BLOCK.limits.toml)")
-    command.add_argument("--basis", default="specs/basis.toml")
-    command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER), help="table folder (default build/tables)")
+    command.add_argument("--basis", default="specs/basis.toml", help="design basis (default %(default)s)")
+    command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER), help="table folder (default %(default)s)")
     command.set_defaults(run=_point)
 
     command = commands.add_parser("size", help="size a block from the design basis and the gm/ID tables")
-    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("block", choices=BLOCKS, help=BLOCK_HELP)
     command.add_argument("--topology", help="devices, nets and starting sizes (default specs/BLOCK.toml)")
-    command.add_argument("--out", help="design point (default designs/BLOCK.toml)")
+    command.add_argument("--out", help="design point written (default designs/BLOCK.toml, overwriting the committed point)")
     command.add_argument("--limits", help="limits file with the rows and corners (default signoff/BLOCK.limits.toml)")
     command.add_argument("--config", help="signoff configuration with the held goals (default signoff/BLOCK.toml)")
-    command.add_argument("--pending", default="signoff/pending", help="pending list, naming the goals not met yet")
-    command.add_argument("--basis", default="specs/basis.toml")
-    command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER), help="table folder (default build/tables)")
-    command.add_argument("--workers", type=int, help="evaluation processes (default one per available core, at most 8)")
+    command.add_argument("--pending", default="signoff/pending", help="pending list, naming the goals not met yet (default %(default)s)")
+    command.add_argument("--basis", default="specs/basis.toml", help="design basis (default %(default)s)")
+    command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER), help="table folder (default %(default)s)")
+    command.add_argument("--workers", type=_count,
+                         help="evaluation processes, a positive integer (default one per available core, at most 8)")
     command.set_defaults(run=_size)
 
     command = commands.add_parser("check", help="compare the predictions with schematic simulations")
-    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("block", choices=BLOCKS, help=BLOCK_HELP)
     command.add_argument("--design", help="design point (default designs/BLOCK.toml)")
     command.add_argument("--limits", help="limits file with the corners (default signoff/BLOCK.limits.toml)")
-    command.add_argument("--basis", default="specs/basis.toml")
-    command.add_argument("--work", default="build/runs/check")
+    command.add_argument("--basis", default="specs/basis.toml", help="design basis (default %(default)s)")
+    command.add_argument("--work", default="build/runs/check",
+                         help="run folder, with one folder a corner and bench, each emptied first (default %(default)s)")
     command.set_defaults(run=_check)
 
     command = commands.add_parser("netlist", help="write the schematic netlist of a block")
-    command.add_argument("block", choices=BLOCKS)
-    command.add_argument("--writer", choices=("hdl21", "plain"), required=True)
+    command.add_argument("block", choices=BLOCKS, help=BLOCK_HELP)
+    command.add_argument("--writer", choices=("hdl21", "plain"), required=True,
+                         help="hdl21 (Hdl21 and ihp-hdl21 in .venv-hdl21) or plain (required, no default)")
     command.add_argument("--design", help="design point (default designs/BLOCK.toml)")
-    command.add_argument("--out", help="one output file in place of cells/ and build/cells/")
+    command.add_argument("--out", help="one output file (default cells/BLOCK.spice, overwriting the committed netlist, "
+                         "and build/cells/BLOCK.spice)")
     command.set_defaults(run=_netlist)
 
     command = commands.add_parser("layout", help="draw the layout of a block")
-    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("block", choices=BLOCKS, help=BLOCK_HELP)
     command.add_argument("--design", help="design point (default designs/BLOCK.toml)")
     command.add_argument("--out", help="GDS (default build/gds/BLOCK.gds)")
     command.set_defaults(run=_layout)
 
     command = commands.add_parser("antenna", help="run the kit's antenna deck on a layout, failing on any violation")
-    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("block", choices=BLOCKS, help=BLOCK_HELP)
     command.add_argument("--gds", help="layout (default build/gds/BLOCK.gds)")
     command.add_argument("--work", help="run folder, emptied first (default build/antenna/BLOCK)")
-    command.add_argument("--threads", type=int, default=1, help="KLayout threads of the deck (default 1)")
+    command.add_argument("--threads", type=_count, default=1, help="KLayout threads of the deck, a positive integer (default %(default)s)")
     command.set_defaults(run=_antenna)
 
     args = parser.parse_args(argv)

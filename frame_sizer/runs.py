@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -44,30 +45,69 @@ def kit_root(kit=KIT):
     return path
 
 
+# corner fields of a limits file and the kit library whose sections name their values
+LIBRARIES = {"process": ("cornerMOShv.lib", "mos"), "res": ("cornerRES.lib", "res"), "cap": ("cornerCAP.lib", "cap")}
+
+
+def kit_corners(root, library, prefix):
+    # a value needs its mismatch section as well, which the mismatch runs load
+    path = root / Path(*MODEL_DIR) / "models" / library
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RunError(f"{path}: not readable ({error})") from None
+    sections = re.findall(rf"^\s*\.lib\s+{prefix}_(\w+)\s*$", text, re.IGNORECASE | re.MULTILINE)
+    found = [name for name in sections if f"{name}_mismatch" in sections]
+    if not found:
+        raise RunError(f"{path}: no {prefix}_* section with its {prefix}_*_mismatch section")
+    return path, found
+
+
+def _corner(path, entry, known):
+    name = entry.get("name")
+    if name is None:
+        raise RunError(f"{path}: a [[corner]] has no name")
+    if not isinstance(name, str) or not name:
+        raise RunError(f"{path}: corner name {name!r} is not a word")
+    values = {"process": entry.get("process"), "res": entry.get("res", "typ"), "cap": entry.get("cap", "typ")}
+    for field, value in values.items():
+        library, choices = known[field]
+        if value is None:
+            raise RunError(f"{path}: corner {name} has no {field}")
+        if value not in choices:
+            raise RunError(
+                f"{path}: corner {name} has {field} {value!r}, not one of the kit's ({', '.join(choices)} in {library})"
+            )
+    numbers = {}
+    for field, unit in (("vdd", "V"), ("temp", "C")):
+        value = entry.get(field)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RunError(f"{path}: corner {name} has {field} = {value!r}, not a number in {unit}")
+        numbers[field] = float(value)
+    return Corner(name=name, **values, **numbers)
+
+
 def corners(limits_path):
     path = Path(limits_path)
     try:
         data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise RunError(f"{path}: {error}") from None
     kit = data.get("kit")
     if kit != KIT:
         raise RunError(f"{path}: kit {kit!r} is not on this machine (known: {KIT})")
-    kit_root(kit)
-    found = []
-    for entry in data.get("corner", []):
-        found.append(
-            Corner(
-                name=entry["name"],
-                process=entry["process"],
-                vdd=float(entry["vdd"]),
-                temp=float(entry["temp"]),
-                res=entry.get("res", "typ"),
-                cap=entry.get("cap", "typ"),
-            )
-        )
+    root = kit_root(kit)
+    known = {field: kit_corners(root, *library) for field, library in LIBRARIES.items()}
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise RunError(f"{path}: corner is not a list of [[corner]] tables")
+    found = [_corner(path, entry, known) for entry in entries]
     if not found:
         raise RunError(f"{path}: no [[corner]] entries")
+    names = [corner.name for corner in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise RunError(f"{path}: corner {', '.join(twice)} given more than once")
     return found
 
 

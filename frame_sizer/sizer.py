@@ -6,6 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from . import basis as basis_module
 from . import design as design_module
 from . import layout, opamp, runs, tables
 
@@ -283,18 +284,14 @@ def _evaluate(task):
 class Sizer:
     def __init__(self, topology_path, basis, limits_path, config_path, pending_path, folder, workers=None, log=print):
         self.topology = opamp.load(topology_path)
+        try:
+            basis_module.check(basis)
+        except design_module.DesignError as error:
+            raise SizingError(str(error)) from None
         self.basis = basis
-        margins = basis.get("margins")
-        sizing = basis.get("sizing")
-        if not isinstance(margins, dict) or not isinstance(sizing, dict):
-            raise SizingError("design basis: needs [margins] and [sizing]")
-        self.budget = sizing.get("candidates")
-        self.weight = sizing.get("pair_area_um2_per_ua")
-        if isinstance(self.budget, bool) or not isinstance(self.budget, int) or self.budget < 1:
-            raise SizingError(f"design basis: [sizing] candidates = {self.budget!r} is not a positive count")
-        if isinstance(self.weight, bool) or not isinstance(self.weight, (int, float)) or not self.weight > 0:
-            raise SizingError(f"design basis: [sizing] pair_area_um2_per_ua = {self.weight!r} is not a positive number")
-        self.rows, self.left = rows(limits_path, config_path, pending_path, margins)
+        self.budget = basis["sizing"]["candidates"]
+        self.weight = basis["sizing"]["pair_area_um2_per_ua"]
+        self.rows, self.left = rows(limits_path, config_path, pending_path, basis["margins"])
         self.corners = runs.corners(limits_path)
         self.folder = str(folder)
         self.key = tables.table_key()

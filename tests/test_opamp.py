@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from frame_sizer import basis as basis_module
 from frame_sizer import cli, design, equations, opamp, runs
 
 HAND = "tests/cases/opamp_hand.toml"
@@ -277,7 +278,7 @@ def test_thermal_frequency_fails_without_noise(flicker, thermal):
 
 
 def basis():
-    return cli._read_toml("specs/basis.toml")
+    return basis_module.read("specs/basis.toml")
 
 
 def test_check_fails_without_predictions(tmp_path):
@@ -394,7 +395,7 @@ def test_predictions_agree_with_a_second_simulation(tmp_path):
 def test_committed_predictions_are_current(tmp_path):
     # the sizes come from frame-sizer size, which signoff's rebuilt item repeats; the predictions of
     # those sizes must be what the tables and equations give now
-    basis = cli._read_toml("specs/basis.toml")
+    basis = basis_module.read("specs/basis.toml")
     committed = open("designs/opamp.toml").read()
     sizes, predictions = committed.split("\n[prediction.", 1)
     source = tmp_path / "sized.toml"
@@ -404,7 +405,7 @@ def test_committed_predictions_are_current(tmp_path):
 
 
 def test_stale_design_point_differs(tmp_path):
-    basis = cli._read_toml("specs/basis.toml")
+    basis = basis_module.read("specs/basis.toml")
     source = tmp_path / "opamp_hand.toml"
     source.write_text(open(HAND).read().replace("w = 40.0", "w = 36.0"))
     text = opamp.point(source, LIMITS, basis)

@@ -245,23 +245,24 @@ def size_command(tmp_path, basis):
 @pytest.mark.parametrize(
     "old, new, message",
     [
-        ("candidates = 3000", "candidates = 0", "[sizing] candidates = 0 is not a positive count"),
-        ("candidates = 3000", "candidates = -40", "[sizing] candidates = -40 is not a positive count"),
-        ("candidates = 3000", "candidates = 40.5", "[sizing] candidates = 40.5 is not a positive count"),
-        ("candidates = 3000", 'candidates = "3000"', "[sizing] candidates = '3000' is not a positive count"),
-        ("candidates = 3000", "candidates = true", "[sizing] candidates = True is not a positive count"),
-        ("candidates = 3000", "", "[sizing] candidates = None is not a positive count"),
-        ("[sizing]", "[sizing_unused]", "needs [margins] and [sizing]"),
-        ("ugb_pct = 5.0", 'ugb_pct = "5 %"', "[margins] ugb_pct = '5 %' is not a number of at least zero"),
-        ("ugb_pct = 5.0", "ugb_pct = -5.0", "[margins] ugb_pct = -5.0 is not a number of at least zero"),
+        ("candidates = 3000", "candidates = 0", "[sizing] candidates = 0 is not a positive integer"),
+        ("candidates = 3000", "candidates = -40", "[sizing] candidates = -40 is not a positive integer"),
+        ("candidates = 3000", "candidates = 40.5", "[sizing] candidates = 40.5 is not a positive integer"),
+        ("candidates = 3000", 'candidates = "3000"', "[sizing] candidates = '3000' is not a positive integer"),
+        ("candidates = 3000", "candidates = true", "[sizing] candidates = True is not a positive integer"),
+        ("candidates = 3000", "", "[sizing] has no candidates"),
+        ("[sizing]", "[sizing_unused]", "no [sizing]"),
+        ("ugb_pct = 5.0", 'ugb_pct = "5 %"', "[margins] ugb_pct = '5 %' is not a number in %, at least 0 and below 100"),
+        ("ugb_pct = 5.0", "ugb_pct = -5.0", "[margins] ugb_pct = -5.0 is not a number in %, at least 0 and below 100"),
     ],
 )
 def test_garbled_basis_fails_through_the_cli(tmp_path, capsys, old, new, message):
-    command, out = size_command(tmp_path, basis_with(tmp_path, old, new))
+    basis = basis_with(tmp_path, old, new)
+    command, out = size_command(tmp_path, basis)
     assert cli.main(command) == 1
     error = capsys.readouterr().err
     assert error.startswith("frame-sizer: ")
-    assert message in error
+    assert f"{basis}: {message}" in error
     assert not out.exists()
 
 
@@ -276,7 +277,7 @@ def test_basis_that_is_not_toml_fails_through_the_cli(tmp_path, capsys):
 def test_candidate_count_that_is_not_a_positive_integer_fails(value):
     basis = read_basis(BASIS)
     basis["sizing"]["candidates"] = value
-    with pytest.raises(sizer.SizingError, match=r"\[sizing\] candidates = .* is not a positive count"):
+    with pytest.raises(sizer.SizingError, match=r"\[sizing\] candidates = .* is not a positive integer"):
         sizer.Sizer(TOPOLOGY, basis, LIMITS, CONFIG, PENDING, tables.DEFAULT_FOLDER)
 
 

@@ -2,7 +2,8 @@ import tomllib
 
 import pytest
 
-from frame_sizer import bias, cli, equations, netlist, opamp, runs, tables
+from frame_sizer import basis as basis_module
+from frame_sizer import bias, equations, netlist, opamp, runs, tables
 
 HAND = "tests/cases/opamp_hand.toml"
 TT = runs.Corner("tt", "tt", 3.3, 27.0)
@@ -163,7 +164,7 @@ def test_evaluate_without_the_nmos_table_fails(tmp_path):
     for path in tables.DEFAULT_FOLDER.glob("*.npz"):
         if not path.name.startswith("sg13_hv_nmos_tt"):
             (folder / path.name).symlink_to(path.resolve())
-    basis = cli._read_toml("specs/basis.toml")
+    basis = basis_module.read("specs/basis.toml")
     with pytest.raises(tables.TableError, match="no table for sg13_hv_nmos at tt"):
         opamp.evaluate(opamp.load("designs/opamp.toml"), TT, tables.Lookup(folder), basis)
 

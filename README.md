@@ -35,12 +35,16 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 | `frame-sizer figures` | build/tables/ | doc/figures/*.png, gm/ID and gm/gds curves at tt (`--out` for another folder) |
 | `frame-sizer size opamp` | specs/opamp.toml (topology and starting sizes), specs/basis.toml, the rows and corners of signoff/opamp.limits.toml, the goals of signoff/opamp.toml, signoff/pending, build/tables/ | designs/opamp.toml, the sized point with its predictions and the search's result (`--out` for another file), and a report of each row's worst corner and margin |
 | `frame-sizer point opamp` | a design point without predictions (default specs/opamp.toml, `--source` for another), specs/basis.toml, the corners of signoff/opamp.limits.toml, build/tables/ | the point with the predictions made from the tables (`--out` for another file, default designs/opamp.toml) |
-| `frame-sizer check opamp` | designs/opamp.toml, specs/basis.toml | each prediction of the design point beside the same equations fed with an ngspice operating point and beside the schematic's simulation, failing beyond the tolerances of doc/opamp.rst |
+| `frame-sizer check opamp` | designs/opamp.toml, specs/basis.toml | each prediction of the design point beside the same equations fed with an ngspice operating point and beside the schematic's simulation, failing beyond the tolerances of doc/opamp.rst, with the runs under build/runs/check/ (`--work` for another folder) |
 | `frame-sizer netlist opamp --writer hdl21` | designs/opamp.toml | cells/opamp.spice and build/cells/opamp.spice (`--out` for one file) |
 | `frame-sizer layout opamp` | designs/opamp.toml (`--design` for another file) | build/gds/opamp.gds, and beside it opamp.routes.json with the placed devices, mirrored pairs and wires (`--out` for another file) |
 | `frame-sizer antenna opamp` | build/gds/opamp.gds (`--gds` for another file) | build/antenna/opamp/, the kit's report and logs |
 
 The tables, their look-up, their checks against direct ngspice runs and the figures are described in doc/sizer.rst.
+
+Without `--out`, `frame-sizer size` and `frame-sizer point` overwrite the committed designs/BLOCK.toml, `frame-sizer netlist` overwrites the committed cells/BLOCK.spice and build/cells/BLOCK.spice, and `frame-sizer figures` overwrites the committed figures in doc/figures. `frame-sizer COMMAND --help` lists every option with its default. The design basis is `--basis` (default specs/basis.toml), and the limits file is `--limits` (default signoff/BLOCK.limits.toml, and for `tables` both limits files named above). `--tables` defaults to build/tables, `--pending` of `size` to signoff/pending and `--config` of `size` to signoff/BLOCK.toml. The counts `--workers` of `tables` and `size` (default one per available core, at most 8 for `size`) and `--threads` of `antenna` (default 1) must be positive integers.
+
+The design basis is read for `point`, `size` and `check` by frame_sizer/basis.py, which checks every section and key of specs/basis.toml. A missing or unknown section or key fails, and so does a value that is not a finite number (an integer where a count is asked), or that lies outside its range (for example `[opamp] load_pf` above 0 and at most 1000 pF, `common_mode_v` within 0 and `[supply] vdd`, a percentage margin at least 0 and below 100). The message names the file, the key, the unit and the range. Each corner of a limits file must name a process, a resistor corner and a capacitor corner that the kit defines with a mismatch section beside it (the `mos_*`, `res_*` and `cap_*` sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib), and the message of a corner that does not names the file, the corner and the kit's values.
 
 Every command that reads a design point first compares each device's L, W per finger (w / ng) and ng with the minima and maxima of the kit's PCell technology file, and stops with an error that names the device, the figure and the kit's limit before any simulation, netlist or layout is made.
 
