@@ -427,7 +427,7 @@ def test_count_that_is_not_a_positive_integer_is_refused(tmp_path, monkeypatch, 
 def test_count_of_one_is_taken(tmp_path, monkeypatch, command, option, target):
     taken = []
 
-    def record(*args):
+    def record(*args, **options):
         taken.append(args)
         raise runs.RunError("recorded")
 
