@@ -166,7 +166,10 @@ def run(gds, folder, threads=1):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     command = [python, str(drc / "run_drc.py"), f"--path={gds}", "--antenna_only", f"--run_dir={folder}", f"--density_thr={threads}"]
-    environment = dict(os.environ, PDK=KIT)
+    # the kit's PCell library writes a file of a fixed name in the temporary folder, so each run has its own
+    scratch = folder / "tmp"
+    scratch.mkdir()
+    environment = dict(os.environ, PDK=KIT, TMPDIR=str(scratch))
     code, output, seconds = _run_runner(command, folder, environment)
 
     reports = sorted(folder.glob("*_antenna.lyrdb"))

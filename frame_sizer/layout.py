@@ -1,5 +1,6 @@
 import os
 import shutil
+import tempfile
 from pathlib import Path
 
 from . import runs
@@ -40,11 +41,15 @@ def build(block, design_path, out_path):
     before = _stamp(out_path)
 
     command = [klayout, "-zz", "-r", str(script), "-rd", f"design={design_path}", "-rd", f"out={out_path}"]
-    env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout()))
+    # the kit's PCell library writes and removes a file of a fixed name in the temporary folder when it
+    # loads, so two KLayout runs that start together need temporary folders of their own
+    scratch = tempfile.TemporaryDirectory(prefix="frame-sizer-klayout-")
+    env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout()), TMPDIR=scratch.name)
     # the script renames its outputs into place, and a killed KLayout leaves its temporaries behind
     try:
         result = runs.run_process(command, env=env, capture_output=True, text=True, cwd=ROOT)
     finally:
+        scratch.cleanup()
         for path in (out_path, out_path.with_suffix(".routes.json")):
             runs.partial_path(path).unlink(missing_ok=True)
     message = "\n".join(text.strip() for text in (result.stderr, result.stdout) if text.strip())

@@ -362,3 +362,26 @@ def test_path_of_an_unequal_description_differs():
     routes["ports"][0]["y"] = 300
     with pytest.raises(AssertionError, match="no wire"):
         squares_to_port(routes, "VSS")
+
+
+def test_each_klayout_run_has_a_temporary_folder_of_its_own(tmp_path, monkeypatch):
+    # the kit's PCell library writes and removes bondpad_code_pre.py in the temporary folder, so two
+    # layouts drawn at once broke each other's PCell library (seen with two runs of frame-sizer size)
+    import tempfile
+
+    from frame_sizer import runs
+
+    folders = []
+
+    def record(command, env, **options):
+        folders.append(env["TMPDIR"])
+        assert Path(env["TMPDIR"]).is_dir()
+        return subprocess.CompletedProcess(command, 1, "", "recorded")
+
+    monkeypatch.setattr(runs, "run_process", record)
+    for name in ("first", "second"):
+        with pytest.raises(RuntimeError, match="recorded"):
+            layout.build("opamp", "designs/opamp.toml", tmp_path / f"{name}.gds")
+    assert len(set(folders)) == 2
+    assert tempfile.gettempdir() not in folders
+    assert not any(Path(folder).exists() for folder in folders)
