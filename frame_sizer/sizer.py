@@ -374,7 +374,7 @@ class Sizer:
     def label(self, candidate):
         # the variables in which a candidate differs from the starting point
         steps = [
-            f"{variable.name} {_number(variable.ladder[index])}"
+            f"{variable.name} {_number(variable.ladder[index])}{' um' if variable.field in ('w', 'l') else ''}"
             for variable, index, start in zip(VARIABLES, candidate.indices, self.origin.indices)
             if index != start
         ]
