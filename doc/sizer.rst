@@ -22,7 +22,7 @@ Commands
      - specs/opamp.toml, specs/basis.toml, the rows and corners of signoff/opamp.limits.toml, the goals of signoff/opamp.toml, signoff/pending, build/tables/
      - designs/opamp.toml (``--out`` for another file) and a report of the rows
 
-``frame-sizer tables`` takes ``--limits`` (the limits files whose corners are swept, signoff/opamp.limits.toml and signoff/input_mux.limits.toml by default), ``--out`` (the table folder) and ``--workers`` (parallel ngspice runs, one per available core by default). ``frame-sizer figures`` takes ``--tables`` and ``--out``. Both commands exit non-zero with a message on any error, and ``frame-sizer tables`` refuses a limits file that names a kit which is not on the machine.
+``frame-sizer tables`` takes ``--limits`` (the limits files whose corners are swept, signoff/opamp.limits.toml and signoff/input_mux.limits.toml by default), ``--out`` (the table folder, build/tables by default) and ``--workers`` (parallel ngspice runs, a positive integer, one per available core by default). ``frame-sizer figures`` takes ``--tables`` and ``--out``. Both commands exit non-zero with a message on any error, and ``frame-sizer tables`` refuses a limits file that names a kit which is not on the machine, or a corner whose process, resistor corner or capacitor corner the kit does not define.
 
 Sweep
 -----
