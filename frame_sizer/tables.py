@@ -1,3 +1,4 @@
+import array
 import bisect
 import hashlib
 import json
@@ -35,6 +36,8 @@ VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.
 POSITIVE = ("ids", "gm", "gds", "gmb", "sid", "sfl")
 LOGARITHMIC = ("gds",)
 SOLVED = ("ids", "vth")
+# biases that a device remembers, with the values read at each, before it forgets them all
+SITES = 4096
 RPPD_WIDTHS_UM = (0.5, 1.0, 2.0, 4.0)
 RPPD_LENGTHS_UM = (5.0, 20.0, 80.0)
 RPPD_STOP = 1.0
@@ -443,6 +446,7 @@ class Table:
         if self.kind != kind or self.corner != corner.name:
             raise TableError(f"{self.path}: holds {self.kind} at {self.corner}, not {kind} at {corner.name}")
         self.shape = tuple(len(self.axes[name]) for name in ("widths", "vsb", "vds", "vgs"))
+        self.lengths = [float(x) for x in self.axes["lengths"]]
         self.cache = {}
 
     def array(self, name, length_index):
@@ -493,6 +497,24 @@ class _Row:
         return self.rows.cache[key]
 
 
+class _Site:
+    # what every quantity read at one bias shares: the brackets, the VSB weights, the planes of some
+    # weight with the index on the VGS axis of equal overdrive on each, and the values read so far
+    __slots__ = ("vgs", "d", "dt", "b", "bt", "weights", "active", "shifted", "every", "values")
+
+    def __init__(self, vgs, d, dt, b, bt, weights, active, shifted, threshold):
+        self.vgs = vgs
+        self.d = d
+        self.dt = dt
+        self.b = b
+        self.bt = bt
+        self.weights = weights
+        self.active = active
+        self.shifted = shifted
+        self.every = shifted if len(active) == len(weights) else None
+        self.values = {"vth": threshold}
+
+
 class Device:
     # one kit device of given length, finger width and finger count; currents, conductances,
     # capacitances and noise are per um of total width, pmos voltages are magnitudes
@@ -506,11 +528,15 @@ class Device:
         axes = table.axes
         self.vsb_axis = [float(x) for x in axes["vsb"]]
         self.vds_axis = [float(x) for x in axes["vds"]]
+        self.vds_low, self.vds_high, self.vds_last = self.vds_axis[0] - 1e-9, self.vds_axis[-1] + 1e-9, len(self.vds_axis) - 2
+        self.vsb_low, self.vsb_high, self.vsb_last = self.vsb_axis[0] - 1e-9, self.vsb_axis[-1] + 1e-9, len(self.vsb_axis) - 2
         self.vgs_axis = axes["vgs"]
         self.vgs_start = float(axes["vgs"][0])
         self.vgs_step = float(axes["vgs"][1] - axes["vgs"][0])
         self.vgs_top = float(axes["vgs"][-1])
         self.vgs_last = len(axes["vgs"]) - 2
+        self.row = len(axes["vgs"])
+        self.layer = len(axes["vds"]) * self.row
         lengths = _pairs(*_bracket([float(x) for x in axes["lengths"]], length, "L", "um"))
         _bracket([float(x) for x in axes["widths"]], width, "W per finger", "um")
         # per-width quantities follow 1/W at the edges, so W is interpolated in 1/W
@@ -521,6 +547,8 @@ class Device:
         self.planes = {}
         self.full = {}
         self.logs = {}
+        self.sites = {}
+        self.cubics = {}
 
     def _name(self, quantity):
         if quantity in JUNCTIONS and self.fingers > 1:
@@ -552,8 +580,11 @@ class Device:
     def plane(self, quantity):
         if quantity not in self.planes:
             if quantity in SOLVED:
-                # the quantities of a bias solution are read point by point, far faster from nested lists
-                self.planes[quantity] = self.full_plane(quantity).tolist()
+                # the quantities of a bias solution are read point by point, fastest from a flat array of
+                # VSB planes, VDS rows and VGS values
+                values = array.array("d")
+                values.frombytes(np.ascontiguousarray(self.full_plane(quantity), dtype="<f8").tobytes())
+                self.planes[quantity] = values
             else:
                 self.planes[quantity] = _Rows(self._arrays(quantity))
         return self.planes[quantity]
@@ -561,9 +592,9 @@ class Device:
     def _point(self, plane, d, dt, vgs, quantity=None):
         g = (vgs - self.vgs_start) / self.vgs_step
         i = min(int(g), self.vgs_last)
-        f = g - i
-        low = plane[d]
-        value = (1 - f) * low[i] + f * low[i + 1]
+        return self._read(plane, d, dt, i, g - i, quantity)
+
+    def _read(self, plane, d, dt, i, f, quantity=None):
         logarithm = quantity is not None and self.logs.get(quantity, False)
         if dt > 0 and quantity in LOGARITHMIC:
             # gds bends sharply at the saturation edge, so it is a cubic in VDS through four swept values
@@ -580,6 +611,8 @@ class Device:
                 row = plane[k]
                 total += weight * ((1 - f) * row[i] + f * row[i + 1])
             return math.exp(total)
+        low = plane[d]
+        value = (1 - f) * low[i] + f * low[i + 1]
         if dt > 0:
             high = plane[d + 1]
             other = (1 - f) * high[i] + f * high[i + 1]
@@ -609,53 +642,186 @@ class Device:
             weights.append((k, weight))
         return weights
 
+    def _overdrive(self, planes, vgs, d, dt, threshold=None):
+        # the threshold at VGS, a cubic through the planes because it follows the square root of the
+        # body voltage, and the point of equal overdrive on each plane, the threshold's slow change
+        # with VGS taken in two steps, as an index and fraction on the VGS axis or None beyond the sweep
+        vth = self.planes["vth"]
+        start, step, top, last = self.vgs_start, self.vgs_step, self.vgs_top, self.vgs_last
+        row, layer = self.row, self.layer
+        rest = 1 - dt
+        g = (vgs - start) / step
+        i = int(g)
+        if i > last:
+            i = last
+        f = g - i
+        e = 1 - f
+        own = []
+        for k, _ in planes:
+            n = k * layer + d * row + i
+            value = e * vth[n] + f * vth[n + 1]
+            if dt > 0:
+                n += row
+                value = rest * value + dt * (e * vth[n] + f * vth[n + 1])
+            own.append(value)
+        if threshold is None:
+            threshold = sum([weight * value for (_, weight), value in zip(planes, own)])
+        offset = vgs - threshold
+        shifted = []
+        for (k, _), value in zip(planes, own):
+            value = offset + value
+            if start <= value <= top:
+                g = (value - start) / step
+                j = int(g)
+                if j > last:
+                    j = last
+                h = g - j
+                n = k * layer + d * row + j
+                read = (1 - h) * vth[n] + h * vth[n + 1]
+                if dt > 0:
+                    n += row
+                    read = rest * read + dt * ((1 - h) * vth[n] + h * vth[n + 1])
+                value = offset + read
+            if start <= value <= top:
+                g = (value - start) / step
+                j = int(g)
+                if j > last:
+                    j = last
+                shifted.append((k, j, g - j))
+            else:
+                shifted.append((k, None, None))
+        return threshold, shifted
+
+    def _site(self, vgs, vds, vsb, quantity=None):
+        # the arithmetic of _vgs, _bracket, _cubic and _read written out, because a bias solution
+        # spends most of its time here
+        key = (vgs, vds, vsb)
+        site = self.sites.get(key)
+        if site is not None:
+            return site
+        # _vgs and _bracket raise the errors of a request past the grid
+        if not (VGS_RANGE[0] - 1e-9 <= vgs <= VGS_RANGE[1] + 1e-9):
+            self._vgs(vgs, vsb)
+        if vgs < VGS_RANGE[0]:
+            vgs = VGS_RANGE[0]
+        elif vgs > VGS_RANGE[1]:
+            vgs = VGS_RANGE[1]
+        axis = self.vds_axis
+        if not (self.vds_low <= vds <= self.vds_high):
+            _bracket(axis, vds, "VDS", "V")
+        d = bisect.bisect_right(axis, vds) - 1
+        if d < 0:
+            d = 0
+        elif d > self.vds_last:
+            d = self.vds_last
+        dt = (vds - axis[d]) / (axis[d + 1] - axis[d])
+        if dt < 0.0:
+            dt = 0.0
+        elif dt > 1.0:
+            dt = 1.0
+        axis = self.vsb_axis
+        if not (self.vsb_low <= vsb <= self.vsb_high):
+            _bracket(axis, vsb, "VSB", "V")
+        b = bisect.bisect_right(axis, vsb) - 1
+        if b < 0:
+            b = 0
+        elif b > self.vsb_last:
+            b = self.vsb_last
+        bt = (vsb - axis[b]) / (axis[b + 1] - axis[b])
+        if bt < 0.0:
+            bt = 0.0
+        elif bt > 1.0:
+            bt = 1.0
+        if quantity is not None:
+            self.plane(quantity)
+        self.plane("vth")
+        found = self.cubics.get((vsb, b))
+        if found is None:
+            weights = self._cubic(vsb, b)
+            # a VSB on a swept value gives every other plane a weight of exactly zero, and the finite
+            # values there add nothing to the sums, so only the planes of some weight are read
+            found = self.cubics[(vsb, b)] = (weights, [(k, weight) for k, weight in weights if weight != 0])
+        weights, active = found
+        threshold, shifted = self._overdrive(active, vgs, d, dt)
+        if len(self.sites) >= SITES:
+            self.sites.clear()
+            self.cubics.clear()
+        site = self.sites[key] = _Site(vgs, d, dt, b, bt, weights, active, shifted, threshold)
+        return site
+
+    def _every(self, site):
+        # the points of equal overdrive on every plane, those of no weight too
+        if site.every is None:
+            _, site.every = self._overdrive(site.weights, site.vgs, site.d, site.dt, site.values["vth"])
+        return site.every
+
     def threshold(self, vgs, vds, vsb):
-        # the threshold follows the square root of the body voltage, so it is a cubic through the planes
-        vgs = self._vgs(vgs, vsb)
-        d, dt = _bracket(self.vds_axis, vds, "VDS", "V")
-        b, _ = _bracket(self.vsb_axis, vsb, "VSB", "V")
-        vth = self.plane("vth")
-        return sum(weight * self._point(vth[k], d, dt, vgs) for k, weight in self._cubic(vsb, b))
+        return self._site(vgs, vds, vsb).values["vth"]
 
     def at(self, quantity, vgs, vds, vsb):
-        vgs = self._vgs(vgs, vsb)
-        d, dt = _bracket(self.vds_axis, vds, "VDS", "V")
-        b, bt = _bracket(self.vsb_axis, vsb, "VSB", "V")
-        plane = self.plane(quantity)
+        site = self.sites.get((vgs, vds, vsb))
+        if site is not None:
+            value = site.values.get(quantity)
+            if value is not None:
+                return value
         if quantity in JUNCTIONS:
             # junctions see the drain or source to bulk voltage, not the channel
+            vgs = self._vgs(vgs, vsb)
+            d, dt = _bracket(self.vds_axis, vds, "VDS", "V")
+            b, bt = _bracket(self.vsb_axis, vsb, "VSB", "V")
+            plane = self.plane(quantity)
             return sum(weight * self._point(plane[k], d, dt, vgs, quantity) for k, weight in _pairs(b, bt))
-        target = self.threshold(vgs, vds, vsb)
-        if quantity == "vth":
-            return target
-        vth = self.plane("vth")
-        weights = self._cubic(vsb, b)
-        values = {}
-        for k, _ in weights:
-            # equal overdrive on plane k, the threshold's slow change with VGS taken in two steps
-            shifted = vgs
-            for _ in range(2):
-                shifted = vgs - target + self._point(vth[k], d, dt, shifted)
-                if not (self.vgs_start <= shifted <= self.vgs_top):
-                    shifted = None
-                    break
-            if shifted is None:
-                values[k] = None
-                continue
-            values[k] = self._point(plane[k], d, dt, shifted, quantity)
-        value = self._blend(quantity, values, weights, vsb, b, bt)
+        if site is None:
+            site = self._site(vgs, vds, vsb, quantity)
+            if quantity == "vth":
+                return site.values["vth"]
+        plane = self.plane(quantity)
+        logarithm = self.logs[quantity]
+        weights, shifted = site.active, site.shifted
+        if quantity in POSITIVE and not logarithm and len(weights) < len(site.weights):
+            # a positive quantity not held in its logarithm can be at or below zero on a plane of no
+            # weight, which turns the blend below to its linear form, so every plane is read
+            weights, shifted = site.weights, self._every(site)
+        d, dt = site.d, site.dt
+        values = []
+        if quantity in SOLVED:
+            rest = 1 - dt
+            row, layer = self.row, self.layer
+            for k, i, f in shifted:
+                if i is None:
+                    values.append(None)
+                    continue
+                n = k * layer + d * row + i
+                value = (1 - f) * plane[n] + f * plane[n + 1]
+                if dt > 0:
+                    n += row
+                    other = (1 - f) * plane[n] + f * plane[n + 1]
+                    if logarithm:
+                        value = rest * math.exp(value) + dt * math.exp(other)
+                    else:
+                        value = rest * value + dt * other
+                elif logarithm:
+                    value = math.exp(value)
+                values.append(value)
+        else:
+            for k, i, f in shifted:
+                values.append(None if i is None else self._read(plane[k], d, dt, i, f, quantity))
+
+        # the planes at equal overdrive still differ by the slope factor, by half a decade of current
+        # in weak inversion, so positive quantities follow a cubic in their logarithm
+        if None in values:
+            value = self._ends(quantity, dict(zip((k for k, _ in weights), values)), vsb, site.b, site.bt)
+        elif quantity in POSITIVE and all(value > 0 for value in values):
+            value = math.exp(sum([weight * math.log(value) for (_, weight), value in zip(weights, values)]))
+        else:
+            value = sum([weight * value for (_, weight), value in zip(weights, values)])
         if not math.isfinite(value):
-            raise TableError(f"{quantity} is not finite at VGS = {vgs:g} V, VDS = {vds:g} V, VSB = {vsb:g} V")
+            raise TableError(f"{quantity} is not finite at VGS = {site.vgs:g} V, VDS = {vds:g} V, VSB = {vsb:g} V")
+        site.values[quantity] = value
         return value
 
-    def _blend(self, quantity, values, weights, vsb, b, bt):
-        # the planes at equal overdrive still differ by the slope factor, by half a decade of current
-        # in weak inversion, so positive quantities follow a cubic in their logarithm; near the ends
-        # of the VGS sweep only the two planes around VSB are used
-        if all(values[k] is not None for k, _ in weights):
-            if quantity in POSITIVE and all(values[k] > 0 for k, _ in weights):
-                return math.exp(sum(weight * math.log(values[k]) for k, weight in weights))
-            return sum(weight * values[k] for k, weight in weights)
+    def _ends(self, quantity, values, vsb, b, bt):
+        # near the ends of the VGS sweep only the two planes around VSB are used
         pair = _pairs(b, bt)
         if any(values.get(k) is None for k, _ in pair):
             raise TableError(f"{quantity} at VSB = {vsb:g} V needs the table beyond its VGS sweep of {self.vgs_start:g} V to {self.vgs_top:g} V")
@@ -815,8 +981,7 @@ def require_lengths(lookup, corner, devices):
     for device in devices:
         if device.kind not in MODELS:
             continue
-        axis = lookup.table(device.kind, corner).axes["lengths"]
-        if not np.any(np.isclose(axis, device.l, rtol=0, atol=1e-6)):
+        if not any(abs(length - device.l) <= 1e-6 for length in lookup.table(device.kind, corner).lengths):
             missing.append(f"{device.name} ({MODELS[device.kind]}) L = {device.l:g} um")
     if missing:
         raise TableError("lengths not in the tables: " + ", ".join(missing))

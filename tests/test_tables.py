@@ -1,5 +1,6 @@
 import re
 import shutil
+import tomllib
 import zipfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -355,6 +356,59 @@ def test_a_look_up_needs_one_of_vgs_and_gm_id(lookup):
 def test_an_unknown_expression_raises(lookup):
     with pytest.raises(tables.TableError, match="GM_IDS is not a table expression"):
         lookup.look_up("GM_IDS", "nmos", TT, 1.0, vgs=0.8)
+
+
+
+# reads of the landed reader
+
+READS = CASES / "table_reads.toml"
+
+
+def recorded_reads():
+    recorded = tomllib.loads(READS.read_text())
+    key = tables.table_key()
+    assert recorded["key"] == key, f"{READS} holds reads of the tables of key {recorded['key']}, not of key {key}"
+    return recorded
+
+
+def recorded_geometry(entry):
+    device = entry["device"]
+    return device["kind"], corner(entry["corner"]), device["length"], device["width"], device["fingers"]
+
+
+def read(device, quantity, bias):
+    try:
+        return device.at(quantity, bias["vgs"], bias["vds"], bias["vsb"]).hex()
+    except tables.TableError as error:
+        return f"error: {error}"
+
+
+@pytest.mark.parametrize("sites", [tables.SITES, 5])
+def test_reads_are_bit_for_bit_those_of_the_landed_reader(monkeypatch, sites):
+    # every bias is read again in reverse order from what its device remembers, and a device that
+    # remembers five biases forgets them on the way
+    monkeypatch.setattr(tables, "SITES", sites)
+    recorded = recorded_reads()
+    lookup = tables.Lookup(TABLES, recorded["key"])
+    for reverse in (False, True):
+        for entry in recorded["read"][::-1] if reverse else recorded["read"]:
+            device = lookup.device(*recorded_geometry(entry))
+            values = entry["values"]
+            for quantity in list(values)[::-1] if reverse else values:
+                assert read(device, quantity, entry["bias"]) == values[quantity], (entry["corner"], entry["device"], entry["bias"], quantity)
+
+
+def test_reads_of_positive_quantities_not_held_in_their_logarithm_are_those_of_the_landed_reader():
+    # the tables hold these quantities in their logarithm, so the other form is set on a new device
+    recorded = recorded_reads()
+    lookup = tables.Lookup(TABLES, recorded["key"])
+    for entry in recorded["read"]:
+        for quantity, expected in entry["held"].items():
+            kind, where, *geometry = recorded_geometry(entry)
+            device = tables.Device(lookup.table(kind, where), *geometry)
+            device.plane(quantity)
+            device.logs[quantity] = False
+            assert read(device, quantity, entry["bias"]) == expected, (entry["corner"], entry["device"], entry["bias"], quantity)
 
 
 # rppd tables
