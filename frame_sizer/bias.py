@@ -77,32 +77,44 @@ def terminals(kind, d, g, s, b):
     return s - g, s - d, b - s
 
 
-def span(design, net, volts, inner=(), mapping=None):
-    # the voltages of net that keep every device on it inside the tables, other nets held
+def bounds(design, mapping=None):
+    # for every net, each terminal voltage of a device on it that the tables bound, as its
+    # coefficient on the net (one or minus one), the other net with its sign, and the table's range
     mapping = mapping or {}
-    low, high = -math.inf, math.inf
+    found = {}
     limits = {"vgs": tables.VGS_RANGE, "vds": (MARGIN_V, tables.VDS[-1]), "vsb": (tables.VSB[0], tables.VSB[-1])}
     for device in design.devices:
         if device.kind not in tables.MODELS:
             continue
         pins = {pin: mapping.get(device.pins[pin], device.pins[pin]) for pin in ("d", "g", "s", "b")}
-        if net not in pins.values():
-            continue
         sign = 1 if device.kind == "nmos" else -1
-        for quantity, (plus, minus) in {"vgs": ("g", "s"), "vds": ("d", "s"), "vsb": ("s", "b")}.items():
-            if quantity == "vsb":
-                plus, minus = ("s", "b") if sign > 0 else ("b", "s")
-            elif sign < 0:
-                plus, minus = minus, plus
-            coefficient = (pins[plus] == net) - (pins[minus] == net)
-            others = [pins[pin] for pin in (plus, minus) if pins[pin] != net]
-            if coefficient == 0 or any(other in inner or other not in volts for other in others):
-                continue
-            offset = sum(volts[pins[pin]] * (1 if pin == plus else -1) for pin in (plus, minus) if pins[pin] != net)
-            bottom, top = limits[quantity]
-            # coefficient x net + offset within bottom and top
-            edges = sorted(((bottom - offset) / coefficient, (top - offset) / coefficient))
-            low, high = max(low, edges[0]), min(high, edges[1])
+        for net in dict.fromkeys(pins.values()):
+            for quantity, (plus, minus) in {"vgs": ("g", "s"), "vds": ("d", "s"), "vsb": ("s", "b")}.items():
+                if quantity == "vsb":
+                    plus, minus = ("s", "b") if sign > 0 else ("b", "s")
+                elif sign < 0:
+                    plus, minus = minus, plus
+                coefficient = (pins[plus] == net) - (pins[minus] == net)
+                if coefficient == 0:
+                    continue
+                other, factor = (pins[minus], -1) if pins[plus] == net else (pins[plus], 1)
+                found.setdefault(net, []).append((coefficient, other, factor, *limits[quantity]))
+    return found
+
+
+def span(design, net, volts, inner=(), mapping=None, found=None):
+    # the voltages of net that keep every device on it inside the tables, other nets held
+    found = bounds(design, mapping) if found is None else found
+    low, high = -math.inf, math.inf
+    for coefficient, other, factor, bottom, top in found.get(net, ()):
+        if other in inner or other not in volts:
+            continue
+        offset = volts[other] * factor
+        # coefficient x net + offset within bottom and top
+        edges = ((bottom - offset) / coefficient, (top - offset) / coefficient)
+        if coefficient < 0:
+            edges = edges[::-1]
+        low, high = max(low, edges[0]), min(high, edges[1])
     return low, high
 
 
@@ -117,9 +129,12 @@ class Circuit:
         self.devices = {}
         for device in design.devices:
             if device.kind in tables.MODELS:
-                self.models[device.name] = lookup.device(device.kind, corner, device.l, device.w / device.ng, device.ng)
+                model = lookup.device(device.kind, corner, device.l, device.w / device.ng, device.ng)
+                self.models[device.name] = model
                 pins = tuple(SYMMETRIC.get(device.pins[pin], device.pins[pin]) for pin in ("d", "g", "s", "b"))
-                self.devices[device.name] = (device, pins, device.w * device.count)
+                self.devices[device.name] = (device, pins, device.w * device.count, model, device.kind == "nmos")
+        self.bounds = bounds(design, SYMMETRIC)
+        self.unmapped = bounds(design)
         resistors = [device for device in design.devices if device.kind == "rppd"]
         if len(resistors) != 1:
             raise BiasError(f"{design.path}: the bias reference needs exactly one rppd, not {len(resistors)}")
@@ -135,22 +150,30 @@ class Circuit:
         return self.volts[net]
 
     def terminals(self, name):
-        device, pins, _ = self.devices[name]
+        device, pins, *_ = self.devices[name]
         try:
             return terminals(device.kind, *(self.volts[net] for net in pins))
         except KeyError as error:
             raise BiasError(f"net {error.args[0]} has no voltage yet") from None
 
     def current(self, name):
-        # drain current of every instance together, positive in the conducting sense
-        vgs, vds, vsb = self.terminals(name)
+        # drain current of every instance together, positive in the conducting sense; the terminals
+        # are those of terminals(), written out because the bias solution spends its time here
+        _, (d, g, s, b), width, model, nmos = self.devices[name]
+        volts = self.volts
         try:
-            return self.models[name].at("ids", vgs, vds, vsb) * self.devices[name][2]
+            d, g, s, b = volts[d], volts[g], volts[s], volts[b]
+        except KeyError as error:
+            raise BiasError(f"net {error.args[0]} has no voltage yet") from None
+        try:
+            if nmos:
+                return model.at("ids", g - s, d - s, s - b) * width
+            return model.at("ids", s - g, s - d, b - s) * width
         except tables.TableError as error:
             raise BiasError(f"{name}: {error}") from None
 
     def span(self, net, inner):
-        return span(self.design, net, self.volts, inner, SYMMETRIC)
+        return span(self.design, net, self.volts, inner, found=self.bounds)
 
     def solve(self, net, residual, inner=(), low=-math.inf, high=math.inf, guess=None):
         span_low, span_high = self.span(net, set(inner))
@@ -280,7 +303,7 @@ class Step:
         return self.at(name, "ids") * self.circuit.devices[name][2]
 
     def solve(self, net, residual):
-        low, high = span(self.circuit.design, net, self.volts)
+        low, high = span(self.circuit.design, net, self.volts, found=self.circuit.unmapped)
         what = f"node {net} of a slewing step at {self.circuit.corner.name}"
         if not low < high:
             raise BiasError(f"{what}: no voltage keeps its devices inside the tables ({low:.4g} V to {high:.4g} V)")
