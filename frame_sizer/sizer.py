@@ -265,8 +265,11 @@ def footprint(devices):
     return total
 
 
-# one table look-up per worker process, kept between candidates
+# one table look-up per worker process, kept between candidates, and the candidates parsed lately,
+# each evaluated at several corners
 _LOOKUP = {}
+_POINTS = {}
+POINTS = 16
 
 
 def _evaluate(task):
@@ -274,10 +277,19 @@ def _evaluate(task):
     if (folder, key) not in _LOOKUP:
         _LOOKUP[(folder, key)] = tables.Lookup(folder, key)
     try:
-        point = design_module.parse(text, "candidate", opamp.DEVICES)
-        return opamp.evaluate(point, corner, _LOOKUP[(folder, key)], basis)
+        if text not in _POINTS:
+            if len(_POINTS) >= POINTS:
+                _POINTS.clear()
+            _POINTS[text] = design_module.parse(text, "candidate", opamp.DEVICES)
+        return opamp.evaluate(_POINTS[text], corner, _LOOKUP[(folder, key)], basis)
     except (design_module.DesignError, tables.TableError, RuntimeError) as error:
         return str(error).splitlines()[0]
+
+
+def _warm(tasks):
+    # a new worker reads its tables and solves the starting point at every corner
+    for task in tasks:
+        _evaluate(task)
 
 
 class Sizer:
@@ -481,9 +493,13 @@ class Sizer:
     def run(self):
         self.origin = self.start()
         self.held = set()
-        with tempfile.TemporaryDirectory() as folder:
-            self.start_area = layout.drawn_area("opamp", self.topology.path, Path(folder) / "start.gds")
-        with ProcessPoolExecutor(max_workers=self.workers) as executor:
+        # the workers start, and warm up on the starting point, while its layout is drawn
+        warm = [(self.text(self.origin), corner, self.basis, self.folder, self.key) for corner in self.corners]
+        with ProcessPoolExecutor(max_workers=self.workers, initializer=_warm, initargs=(warm,)) as executor:
+            for _ in range(self.workers):
+                executor.submit(int)
+            with tempfile.TemporaryDirectory() as folder:
+                self.start_area = layout.drawn_area("opamp", self.topology.path, Path(folder) / "start.gds")
             chosen, stopped = self.settle(self.origin, self.judge, executor)
             violation, _ = self.judge(chosen)
             if violation > 0:
