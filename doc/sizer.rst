@@ -93,6 +93,8 @@ L is interpolated linearly and W per finger linearly in 1/W, both at equal VGS, 
 
 VSB is interpolated at equal overdrive. The threshold vth is taken at the requested VGS on each of the four VSB planes and interpolated through them with a cubic polynomial, because it follows the square root of the body voltage. Every other quantity is then read on each plane at the same overdrive (VGS less this threshold). The VGS of equal overdrive on a plane depends on that plane's threshold at this VGS, and is found in two fixed-point steps. The positive quantities (ids, gm, gds, gmb, sid and sfl) are combined through the four planes as a cubic polynomial in their logarithm, because at equal overdrive they still differ from plane to plane through the slope factor, in weak inversion by about half a decade of current. The capacitances and vdss are combined as a plain cubic polynomial. Near the ends of the VGS sweep the VGS of equal overdrive on a distant plane can fall outside -0.3 V to 3.6 V. Only the two planes on either side of the request are then used, linearly in VSB (in the logarithm for the positive quantities). The junction capacitances are interpolated linearly in VSB at equal VGS, because they depend on the drain and source voltages to bulk and not on the channel.
 
+A device remembers up to 4096 biases at which it was read, with the threshold, the VGS of equal overdrive on each plane and every quantity read there, and forgets them all when it reaches that count. A bias solution that returns to a bias therefore reads it once, and the operating point reads the quantities of a device at its solved bias without finding the VGS of equal overdrive again. At a VSB on a swept value the cubic gives every other plane a weight of exactly zero, so only that plane is read. This changes no value in its last bit, because the finite values of the other planes add exact zeros to the sums. A positive quantity that a table does not hold in its logarithm is still read on every plane, since a value at or below zero on a plane of no weight would turn its blend to the plain cubic. The reads are bit for bit those of the reader of commit 395fa8c, which the design point was written with. tests/test_tables.py holds the reader to 660 reads recorded with that reader at 60 biases of three geometries at tt and fast_cold (tests/cases/table_reads.toml), first in the file's order and then in reverse from what the devices remember, and again with devices that remember only five biases. It also holds the reader to 120 reads of gm and sid recorded as if the tables held them as they are and not in their logarithm.
+
 A GM_ID request is made on each of the two VSB planes on either side of the request. On each plane the curve at the requested L, W and VDS, interpolated as above, is inverted on the falling branch of gm/ID between VGS = 0 V and 3.3 V, which starts at its peak in weak inversion. The two results are blended linearly in VSB at equal gm/ID.
 
 The rppd resistance is interpolated linearly in 1/W, in L and in voltage, because the resistance of a strip is linear in its length and nearly so in 1/W.
@@ -341,7 +343,33 @@ The goal of 60 s on 8 cores is met. A run on current tables sweeps nothing and t
 
 ``frame-sizer point opamp`` evaluates the five corners in parallel processes, each of which reads only the tables of its own corner. The evaluation (``opamp.point``, the key, the five corners with their table reads, and the rendering) was timed three times on commit 881cc4e, on a machine whose other cores ran other work at times. It took 2.3 s to 3.7 s on one core, 1.5 s to 2.3 s on two and 0.87 s to 0.98 s on eight (``taskset -c 0``, ``0,1`` and ``0-7``). The whole command, with Python start-up, took 1.33 s on eight cores. The goal of 1 s for the evaluation at every corner is met on eight cores and not on two.
 
-``frame-sizer size opamp`` was timed from cached tables on this machine of 8 cores while other work ran on some of them. With the search of commit 52c5a5f it evaluated 279 candidates and took 51.7 s on six cores (``taskset -c 0-5``), one worker process a core. An earlier version of the ladders (odd pair counts allowed) evaluated 411 candidates and took 86.7 s on six cores and 219 s on two (``taskset -c 4,5``), with a peak resident memory of 2.1 GB, and wrote the same file with two and with six workers. The goal of 10 s is not met. Each candidate costs about 0.22 s at each corner it is evaluated at, mostly in the nested root searches of the bias solution, and the search evaluates most candidates at three or four corners. In the earlier version the search without its stretch phase evaluated 214 candidates, so the stretch phase took the other 197.
+``frame-sizer size opamp`` was timed from cached tables on this machine of 8 cores, which other work shared. Each figure below is one run. The search, the same in both commits, evaluated 279 candidates in 1613 evaluations of a candidate at a corner, and both commits wrote designs/opamp.toml byte for byte.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cores
+     - command
+     - commit
+     - wall time
+   * - 2
+     - ``taskset -c 2,3 frame-sizer size opamp --workers 2``
+     - 15750ba
+     - 60.2 s
+   * - 8
+     - ``frame-sizer size opamp --workers 8``
+     - 15750ba
+     - 26.3 s
+   * - 2
+     - ``taskset -c 2,3 frame-sizer size opamp --workers 2``
+     - 395fa8c
+     - 125.2 s
+   * - 8
+     - ``frame-sizer size opamp --workers 8``
+     - 395fa8c
+     - 43.1 s
+
+The goal of 20 s on two cores is not met. An evaluation at one corner reads the tables at about 5000 biases that it has not read before, most of them in the nested root searches of P1 inside TAIL and of CP1 inside XS, and each such read takes about 11 us of Python arithmetic. The search compares costs at full precision and the design point holds its figures to four digits, so the reads keep the arithmetic of commit 395fa8c to the last bit and the root searches keep their steps. Over 105 evaluations at every corner of 20 neighbours of the chosen point and of the chosen point with another M10 shape (five of them without a bias solution), on one core with the tables already read, an evaluation took 0.26 s to 0.30 s with commit 395fa8c and 0.11 s to 0.12 s with commit 15750ba (three runs each). Each worker reads its tables and solves the starting point at every corner while the layout of the starting point is drawn. A further run of commit 15750ba on the same two cores, made through ``sizer.size`` with the same arguments, took 64.1 s, of which the evaluations took 57.3 s and the two layout drawings 6.4 s, and a worker reached a peak resident memory of 1.6 GB. An earlier version of the ladders (odd pair counts allowed) evaluated 411 candidates and wrote the same file with two and with six workers. In that version the search without its stretch phase evaluated 214 candidates, so the stretch phase took the other 197.
 
 Why not pygmid
 --------------
