@@ -227,14 +227,16 @@ def pool_map(function, items, workers=None):
     return [future.result() for future in futures]
 
 
-def _default_signals():
+def _start_worker(initializer, arguments):
     signal.signal(signal.SIGTERM, signal.SIG_DFL)
     signal.signal(signal.SIGINT, signal.SIG_DFL)
+    if initializer is not None:
+        initializer(*arguments)
 
 
 @contextlib.contextmanager
-def process_pool(workers):
-    executor = ProcessPoolExecutor(max_workers=workers, initializer=_default_signals)
+def process_pool(workers, initializer=None, arguments=()):
+    executor = ProcessPoolExecutor(max_workers=workers, initializer=_start_worker, initargs=(initializer, arguments))
     try:
         yield executor
     except BaseException:
