@@ -345,7 +345,7 @@ The goal of 60 s on 8 cores is met. A run on current tables sweeps nothing and t
 
 ``frame-sizer point opamp`` evaluates the five corners in parallel processes, each of which reads only the tables of its own corner. The evaluation (``opamp.point``, the key, the five corners with their table reads, and the rendering) was timed three times on commit 881cc4e, on a machine whose other cores ran other work at times. It took 2.3 s to 3.7 s on one core, 1.5 s to 2.3 s on two and 0.87 s to 0.98 s on eight (``taskset -c 0``, ``0,1`` and ``0-7``). The whole command, with Python start-up, took 1.33 s on eight cores. The goal of 1 s for the evaluation at every corner is met on eight cores and not on two.
 
-``frame-sizer size opamp`` was timed from cached tables on this machine of 8 cores, which other work shared. Each figure below is one run. The search, the same in both commits, evaluated 279 candidates in 1613 evaluations of a candidate at a corner, and both commits wrote designs/opamp.toml byte for byte.
+``frame-sizer size opamp`` was timed from cached tables on this machine of 8 cores, which other work shared. Each figure below is one run. The search, the same in every commit of the table, evaluated 279 candidates in 1613 evaluations of a candidate at a corner, and every commit wrote designs/opamp.toml byte for byte. Commit a41fbcf merges the faster look-up of commit 15750ba with the search that counts its visits (445 candidates looked at).
 
 .. list-table::
    :header-rows: 1
@@ -354,6 +354,14 @@ The goal of 60 s on 8 cores is met. A run on current tables sweeps nothing and t
      - command
      - commit
      - wall time
+   * - 2
+     - ``taskset -c 0,1 frame-sizer size opamp --workers 2``
+     - a41fbcf
+     - 54.7 s
+   * - 8
+     - ``frame-sizer size opamp --workers 8``
+     - a41fbcf
+     - 23.9 s
    * - 2
      - ``taskset -c 2,3 frame-sizer size opamp --workers 2``
      - 15750ba
@@ -371,7 +379,7 @@ The goal of 60 s on 8 cores is met. A run on current tables sweeps nothing and t
      - 395fa8c
      - 43.1 s
 
-The goal of 20 s on two cores is not met. An evaluation at one corner reads the tables at about 5000 biases that it has not read before, most of them in the nested root searches of P1 inside TAIL and of CP1 inside XS, and each such read takes about 11 us of Python arithmetic. The search compares costs at full precision and the design point holds its figures to four digits, so the reads keep the arithmetic of commit 395fa8c to the last bit and the root searches keep their steps. Over 105 evaluations at every corner of 20 neighbours of the chosen point and of the chosen point with another M10 shape (five of them without a bias solution), on one core with the tables already read, an evaluation took 0.26 s to 0.30 s with commit 395fa8c and 0.11 s to 0.12 s with commit 15750ba (three runs each). Each worker reads its tables and solves the starting point at every corner while the layout of the starting point is drawn. A further run of commit 15750ba on the same two cores, made through ``sizer.size`` with the same arguments, took 64.1 s, of which the evaluations took 57.3 s and the two layout drawings 6.4 s, and a worker reached a peak resident memory of 1.6 GB. An earlier version of the ladders (odd pair counts allowed) evaluated 411 candidates and wrote the same file with two and with six workers. In that version the search without its stretch phase evaluated 214 candidates, so the stretch phase took the other 197.
+The goal of 20 s on two cores is not met (54.7 s). An evaluation at one corner reads the tables at about 5000 biases that it has not read before, most of them in the nested root searches of P1 inside TAIL and of CP1 inside XS, and each such read takes about 11 us of Python arithmetic. The search compares costs at full precision and the design point holds its figures to four digits, so the reads keep the arithmetic of commit 395fa8c to the last bit and the root searches keep their steps. Over 105 evaluations at every corner of 20 neighbours of the chosen point and of the chosen point with another M10 shape (five of them without a bias solution), on one core with the tables already read, an evaluation took 0.26 s to 0.30 s with commit 395fa8c and 0.11 s to 0.12 s with commit 15750ba (three runs each). Each worker reads its tables and solves the starting point at every corner while the layout of the starting point is drawn. A further run of commit 15750ba on the same two cores, made through ``sizer.size`` with the same arguments, took 64.1 s, of which the evaluations took 57.3 s and the two layout drawings 6.4 s, and a worker reached a peak resident memory of 1.6 GB. An earlier version of the ladders (odd pair counts allowed) evaluated 411 candidates and wrote the same file with two and with six workers. In that version the search without its stretch phase evaluated 214 candidates, so the stretch phase took the other 197.
 
 Why not pygmid
 --------------
