@@ -346,6 +346,11 @@ class Sizer:
         self.workers = workers or max(1, min(8, len(os.sched_getaffinity(0))))
         self.log = log
         self.progress = progress
+        self.start_area = None
+        self.clear()
+
+    def clear(self):
+        # the state of a search, empty before its first candidate
         self.count = 0
         self.visits = 0
         self.stopped = False
@@ -354,7 +359,6 @@ class Sizer:
         self.shown = None
         self.best = {}
         self.cache = {}
-        self.start_area = None
 
     # candidates
 

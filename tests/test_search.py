@@ -43,14 +43,7 @@ class StandIn(sizer.Sizer):
         self.log_lines = []
         self.log = self.log_lines.append
         self.progress = None
-        self.count = 0
-        self.visits = 0
-        self.stopped = False
-        self.phase = "feasible"
-        self.current = None
-        self.shown = None
-        self.best = {}
-        self.cache = {}
+        self.clear()
         self.held = set()
         self.refit = refit
         self.path = []
