@@ -450,3 +450,20 @@ def test_point_fails_on_a_kit_not_on_the_machine(tmp_path):
     status = cli.main(["point", "opamp", "--limits", str(limits), "--out", str(tmp_path / "p.toml"), "--tables", str(tmp_path / "tables")])
     assert status == 1
     assert not (tmp_path / "p.toml").exists()
+
+
+@pytest.mark.parametrize("line", ["cp outp 0 5p", "vcm vcm 0 1.65", "ibias vdd ibias 5u"])
+def test_cmloop_copy_fails_on_a_bench_without_its_line(tmp_path, monkeypatch, line):
+    text = (opamp.BENCHES / "cmloop.sp").read_text()
+    assert text.count(line + "\n") == 1
+    (tmp_path / "cmloop.sp").write_text(text.replace(line + "\n", ""))
+    monkeypatch.setattr(opamp, "BENCHES", tmp_path)
+    with pytest.raises(runs.RunError, match=f"the line '{line}' occurs 0 times, not once"):
+        opamp.cmloop_deck(opamp.Surroundings(10.0, 1.65, 5.0))
+
+
+def test_cmloop_copy_carries_the_basis():
+    text = opamp.cmloop_deck(opamp.Surroundings(7.5, 1.5, 4.0))
+    assert text.splitlines()[1] == "* design basis: load 7.5 pF on each output, VCM 1.5 V, IBIAS 4 uA"
+    for line in ("cp outp 0 7.5p", "cn outn 0 7.5p", "vcm vcm 0 1.5", "ibias vdd ibias 4u"):
+        assert text.count(line + "\n") == 1
