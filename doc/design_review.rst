@@ -143,4 +143,4 @@ After the sized op-amp landed, one reviewer read the requirements, the architect
      - minor
      - The supply budget gave the detector 15 uA, but the drawn detector takes 48.7 uA at tt and 61.7 uA at fast_cold, and a PMOS half of equal gain would add as much again.
      - The budget holds the drawn detector current, and any change of the detector stays within 30 uA of it.
-     - Not built yet. The detector's supply current is part of the supply_current row today, which holds at 273.6 uA predicted at fast_cold. A bound on the detector's own current belongs to the detector repair (pending row ``sizer:detector_sizing``).
+     - Not built yet. The detector's supply current is part of the supply_current row today, which holds at 273.6 uA predicted at fast_cold in designs/opamp.toml. A bound on the detector's own current belongs to the detector repair (pending row ``sizer:detector_sizing``).

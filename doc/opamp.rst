@@ -403,7 +403,7 @@ Predictions against simulation
 
 The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/sizer.rst). ``frame-sizer point opamp`` solves the bias at each corner from the tables: the IBIAS diode MB1, the constant-gm loop of MB2 and RB (RB from the kit's rppd model at the corner's resistor corner and temperature, tabulated beside the transistors), the mirrors from PB, NB, VCN, VBX and VCP, the tail and P nodes, the mirror node G7, the detector and reference branches, the node CMG, and the output cascode nodes. The output common mode is the rest point of the common-mode loop, where the sourced and sunk output currents are equal. Every node is a bracketed one-dimensional solution inside the tables, and a node without a solution there is an error that names it. Every device's operating point then feeds the hand equations (frame_sizer/equations.py), the same ones that ``frame-sizer check`` feeds with ngspice operating points.
 
-``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (950 kHz to 1070 kHz over the five corners of the sized point). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. Every deck that the check writes carries the load, VCM and IBIAS of the design basis and names them in its second line. The table shows tt from ``frame-sizer check opamp`` on the sized point (commit 52c5a5f, run again with the same figures on the commit that renamed the printed figures). Each figure is printed under its key in the design point, given in the first column.
+``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (950 kHz to 1070 kHz over the five corners of the sized point, in the CI run on commit 2b01116). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. Every deck that the check writes carries the load, VCM and IBIAS of the design basis and names them in its second line. The table shows tt from ``frame-sizer check opamp`` on the sized point (commit 52c5a5f). The CI run on commit 2b01116 printed the same figures at tt under the keys of the design point. Each figure is printed under its key in the design point, given in the first column.
 
 .. list-table::
    :header-rows: 1

@@ -457,7 +457,7 @@ The rows come from the limits file and the configuration. A binding row must hol
 
 The ugb row is bounded by the higher of the specification's figure and the unity-gain target of the modulator in [modulator] of the design basis, wt = unity_gain_factor x oversampling_ratio x 2 x bandwidth_rad_s (low-noise integrator paper, Section 5). The project's basis gives 12.29 Mrad/s, which is 1.956 MHz, so the goal of 1.96 MHz binds there. A basis of a higher sampling rate raises the target (OSR 2048 gives 3.911 MHz), and the UGB margin applies to whichever bound binds. The report prints both bounds and names the one that binds.
 
-A candidate whose bias has no solution inside the tables at a corner is never chosen, and a starting point that cannot be evaluated stops the command with the reason. Each candidate is judged by its violation, the sum over the held rows of the shortfall at the row's worst corner relative to the target. Among the candidates that hold every row, the cost is the worst-corner supply current plus the input pair area at 100 um2 a microampere ([sizing] pair_area_um2_per_ua). From the starting point the search moves to the best of all one-step neighbours, and when no one-step neighbour is better, it tries a step of the tail current together with a step of every other variable. It works on the corners that set a row at the starting point, and widens to every corner that sets a row at the point where it stops, until the set no longer grows. After every move M10 is fitted again, and the fitted shape can lead back to a point that the search has left. Within one descent a point once left is never taken again, so the search cannot alternate between two points. The search is deterministic and bounded by [sizing] candidates (3000), a count of the candidates that it looks at, whether it evaluates them or takes them from its cache. On the project's basis it looks at 445 candidates and evaluates 279 of them. When the count is reached, the search ends with the best point so far and prints a line that says so, and a stretch row that it has not analysed is reported as such. Where the point at which it ends misses a row, the command stops with an error that begins with "no point found". The error gives the phase, the candidates used of the count and the starting point, and for each missed row its worst corner and figure, the best figure that any candidate reached, that candidate (its steps from the starting point) and the corners at which it was evaluated. The search is local, so the error does not claim that no point exists.
+A candidate whose bias has no solution inside the tables at a corner is never chosen, and a starting point that cannot be evaluated stops the command with the reason. Each candidate is judged by its violation, the sum over the held rows of the shortfall at the row's worst corner relative to the target. Among the candidates that hold every row, the cost is the worst-corner supply current plus the input pair area at 100 um2 a microampere ([sizing] pair_area_um2_per_ua). From the starting point the search moves to the best of all one-step neighbours, and when no one-step neighbour is better, it tries a step of the tail current together with a step of every other variable. It works on the corners that set a row at the starting point, and widens to every corner that sets a row at the point where it stops, until the set no longer grows. After every move M10 is fitted again, and the fitted shape can lead back to a point that the search has left. Within one descent a point once left is never taken again, so the search cannot alternate between two points. The search is deterministic and bounded by [sizing] candidates (3000), a count of the candidates that it looks at, whether it evaluates them or takes them from its cache. On the project's basis it looks at 445 candidates and evaluates 279 of them (``frame-sizer size opamp`` on commit a41fbcf). When the count is reached, the search ends with the best point so far and prints a line that says so, and a stretch row that it has not analysed is reported as such. Where the point at which it ends misses a row, the command stops with an error that begins with "no point found". The error gives the phase, the candidates used of the count and the starting point, and for each missed row its worst corner and figure, the best figure that any candidate reached, that candidate (its steps from the starting point) and the corners at which it was evaluated. The search is local, so the error does not claim that no point exists.
 
 While it runs, ``frame-sizer size`` prints a progress line on standard error at most every 3 seconds. The line gives the phase, the candidates looked at of the count and those evaluated, the cost of the present point (or the sum of its shortfalls) and the row with the least slack with its corner.
 
