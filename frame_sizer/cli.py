@@ -73,9 +73,12 @@ def _size(args):
     print(f"wrote {out}")
 
 
+def kind(figure):
+    return TOLERANCE[opamp.REPORTED.get(figure, figure)][0]
+
+
 def deviation(figure, predicted, simulated):
-    kind, _ = TOLERANCE[figure]
-    if kind == "pct":
+    if kind(figure) == "pct":
         return 100 * (predicted - simulated) / simulated
     return predicted - simulated
 
@@ -92,19 +95,21 @@ def _check(args):
     rows, frequencies = BLOCKS[args.block].check(path, limits, basis_module.read(args.basis), args.work)
 
     def column(figure, predicted, simulated, gated):
-        unit = "%" if TOLERANCE[figure][0] == "pct" else ""
-        mark = "!" if gated and beyond(TOLERANCE, figure, predicted, simulated) else ""
-        mark = mark or ("*" if beyond(GOAL, figure, predicted, simulated) else "")
+        unit = "%" if kind(figure) == "pct" else ""
+        mark = ""
+        if figure in TOLERANCE:
+            mark = "!" if gated and beyond(TOLERANCE, figure, predicted, simulated) else ""
+            mark = mark or ("*" if beyond(GOAL, figure, predicted, simulated) else "")
         return f"{deviation(figure, predicted, simulated):>+9.2f} {unit:<1}{mark:<1}", bool(mark == "!")
 
     failed = 0
-    print(f"{'corner':<10} {'figure':<14} {'tables':>10} {'op-point':>10} {'schematic':>10} "
+    print(f"{'corner':<10} {'figure':<21} {'tables':>10} {'op-point':>10} {'schematic':>10} "
           f"{'tables dev':>12} {'op-point dev':>12}")
     for row in rows:
         tables, gate = column(row.figure, row.tables, row.schematic, True)
         live, _ = column(row.figure, row.op_point, row.schematic, False)
         failed += gate
-        print(f"{row.corner:<10} {row.figure:<14} {row.tables:>10.4g} {row.op_point:>10.4g} {row.schematic:>10.4g} "
+        print(f"{row.corner:<10} {row.figure:<21} {row.tables:>10.4g} {row.op_point:>10.4g} {row.schematic:>10.4g} "
               f"{tables:>12} {live:>12}")
     for corner, frequency in frequencies.items():
         print(f"vn_thermal_nv at {corner}: .noise at {frequency / 1e3:g} kHz, where the predicted flicker is at most "
@@ -113,14 +118,17 @@ def _check(args):
     print("goals on both columns: " + ", ".join(_limit(figure, value) for figure, value in GOAL.items())
           + ", every other figure its tolerance")
     print("! marks a tables deviation beyond its tolerance, which fails the check, and * a deviation beyond its goal")
-    corners = len({row.corner for row in rows})
-    if not rows:
+    for figure, against in BLOCKS[args.block].REPORTED.items():
+        print(f"{figure} is held to the same simulation as {against}, and is printed without a gate or a mark")
+    gated = [row for row in rows if row.figure in TOLERANCE]
+    corners = len({row.corner for row in gated})
+    if not gated:
         raise RuntimeError(f"the check of {path} compared no figure")
     if failed:
         raise RuntimeError(f"{failed} predictions of the design point disagree with the schematic simulation")
     print(
-        f"check {args.block}: {len(rows)} figures at {corners} corner{'s' if corners != 1 else ''}, "
-        "every tables figure within its tolerance"
+        f"check {args.block}: {len(gated)} figures at {corners} corner{'s' if corners != 1 else ''}, "
+        f"every tables figure within its tolerance, and {len(rows) - len(gated)} printed without a gate"
     )
 
 

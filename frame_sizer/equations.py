@@ -43,9 +43,13 @@ class Totals:
         return total
 
 
+def unity_gain(gm1, gm6, conductance, c_out):
+    return 2 * gm1 * gm6 / (conductance * c_out)
+
+
 def dynamics(g, gm1, gm6, g_p_node, load_f, wiring):
     c_out = load_f + g.node_capacitance("OUTP", wiring)
-    wt = 2 * gm1 * gm6 / (g_p_node * c_out)
+    wt = unity_gain(gm1, gm6, g_p_node, c_out)
     p_node = g_p_node / g.node_capacitance("P1", wiring)
     mirror = g("M7_1", "gm") / g.node_capacitance("G7_1", wiring)
     cascode_n = (g("M6C_1", "gm") + g("M6C_1", "gmb")) / g.node_capacitance("N1", wiring)
@@ -173,10 +177,15 @@ def predict(design, op, corner, load_f, mismatch=None):
     g_sink = g("M6_1", "gm")
     g_source = g("M5_2", "gm") * g("M8_1", "gm") / g("M7_2", "gm")
     gm6 = (g_sink + g_source) / 2
-    ratio = g("M3", "gm") / gm6
+    gm3 = g("M3", "gm")
+    ratio = gm3 / gm6
 
     wt, phase, c_out, p_node, mirror = dynamics(g, gm1, gm6, g_p_node, load_f, wiring=True)
-    wt_schematic, phase_schematic, *_ = dynamics(g, gm1, gm6, g_p_node, load_f, wiring=False)
+    wt_schematic, phase_schematic, c_out_schematic, *_ = dynamics(g, gm1, gm6, g_p_node, load_f, wiring=False)
+
+    # eq. 9 as the paper writes it, with the diode's gm3 alone in place of the P node's conductance
+    wt_eq9 = unity_gain(gm1, gm6, gm3, c_out)
+    wt_eq9_schematic = unity_gain(gm1, gm6, gm3, c_out_schematic)
 
     r_out = output_resistance(g, 1)
     gain = apre * 2 * gm6 * r_out
@@ -220,9 +229,12 @@ def predict(design, op, corner, load_f, mismatch=None):
     prediction = {
         "ugb_mhz": wt / (2 * math.pi) / 1e6,
         "wt_mrad_s": wt / 1e6,
+        "ugb_eq9_mhz": wt_eq9 / (2 * math.pi) / 1e6,
+        "wt_eq9_mrad_s": wt_eq9 / 1e6,
         "gain_db": 20 * math.log10(gain),
         "pm_deg": 90 - phase,
         "ugb_schematic_mhz": wt_schematic / (2 * math.pi) / 1e6,
+        "ugb_eq9_schematic_mhz": wt_eq9_schematic / (2 * math.pi) / 1e6,
         "pm_schematic_deg": 90 - phase_schematic,
         "vn_10k_nv": math.sqrt(thermal + flicker) * 1e9,
         "vn_thermal_nv": math.sqrt(thermal) * 1e9,

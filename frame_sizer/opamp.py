@@ -163,6 +163,8 @@ def render_text(header, body, results):
 
 # the schematic carries no wiring, so it is held to the predictions without the wiring estimate
 CHECKED = ("ugb_schematic_mhz", "gain_db", "pm_schematic_deg", "vn_10k_nv", "vn_thermal_nv", "idd_ua", "cm_pm_deg")
+# eq. 9 as the paper writes it, printed after the gated figure whose simulation it shares, and gated nowhere
+REPORTED = {"ugb_eq9_schematic_mhz": "ugb_schematic_mhz"}
 BENCHES = Path(__file__).resolve().parents[1] / "benches" / "opamp"
 CHECK_BENCHES = ("op", "small_signal", "cmloop")
 # the thermal floor is simulated where the predicted flicker power is at most this share of the thermal power
@@ -290,7 +292,7 @@ def _predictions(path, design, selected):
     missing = [corner.name for corner in selected if not isinstance(predictions.get(corner.name), dict)]
     if missing:
         raise design_module.DesignError(f"{path}: no prediction for {', '.join(missing)}")
-    keys = [*CHECKED, "vn_flicker_10k_nv"]
+    keys = [*CHECKED, *REPORTED, "vn_flicker_10k_nv"]
     for corner in selected:
         for key in keys:
             value = predictions[corner.name].get(key)
@@ -326,7 +328,9 @@ def check(path, limits, basis, work):
         live, _ = equations.predict(design, results[(corner.name, "op")], corner, load_f)
         schematic = results[(corner.name, "small_signal")] | results[(corner.name, "cmloop")]
         for figure in CHECKED:
-            rows.append(Row(corner.name, figure, float(predictions[corner.name][figure]), live[figure], schematic[figure]))
+            compared = [figure, *(reported for reported, against in REPORTED.items() if against == figure)]
+            for key in compared:
+                rows.append(Row(corner.name, key, float(predictions[corner.name][key]), live[key], schematic[figure]))
     return rows, frequencies
 
 

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -32,35 +33,52 @@ def ugb_error(tmp_path, corner, log="ac_run.txt", design="opamp_prediction.toml"
 
 def printed(done):
     assert done.returncode == 0, done.stderr
-    name, value = done.stdout.split("=")
-    assert name.strip() == "ugb_error_pct"
-    return float(value)
+    lines = [line.split("=") for line in done.stdout.splitlines()]
+    assert [name.strip() for name, _ in lines] == ["ugb_error_pct", "ugb_node_error_pct"]
+    return {name.strip(): float(value) for name, value in lines}
 
 
 # ugb_error.py
 
 def test_ugb_error_against_hand_calculation(tmp_path):
-    # predicted 1.5 MHz, simulated 2.0 MHz: 100 x 0.5 / 2.0
-    assert printed(ugb_error(tmp_path, "fast_cold")) == pytest.approx(25.0, abs=1e-3)
+    # simulated 2.0 MHz, eq. 9 predicted 1.5 MHz and the node form 1.9 MHz: 100 x 0.5 / 2.0 and 100 x 0.1 / 2.0
+    figures = printed(ugb_error(tmp_path, "fast_cold"))
+    assert figures["ugb_error_pct"] == pytest.approx(25.0, abs=1e-3)
+    assert figures["ugb_node_error_pct"] == pytest.approx(5.0, abs=1e-3)
+
+
+def test_ugb_error_judges_eq9_as_written_and_prints_the_node_form_beside_it(tmp_path):
+    # eq. 9 above the node form at tt and below it at fast_cold, so a swapped key changes both figures
+    tt = printed(ugb_error(tmp_path, "tt"))
+    assert tt["ugb_error_pct"] == pytest.approx(25.1, abs=1e-3)
+    assert tt["ugb_node_error_pct"] == pytest.approx(20.0, abs=1e-3)
+    fast_cold = printed(ugb_error(tmp_path, "fast_cold"))
+    assert fast_cold["ugb_error_pct"] > fast_cold["ugb_node_error_pct"]
+    assert printed(ugb_error(tmp_path, "slow_fast")) == {"ugb_error_pct": 0.0, "ugb_node_error_pct": 0.0}
 
 
 def test_ugb_error_just_past_and_just_under_the_bar(tmp_path):
-    assert printed(ugb_error(tmp_path, "tt")) == pytest.approx(25.1, abs=1e-3)
-    assert printed(ugb_error(tmp_path, "slow_hot")) == pytest.approx(24.9, abs=1e-3)
+    assert printed(ugb_error(tmp_path, "tt"))["ugb_error_pct"] == pytest.approx(25.1, abs=1e-3)
+    assert printed(ugb_error(tmp_path, "slow_hot"))["ugb_error_pct"] == pytest.approx(24.9, abs=1e-3)
 
 
 @pytest.mark.parametrize("corner, design, message", [
     ("slow_cold", "opamp_prediction.toml", "no table [prediction.slow_cold]"),
-    ("slow_hot", "opamp_prediction_bad.toml", "has no ugb_mhz"),
-    ("tt", "opamp_prediction_bad.toml", "not a positive number"),
-    ("fast_cold", "opamp_prediction_bad.toml", "not a positive number"),
+    ("slow_hot", "opamp_prediction_bad.toml", "[prediction.slow_hot] in .* has no ugb_eq9_mhz"),
+    ("eq9_missing", "opamp_prediction_bad.toml", "[prediction.eq9_missing] in .* has no ugb_eq9_mhz"),
+    ("slow_fast", "opamp_prediction_bad.toml", "[prediction.slow_fast] in .* has no ugb_mhz"),
+    ("tt", "opamp_prediction_bad.toml", "ugb_eq9_mhz of [prediction.tt] .* is '2.1 MHz', not a positive number"),
+    ("fast_cold", "opamp_prediction_bad.toml", "ugb_eq9_mhz of [prediction.fast_cold] .* is 0, not a positive number"),
+    ("eq9_true", "opamp_prediction_bad.toml", "ugb_eq9_mhz of [prediction.eq9_true] .* is True, not a positive number"),
+    ("fast_slow", "opamp_prediction_bad.toml", "ugb_mhz of [prediction.fast_slow] .* is '2.0 MHz', not a positive number"),
+    ("node_nan", "opamp_prediction_bad.toml", "ugb_mhz of [prediction.node_nan] .* is nan, not a positive number"),
     ("tt", "opamp_prediction_garbled.toml", "not valid TOML"),
     ("tt", "no_such_design.toml", "does not exist"),
 ])
 def test_ugb_error_refuses_a_bad_prediction(tmp_path, corner, design, message):
     done = ugb_error(tmp_path, corner, design=design)
     assert done.returncode != 0 and not done.stdout
-    assert message in done.stderr
+    assert re.search(re.escape(message).replace(r"\.\*", ".*"), done.stderr), done.stderr
 
 
 @pytest.mark.parametrize("log, message", [

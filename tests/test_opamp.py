@@ -46,6 +46,42 @@ def test_unity_gain_frequency_is_eq9_by_hand():
     assert prediction["apre"] == pytest.approx(1e-3 / g_p, rel=1e-9)
     assert prediction["gm6_mean_us"] == pytest.approx(2.0, rel=1e-9)
 
+    # eq. 9 as the paper writes it, gm3 alone
+    wt_eq9 = 2 * 1e-3 * 2e-6 / (50e-6 * c_out)
+    assert prediction["wt_eq9_mrad_s"] == pytest.approx(wt_eq9 / 1e6, rel=1e-9)
+    assert prediction["ugb_eq9_mhz"] == pytest.approx(wt_eq9 / 2 / math.pi / 1e6, rel=1e-9)
+
+    # both forms without the wiring estimate
+    c_schematic = 5e-12 + sum_caps(point, op, "OUTP")
+    assert prediction["ugb_schematic_mhz"] == pytest.approx(4e-9 / (g_p * c_schematic) / 2 / math.pi / 1e6, rel=1e-9)
+    assert prediction["ugb_eq9_schematic_mhz"] == pytest.approx(4e-9 / (50e-6 * c_schematic) / 2 / math.pi / 1e6, rel=1e-9)
+
+
+def test_both_forms_of_eq9_on_the_committed_design_point():
+    # computed from the rounded figures of [prediction.tt] and [op.tt], M3 being the diode load on P1
+    point = opamp.load("designs/opamp.toml")
+    assert point.device("M3").pins["d"] == point.device("M3").pins["g"] == "P1"
+    prediction = point.tables["prediction"]["tt"]
+    gm1 = prediction["gm1_us"] * 1e-6
+    gm3 = point.tables["op"]["tt"]["M3"]["gm_us"] * 1e-6
+    gm6 = prediction["gm6_mean_us"] * 1e-6
+    c_out = prediction["cout_pf"] * 1e-12
+    assert prediction["gm3_over_gm6"] == pytest.approx(gm3 / gm6, rel=2e-3)
+
+    eq9_mhz = 2 * gm1 * gm6 / (gm3 * c_out) / (2e6 * math.pi)
+    assert eq9_mhz == pytest.approx(2.701, abs=0.002)
+    assert prediction["ugb_eq9_mhz"] == pytest.approx(eq9_mhz, rel=2e-3)
+    assert prediction["wt_eq9_mrad_s"] == pytest.approx(eq9_mhz * 2 * math.pi, rel=2e-3)
+
+    # the node form, with the P node's conductance gm1 / Apre
+    node_mhz = 2 * prediction["apre"] * gm6 / c_out / (2e6 * math.pi)
+    assert prediction["ugb_mhz"] == pytest.approx(node_mhz, rel=2e-3)
+    assert prediction["ugb_mhz"] < prediction["ugb_eq9_mhz"]
+
+    # the wiring estimate moves both forms by the same factor
+    ratio = prediction["ugb_schematic_mhz"] / prediction["ugb_mhz"]
+    assert prediction["ugb_eq9_schematic_mhz"] / prediction["ugb_eq9_mhz"] == pytest.approx(ratio, rel=2e-3)
+
 
 def sum_caps(point, op, net):
     total = 0.0
@@ -257,6 +293,12 @@ def test_every_checked_figure_has_a_tolerance():
     assert set(cli.GOAL) <= set(cli.TOLERANCE)
 
 
+def test_reported_figures_are_not_gated():
+    assert opamp.REPORTED == {"ugb_eq9_schematic_mhz": "ugb_schematic_mhz"}
+    assert not set(opamp.REPORTED) & set(cli.TOLERANCE)
+    assert cli.deviation("ugb_eq9_schematic_mhz", 2.2, 2.0) == pytest.approx(10.0, rel=1e-9)
+
+
 @pytest.mark.parametrize("exponents", [{"nmos": 1.0, "pmos": 1.152}, {"nmos": 1.152, "pmos": 1.0}])
 def test_thermal_frequency_follows_the_smaller_flicker_exponent(monkeypatch, exponents):
     # flicker of 8 nV and thermal of 4 nV at 10 kHz give 64 / (0.02 x 16) = 200, so 2 MHz with the exponent 1
@@ -306,7 +348,9 @@ def edited_prediction(tmp_path, corner, key, line):
     return path
 
 
-@pytest.mark.parametrize("key", ["cm_pm_deg", "vn_thermal_nv", "vn_flicker_10k_nv", "ugb_schematic_mhz", "idd_ua"])
+@pytest.mark.parametrize(
+    "key", ["cm_pm_deg", "vn_thermal_nv", "vn_flicker_10k_nv", "ugb_schematic_mhz", "ugb_eq9_schematic_mhz", "idd_ua"]
+)
 def test_check_fails_on_a_missing_prediction_key(tmp_path, key):
     path = edited_prediction(tmp_path, "slow_fast", key, None)
     with pytest.raises(design.DesignError, match=f"prediction.slow_fast has no {key}$"):
@@ -314,10 +358,11 @@ def test_check_fails_on_a_missing_prediction_key(tmp_path, key):
     assert not (tmp_path / "work").exists()
 
 
-@pytest.mark.parametrize("line", ['cm_pm_deg = "89"', "cm_pm_deg = true", "cm_pm_deg = [89.0]"])
-def test_check_fails_on_a_garbled_prediction(tmp_path, line):
-    path = edited_prediction(tmp_path, "tt", "cm_pm_deg", line)
-    with pytest.raises(design.DesignError, match="prediction.tt.cm_pm_deg is .*, not a number"):
+@pytest.mark.parametrize("key", ["cm_pm_deg", "ugb_eq9_schematic_mhz"])
+@pytest.mark.parametrize("value", ['"89"', "true", "[89.0]"])
+def test_check_fails_on_a_garbled_prediction(tmp_path, key, value):
+    path = edited_prediction(tmp_path, "tt", key, f"{key} = {value}")
+    with pytest.raises(design.DesignError, match=f"prediction.tt.{key} is .*, not a number"):
         opamp.check(path, LIMITS, basis(), tmp_path / "work")
 
 
@@ -340,6 +385,7 @@ def fake_check(rows):
 def test_check_printout_of_the_new_figures(monkeypatch, capsys):
     rows = [
         ("tt", "ugb_schematic_mhz", 2.0, 2.11, 2.0),
+        ("tt", "ugb_eq9_schematic_mhz", 2.1, 2.2, 2.0),
         ("tt", "vn_thermal_nv", 8.0, 8.1, 8.2),
         ("tt", "cm_pm_deg", 89.4, 89.4, 89.3),
     ]
@@ -349,10 +395,42 @@ def test_check_printout_of_the_new_figures(monkeypatch, capsys):
     header = out[0].split()
     assert header == ["corner", "figure", "tables", "op-point", "schematic", "tables", "dev", "op-point", "dev"]
     assert out[1].split() == ["tt", "ugb_schematic_mhz", "2", "2.11", "2", "+0.00", "%", "+5.50", "%*"]
-    assert out[2].split() == ["tt", "vn_thermal_nv", "8", "8.1", "8.2", "-2.44", "%", "-1.22", "%"]
-    assert out[3].split() == ["tt", "cm_pm_deg", "89.4", "89.4", "89.3", "+0.10", "+0.10"]
-    assert "vn_thermal_nv at tt: .noise at 583 kHz" in out[4]
-    assert out[-1] == "check opamp: 3 figures at 1 corner, every tables figure within its tolerance"
+    assert out[2].split() == ["tt", "ugb_eq9_schematic_mhz", "2.1", "2.2", "2", "+5.00", "%", "+10.00", "%"]
+    assert out[3].split() == ["tt", "vn_thermal_nv", "8", "8.1", "8.2", "-2.44", "%", "-1.22", "%"]
+    assert out[4].split() == ["tt", "cm_pm_deg", "89.4", "89.4", "89.3", "+0.10", "+0.10"]
+    assert "vn_thermal_nv at tt: .noise at 583 kHz" in out[5]
+    assert "ugb_eq9_schematic_mhz is held to the same simulation as ugb_schematic_mhz" in "\n".join(out)
+    assert out[-1] == (
+        "check opamp: 3 figures at 1 corner, every tables figure within its tolerance, and 1 printed without a gate"
+    )
+
+
+@pytest.mark.parametrize("tables", [2.5, 1.5, math.nan])
+def test_check_does_not_gate_eq9_as_written(monkeypatch, capsys, tables):
+    # 25 % above and below the schematic, far past the 10 % of ugb_schematic_mhz
+    rows = [("tt", "ugb_schematic_mhz", 2.0, 2.0, 2.0), ("tt", "ugb_eq9_schematic_mhz", tables, 2.0, 2.0)]
+    monkeypatch.setattr(opamp, "check", fake_check(rows))
+    assert cli.main(["check", "opamp"]) == 0
+    line = capsys.readouterr().out.splitlines()[2]
+    assert line.split()[1] == "ugb_eq9_schematic_mhz"
+    assert "!" not in line and "*" not in line
+
+
+def test_check_gates_ugb_on_the_node_form_beside_eq9(monkeypatch, capsys):
+    rows = [("tt", "ugb_schematic_mhz", 2.3, 2.0, 2.0), ("tt", "ugb_eq9_schematic_mhz", 2.0, 2.0, 2.0)]
+    monkeypatch.setattr(opamp, "check", fake_check(rows))
+    assert cli.main(["check", "opamp"]) == 1
+    captured = capsys.readouterr()
+    lines = captured.out.splitlines()
+    assert lines[1].split()[1] == "ugb_schematic_mhz" and "%!" in lines[1]
+    assert "!" not in lines[2]
+    assert "1 predictions of the design point disagree" in captured.err
+
+
+def test_check_with_reported_figures_alone_fails(monkeypatch, capsys):
+    monkeypatch.setattr(opamp, "check", fake_check([("tt", "ugb_eq9_schematic_mhz", 2.0, 2.0, 2.0)]))
+    assert cli.main(["check", "opamp"]) == 1
+    assert "compared no figure" in capsys.readouterr().err
 
 
 def test_check_without_a_figure_fails(monkeypatch, capsys):
@@ -391,12 +469,19 @@ def test_predictions_agree_with_a_second_simulation(tmp_path):
     text = open(LIMITS).read()
     limits.write_text(text.split("[[corner]]\nname = \"slow_hot\"")[0].split("[[spec]]")[0])
     rows, frequencies = opamp.check("designs/opamp.toml", limits, basis(), tmp_path / "work")
-    assert [row.figure for row in rows] == list(opamp.CHECKED)
+    assert [row.figure for row in rows] == ["ugb_schematic_mhz", "ugb_eq9_schematic_mhz", *opamp.CHECKED[1:]]
     assert list(frequencies) == ["tt"]
     assert sorted(path.name for path in (tmp_path / "work" / "tt").iterdir()) == sorted(opamp.CHECK_BENCHES)
     for row in rows:
+        if row.figure in opamp.REPORTED:
+            continue
         assert not cli.beyond(cli.TOLERANCE, row.figure, row.tables, row.schematic), row
         assert not cli.beyond(cli.TOLERANCE, row.figure, row.op_point, row.schematic), row
+
+    # eq. 9 as written is held to the same .ac, and reads above it by the share of the gds on the P node
+    node, written = rows[0], rows[1]
+    assert written.schematic == node.schematic
+    assert written.tables > node.tables
 
 
 def test_check_simulates_the_load_of_the_basis(tmp_path):

@@ -8,6 +8,11 @@ from pathlib import Path
 from probe import BenchError, figures
 
 
+# ugb_prediction judges eq. 9 as the paper writes it (gm3 alone), and the form with the P node's conductance,
+# which the sizer uses, is printed beside it
+FORMS = {"ugb_error_pct": "ugb_eq9_mhz", "ugb_node_error_pct": "ugb_mhz"}
+
+
 class PostError(Exception):
     pass
 
@@ -37,9 +42,12 @@ def predicted(design, corner):
     table = tables.get(corner) if isinstance(tables, dict) else None
     if not isinstance(table, dict):
         raise PostError(f"{design} has no table [prediction.{corner}]")
-    if "ugb_mhz" not in table:
-        raise PostError(f"[prediction.{corner}] in {design} has no ugb_mhz")
-    return positive(table["ugb_mhz"], f"ugb_mhz of [prediction.{corner}] in {design}")
+    predictions = {}
+    for figure, key in FORMS.items():
+        if key not in table:
+            raise PostError(f"[prediction.{corner}] in {design} has no {key}")
+        predictions[figure] = positive(table[key], f"{key} of [prediction.{corner}] in {design}")
+    return predictions
 
 
 def main():
@@ -53,10 +61,11 @@ def main():
         if not log.is_file():
             raise PostError(f"{log} does not exist")
         simulation = simulated(log.read_text())
-        prediction = predicted(design, corner)
+        predictions = predicted(design, corner)
     except PostError as error:
         sys.exit(f"ugb_error.py: {error}")
-    print(f"ugb_error_pct = {100 * abs(prediction - simulation) / simulation:.6g}")
+    for figure, prediction in predictions.items():
+        print(f"{figure} = {100 * abs(prediction - simulation) / simulation:.6g}")
 
 
 if __name__ == "__main__":
