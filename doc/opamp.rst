@@ -33,11 +33,26 @@ Operation
 
 IBIAS flows into the diode MB1. MB2, four times MB1 with RB (about 10 kohm of rppd) in its source, forms a degenerated mirror. Its current (5.6 uA at tt) is set by RB and the logarithm of the mirror ratio, in the manner of a constant-gm reference. The input pair's transconductance ranges from 1.48 mS at slow_hot to 2.07 mS at fast_cold (designs/opamp.toml), and its unity-gain frequency with it. The PMOS diode MB3 turns this current into PB, from which the tail M0 (32 units, 178 uA), the NMOS bias NB for the bleeds, the cascode biases VCN and VCP, the detector bias VBX and the fixed sources M10 are derived.
 
-The input pair M1 and M2 (12 instances of 100/0.8 um each) runs in weak inversion at gm/ID 19 (tt). The bleeds M3B and M4B take 78.7 uA of the 89.3 uA of each side, so the diodes M3 and M4 carry 10.7 uA and the preamplifier gain gm1/gm3 is 19.8. Each output is sunk by M6 from its own side (gate P1 for OUTP) and sourced by M8, which mirrors the diode M7 of the opposite side. M5 feeds M7 at twice the M6 current, which moves the mirror pole away from the unity-gain frequency. Both output paths are cascoded (M6C, M8C). M10 sources a fixed 0.14 uA at each output, so the common-mode sinks M9 carry a designed current in every mismatch sample.
+The input pair M1 and M2 (12 instances of 100/0.8 um each) runs in weak inversion at gm/ID 19 (tt). The bleeds M3B and M4B take 78.7 uA of the 89.3 uA of each side, so the diodes M3 and M4 carry 10.7 uA. The preamplifier gain, gm1 over the conductance of P1, is 19.8 (20.9 with gm3 alone). Each output is sunk by M6 from its own side (gate P1 for OUTP) and sourced by M8, which mirrors the diode M7 of the opposite side. M5 feeds M7 at twice the M6 current, which moves the mirror pole away from the unity-gain frequency. Both output paths are cascoded (M6C, M8C). M10 sources a fixed 0.14 uA at each output, so the common-mode sinks M9 carry a designed current in every mismatch sample.
 
 The common-mode detector senses the outputs with a pair of NMOS devices in triode (MC3, MC4), whose summed conductance follows the output common mode and not the difference. A reference pair at VCM (MC7, MC8) sets the target. Both pairs sit under cascodes (MC2, MC6) that hold their drains between 0.21 V and 0.29 V over the corners, in the table-based operating points of designs/opamp.toml. The difference of the two branch currents, on a standing current from MC14, flows into the diode MC10 that drives the M9 gates.
 
-Unity-gain frequency follows eq. 9 of the low-noise integrator paper, wt = 2 gm1 gm6 / (gm3 Cout), with gm6 the mean of the sink and source path transconductances and Cout the load plus the output node's own capacitance.
+Unity-gain frequency follows eq. 9 of the low-noise integrator paper, wt = 2 gm1 gm6 / (gm3 Cout), with gm3 the transconductance of the diode load M3, gm6 the mean of the sink and source path transconductances and Cout the load plus the output node's own capacitance. The node P1 is held by more than gm3, because the output conductances of M3, the bleed M3B and the input device M1 load it too. The sizer therefore uses the node form wt = 2 gm1 gm6 / (gP Cout), with gP the conductance of P1. At tt gP is 86.79 uS against a gm3 of 82.22 uS (designs/opamp.toml), so eq. 9 as the paper writes it reads 5.5 % higher (2.701 MHz against 2.559 MHz), and 5.5 % to 5.7 % higher over the five corners. The design point carries both forms at every corner, with and without the wiring estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - with the wiring estimate
+     - without wiring
+   * - eq. 9 as written (gm3)
+     - ugb_eq9_mhz, wt_eq9_mrad_s
+     - ugb_eq9_schematic_mhz
+   * - node form (gP)
+     - ugb_mhz, wt_mrad_s
+     - ugb_schematic_mhz
+
+The sizer's rows and search use the node form. The ugb_prediction row of the specification judges eq. 9 as written, and the ac bench's post script prints the error of the node form beside it (Unity-gain frequency in two forms).
 
 Devices
 -------
@@ -247,7 +262,7 @@ The figures below come from ``signoff run signoff/opamp.toml`` on commit 5528229
      - at most 400 uA
      - 269.8 uA
      - fast_cold
-   * - ugb_prediction (table-based prediction)
+   * - ugb_prediction (table-based prediction, node form in this run)
      - at most 25 %
      - 2.42 %
      - slow_hot
@@ -354,6 +369,8 @@ Extraction lowers the unity-gain frequency by about 2 % against the prediction w
 
 The CI run on commit 52c5a5f, whose layout split the detector's sensing pair between the halves (Layout), gave 129.1 dB to 133.0 dB of DC gain and an output common-mode spread of -46.5 mV to +55.6 mV at fast_cold. Its other rows differed from the table above by at most 2.5 % (output swing 3.648 V), apart from the offset (1.54 mV) and ugb_prediction (1.84 %).
 
+In both runs the ugb_prediction row judged the node form (ugb_mhz). It now judges eq. 9 as written (ugb_eq9_mhz), which gave 7.88 % to 8.13 % on the extracted netlist in a run of the ac bench on commit 5233bd5 (Unity-gain frequency in two forms).
+
 Output common mode at rest
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -403,7 +420,7 @@ Predictions against simulation
 
 The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/sizer.rst). ``frame-sizer point opamp`` solves the bias at each corner from the tables: the IBIAS diode MB1, the constant-gm loop of MB2 and RB (RB from the kit's rppd model at the corner's resistor corner and temperature, tabulated beside the transistors), the mirrors from PB, NB, VCN, VBX and VCP, the tail and P nodes, the mirror node G7, the detector and reference branches, the node CMG, and the output cascode nodes. The output common mode is the rest point of the common-mode loop, where the sourced and sunk output currents are equal. Every node is a bracketed one-dimensional solution inside the tables, and a node without a solution there is an error that names it. Every device's operating point then feeds the hand equations (frame_sizer/equations.py), the same ones that ``frame-sizer check`` feeds with ngspice operating points.
 
-``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (950 kHz to 1070 kHz over the five corners of the sized point, in the CI run on commit 2b01116). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. Every deck that the check writes carries the load, VCM and IBIAS of the design basis and names them in its second line. The table shows tt from ``frame-sizer check opamp`` on the sized point (commit 52c5a5f). The CI run on commit 2b01116 printed the same figures at tt under the keys of the design point. Each figure is printed under its key in the design point, given in the first column.
+``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (950 kHz to 1070 kHz over the five corners of the sized point, in the CI run on commit 2b01116). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. Every deck that the check writes carries the load, VCM and IBIAS of the design basis and names them in its second line. The line after ugb_schematic_mhz gives ugb_eq9_schematic_mhz, eq. 9 as written without the wiring estimate, against the same ``.ac``. It is neither gated nor marked, and the gate and the goal on the unity-gain frequency apply to ugb_schematic_mhz, the sizer's form. The table shows tt from ``frame-sizer check opamp`` on the sized point (commit 52c5a5f). The CI run on commit 2b01116 printed the same figures at tt under the keys of the design point. Each figure is printed under its key in the design point, given in the first column.
 
 .. list-table::
    :header-rows: 1
@@ -498,6 +515,95 @@ The table gives the predictions of designs/opamp.toml beside ``signoff sim signo
      - 4.099 V
 
 With RC extraction the slew bench gives 0.714 V/us to 0.740 V/us (Figures), 1 % below the schematic. The slew row is open.
+
+Unity-gain frequency in two forms
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both forms of eq. 9 (Operation) were held to the ``.ac`` unity-gain frequency on commit 5233bd5, each run on 2 cores (``taskset -c 0,1``). On the schematic, ``frame-sizer check opamp`` compared the forms without the wiring estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - schematic
+     - eq. 9 as written
+     - deviation
+     - node form
+     - deviation
+   * - tt
+     - 2.545 MHz
+     - 2.712 MHz
+     - +6.56 %
+     - 2.569 MHz
+     - +0.95 %
+   * - slow_hot
+     - 2.230 MHz
+     - 2.380 MHz
+     - +6.73 %
+     - 2.255 MHz
+     - +1.13 %
+   * - fast_cold
+     - 2.968 MHz
+     - 3.159 MHz
+     - +6.44 %
+     - 2.988 MHz
+     - +0.67 %
+   * - slow_fast
+     - 2.563 MHz
+     - 2.733 MHz
+     - +6.63 %
+     - 2.587 MHz
+     - +0.94 %
+   * - fast_slow
+     - 2.526 MHz
+     - 2.691 MHz
+     - +6.51 %
+     - 2.551 MHz
+     - +0.97 %
+
+After extraction, ``signoff sim signoff/opamp.toml ac -j 2`` on the layout of ``frame-sizer layout opamp`` (RC extraction) printed ugb_error_pct for eq. 9 as written and ugb_node_error_pct for the node form, both with the wiring estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - extracted
+     - eq. 9 as written
+     - ugb_error_pct
+     - node form
+     - ugb_node_error_pct
+   * - tt
+     - 2.501 MHz
+     - 2.701 MHz
+     - 7.99 %
+     - 2.559 MHz
+     - 2.31 %
+   * - slow_hot
+     - 2.192 MHz
+     - 2.370 MHz
+     - 8.13 %
+     - 2.245 MHz
+     - 2.42 %
+   * - fast_cold
+     - 2.915 MHz
+     - 3.146 MHz
+     - 7.91 %
+     - 2.976 MHz
+     - 2.08 %
+   * - slow_fast
+     - 2.518 MHz
+     - 2.722 MHz
+     - 8.11 %
+     - 2.576 MHz
+     - 2.31 %
+   * - fast_slow
+     - 2.484 MHz
+     - 2.680 MHz
+     - 7.88 %
+     - 2.541 MHz
+     - 2.29 %
+
+Eq. 9 as written lies 5.5 % to 5.7 % above the node form at every corner, the ratio of the three output conductances on P1 to gm3, and its error is larger by about that much. Every figure lies within the 25 % of the ugb_prediction row. Over the 10 mismatch samples at tt of the same run, ugb_error_pct spans 5.15 % to 10.11 % and ugb_node_error_pct 0.10 % to 4.32 %. ``signoff sim signoff/opamp.toml ac --schematic -j 2`` on the same commit holds the predictions with the wiring estimate to the schematic, and printed 6.11 % to 6.31 % for eq. 9 as written and 0.43 % to 0.71 % for the node form.
 
 Layout
 ------
