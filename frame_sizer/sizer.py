@@ -11,7 +11,7 @@ from . import design as design_module
 from . import layout, opamp, runs, tables
 
 # widest finger that the tables hold
-FINGER_UM = tables.WIDTHS_UM[-1]
+FINGER_UM = tables.WIDEST_UM
 # M10 carries about half the M6 current, so that M9 always sinks
 FIXED_SOURCES = ("M10_1", "M10_2")
 FIXED_SHARE = 0.5

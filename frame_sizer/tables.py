@@ -19,22 +19,43 @@ MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 # operating-point outputs of the kit's PSP instances, per instance of the swept width
 QUANTITIES = (
     "ids", "gm", "gds", "gmb", "vth", "vdss",
-    "cgg", "cgs", "cgd", "cdg", "cdd", "cgsol", "cgdol", "cjd", "cjs",
+    "cgg", "cgs", "cgd", "cdg", "cdd", "cgsol", "cgdol", "cgbol", "cjd", "cjs",
     "sid", "sfl",
 )
+# the kit's PSP instance gives the gate-bulk overlap of one finger as the constant lp_cgbov
+OUTPUTS = {"cgbol": "lp_cgbov"}
 VOLTAGES = ("vth", "vdss")
 # junction capacitances again for two fingers, whose shared drain has a smaller area per width
 JUNCTIONS = ("cjd", "cjs")
+# the nmos overlaps carry a share that does not grow with the finger count, so they are swept for
+# two fingers too and taken as that share plus a part of each finger
+OVERLAPS = ("cgsol", "cgdol")
+FINGERED = (*JUNCTIONS, *OVERLAPS)
 FINGERS = (1, 2)
-LENGTHS_UM = (0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
-WIDTHS_UM = (1.0, 2.0, 4.0, 10.0)
+LENGTHS_UM = (0.5, 0.6, 0.7, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
+# widths above the kit's minimum finger width, which is read from its technology file, dense below
+# 1 um, where the nmos current per width bends at about 0.6 um at some lengths
+WIDTHS_UM = (0.4, 0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 10.0)
+WIDEST_UM = WIDTHS_UM[-1]
 VSB = (0.0, 0.5, 1.0, 1.5)
-VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
+VDS = (0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
+# a switch passes a signal from 0 V to 3.3 V with its body at a rail, so its tables run to 3.3 V of
+# body bias at drain voltages near zero
+SWITCH_VSB = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3.0, 3.3)
+SWITCH_VDS = (0.01, 0.025, 0.05)
+SWITCH_LONGEST_UM = 1.0
 # held in their logarithm, and gds also interpolated in it along VDS, because it falls by decades
 # near the saturation edge
 POSITIVE = ("ids", "gm", "gds", "gmb", "sid", "sfl")
 LOGARITHMIC = ("gds",)
 SOLVED = ("ids", "vth")
+SAVES_PER_LINE = 200
+# swept lengths and widths around a request between them that its look-up blends
+LENGTH_POINTS = 4
+WIDTH_POINTS = 2
+# the inverse look-up solves gm/ID to this relative error within this many steps
+SOLVE_TOLERANCE = 1e-6
+SOLVE_STEPS = 60
 # biases that a device remembers, with the values read at each, before it forgets them all
 SITES = 4096
 RPPD_WIDTHS_UM = (0.5, 1.0, 2.0, 4.0)
@@ -46,7 +67,7 @@ RPPD_STEP = 0.01
 VGS_RANGE = (0.0, 3.3)
 VGS_START = -0.3
 VGS_STOP = 3.6
-VGS_STEP = 0.01
+VGS_STEP = 0.02
 # model files behind a table, relative to the kit's ngspice folder
 KEYED_FILES = (
     ".spiceinit",
@@ -64,6 +85,22 @@ DEFAULT_LIMITS = (Path("signoff/opamp.limits.toml"), Path("signoff/input_mux.lim
 
 class TableError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Grid:
+    name: str
+    vsb: tuple
+    vds: tuple
+    longest_um: float
+
+    def suffix(self):
+        return f"_{self.name}" if self.name else ""
+
+
+AMPLIFIER = Grid("", VSB, VDS, LENGTHS_UM[-1])
+SWITCH = Grid("switch", SWITCH_VSB, SWITCH_VDS, SWITCH_LONGEST_UM)
+GRIDS = (AMPLIFIER, SWITCH)
 
 
 @dataclass(frozen=True)
@@ -103,9 +140,14 @@ def resistor_corners(limits_paths):
     return _distinct(limits_paths, lambda corner: ResistorCorner(corner.res, corner.temp))
 
 
-def lengths(kind):
+def lengths(kind, grid=AMPLIFIER):
     minimum = kit.limits(kind).min_l
-    return tuple(sorted({round(minimum, 6), *LENGTHS_UM}))
+    return tuple(length for length in sorted({round(minimum, 6), *LENGTHS_UM}) if length <= grid.longest_um + 1e-9)
+
+
+def widths(kind):
+    minimum = kit.limits(kind).min_w
+    return tuple(sorted({round(minimum, 6), *WIDTHS_UM}))
 
 
 def rppd_volts():
@@ -122,12 +164,18 @@ def settings():
     return {
         "format": FORMAT,
         "quantities": list(QUANTITIES),
-        "junctions": list(JUNCTIONS),
+        "outputs": OUTPUTS,
+        "fingered": list(FINGERED),
         "fingers": list(FINGERS),
-        "lengths_um": {kind: list(lengths(kind)) for kind in MODELS},
-        "widths_um": list(WIDTHS_UM),
-        "vsb": list(VSB),
-        "vds": list(VDS),
+        "grids": {
+            grid.name or "amplifier": {
+                "lengths_um": {kind: list(lengths(kind, grid)) for kind in MODELS},
+                "vsb": list(grid.vsb),
+                "vds": list(grid.vds),
+            }
+            for grid in GRIDS
+        },
+        "widths_um": {kind: list(widths(kind)) for kind in MODELS},
         "vgs_range": list(VGS_RANGE),
         "vgs_start": VGS_START,
         "vgs_stop": VGS_STOP,
@@ -161,37 +209,38 @@ def table_key():
     return digest.hexdigest()[:16]
 
 
-def table_path(folder, kind, corner):
-    return Path(folder) / f"{MODELS[kind]}_{corner.name}.npz"
+def table_path(folder, kind, corner, grid=AMPLIFIER):
+    return Path(folder) / f"{MODELS[kind]}{grid.suffix()}_{corner.name}.npz"
 
 
-def deck(kind, corner, length):
+def deck(kind, corner, length, grid=AMPLIFIER):
     model = MODELS[kind]
     # a pmos is swept with its source at ground and every other terminal mirrored
     sign = -1 if kind == "pmos" else 1
     lines = [
-        f"{model} table sweep, {corner.name}, L = {length:g} um",
+        f"{model} {grid.name + ' ' if grid.name else ''}table sweep, {corner.name}, L = {length:g} um",
         f".lib cornerMOShv.lib mos_{corner.process}",
         "vg g 0 0",
-        f"vd d 0 {sign * VDS[0]:g}",
+        f"vd d 0 {sign * grid.vds[0]:g}",
     ]
     saves = []
     for fingers in FINGERS:
-        for w, width in enumerate(WIDTHS_UM):
-            for b, vsb in enumerate(VSB):
+        for w, width in enumerate(widths(kind)):
+            for b, vsb in enumerate(grid.vsb):
                 name = f"xm{fingers}_{w}_{b}"
                 lines.append(f"vb{fingers}_{w}_{b} b{fingers}_{w}_{b} 0 {-sign * vsb:g}")
                 lines.append(f"{name} d g 0 b{fingers}_{w}_{b} {model} w={width * fingers:g}u l={length:g}u ng={fingers}")
-                quantities = QUANTITIES if fingers == 1 else JUNCTIONS
-                saves.extend(f"@n.{name}.n{model}[{quantity}]" for quantity in quantities)
+                quantities = QUANTITIES if fingers == 1 else FINGERED
+                saves.extend(f"@n.{name}.n{model}[{OUTPUTS.get(quantity, quantity)}]" for quantity in quantities)
     lines += [
         f".temp {corner.temp:g}",
         ".control",
         "set num_threads=1",
-        "save " + " ".join(saves),
+        # ngspice takes a bounded number of vectors on one save line, and further lines add to the list
+        *("save " + " ".join(saves[k : k + SAVES_PER_LINE]) for k in range(0, len(saves), SAVES_PER_LINE)),
         "set filetype=binary",
         "set appendwrite",
-        "foreach vds " + " ".join(f"{vds:g}" for vds in VDS),
+        "foreach vds " + " ".join(f"{vds:g}" for vds in grid.vds),
         f"alter vd dc = {'-' if sign < 0 else ''}$vds",
         f"dc vg {sign * VGS_START:g} {sign * VGS_STOP:g} {sign * VGS_STEP:g}",
         "write sweep.raw all",
@@ -242,36 +291,37 @@ def read_raw(path):
     return plots
 
 
-def sweep_length(kind, corner, length, folder):
+def sweep_length(kind, corner, length, folder, grid=AMPLIFIER):
     folder = Path(folder)
-    runs.run_deck(deck(kind, corner, length), folder)
+    runs.run_deck(deck(kind, corner, length, grid), folder)
     raw = folder / "sweep.raw"
     if not raw.is_file():
         raise TableError(f"ngspice in {folder} wrote no sweep.raw")
     plots = read_raw(raw)
     raw.unlink()
-    if len(plots) != len(VDS):
-        raise TableError(f"ngspice in {folder} wrote {len(plots)} sweeps, not {len(VDS)}")
+    if len(plots) != len(grid.vds):
+        raise TableError(f"ngspice in {folder} wrote {len(plots)} sweeps, not {len(grid.vds)}")
     vgs = vgs_axis()
     model = MODELS[kind]
-    shape = (len(WIDTHS_UM), len(VSB), len(VDS), len(vgs))
+    swept_widths = widths(kind)
+    shape = (len(swept_widths), len(grid.vsb), len(grid.vds), len(vgs))
     arrays = {quantity: np.empty(shape) for quantity in QUANTITIES}
-    arrays.update({f"{quantity}2": np.empty(shape) for quantity in JUNCTIONS})
+    arrays.update({f"{quantity}2": np.empty(shape) for quantity in FINGERED})
     for d, plot in enumerate(plots):
         sweep = (-1 if kind == "pmos" else 1) * plot.get("v(v-sweep)", np.array([]))
         if sweep.shape != vgs.shape or not np.allclose(sweep, vgs, atol=1e-9):
             raise TableError(f"ngspice in {folder}: sweep {d} does not run over the VGS axis")
         for fingers in FINGERS:
-            for w in range(len(WIDTHS_UM)):
-                for b in range(len(VSB)):
+            for w in range(len(swept_widths)):
+                for b in range(len(grid.vsb)):
                     instance = f"n.xm{fingers}_{w}_{b}.n{model}"
-                    quantities = QUANTITIES if fingers == 1 else JUNCTIONS
+                    quantities = QUANTITIES if fingers == 1 else FINGERED
                     for quantity in quantities:
-                        vector = _vector(plot, instance, quantity)
+                        vector = _vector(plot, instance, OUTPUTS.get(quantity, quantity))
                         if vector is None:
                             raise TableError(f"ngspice in {folder}: sweep {d} holds no {quantity} of {instance}")
                         name = quantity if fingers == 1 else f"{quantity}2"
-                        scale = 1.0 if quantity in VOLTAGES else WIDTHS_UM[w] * fingers
+                        scale = 1.0 if quantity in VOLTAGES else swept_widths[w] * fingers
                         arrays[name][w, b, d] = vector / scale
     for name, array in arrays.items():
         if not np.all(np.isfinite(array)):
@@ -366,9 +416,9 @@ def _existing_key(path):
         return None
 
 
-def _write(folder, key, kind, corner, parts):
+def _write(folder, key, kind, corner, grid, parts):
     members = {f"{name}@{i}": part[name] for i, part in enumerate(parts) for name in part}
-    path = table_path(folder, kind, corner)
+    path = table_path(folder, kind, corner, grid)
     with runs.replacing(path) as partial:
         np.savez(
             partial,
@@ -376,10 +426,11 @@ def _write(folder, key, kind, corner, parts):
             settings=np.array(json.dumps(settings(), sort_keys=True)),
             kind=np.array(kind),
             corner=np.array(corner.name),
-            lengths=np.array(lengths(kind)),
-            widths=np.array(WIDTHS_UM),
-            vsb=np.array(VSB),
-            vds=np.array(VDS),
+            grid=np.array(grid.name),
+            lengths=np.array(lengths(kind, grid)),
+            widths=np.array(widths(kind)),
+            vsb=np.array(grid.vsb),
+            vds=np.array(grid.vds),
             vgs=vgs_axis(),
             **members,
         )
@@ -390,12 +441,14 @@ def sweep(limits_paths=DEFAULT_LIMITS, folder=DEFAULT_FOLDER, workers=None, log=
     folder = Path(folder)
     key = table_key()
     corners = mos_corners(limits_paths)
-    wanted = [(kind, corner) for kind in MODELS for corner in corners]
-    stale = [(kind, corner) for kind, corner in wanted if _existing_key(table_path(folder, kind, corner)) != key]
-    for kind, corner in wanted:
-        if (kind, corner) not in stale:
-            log(f"tables: {table_path(folder, kind, corner)} is current (key {key})")
-    jobs = [(kind, corner, length) for kind, corner in stale for length in lengths(kind)]
+    wanted = [(kind, corner, grid) for grid in GRIDS for kind in MODELS for corner in corners]
+    stale = [entry for entry in wanted if _existing_key(table_path(folder, *entry)) != key]
+    for entry in wanted:
+        if entry not in stale:
+            log(f"tables: {table_path(folder, *entry)} is current (key {key})")
+    # the longest sweeps first, so that the pool ends evenly
+    jobs = [(kind, corner, grid, length) for kind, corner, grid in stale for length in lengths(kind, grid)]
+    jobs.sort(key=lambda job: -len(job[2].vsb) * len(job[2].vds))
     parts = {entry: {} for entry in stale}
     written = []
     finished = [0]
@@ -403,19 +456,19 @@ def sweep(limits_paths=DEFAULT_LIMITS, folder=DEFAULT_FOLDER, workers=None, log=
 
     # each table is written as soon as its last length is in, so that few sweeps are held at once
     def one(job):
-        kind, corner, length = job
-        run = folder / "runs" / f"{MODELS[kind]}_{corner.name}_L{length:g}"
-        arrays = {name: array.astype(np.float32) for name, array in sweep_length(kind, corner, length, run).items()}
+        kind, corner, grid, length = job
+        run = folder / "runs" / f"{MODELS[kind]}{grid.suffix()}_{corner.name}_L{length:g}"
+        arrays = {name: array.astype(np.float32) for name, array in sweep_length(kind, corner, length, run, grid).items()}
         with lock:
-            found = parts[(kind, corner)]
+            found = parts[(kind, corner, grid)]
             found[length] = arrays
             finished[0] += 1
-            log(f"tables: {finished[0]}/{len(jobs)} {MODELS[kind]} {corner.name} L = {length:g} um")
-            complete = len(found) == len(lengths(kind))
+            log(f"tables: {finished[0]}/{len(jobs)} {MODELS[kind]}{grid.suffix()} {corner.name} L = {length:g} um")
+            complete = len(found) == len(lengths(kind, grid))
             if complete:
-                ready = [found.pop(value) for value in lengths(kind)]
+                ready = [found.pop(value) for value in lengths(kind, grid)]
         if complete:
-            path = _write(folder, key, kind, corner, ready)
+            path = _write(folder, key, kind, corner, grid, ready)
             with lock:
                 written.append(path)
 
@@ -426,22 +479,26 @@ def sweep(limits_paths=DEFAULT_LIMITS, folder=DEFAULT_FOLDER, workers=None, log=
 
 
 class Table:
-    def __init__(self, path, key, kind, corner):
+    def __init__(self, path, key, kind, corner, grid=AMPLIFIER):
         self.path = Path(path)
         if not self.path.is_file():
-            raise TableError(f"{self.path}: no table for {MODELS[kind]} at {corner.name}; run frame-sizer tables")
+            raise TableError(f"{self.path}: no {grid.name + ' ' if grid.name else ''}table for {MODELS[kind]} at {corner.name}; run frame-sizer tables")
         try:
             self.data = np.load(self.path)
             stored_key = str(self.data["key"])
             self.kind = str(self.data["kind"])
             self.corner = str(self.data["corner"])
+            self.grid = str(self.data["grid"])
             self.axes = {name: np.array(self.data[name], dtype=float) for name in ("lengths", "widths", "vsb", "vds", "vgs")}
         except (OSError, KeyError, ValueError, zipfile.BadZipFile, EOFError) as error:
             raise TableError(f"{self.path}: not a readable table ({error})") from None
         if stored_key != key:
             raise TableError(f"{self.path}: swept for key {stored_key}, the kit, ngspice and settings here give {key}; run frame-sizer tables")
-        if self.kind != kind or self.corner != corner.name:
-            raise TableError(f"{self.path}: holds {self.kind} at {self.corner}, not {kind} at {corner.name}")
+        if self.kind != kind or self.corner != corner.name or self.grid != grid.name:
+            raise TableError(
+                f"{self.path}: holds {self.kind}{'_' + self.grid if self.grid else ''} at {self.corner}, "
+                f"not {kind}{grid.suffix()} at {corner.name}"
+            )
         self.shape = tuple(len(self.axes[name]) for name in ("widths", "vsb", "vds", "vgs"))
         self.lengths = [float(x) for x in self.axes["lengths"]]
         self.cache = {}
@@ -466,6 +523,27 @@ def _bracket(axis, value, quantity, unit):
     i = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
     t = (value - axis[i]) / (axis[i + 1] - axis[i])
     return i, min(max(t, 0.0), 1.0)
+
+
+def _lagrange(axis, value, points):
+    # Lagrange weights of the swept values around a request, none where it falls on one
+    for k, swept in enumerate(axis):
+        if abs(swept - value) <= 1e-9 * max(1.0, abs(swept)):
+            return [(k, 1.0)]
+    order = sorted(range(len(axis)), key=lambda k: axis[k])
+    ranked = [axis[k] for k in order]
+    size = min(points, len(axis))
+    i = bisect.bisect_right(ranked, value) - 1
+    start = min(max(i + 1 - size // 2, 0), len(axis) - size)
+    window = order[start : start + size]
+    weights = []
+    for k in window:
+        weight = 1.0
+        for m in window:
+            if m != k:
+                weight *= (value - axis[m]) / (axis[k] - axis[m])
+        weights.append((k, weight))
+    return weights
 
 
 def _pairs(i, t):
@@ -513,12 +591,13 @@ class _Site:
 
 
 class Device:
-    # one kit device of given length, finger width and finger count; currents, conductances,
+    # one kit device of a swept length, given finger width and finger count; currents, conductances,
     # capacitances and noise are per um of total width, pmos voltages are magnitudes
-    def __init__(self, table, length, width, fingers):
+    def __init__(self, table, length, width, fingers, reach=VGS_RANGE):
         if fingers < 1:
             raise TableError(f"ng = {fingers} is not a finger count")
         self.table = table
+        self.reach = reach
         self.length = length
         self.width = width
         self.fingers = fingers
@@ -534,13 +613,11 @@ class Device:
         self.vgs_last = len(axes["vgs"]) - 2
         self.row = len(axes["vgs"])
         self.layer = len(axes["vds"]) * self.row
-        lengths = _pairs(*_bracket([float(x) for x in axes["lengths"]], length, "L", "um"))
-        _bracket([float(x) for x in axes["widths"]], width, "W per finger", "um")
-        # per-width quantities follow 1/W at the edges, so W is interpolated in 1/W
-        inverse = [1 / float(x) for x in axes["widths"][::-1]]
-        i, t = _bracket(inverse, 1 / width, "1/W per finger", "1/um")
-        widths = _pairs(len(inverse) - 2 - i, 1 - t)
-        self.geometry = [(l, w, a * b) for l, a in lengths for w, b in widths]
+        lengths = [k for k, value in enumerate(table.lengths) if abs(value - length) <= 1e-6]
+        widths = [k for k, value in enumerate(axes["widths"]) if abs(value - width) <= 1e-6]
+        if not lengths or not widths:
+            raise TableError(f"L = {length:g} um, W = {width:g} um is not a swept geometry of {self.table.path}")
+        self.geometry = [(lengths[0], widths[0], 1.0)]
         self.planes = {}
         self.full = {}
         self.logs = {}
@@ -594,19 +671,32 @@ class Device:
     def _read(self, plane, d, dt, i, f, quantity=None):
         logarithm = quantity is not None and self.logs.get(quantity, False)
         if dt > 0 and quantity in LOGARITHMIC:
-            # gds bends sharply at the saturation edge, so it is a cubic in VDS through four swept values
+            # gds falls by decades at the saturation edge and then flattens, so it follows a monotone
+            # cubic in VDS (Fritsch and Carlson) that cannot overshoot at the knee
             axis = self.vds_axis
-            vds = axis[d] + dt * (axis[d + 1] - axis[d])
-            start = min(max(d - 1, 0), len(axis) - 4)
-            window = range(start, start + 4)
-            total = 0.0
-            for k in window:
-                weight = 1.0
-                for m in window:
-                    if m != k:
-                        weight *= (vds - axis[m]) / (axis[k] - axis[m])
+            values = {}
+            for k in range(max(d - 1, 0), min(d + 3, len(axis))):
                 row = plane[k]
-                total += weight * ((1 - f) * row[i] + f * row[i + 1])
+                values[k] = (1 - f) * row[i] + f * row[i + 1]
+            slopes = {k: (values[k + 1] - values[k]) / (axis[k + 1] - axis[k]) for k in values if k + 1 in values}
+            tangents = []
+            for k in (d, d + 1):
+                before, after = slopes.get(k - 1), slopes.get(k)
+                if before is None or after is None:
+                    tangents.append(after if before is None else before)
+                elif before * after <= 0:
+                    tangents.append(0.0)
+                else:
+                    left, right = axis[k] - axis[k - 1], axis[k + 1] - axis[k]
+                    tangents.append((2 * right + left + right + 2 * left) / ((2 * right + left) / before + (right + 2 * left) / after))
+            step = axis[d + 1] - axis[d]
+            t = dt
+            total = (
+                (2 * t**3 - 3 * t**2 + 1) * values[d]
+                + (t**3 - 2 * t**2 + t) * step * tangents[0]
+                + (-2 * t**3 + 3 * t**2) * values[d + 1]
+                + (t**3 - t**2) * step * tangents[1]
+            )
             return math.exp(total)
         low = plane[d]
         value = (1 - f) * low[i] + f * low[i + 1]
@@ -619,7 +709,8 @@ class Device:
             value = (1 - dt) * value + dt * other
         return math.exp(value) if logarithm else value
 
-    def _vgs(self, vgs, vsb, low=VGS_RANGE[0], high=VGS_RANGE[1]):
+    def _vgs(self, vgs, vsb):
+        low, high = self.reach
         if not (low - 1e-9 <= vgs <= high + 1e-9):
             raise TableError(f"VGS = {vgs:.6g} V is outside the table's {low:g} V to {high:g} V (VSB = {vsb:g} V)")
         return min(max(vgs, low), high)
@@ -697,12 +788,13 @@ class Device:
         if site is not None:
             return site
         # _vgs and _bracket raise the errors of a request past the grid
-        if not (VGS_RANGE[0] - 1e-9 <= vgs <= VGS_RANGE[1] + 1e-9):
+        low, high = self.reach
+        if not (low - 1e-9 <= vgs <= high + 1e-9):
             self._vgs(vgs, vsb)
-        if vgs < VGS_RANGE[0]:
-            vgs = VGS_RANGE[0]
-        elif vgs > VGS_RANGE[1]:
-            vgs = VGS_RANGE[1]
+        if vgs < low:
+            vgs = low
+        elif vgs > high:
+            vgs = high
         axis = self.vds_axis
         if not (self.vds_low <= vds <= self.vds_high):
             _bracket(axis, vds, "VDS", "V")
@@ -756,6 +848,14 @@ class Device:
         return self._site(vgs, vds, vsb).values["vth"]
 
     def at(self, quantity, vgs, vds, vsb):
+        if quantity in OVERLAPS and self.fingers > 1:
+            # per um of width, the share that does not grow with the fingers falls as 1 / ng
+            one = self._value(quantity, vgs, vds, vsb)
+            two = self._value(f"{quantity}2", vgs, vds, vsb)
+            return two + (one - two) * (2 / self.fingers - 1)
+        return self._value(quantity, vgs, vds, vsb)
+
+    def _value(self, quantity, vgs, vds, vsb):
         site = self.sites.get((vgs, vds, vsb))
         if site is not None:
             value = site.values.get(quantity)
@@ -837,6 +937,60 @@ class Device:
         return (1 - dt) * np.exp(array[d]) + dt * np.exp(array[d + 1])
 
 
+class Between:
+    # a device between swept geometries, read on those around it at equal overdrive, because a
+    # threshold moves with L and W, and blended by Lagrange weights in the logarithm of L and in 1/W
+    def __init__(self, near, length, width):
+        self.devices = [device for device, _ in near]
+        self.weights = [weight for _, weight in near]
+        self.length = length
+        self.width = width
+        first = self.devices[0]
+        self.table = first.table
+        self.fingers = first.fingers
+        self.reach = VGS_RANGE
+        self.vsb_axis = first.vsb_axis
+        self.vds_axis = first.vds_axis
+        self.vgs_axis = first.vgs_axis
+        self.sites = {}
+
+    def _site(self, vgs, vds, vsb):
+        key = (vgs, vds, vsb)
+        site = self.sites.get(key)
+        if site is not None:
+            return site
+        low, high = self.reach
+        if not (low - 1e-9 <= vgs <= high + 1e-9):
+            raise TableError(f"VGS = {vgs:.6g} V is outside the table's {low:g} V to {high:g} V (VSB = {vsb:g} V)")
+        # the threshold of each length moves a little with VGS, so the point of equal overdrive is
+        # taken in two steps
+        shifted = [vgs] * len(self.devices)
+        for _ in range(2):
+            own = [device.threshold(at, vds, vsb) for device, at in zip(self.devices, shifted)]
+            threshold = sum(weight * value for weight, value in zip(self.weights, own))
+            shifted = [vgs - threshold + value for value in own]
+        if len(self.sites) >= SITES:
+            self.sites.clear()
+        site = self.sites[key] = (shifted, {"vth": threshold})
+        return site
+
+    def threshold(self, vgs, vds, vsb):
+        return self._site(vgs, vds, vsb)[1]["vth"]
+
+    def at(self, quantity, vgs, vds, vsb):
+        shifted, values = self._site(vgs, vds, vsb)
+        value = values.get(quantity)
+        if value is not None:
+            return value
+        own = [device.at(quantity, at, vds, vsb) for device, at in zip(self.devices, shifted)]
+        if quantity not in VOLTAGES and all(value > 0 for value in own):
+            value = math.exp(sum(weight * math.log(value) for weight, value in zip(self.weights, own)))
+        else:
+            value = sum(weight * value for weight, value in zip(self.weights, own))
+        values[quantity] = value
+        return value
+
+
 EXPRESSIONS = ("GM_ID", "ID_W", "GM_CGG", "GM_GDS", "VGS", "VDSAT")
 RATIOS = {"GM_ID": ("gm", "ids"), "GM_CGG": ("gm", "cgg"), "GM_GDS": ("gm", "gds")}
 SINGLE = {"ID_W": "ids", "VDSAT": "vdss"}
@@ -884,13 +1038,13 @@ class Lookup:
         self.resistors = {}
         self.devices = {}
 
-    def table(self, kind, corner):
+    def table(self, kind, corner, grid=AMPLIFIER):
         if kind not in MODELS:
             raise TableError(f"device type {kind!r} has no tables (known: {', '.join(MODELS)})")
         corner = MosCorner(corner.process, corner.temp)
-        if (kind, corner) not in self.tables:
-            self.tables[(kind, corner)] = Table(table_path(self.folder, kind, corner), self.key, kind, corner)
-        return self.tables[(kind, corner)]
+        if (kind, corner, grid) not in self.tables:
+            self.tables[(kind, corner, grid)] = Table(table_path(self.folder, kind, corner, grid), self.key, kind, corner, grid)
+        return self.tables[(kind, corner, grid)]
 
     def resistance(self, corner, width, length, volts):
         # an rppd of the kit at the corner's resistor corner and temperature, in ohm
@@ -927,17 +1081,35 @@ class Lookup:
                     value += a * b * c * float(stored["resistance"][w, l, k])
         return value
 
-    def device(self, kind, corner, length, width=WIDTHS_UM[-1], fingers=1):
-        key = (kind, MosCorner(corner.process, corner.temp), length, width, fingers)
+    def device(self, kind, corner, length, width=WIDEST_UM, fingers=1, switch=False):
+        grid = SWITCH if switch else AMPLIFIER
+        key = (kind, MosCorner(corner.process, corner.temp), length, width, fingers, grid)
         if key not in self.devices:
-            self.devices[key] = Device(self.table(kind, corner), length, width, fingers)
+            table = self.table(kind, corner, grid)
+            swept_widths = [float(x) for x in table.axes["widths"]]
+            _bracket(table.lengths, length, "L", "um")
+            _bracket(swept_widths, width, "W per finger", "um")
+            # per-width quantities follow a power of L and 1/W at the edges
+            lengths = _lagrange([math.log(value) for value in table.lengths], math.log(length), LENGTH_POINTS)
+            widths = _lagrange([1 / value for value in swept_widths], 1 / width, WIDTH_POINTS)
+            if len(lengths) == 1 and len(widths) == 1:
+                self.devices[key] = Device(table, table.lengths[lengths[0][0]], swept_widths[widths[0][0]], fingers)
+            else:
+                # the sweep runs 0.3 V past both ends of the request range, room for the thresholds of the geometries around it
+                reach = (VGS_START, VGS_STOP)
+                near = [
+                    (Device(table, table.lengths[l], swept_widths[w], fingers, reach), a * b)
+                    for l, a in lengths
+                    for w, b in widths
+                ]
+                self.devices[key] = Between(near, length, width)
         return self.devices[key]
 
-    def look_up(self, out, kind, corner, length, width=WIDTHS_UM[-1], fingers=1, vds=0.6, vsb=0.0, vgs=None, gm_id=None):
+    def look_up(self, out, kind, corner, length, width=WIDEST_UM, fingers=1, vds=0.6, vsb=0.0, vgs=None, gm_id=None, switch=False):
         # the gm/ID starter kit's look-up: OUT at a given VGS, or at a given GM_ID on the falling branch
         if (vgs is None) == (gm_id is None):
             raise TableError("a look-up needs exactly one of VGS and GM_ID")
-        device = self.device(kind, corner, length, width, fingers)
+        device = self.device(kind, corner, length, width, fingers, switch)
         names = set(_expression_names(out))
         if vgs is not None:
             values = {quantity: device.at(quantity, vgs, vds, vsb) for quantity in names}
@@ -950,26 +1122,57 @@ class Lookup:
         return result
 
     def _at_gm_id(self, device, out, names, gm_id, vds, vsb):
-        b, bt = _bracket(device.vsb_axis, vsb, "VSB", "V")
-        result = 0.0
-        for plane, weight in _pairs(b, bt):
-            curves = {quantity: device.curve(quantity, vds, plane) for quantity in names | {"gm", "ids"}}
-            curves["vgs"] = device.vgs_axis
-            ids = curves["ids"]
-            # the sweep runs past the request range, and a GM_ID is inverted only inside it
-            inside = (device.vgs_axis >= VGS_RANGE[0] - 1e-9) & (device.vgs_axis <= VGS_RANGE[1] + 1e-9)
-            with np.errstate(divide="ignore", invalid="ignore"):
-                ratio = np.where(inside, curves["gm"] / np.where(ids > 0, ids, np.nan), np.nan)
-            start, stop = _falling_branch(ratio, ids)
-            low, high = ratio[stop - 1], ratio[start]
-            if not (low <= gm_id <= high):
-                raise TableError(
-                    f"GM_ID = {gm_id:.6g} 1/V is outside the table's {low:.4g} 1/V to {high:.4g} 1/V "
-                    f"for {MODELS[device.table.kind]} L = {device.length:g} um at VDS = {vds:g} V, VSB = {device.vsb_axis[plane]:g} V"
-                )
-            values = _combine(out, curves)
-            result += weight * float(np.interp(gm_id, ratio[start:stop][::-1], values[start:stop][::-1]))
-        return result
+        # gm/ID is read on the table's VGS steps inside the request range, and its crossing is solved
+        # on the same forward look-up, so the VGS returned gives back the requested gm/ID
+        vgs_axis = device.vgs_axis[(device.vgs_axis >= VGS_RANGE[0] - 1e-9) & (device.vgs_axis <= VGS_RANGE[1] + 1e-9)]
+        ratio = np.full(len(vgs_axis), np.nan)
+        ids = np.zeros(len(vgs_axis))
+        for k, vgs in enumerate(vgs_axis):
+            try:
+                ids[k] = device.at("ids", float(vgs), vds, vsb)
+                if ids[k] > 0:
+                    ratio[k] = device.at("gm", float(vgs), vds, vsb) / ids[k]
+            except TableError:
+                # a plane of another body bias can need the sweep past its end near a rail
+                ids[k] = 0.0
+        start, stop = _falling_branch(ratio, ids)
+        low, high = ratio[stop - 1], ratio[start]
+        if not (low <= gm_id <= high):
+            raise TableError(
+                f"GM_ID = {gm_id:.6g} 1/V is outside the table's {low:.4g} 1/V to {high:.4g} 1/V "
+                f"for {MODELS[device.table.kind]} L = {device.length:g} um at VDS = {vds:g} V, VSB = {vsb:g} V"
+            )
+        k = start + int(np.searchsorted(-ratio[start:stop], -gm_id, side="right")) - 1
+        k = min(max(k, start), stop - 2) if stop - start > 1 else start
+        vgs = self._solve_gm_id(device, gm_id, vds, vsb, float(vgs_axis[k]), float(vgs_axis[min(k + 1, stop - 1)]))
+        values = {quantity: device.at(quantity, vgs, vds, vsb) for quantity in names}
+        values["vgs"] = vgs
+        return float(_combine(out, values))
+
+    @staticmethod
+    def _solve_gm_id(device, gm_id, vds, vsb, low, high):
+        # regula falsi with the Illinois step on a bracket where gm/ID falls through the request
+        def excess(vgs):
+            return device.at("gm", vgs, vds, vsb) / device.at("ids", vgs, vds, vsb) - gm_id
+
+        f_low, f_high = excess(low), excess(high)
+        if f_low == 0 or low == high:
+            return low
+        if f_high == 0:
+            return high
+        if f_low * f_high > 0:
+            raise TableError(f"GM_ID = {gm_id:.6g} 1/V is not bracketed between VGS = {low:g} V and {high:g} V")
+        for _ in range(SOLVE_STEPS):
+            middle = (low * f_high - high * f_low) / (f_high - f_low)
+            f_middle = excess(middle)
+            if abs(f_middle) <= SOLVE_TOLERANCE * gm_id:
+                return middle
+            if f_middle * f_high < 0:
+                low, f_low = high, f_high
+            else:
+                f_low /= 2
+            high, f_high = middle, f_middle
+        raise TableError(f"GM_ID = {gm_id:.6g} 1/V not solved to {SOLVE_TOLERANCE:g} in {SOLVE_STEPS} steps")
 
 
 def require_lengths(lookup, corner, devices):
