@@ -337,7 +337,6 @@ def check(path, limits, basis, work):
 def evaluate(design, corner, lookup, basis):
     # the design point at one corner from the gm/ID tables alone
     opamp = basis["opamp"]
-    tables.require_lengths(lookup, corner, design.devices)
     op = bias.operating_point(design, corner, lookup, corner.vdd, opamp["common_mode_v"], opamp["bias_current_ua"] * 1e-6, NODES)
     prediction, groups = equations.predict(design, op, corner, opamp["load_pf"] * 1e-12, kit.mismatch())
     return prediction, groups, summary(design, op)

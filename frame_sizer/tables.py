@@ -14,16 +14,17 @@ import numpy as np
 
 from . import kit, runs
 
-FORMAT = 2
+FORMAT = 3
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 # operating-point outputs of the kit's PSP instances, per instance of the swept width
 QUANTITIES = (
     "ids", "gm", "gds", "gmb", "vth", "vdss",
     "cgg", "cgs", "cgd", "cdg", "cdd", "cgsol", "cgdol", "cgbol", "cjd", "cjs",
-    "sid", "sfl",
+    "sid", "sfl", "cs",
 )
 # the kit's PSP instance gives the gate-bulk overlap of one finger as the constant lp_cgbov
-OUTPUTS = {"cgbol": "lp_cgbov"}
+# and its Coulomb-scattering coefficient as lp_cs, a constant of the geometry
+OUTPUTS = {"cgbol": "lp_cgbov", "cs": "lp_cs"}
 VOLTAGES = ("vth", "vdss")
 # junction capacitances again for two fingers, whose shared drain has a smaller area per width
 JUNCTIONS = ("cjd", "cjs")
@@ -31,6 +32,8 @@ JUNCTIONS = ("cjd", "cjs")
 # two fingers too and taken as that share plus a part of each finger
 OVERLAPS = ("cgsol", "cgdol")
 FINGERED = (*JUNCTIONS, *OVERLAPS)
+# quantities that do not change with VGS (within 0.02 % over the sweep), held once for every VGS
+FLAT = ("cjd", "cjs", "cgbol", "cs", "cjd2", "cjs2")
 FINGERS = (1, 2)
 LENGTHS_UM = (0.5, 0.6, 0.7, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
 # widths above the kit's minimum finger width, which is read from its technology file, dense below
@@ -38,12 +41,15 @@ LENGTHS_UM = (0.5, 0.6, 0.7, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
 WIDTHS_UM = (0.4, 0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 10.0)
 WIDEST_UM = WIDTHS_UM[-1]
 VSB = (0.0, 0.5, 1.0, 1.5)
-VDS = (0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
+# dense below 1 V, where the saturation edge of a device lies at every overdrive that a design uses
+VDS = (0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.225, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
 # a switch passes a signal from 0 V to 3.3 V with its body at a rail, so its tables run to 3.3 V of
 # body bias at drain voltages near zero
 SWITCH_VSB = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3.0, 3.3)
-SWITCH_VDS = (0.01, 0.025, 0.05)
-SWITCH_LONGEST_UM = 1.0
+# a current and its flicker noise grow as VDS and its square near VDS = 0, so the steps are small
+SWITCH_VDS = (0.01, 0.013, 0.017, 0.022, 0.029, 0.038, 0.05)
+SWITCH_LENGTHS_UM = (0.5, 0.6, 0.8, 1.0)
+SWITCH_WIDTHS_UM = (0.5, 1.0, 2.0, 4.0, 10.0)
 # held in their logarithm, and gds also interpolated in it along VDS, because it falls by decades
 # near the saturation edge
 POSITIVE = ("ids", "gm", "gds", "gmb", "sid", "sfl")
@@ -68,6 +74,7 @@ VGS_RANGE = (0.0, 3.3)
 VGS_START = -0.3
 VGS_STOP = 3.6
 VGS_STEP = 0.02
+FINGERED_VGS_STEP = 0.1
 # model files behind a table, relative to the kit's ngspice folder
 KEYED_FILES = (
     ".spiceinit",
@@ -92,14 +99,15 @@ class Grid:
     name: str
     vsb: tuple
     vds: tuple
-    longest_um: float
+    lengths_um: tuple
+    widths_um: tuple
 
     def suffix(self):
         return f"_{self.name}" if self.name else ""
 
 
-AMPLIFIER = Grid("", VSB, VDS, LENGTHS_UM[-1])
-SWITCH = Grid("switch", SWITCH_VSB, SWITCH_VDS, SWITCH_LONGEST_UM)
+AMPLIFIER = Grid("", VSB, VDS, LENGTHS_UM, WIDTHS_UM)
+SWITCH = Grid("switch", SWITCH_VSB, SWITCH_VDS, SWITCH_LENGTHS_UM, SWITCH_WIDTHS_UM)
 GRIDS = (AMPLIFIER, SWITCH)
 
 
@@ -142,12 +150,12 @@ def resistor_corners(limits_paths):
 
 def lengths(kind, grid=AMPLIFIER):
     minimum = kit.limits(kind).min_l
-    return tuple(length for length in sorted({round(minimum, 6), *LENGTHS_UM}) if length <= grid.longest_um + 1e-9)
+    return tuple(sorted({round(minimum, 6), *grid.lengths_um}))
 
 
-def widths(kind):
+def widths(kind, grid=AMPLIFIER):
     minimum = kit.limits(kind).min_w
-    return tuple(sorted({round(minimum, 6), *WIDTHS_UM}))
+    return tuple(sorted({round(minimum, 6), *grid.widths_um}))
 
 
 def rppd_volts():
@@ -166,20 +174,22 @@ def settings():
         "quantities": list(QUANTITIES),
         "outputs": OUTPUTS,
         "fingered": list(FINGERED),
+        "flat": list(FLAT),
         "fingers": list(FINGERS),
         "grids": {
             grid.name or "amplifier": {
                 "lengths_um": {kind: list(lengths(kind, grid)) for kind in MODELS},
                 "vsb": list(grid.vsb),
                 "vds": list(grid.vds),
+                "widths_um": {kind: list(widths(kind, grid)) for kind in MODELS},
             }
             for grid in GRIDS
         },
-        "widths_um": {kind: list(widths(kind)) for kind in MODELS},
         "vgs_range": list(VGS_RANGE),
         "vgs_start": VGS_START,
         "vgs_stop": VGS_STOP,
         "vgs_step": VGS_STEP,
+        "fingered_vgs_step": FINGERED_VGS_STEP,
         "rppd_widths_um": list(RPPD_WIDTHS_UM),
         "rppd_lengths_um": list(RPPD_LENGTHS_UM),
         "rppd_volts": list(rppd_volts()),
@@ -213,25 +223,25 @@ def table_path(folder, kind, corner, grid=AMPLIFIER):
     return Path(folder) / f"{MODELS[kind]}{grid.suffix()}_{corner.name}.npz"
 
 
-def deck(kind, corner, length, grid=AMPLIFIER):
+def deck(kind, corner, length, grid=AMPLIFIER, fingers=1):
     model = MODELS[kind]
     # a pmos is swept with its source at ground and every other terminal mirrored
     sign = -1 if kind == "pmos" else 1
+    step = VGS_STEP if fingers == 1 else FINGERED_VGS_STEP
     lines = [
-        f"{model} {grid.name + ' ' if grid.name else ''}table sweep, {corner.name}, L = {length:g} um",
+        f"{model} {grid.name + ' ' if grid.name else ''}table sweep, {corner.name}, L = {length:g} um, ng = {fingers}",
         f".lib cornerMOShv.lib mos_{corner.process}",
         "vg g 0 0",
         f"vd d 0 {sign * grid.vds[0]:g}",
     ]
     saves = []
-    for fingers in FINGERS:
-        for w, width in enumerate(widths(kind)):
-            for b, vsb in enumerate(grid.vsb):
-                name = f"xm{fingers}_{w}_{b}"
-                lines.append(f"vb{fingers}_{w}_{b} b{fingers}_{w}_{b} 0 {-sign * vsb:g}")
-                lines.append(f"{name} d g 0 b{fingers}_{w}_{b} {model} w={width * fingers:g}u l={length:g}u ng={fingers}")
-                quantities = QUANTITIES if fingers == 1 else FINGERED
-                saves.extend(f"@n.{name}.n{model}[{OUTPUTS.get(quantity, quantity)}]" for quantity in quantities)
+    for w, width in enumerate(widths(kind, grid)):
+        for b, vsb in enumerate(grid.vsb):
+            name = f"xm{fingers}_{w}_{b}"
+            lines.append(f"vb{fingers}_{w}_{b} b{fingers}_{w}_{b} 0 {-sign * vsb:g}")
+            lines.append(f"{name} d g 0 b{fingers}_{w}_{b} {model} w={width * fingers:g}u l={length:g}u ng={fingers}")
+            quantities = QUANTITIES if fingers == 1 else FINGERED
+            saves.extend(f"@n.{name}.n{model}[{OUTPUTS.get(quantity, quantity)}]" for quantity in quantities)
     lines += [
         f".temp {corner.temp:g}",
         ".control",
@@ -242,7 +252,7 @@ def deck(kind, corner, length, grid=AMPLIFIER):
         "set appendwrite",
         "foreach vds " + " ".join(f"{vds:g}" for vds in grid.vds),
         f"alter vd dc = {'-' if sign < 0 else ''}$vds",
-        f"dc vg {sign * VGS_START:g} {sign * VGS_STOP:g} {sign * VGS_STEP:g}",
+        f"dc vg {sign * VGS_START:g} {sign * VGS_STOP:g} {sign * step:g}",
         "write sweep.raw all",
         "end",
         ".endc",
@@ -291,9 +301,8 @@ def read_raw(path):
     return plots
 
 
-def sweep_length(kind, corner, length, folder, grid=AMPLIFIER):
-    folder = Path(folder)
-    runs.run_deck(deck(kind, corner, length, grid), folder)
+def _sweeps(kind, corner, length, folder, grid, fingers):
+    runs.run_deck(deck(kind, corner, length, grid, fingers), folder)
     raw = folder / "sweep.raw"
     if not raw.is_file():
         raise TableError(f"ngspice in {folder} wrote no sweep.raw")
@@ -301,17 +310,26 @@ def sweep_length(kind, corner, length, folder, grid=AMPLIFIER):
     raw.unlink()
     if len(plots) != len(grid.vds):
         raise TableError(f"ngspice in {folder} wrote {len(plots)} sweeps, not {len(grid.vds)}")
+    return plots
+
+
+def sweep_length(kind, corner, length, folder, grid=AMPLIFIER):
+    folder = Path(folder)
     vgs = vgs_axis()
+    # the quantities of two fingers change slowly or not at all with VGS, so they are swept on
+    # coarser steps and brought to the VGS axis linearly
+    coarse = np.round(VGS_START + np.arange(round((VGS_STOP - VGS_START) / FINGERED_VGS_STEP) + 1) * FINGERED_VGS_STEP, 6)
     model = MODELS[kind]
-    swept_widths = widths(kind)
+    swept_widths = widths(kind, grid)
     shape = (len(swept_widths), len(grid.vsb), len(grid.vds), len(vgs))
     arrays = {quantity: np.empty(shape) for quantity in QUANTITIES}
     arrays.update({f"{quantity}2": np.empty(shape) for quantity in FINGERED})
-    for d, plot in enumerate(plots):
-        sweep = (-1 if kind == "pmos" else 1) * plot.get("v(v-sweep)", np.array([]))
-        if sweep.shape != vgs.shape or not np.allclose(sweep, vgs, atol=1e-9):
-            raise TableError(f"ngspice in {folder}: sweep {d} does not run over the VGS axis")
-        for fingers in FINGERS:
+    for fingers in FINGERS:
+        axis = vgs if fingers == 1 else coarse
+        for d, plot in enumerate(_sweeps(kind, corner, length, folder, grid, fingers)):
+            sweep = (-1 if kind == "pmos" else 1) * plot.get("v(v-sweep)", np.array([]))
+            if sweep.shape != axis.shape or not np.allclose(sweep, axis, atol=1e-9):
+                raise TableError(f"ngspice in {folder}: sweep {d} of {fingers} finger(s) does not run over its VGS axis")
             for w in range(len(swept_widths)):
                 for b in range(len(grid.vsb)):
                     instance = f"n.xm{fingers}_{w}_{b}.n{model}"
@@ -322,10 +340,12 @@ def sweep_length(kind, corner, length, folder, grid=AMPLIFIER):
                             raise TableError(f"ngspice in {folder}: sweep {d} holds no {quantity} of {instance}")
                         name = quantity if fingers == 1 else f"{quantity}2"
                         scale = 1.0 if quantity in VOLTAGES else swept_widths[w] * fingers
-                        arrays[name][w, b, d] = vector / scale
+                        arrays[name][w, b, d] = np.interp(vgs, axis, vector / scale) if fingers > 1 else vector / scale
     for name, array in arrays.items():
         if not np.all(np.isfinite(array)):
             raise TableError(f"ngspice in {folder}: {name} holds values that are not finite")
+    for name in FLAT:
+        arrays[name] = arrays[name].mean(axis=-1, keepdims=True)
     return arrays
 
 
@@ -428,7 +448,7 @@ def _write(folder, key, kind, corner, grid, parts):
             corner=np.array(corner.name),
             grid=np.array(grid.name),
             lengths=np.array(lengths(kind, grid)),
-            widths=np.array(widths(kind)),
+            widths=np.array(widths(kind, grid)),
             vsb=np.array(grid.vsb),
             vds=np.array(grid.vds),
             vgs=vgs_axis(),
@@ -503,6 +523,10 @@ class Table:
         self.lengths = [float(x) for x in self.axes["lengths"]]
         self.cache = {}
 
+    def scattering(self, length_index, width_index):
+        # whether the model's Coulomb-scattering coefficient of a swept geometry is above zero
+        return bool(self.array("cs", length_index)[width_index, 0, 0, 0] > 0)
+
     def array(self, name, length_index):
         member = f"{name}@{length_index}"
         if member not in self.cache:
@@ -510,7 +534,8 @@ class Table:
                 array = np.asarray(self.data[member], dtype=float)
             except (OSError, KeyError, ValueError, zipfile.BadZipFile, EOFError) as error:
                 raise TableError(f"{self.path}: {member} is not readable ({error})") from None
-            if array.shape != self.shape or not np.all(np.isfinite(array)):
+            shape = (*self.shape[:-1], 1) if name in FLAT else self.shape
+            if array.shape != shape or not np.all(np.isfinite(array)):
                 raise TableError(f"{self.path}: {member} has shape {array.shape} or values that are not finite")
             self.cache[member] = array
         return self.cache[member]
@@ -525,17 +550,26 @@ def _bracket(axis, value, quantity, unit):
     return i, min(max(t, 0.0), 1.0)
 
 
-def _lagrange(axis, value, points):
-    # Lagrange weights of the swept values around a request, none where it falls on one
+def _windows(axis, value, points):
+    # the runs of swept values around a request, the centred one first, then the others that hold
+    # the two values on either side of it, and last those two alone; none where it falls on one
     for k, swept in enumerate(axis):
         if abs(swept - value) <= 1e-9 * max(1.0, abs(swept)):
-            return [(k, 1.0)]
+            return [[k]]
     order = sorted(range(len(axis)), key=lambda k: axis[k])
     ranked = [axis[k] for k in order]
     size = min(points, len(axis))
-    i = bisect.bisect_right(ranked, value) - 1
-    start = min(max(i + 1 - size // 2, 0), len(axis) - size)
-    window = order[start : start + size]
+    i = min(max(bisect.bisect_right(ranked, value) - 1, 0), len(axis) - 2)
+    centred = min(max(i + 1 - size // 2, 0), len(axis) - size)
+    starts = sorted(range(max(i + 2 - size, 0), min(i, len(axis) - size) + 1), key=lambda start: abs(start - centred))
+    found = [order[start : start + size] for start in starts]
+    if size > 2:
+        found.append(order[i : i + 2])
+    return found
+
+
+def _weights(axis, value, window):
+    # Lagrange weights of the swept values of a window at a request
     weights = []
     for k in window:
         weight = 1.0
@@ -544,6 +578,10 @@ def _lagrange(axis, value, points):
                 weight *= (value - axis[m]) / (axis[k] - axis[m])
         weights.append((k, weight))
     return weights
+
+
+def _lagrange(axis, value, points):
+    return _weights(axis, value, _windows(axis, value, points)[0])
 
 
 def _pairs(i, t):
@@ -614,10 +652,13 @@ class Device:
         self.row = len(axes["vgs"])
         self.layer = len(axes["vds"]) * self.row
         lengths = [k for k, value in enumerate(table.lengths) if abs(value - length) <= 1e-6]
-        widths = [k for k, value in enumerate(axes["widths"]) if abs(value - width) <= 1e-6]
-        if not lengths or not widths:
-            raise TableError(f"L = {length:g} um, W = {width:g} um is not a swept geometry of {self.table.path}")
-        self.geometry = [(lengths[0], widths[0], 1.0)]
+        if not lengths:
+            raise TableError(f"L = {length:g} um is not a swept length of {self.table.path}")
+        _bracket([float(x) for x in axes["widths"]], width, "W per finger", "um")
+        # per-width quantities follow edge terms that scale with 1/W, and the threshold that the
+        # model reports does not move with W, so widths are blended at equal VGS
+        widths = _lagrange([1 / float(x) for x in axes["widths"]], 1 / width, WIDTH_POINTS)
+        self.geometry = [(lengths[0], w, weight) for w, weight in widths]
         self.planes = {}
         self.full = {}
         self.logs = {}
@@ -663,16 +704,11 @@ class Device:
                 self.planes[quantity] = _Rows(self._arrays(quantity))
         return self.planes[quantity]
 
-    def _point(self, plane, d, dt, vgs, quantity=None):
-        g = (vgs - self.vgs_start) / self.vgs_step
-        i = min(int(g), self.vgs_last)
-        return self._read(plane, d, dt, i, g - i, quantity)
-
     def _read(self, plane, d, dt, i, f, quantity=None):
         logarithm = quantity is not None and self.logs.get(quantity, False)
         if dt > 0 and quantity in LOGARITHMIC:
             # gds falls by decades at the saturation edge and then flattens, so it follows a monotone
-            # cubic in VDS (Fritsch and Carlson) that cannot overshoot at the knee
+            # cubic in VDS (Fritsch and Butland) that cannot overshoot at the knee
             axis = self.vds_axis
             values = {}
             for k in range(max(d - 1, 0), min(d + 3, len(axis))):
@@ -861,13 +897,13 @@ class Device:
             value = site.values.get(quantity)
             if value is not None:
                 return value
-        if quantity in JUNCTIONS:
+        if quantity in FLAT:
             # junctions see the drain or source to bulk voltage, not the channel
-            vgs = self._vgs(vgs, vsb)
+            self._vgs(vgs, vsb)
             d, dt = _bracket(self.vds_axis, vds, "VDS", "V")
             b, bt = _bracket(self.vsb_axis, vsb, "VSB", "V")
             plane = self.plane(quantity)
-            return sum(weight * self._point(plane[k], d, dt, vgs, quantity) for k, weight in _pairs(b, bt))
+            return sum(weight * ((1 - dt) * plane[k][d][0] + dt * plane[k][d + 1][0]) for k, weight in _pairs(b, bt))
         if site is None:
             site = self._site(vgs, vds, vsb, quantity)
             if quantity == "vth":
@@ -938,8 +974,8 @@ class Device:
 
 
 class Between:
-    # a device between swept geometries, read on those around it at equal overdrive, because a
-    # threshold moves with L and W, and blended by Lagrange weights in the logarithm of L and in 1/W
+    # a device between swept lengths, read on those around it at equal overdrive, because the
+    # threshold moves with L, and blended by Lagrange weights in the logarithm of L
     def __init__(self, near, length, width):
         self.devices = [device for device, _ in near]
         self.weights = [weight for _, weight in near]
@@ -1090,18 +1126,21 @@ class Lookup:
             _bracket(table.lengths, length, "L", "um")
             _bracket(swept_widths, width, "W per finger", "um")
             # per-width quantities follow a power of L and 1/W at the edges
-            lengths = _lagrange([math.log(value) for value in table.lengths], math.log(length), LENGTH_POINTS)
-            widths = _lagrange([1 / value for value in swept_widths], 1 / width, WIDTH_POINTS)
-            if len(lengths) == 1 and len(widths) == 1:
-                self.devices[key] = Device(table, table.lengths[lengths[0][0]], swept_widths[widths[0][0]], fingers)
+            logarithms = [math.log(value) for value in table.lengths]
+            inverse = [1 / value for value in swept_widths]
+            widths = _lagrange(inverse, 1 / width, WIDTH_POINTS)
+            # the nmos model clamps its Coulomb-scattering coefficient at zero below an area of
+            # about 1 um2, where the current bends, so the lengths blended are those of one side
+            # of that bend where a run of them allows
+            windows = _windows(logarithms, math.log(length), LENGTH_POINTS)
+            window = next((run for run in windows if len({table.scattering(l, w) for l in run for w, _ in widths}) == 1), windows[-1])
+            lengths = _weights(logarithms, math.log(length), window)
+            if len(lengths) == 1:
+                self.devices[key] = Device(table, table.lengths[lengths[0][0]], width, fingers)
             else:
-                # the sweep runs 0.3 V past both ends of the request range, room for the thresholds of the geometries around it
+                # the sweep runs 0.3 V past both ends of the request range, room for the thresholds of the lengths around it
                 reach = (VGS_START, VGS_STOP)
-                near = [
-                    (Device(table, table.lengths[l], swept_widths[w], fingers, reach), a * b)
-                    for l, a in lengths
-                    for w, b in widths
-                ]
+                near = [(Device(table, table.lengths[l], width, fingers, reach), weight) for l, weight in lengths]
                 self.devices[key] = Between(near, length, width)
         return self.devices[key]
 
@@ -1173,15 +1212,3 @@ class Lookup:
                 f_low /= 2
             high, f_high = middle, f_middle
         raise TableError(f"GM_ID = {gm_id:.6g} 1/V not solved to {SOLVE_TOLERANCE:g} in {SOLVE_STEPS} steps")
-
-
-def require_lengths(lookup, corner, devices):
-    # the design point's lengths must be swept lengths, so its devices are never interpolated in L
-    missing = []
-    for device in devices:
-        if device.kind not in MODELS:
-            continue
-        if not any(abs(length - device.l) <= 1e-6 for length in lookup.table(device.kind, corner).lengths):
-            missing.append(f"{device.name} ({MODELS[device.kind]}) L = {device.l:g} um")
-    if missing:
-        raise TableError("lengths not in the tables: " + ", ".join(missing))
