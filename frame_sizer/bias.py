@@ -10,7 +10,7 @@ MARGIN_V = tables.VDS[0]
 # the op-amp at rest: both outputs at the common mode, each input tied to the opposite output
 SYMMETRIC = {"P2": "P1", "G7_2": "G7_1", "Q2": "Q1", "N2": "N1", "OUTN": "OUTP", "INP": "OUTP", "INN": "OUTP"}
 QUANTITIES = (
-    "ids", "gm", "gds", "gmb", "cgg", "cgs", "cdg", "cdd", "cgsol", "cgdol", "cjd", "cjs", "sid", "sfl",
+    "ids", "gm", "gds", "gmb", "cgg", "cgs", "cdg", "cdd", "cgsol", "cgdol", "cgbol", "cjd", "cjs", "sid", "sfl",
 )
 
 

@@ -8,6 +8,8 @@ ELEMENTARY_CHARGE = 1.602176634e-19
 WIRING_BASE_F = 20e-15
 WIRING_PER_UM_F = 0.15e-15
 SPOT_HZ = 1e4
+# overlap capacitances of the gate, each with the pin at its other end
+OVERLAPS = {"cgsol": "s", "cgdol": "d", "cgbol": "b"}
 # flicker exponents of the kit's hv PSP cards (parameter efo); sfl is the density at 1 Hz
 FLICKER_EXPONENT = {"nmos": 1.0, "pmos": 1.152}
 
@@ -34,11 +36,16 @@ class Totals:
         for device in self.design.devices:
             if device.kind == "rppd":
                 continue
-            if device.pins["g"] == net:
+            pins = device.pins
+            # an overlap joins the gate to one other pin and counts where exactly one of the two is on the
+            # net, so a diode's drain overlap counts nowhere. At a source, cgs alone stands for the intrinsic
+            # charge and the overlap, because it already exceeds the two together.
+            if pins["g"] == net:
                 total += self(device.name, "cgg")
-            if device.pins["d"] == net:
-                total += self(device.name, "cjd") + self(device.name, "cgdol")
-            if device.pins["s"] == net:
+                total += sum(self(device.name, overlap) for overlap, pin in OVERLAPS.items() if pins[pin] != net)
+            if pins["d"] == net:
+                total += self(device.name, "cjd") + (self(device.name, "cgdol") if pins["g"] != net else 0.0)
+            if pins["s"] == net:
                 total += self(device.name, "cjs") + self(device.name, "cgs")
         return total
 

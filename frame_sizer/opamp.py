@@ -15,7 +15,7 @@ DEVICES = (
     "MC11", "MC12", "MC13", "MC14",
     "MB1", "MB2", "RB", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MB9", "MB10", "MB11",
 )
-QUANTITIES = ("ids", "gm", "gds", "gmb", "vgs", "vds", "vdss", "cgg", "cgs", "cdg", "cdd", "cgsol", "cgdol", "cjd", "cjs", "sid", "sfl")
+QUANTITIES = ("ids", "gm", "gds", "gmb", "vgs", "vds", "vdss", "cgg", "cgs", "cdg", "cdd", "cgsol", "cgdol", "cgbol", "cjd", "cjs", "sid", "sfl")
 NODES = ("OUTP", "OUTN", "P1", "P2", "TAIL", "N1", "Q1", "G7_1", "CMG", "PB", "NB", "VCN", "VCP", "VBX", "XS", "CP1", "CR")
 
 
@@ -43,12 +43,15 @@ class Surroundings:
         )
 
 
-def bench(design, corner, control, surroundings, mismatch=False):
+def bench(design, corner, control, surroundings, mismatch=False, injected=()):
+    # injected nets of the op-amp take an ac current of the given sign and 1 A, with the input signal off
+    cell = netlist.write_plain(design, design.path).rstrip().splitlines()
+    cell[-1:-1] = [f"iinject{k} 0 {net} dc 0 ac {sign:g}" for k, (net, sign) in enumerate(injected)]
     lines = [
         f"{design.name} operating point at {corner.name}",
         surroundings.comment(),
         *corner.library_lines(mismatch),
-        netlist.write_plain(design, design.path).rstrip(),
+        *cell,
         f"vdd vdd 0 {corner.vdd}",
         f"vcm vcm 0 {surroundings.common_mode_v:g}",
         f"ibias vdd ibias {surroundings.bias_current_ua:g}u",
@@ -58,7 +61,7 @@ def bench(design, corner, control, surroundings, mismatch=False):
         # dc loop closed through the inductors, open above a microhertz, below the dominant pole near 1 Hz
         "lfbp outp inn 1e15",
         "lfbn outn inp 1e15",
-        "vsig sig 0 dc 0 ac 1",
+        f"vsig sig 0 dc 0 ac {0 if injected else 1}",
         "esigp sigp 0 sig 0 0.5",
         "esign sign 0 sig 0 -0.5",
         "cinp sigp inp 1",
@@ -87,7 +90,8 @@ def op_control(design):
         if device.kind == "rppd":
             continue
         for quantity in QUANTITIES:
-            control.append(f"echo {device.name.lower()}.{quantity} = $&{_probe(device)}[{quantity}]")
+            output = tables.OUTPUTS.get(quantity, quantity)
+            control.append(f"echo {device.name.lower()}.{quantity} = $&{_probe(device)}[{output}]")
     return control
 
 
@@ -104,7 +108,11 @@ def operating_point(design, corner, folder, surroundings):
     for device in design.devices:
         if device.kind == "rppd":
             continue
-        devices[device.name] = {quantity: figures[f"{device.name.lower()}.{quantity}"] for quantity in QUANTITIES}
+        # an output of the kit's own (lp_cgbov) is that of one finger, the others are totals of the instance
+        devices[device.name] = {
+            quantity: figures[f"{device.name.lower()}.{quantity}"] * (device.ng if quantity in tables.OUTPUTS else 1)
+            for quantity in QUANTITIES
+        }
     nodes = {node: figures[f"v_{node.lower()}"] for node in NODES}
     return {"idd": -figures["idd"], "nodes": nodes, "devices": devices}
 
@@ -167,6 +175,10 @@ CHECKED = ("ugb_schematic_mhz", "gain_db", "pm_schematic_deg", "vn_10k_nv", "vn_
 REPORTED = {"ugb_eq9_schematic_mhz": "ugb_schematic_mhz"}
 BENCHES = Path(__file__).resolve().parents[1] / "benches" / "opamp"
 CHECK_BENCHES = ("op", "small_signal", "cmloop")
+# decades where the differential capacitance of P1 at tt moved by less than 1e-5 in a sweep from 10 Hz
+# to 100 MHz, and the share that it may move across them
+NODE_HZ = (1e3, 1e4, 1e5, 1e6)
+NODE_FLATNESS = 0.001
 # the thermal floor is simulated where the predicted flicker power is at most this share of the thermal power
 FLICKER_SHARE = 0.02
 
@@ -283,6 +295,37 @@ def simulate_cmloop(design, corner, folder, surroundings):
     if not math.isfinite(figures.get("pm_deg", math.nan)):
         raise runs.RunError(f"cmloop bench in {folder} printed no pm_deg")
     return {"cm_pm_deg": figures["pm_deg"]}
+
+
+def node_control(net, frequencies):
+    path = f"xdut.{net.lower()}"
+    control = [
+        "op",
+        f"ac dec 1 {frequencies[0]:g} {frequencies[-1]:g}",
+        "let hz = real(frequency)",
+        f"let capacitance = imag(1 / v({path})) / (2 * pi * hz)",
+    ]
+    for k in range(len(frequencies)):
+        control += [f"let hz{k} = hz[{k}]", f"let c{k} = capacitance[{k}]", f"echo hz{k} = $&hz{k}", f"echo c{k} = $&c{k}"]
+    return control
+
+
+def node_capacitance(design, corner, folder, surroundings, net, mirror, frequencies=NODE_HZ, flatness=NODE_FLATNESS):
+    # equal and opposite currents into a node and its image on the other side, as a differential signal
+    # drives them, so the bias nets that both sides share stay at rest, and C = Im(Y) / w at each frequency
+    expect = [name for k in range(len(frequencies)) for name in (f"hz{k}", f"c{k}")]
+    deck = bench(design, corner, node_control(net, frequencies), surroundings, injected=((net, 1), (mirror, -1)))
+    figures = runs.run_deck(deck, folder, expect)
+    found = {}
+    for k, frequency in enumerate(frequencies):
+        if not math.isclose(figures[f"hz{k}"], frequency, rel_tol=1e-6):
+            raise runs.RunError(f"ngspice in {folder} ran {net} at {figures[f'hz{k}']:g} Hz, not {frequency:g} Hz")
+        found[frequency] = figures[f"c{k}"]
+    low, high = min(found.values()), max(found.values())
+    if not (low > 0 and math.isfinite(high) and high <= low * (1 + flatness)):
+        spread = ", ".join(f"{value * 1e15:.6g} fF at {frequency:g} Hz" for frequency, value in found.items())
+        raise runs.RunError(f"the capacitance of {net} in {folder} is not flat within {flatness:.1%}: {spread}")
+    return found
 
 
 def _predictions(path, design, selected):

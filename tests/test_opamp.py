@@ -90,9 +90,11 @@ def sum_caps(point, op, net):
             continue
         values = op["devices"][device.name]
         if device.pins["g"] == net:
-            total += values["cgg"] * device.count
+            total += (values["cgg"] + values["cgbol"]) * device.count
+            total += values["cgsol"] * device.count * (device.pins["s"] != net)
+            total += values["cgdol"] * device.count * (device.pins["d"] != net)
         if device.pins["d"] == net:
-            total += (values["cjd"] + values["cgdol"]) * device.count
+            total += (values["cjd"] + values["cgdol"] * (device.pins["g"] != net)) * device.count
         if device.pins["s"] == net:
             total += (values["cjs"] + values["cgs"]) * device.count
     return total
