@@ -43,8 +43,11 @@ class Totals:
             if pins["g"] == net:
                 total += self(device.name, "cgg")
                 total += sum(self(device.name, overlap) for overlap, pin in OVERLAPS.items() if pins[pin] != net)
-            if pins["d"] == net:
-                total += self(device.name, "cjd") + (self(device.name, "cgdol") if pins["g"] != net else 0.0)
+            if pins["d"] == net and pins["g"] != net:
+                total += self(device.name, "cjd") + self(device.name, "cgdol")
+            elif pins["d"] == net:
+                # a diode's node carries its drain charge as well, which falls as its gate rises (cdg)
+                total += self(device.name, "cjd") + self(device.name, "cdd") - self(device.name, "cdg")
             if pins["s"] == net:
                 total += self(device.name, "cjs") + self(device.name, "cgs")
         return total

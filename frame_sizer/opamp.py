@@ -313,6 +313,9 @@ def node_control(net, frequencies):
 def node_capacitance(design, corner, folder, surroundings, net, mirror, frequencies=NODE_HZ, flatness=NODE_FLATNESS):
     # equal and opposite currents into a node and its image on the other side, as a differential signal
     # drives them, so the bias nets that both sides share stay at rest, and C = Im(Y) / w at each frequency
+    missing = [name for name in (net, mirror) if name not in design.nets()]
+    if missing:
+        raise design_module.DesignError(f"{design.path}: no net {', '.join(missing)} to measure")
     expect = [name for k in range(len(frequencies)) for name in (f"hz{k}", f"c{k}")]
     deck = bench(design, corner, node_control(net, frequencies), surroundings, injected=((net, 1), (mirror, -1)))
     figures = runs.run_deck(deck, folder, expect)

@@ -3,7 +3,7 @@ import copy
 import pytest
 
 from frame_sizer import basis as basis_module
-from frame_sizer import bias, equations, opamp, runs, tables
+from frame_sizer import bias, design, equations, opamp, runs, tables
 
 HAND = "tests/cases/opamp_hand.toml"
 DESIGN = "designs/opamp.toml"
@@ -36,7 +36,7 @@ def femtofarads(point, op, net):
 
 
 # one device's capacitances in powers of two, so that the sum names the terms taken
-POWERS = {"cgg": 1, "cgsol": 2, "cgdol": 4, "cgbol": 8, "cjd": 16, "cgs": 32, "cjs": 64}
+POWERS = {"cgg": 1, "cgsol": 2, "cgdol": 4, "cgbol": 8, "cjd": 16, "cgs": 32, "cjs": 64, "cdd": 128, "cdg": 256}
 
 
 @pytest.mark.parametrize(
@@ -44,14 +44,14 @@ POWERS = {"cgg": 1, "cgsol": 2, "cgdol": 4, "cgbol": 8, "cjd": 16, "cgs": 32, "c
     [
         ("M5_1", "P1", ("cgg", "cgsol", "cgdol", "cgbol")),
         ("M1", "P1", ("cjd", "cgdol")),
-        ("M3", "P1", ("cgg", "cgsol", "cgbol", "cjd")),
+        ("M3", "P1", ("cgg", "cgsol", "cgbol", "cjd", "cdd", "-cdg")),
         ("M6C_1", "N1", ("cjs", "cgs")),
     ],
 )
 def test_terms_at_a_gate_drain_diode_and_source(name, net, terms):
     point = opamp.load(HAND)
     op = stand_in(point, **{f"{name}__{quantity}": value for quantity, value in POWERS.items()})
-    expected = sum(POWERS[term] for term in terms) * point.device(name).count
+    expected = sum(-POWERS[term[1:]] if term[0] == "-" else POWERS[term] for term in terms) * point.device(name).count
     assert femtofarads(point, op, net) == pytest.approx(expected, rel=1e-12)
 
 
@@ -104,6 +104,19 @@ def test_p1_against_the_schematic(table_op, measured_p1):
         f"{femtofarads(point, without_overlaps(op), 'P1'):.2f} fF"
     )
     assert agrees(predicted, measured_p1)
+
+
+def test_mirror_diode_node_against_the_schematic(tmp_path, table_op):
+    # G7_1 holds the M7_1 diode, whose cdg is a quarter of its cgg
+    point, op = table_op
+    measured = opamp.node_capacitance(point, TT, tmp_path, surroundings(), "G7_1", "G7_2")[1e5]
+    predicted = equations.Totals(point, op).node_capacitance("G7_1", wiring=False)
+    print(
+        f"G7_1 at tt: .ac {measured * 1e15:.2f} fF, equations {predicted * 1e15:.2f} fF "
+        f"({predicted / measured - 1:+.2%}), cgg alone at the gates {cgg_alone(point, op, 'G7_1') * 1e15:.2f} fF "
+        f"({cgg_alone(point, op, 'G7_1') / measured - 1:+.2%})"
+    )
+    assert agrees(predicted, measured)
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
@@ -186,9 +199,11 @@ def test_measurement_fails_at_another_frequency(tmp_path, monkeypatch):
         opamp.node_capacitance(opamp.load(HAND), TT, tmp_path, surroundings(), "P1", "P2")
 
 
-def test_measurement_of_a_net_not_in_the_schematic_fails(tmp_path):
-    with pytest.raises(runs.RunError):
-        opamp.node_capacitance(opamp.load(DESIGN), TT, tmp_path, surroundings(), "PX", "P2")
+@pytest.mark.parametrize("net, mirror", [("PX", "P2"), ("P1", "PX")])
+def test_measurement_of_a_net_not_in_the_schematic_fails(tmp_path, net, mirror):
+    with pytest.raises(design.DesignError, match="no net PX to measure"):
+        opamp.node_capacitance(opamp.load(DESIGN), TT, tmp_path, surroundings(), net, mirror)
+    assert not any(tmp_path.iterdir())
 
 
 def test_measurement_deck_drives_both_sides_with_the_signal_off():

@@ -93,8 +93,10 @@ def sum_caps(point, op, net):
             total += (values["cgg"] + values["cgbol"]) * device.count
             total += values["cgsol"] * device.count * (device.pins["s"] != net)
             total += values["cgdol"] * device.count * (device.pins["d"] != net)
-        if device.pins["d"] == net:
-            total += (values["cjd"] + values["cgdol"] * (device.pins["g"] != net)) * device.count
+        if device.pins["d"] == net and device.pins["g"] != net:
+            total += (values["cjd"] + values["cgdol"]) * device.count
+        elif device.pins["d"] == net:
+            total += (values["cjd"] + values["cdd"] - values["cdg"]) * device.count
         if device.pins["s"] == net:
             total += (values["cjs"] + values["cgs"]) * device.count
     return total
