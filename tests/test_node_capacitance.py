@@ -162,9 +162,9 @@ def fake_run(figures):
     return run_deck
 
 
-def flat_figures(values, frequencies=opamp.NODE_HZ):
+def flat_figures(values):
     figures = {}
-    for k, (frequency, value) in enumerate(zip(frequencies, values)):
+    for k, (frequency, value) in enumerate(zip(opamp.NODE_HZ, values)):
         figures.update({f"hz{k}": frequency, f"c{k}": value})
     return figures
 
