@@ -213,3 +213,20 @@ def test_measurement_deck_drives_both_sides_with_the_signal_off():
     assert lines[ends - 2 : ends] == ["iinject0 0 P1 dc 0 ac 1", "iinject1 0 P2 dc 0 ac -1"]
     assert "vsig sig 0 dc 0 ac 0" in lines
     assert "vsig sig 0 dc 0 ac 1" in opamp.bench(opamp.load(HAND), TT, ["op"], surroundings()).splitlines()
+
+
+def test_ngspice_operating_point_counts_the_gate_bulk_overlap_of_every_finger(tmp_path, monkeypatch):
+    decks = []
+
+    def run_deck(deck, folder, expect=()):
+        decks.append(deck)
+        return {name: 1.0 for name in expect}
+
+    monkeypatch.setattr(runs, "run_deck", run_deck)
+    point = opamp.load(HAND)
+    op = opamp.operating_point(point, TT, tmp_path, surroundings())
+    assert point.device("MB2").ng == 2 and point.device("M3").ng == 1
+    assert op["devices"]["MB2"]["cgbol"] == 2.0
+    assert op["devices"]["M3"]["cgbol"] == 1.0
+    assert op["devices"]["MB2"]["cgsol"] == op["devices"]["MB2"]["cgg"] == 1.0
+    assert "echo mb2.cgbol = $&@n.xdut.xmb2_0.nsg13_hv_nmos[lp_cgbov]" in decks[0].splitlines()
