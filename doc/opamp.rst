@@ -474,6 +474,32 @@ The noise prediction sums the thermal and 10 kHz flicker drain noise of every de
 
 The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/C7 and zero at twice that frequency), the cascode nodes and the gm/cdg zero of each device in the signal path. The last term is 5.6 degrees at fast_cold in the operating point of designs/opamp.toml, summed over the input pair and the long weak-inversion devices M5, M6 and M8. The prediction with wiring (pm_deg in the design point) adds an effective wiring capacitance to each node of 20 fF plus 0.15 fF for each um of device width on the node. The estimate was fitted to the capacitance-only extraction of the layout of the hand-sized point, where the P nodes carried about 340 fF of wiring. For that point it predicted 67.3 deg at fast_cold against 66.9 deg with capacitance alone and 64.7 deg with wire resistance, because the estimate carries no resistance. It was kept unchanged for the sized point, whose layout it did not see, so the sized point's extraction tests it (Figures). It puts 224 fF of wiring on each P node of the sized point.
 
+The capacitance of a node is the sum of the terms of the devices on it, with the wiring estimate added or left out. A gate adds cgg, which the kit's PSP instance reports without its overlaps, and each overlap whose other pin is not on the node: gate-source (cgsol), gate-drain (cgdol) and gate-bulk (cgbol, the instance's lp_cgbov once for each finger, zero for the PMOS). A drain adds its junction cjd and the gate-drain overlap. A diode's drain adds its junction and cdd less cdg, because the node carries the drain charge beside the gate charge and the drain charge falls as the gate rises, and its gate-drain overlap joins two pins on the node and counts nowhere. A source adds its junction cjs and cgs. The gate-source overlap is not added there, because N1, which holds the source of the cascode M6C, already reads 7.9 % above its ``.ac`` with cgs alone (table below).
+
+``opamp.node_capacitance`` measures the differential capacitance of a node in the schematic at one corner, with the load, VCM and IBIAS of the design basis. An ac current of 1 A flows into the node and an opposite one into its image on the other side (P2 for P1), with the input signal off, so that the bias nets shared by both sides stay at rest. A current into P1 alone would also move NB through the gate-drain capacitance of the bleeds, which the NB mirror multiplies below the pole of NB. The capacitance is Im(Y)/w at 1 kHz, 10 kHz, 100 kHz and 1 MHz, and the measurement fails when these differ by more than 0.1 %. N1 is not flat below a few megahertz, so it is read at 10 MHz and 100 MHz with 0.5 % allowed between them. The table gives the figures at tt of ``taskset -c 6,7 .venv/bin/python -m pytest -q -s tests/test_node_capacitance.py`` on commit 1bbd836 (2 cores), for the device sizes of designs/opamp.toml and the table-based operating point, without wiring. The landed terms are cgg alone at a gate, cjd and cgdol at every drain and cjs and cgs at a source. The test holds P1 and G7_1 within 5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - ``.ac``
+     - equations
+     - landed terms
+   * - P1
+     - 575.37 fF
+     - 574.17 fF (-0.21 %)
+     - 578.56 fF (+0.55 %)
+   * - G7_1
+     - 13.40 fF
+     - 13.19 fF (-1.55 %)
+     - 14.64 fF (+9.30 %)
+   * - N1
+     - 8.52 fF
+     - 9.19 fF (+7.9 %)
+     - 9.19 fF (+7.9 %)
+
+P1 is mostly the drains of the input pair and the bleeds. The landed terms leave out the gate overlaps of M5_1 and M6_1 and take the diode M3 without the fall of its drain charge (cdg) but with its gate-drain overlap, and at P1 the two nearly cancel. Without any overlap P1 would read 301.32 fF. With cgsol added at the source, N1 would read 10.00 fF.
+
 The slew rate is predicted from a slewing state solved with the tables. The whole tail current flows in one input device, and both outputs are held at their common mode at rest, the middle of the slew bench's 20 % to 80 % window. The driven P node follows from its diode and bleed, the bleed pulls the starved P node to VSS, and the mirror gate and the nodes under the four cascodes (N and Q) are solved with VCN, VCP, PB and CMG at rest. The cascodes pull N and Q so far that M6 and M8 leave saturation at the peak. At tt M6 carries 1.68 uA and M8 2.10 uA, where (I0 - Ib)/r gives 2.67 uA, and their VDS lies 0.30 V and 0.08 V below VDSAT. The differential slew rate is the current of each output's driven device less the idle M9 or M10 current on the same output, summed over both outputs and divided by Cout. Both steps are solved, and the slower one is kept, as the bench keeps the slower of rise and fall. The solution takes about 14 ms per corner.
 
 The output swing is predicted as the differential range in which M6, M6C, M8 and M8C stay in saturation (VDS at least the VDSAT of the tables). N and Q stay at rest while the outputs move, so each output spans from the VDS of M6 plus the VDSAT of M6C up to VDD less the VSD of M8 and the VDSAT of M8C. The outputs move in opposite directions about their common mode at rest, and the swing is twice the sum of the differences reached in the two directions. With M6 or M8 in triode at rest the swing is zero. The swing bench stops where the output common mode leaves VCM by 50 mV, which the prediction does not model. The detector loses the common mode before the output devices leave saturation, so the prediction lies 8 % to 41 % above the bench.
