@@ -175,8 +175,7 @@ CHECKED = ("ugb_schematic_mhz", "gain_db", "pm_schematic_deg", "vn_10k_nv", "vn_
 REPORTED = {"ugb_eq9_schematic_mhz": "ugb_schematic_mhz"}
 BENCHES = Path(__file__).resolve().parents[1] / "benches" / "opamp"
 CHECK_BENCHES = ("op", "small_signal", "cmloop")
-# decades where the differential capacitance of P1 at tt moved by less than 1e-5 in a sweep from 10 Hz
-# to 100 MHz, and the share that it may move across them
+# decades where the differential capacitance of P1 at tt is flat, and the share that it may move across them
 NODE_HZ = (1e3, 1e4, 1e5, 1e6)
 NODE_FLATNESS = 0.001
 # the thermal floor is simulated where the predicted flicker power is at most this share of the thermal power
