@@ -9,7 +9,7 @@ LENGTHS_UM = (1.0, 2.0, 4.0, 8.0, 10.0)
 CORNER = tables.MosCorner("tt", 27.0)
 WIDTH_UM = 10.0
 # a swept VDS, so the curves are the table's own values and carry no VDS interpolation
-VDS = 0.75
+VDS = 0.8
 VSB = 0.0
 # current density below which the weak-inversion plateau is left out of the plots
 LEAST_ID_W = 1e-11

@@ -35,14 +35,15 @@ FINGERED = (*JUNCTIONS, *OVERLAPS)
 # quantities that do not change with VGS (within 0.02 % over the sweep), held once for every VGS
 FLAT = ("cjd", "cjs", "cgbol", "cs", "cjd2", "cjs2")
 FINGERS = (1, 2)
-LENGTHS_UM = (0.5, 0.6, 0.7, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
+LENGTHS_UM = (0.5, 0.6, 0.7, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
 # widths above the kit's minimum finger width, which is read from its technology file, dense below
 # 1 um, where the nmos current per width bends at about 0.6 um at some lengths
 WIDTHS_UM = (0.4, 0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 10.0)
 WIDEST_UM = WIDTHS_UM[-1]
 VSB = (0.0, 0.5, 1.0, 1.5)
-# dense below 1 V, where the saturation edge of a device lies at every overdrive that a design uses
-VDS = (0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.225, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
+# dense below 1 V, where the saturation edge of a device lies at every overdrive that a design uses,
+# and above 2 V, where gds passes its least value and rises again with impact ionisation
+VDS = (0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.225, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.25, 1.5, 2.0, 2.25, 2.5, 2.75, 3.0)
 # a switch passes a signal from 0 V to 3.3 V with its body at a rail, so its tables run to 3.3 V of
 # body bias at drain voltages near zero
 SWITCH_VSB = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3.0, 3.3)

@@ -138,16 +138,17 @@ def test_point_stops_on_damaged_tables(lookup, tmp_path, capsys, damage, message
     assert not (tmp_path / "p.toml").exists()
 
 
-def test_point_stops_on_a_length_off_the_grid(lookup, tmp_path, capsys):
+def test_point_evaluates_a_length_between_swept_lengths(lookup, tmp_path, capsys):
     source = tmp_path / "opamp_hand.toml"
     text = open(HAND).read()
     entry = text.index('name = "M9_1"')
     length = text.index("l = 8.0", entry)
     source.write_text(text[:length] + "l = 7.0" + text[length + len("l = 8.0"):])
     status = cli.main(["point", "opamp", "--source", str(source), "--out", str(tmp_path / "p.toml")])
-    assert status == 1
-    assert "lengths not in the tables: M9_1 (sg13_hv_nmos) L = 7 um" in capsys.readouterr().err
-    assert not (tmp_path / "p.toml").exists()
+    assert status == 0, capsys.readouterr().err
+    point = opamp.load(tmp_path / "p.toml")
+    assert point.device("M9_1").l == 7.0
+    assert point.tables["prediction"]["tt"]["m9_ua"] > 0
 
 
 def test_point_stops_on_a_kit_not_on_the_machine(tmp_path, capsys):

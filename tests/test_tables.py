@@ -672,11 +672,11 @@ def test_a_length_between_swept_lengths_lies_between_them(lookup):
         assert min(shorter, longer) < between < max(shorter, longer), quantity
 
 
-def test_a_look_up_on_a_swept_geometry_reads_that_geometry_alone(lookup):
+def test_a_look_up_on_a_swept_length_reads_that_length_alone(lookup):
     device = lookup.device("nmos", TT, 2.0, 4.0, 1)
     assert isinstance(device, tables.Device)
     assert isinstance(lookup.device("nmos", TT, 2.0 + 1e-3, 4.0, 1), tables.Between)
-    assert isinstance(lookup.device("nmos", TT, 2.0, 4.0 + 1e-3, 1), tables.Between)
+    assert isinstance(lookup.device("nmos", TT, 2.0, 4.0 + 1e-3, 1), tables.Device)
     near = lookup.device("nmos", TT, 2.0 * (1 + 1e-12), 4.0, 1)
     assert near.at("ids", 0.9, 1.0, 0.3) == device.at("ids", 0.9, 1.0, 0.3)
 
