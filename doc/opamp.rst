@@ -186,7 +186,7 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
 Sizing
 ------
 
-``frame-sizer size opamp`` chose the sizes of the input pair, tail, bleeds, diodes, output sinks and sources and the mirror ratio by a deterministic search from the hand-sized point, with every other device kept (doc/sizer.rst, Sizing). Every binding row holds at every corner in the table-based predictions with the design margins of specs/basis.toml (noise at most 17 nV/rtHz, phase margin with the wiring estimate and common-mode phase margin at least 68 and 53 degrees, DC gain at least 83 dB, supply current at most 320 uA), and so do the goals held in signoff/opamp.toml (UGB at least 2.058 MHz, 3-sigma offset estimate at most 1.6 mV, area at most 36 000 um2). Among the points that hold, the search minimised the worst-corner supply current plus the input pair area at 100 um2 a microampere. The rows judged over mismatch samples and ugb_prediction are left to signoff. The table gives the written [sizing] tables of designs/opamp.toml.
+``frame-sizer size opamp`` chose the sizes of the input pair, tail, bleeds, diodes, output sinks and sources and the mirror ratio by a deterministic search from the hand-sized point, with every other device kept (doc/sizer.rst, Sizing). Every binding row holds at every corner in the table-based predictions with the design margins of specs/basis.toml (noise at most 17 nV/rtHz, phase margin with the wiring estimate and common-mode phase margin at least 68 and 53 degrees, DC gain at least 83 dB, supply current at most 320 uA), and so do the goals held in signoff/opamp.toml (UGB at least 2.058 MHz, 3-sigma offset estimate at most 1.6 mV, area at most 36 000 um2). Among the points that hold, the search minimised the worst-corner supply current plus the input pair area at 100 um2 a microampere. The rows judged over mismatch samples and ugb_prediction are left to signoff. The table gives the written [sizing] tables of designs/opamp.toml, sized again on commit 6603138 with the tables of key f535e4ba84615c5a (``taskset -c 0,1 .venv/bin/python -m frame_sizer.cli size opamp --workers 2``). The devices came out as before the rework of the tables, and the predictions moved by at most 0.3 degree and 0.4 % (phase margin at fast_cold 68.46 deg before).
 
 .. list-table::
    :header-rows: 1
@@ -197,19 +197,19 @@ Sizing
      - slack
    * - phase_margin
      - at least 68 deg
-     - 68.46 deg, fast_cold
-     - 0.7 %
+     - 68.66 deg, fast_cold
+     - 1.0 %
    * - noise
      - at most 17 nV/rtHz
-     - 16.68 nV/rtHz, slow_hot
-     - 1.9 %
+     - 16.69 nV/rtHz, slow_hot
+     - 1.8 %
    * - ugb (goal)
      - at least 2.058 MHz
-     - 2.245 MHz, slow_hot
-     - 9.1 %
+     - 2.242 MHz, slow_hot
+     - 8.9 %
    * - supply_current
      - at most 320 uA
-     - 273.6 uA, fast_cold
+     - 273.7 uA, fast_cold
      - 14.5 %
    * - area (goal)
      - at most 36 000 um2
@@ -217,20 +217,20 @@ Sizing
      - 17.9 %
    * - offset (goal, 3 sigma)
      - at most 1.6 mV
-     - 1.229 mV, slow_hot
+     - 1.230 mV, fast_slow
      - 23 %
    * - dc_gain
      - at least 83 dB
-     - 117.7 dB, fast_cold
+     - 117.6 dB, fast_cold
      - 42 %
    * - cm_phase_margin
      - at least 53 deg
-     - 89.37 deg, fast_cold
+     - 89.38 deg, fast_cold
      - 69 %
 
 The phase margin at fast_cold binds the point. The phase margin is also the row with the least slack at tt, slow_fast and fast_slow, and noise at slow_hot. The tail current stayed at 8 instances (179 uA at tt), because no candidate with one instance less, alone or with one step of another variable, held every row. The search kept the input pair at 12 instances and shortened it from 1 um to 0.8 um, which raised the P node pole from 102 Mrad/s to 108 Mrad/s at tt, and it lowered the mirror ratio k from 3 to 2 and the mirror devices from 2/2 um to 1.5/1 um. The pair's count takes even values only, so that each half of its mirrored common-centroid rows holds as many units of M1 as of M2. The fixed sources stayed at 1/8 um, which carries 0.48 times the M6 current at tt.
 
-The stretch rows still open were raised from the chosen point with every held row kept. The predicted output swing already exceeds 4 V at every corner (4.41 V at slow_hot), but the prediction counts only the saturation of the output devices, and the swing bench stops where the common-mode detector loses the output common mode (Predictions against simulation). The slew rate reached at most 0.74 V/us at fast_cold, where the steps that would raise it further miss the noise row at slow_hot, the output swing at tt or the phase margin at fast_cold. The slew row needs another circuit (a class-AB input stage or a slew boost), not other sizes.
+The stretch rows still open were raised from the chosen point with every held row kept. The predicted output swing already exceeds 4 V at every corner (4.41 V at slow_hot), but the prediction counts only the saturation of the output devices, and the swing bench stops where the common-mode detector loses the output common mode (Predictions against simulation). The slew rate reached at most 0.98 V/us at fast_cold, where the steps that would raise it further miss the noise row at slow_hot, the supply current at fast_cold, the output swing at tt or the phase margin at fast_cold. The search keeps a stretch point only where it meets its row, so the design point stays at 0.72 V/us. The slew row needs another circuit (a class-AB input stage or a slew boost), not other sizes.
 
 The noise efficiency factor, NEF = vn sqrt(2 Itot / (pi UT 4kT)) with vn the thermal input noise density and Itot the whole supply current, is 5.16 at tt and 5.06 to 5.43 over the corners (designs/opamp.toml). The low-noise integrator paper (Sections 1 and 5) gives its op-amp an input-referred noise floor of -171 dB and its whole integrator 2.8 mW from 3.0 V. Read as a density of -171 dB relative to 1 V2/Hz (2.8 nV/rtHz) with all of the integrator's 0.93 mA in the op-amp at 300 K, that op-amp's NEF would be at most 3.3. The paper does not give the op-amp's own current, so this is a bound from the integrator's power, not the op-amp's figure.
 
@@ -476,7 +476,7 @@ The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/
 
 The capacitance of a node is the sum of the terms of the devices on it, with the wiring estimate added or left out. A gate adds cgg, which the kit's PSP instance reports without its overlaps, and each overlap whose other pin is not on the node: gate-source (cgsol), gate-drain (cgdol) and gate-bulk (cgbol, the instance's lp_cgbov once for each finger, zero for the PMOS). A drain adds its junction cjd and the gate-drain overlap. A diode's drain adds its junction and cdd less cdg, because the node carries the drain charge beside the gate charge and the drain charge falls as the gate rises, and its gate-drain overlap joins two pins on the node and counts nowhere. A source adds its junction cjs and cgs. The gate-source overlap is not added there, because N1, which holds the source of the cascode M6C, already reads 7.9 % above its ``.ac`` with cgs alone (table below).
 
-``opamp.node_capacitance`` measures the differential capacitance of a node in the schematic at one corner, with the load, VCM and IBIAS of the design basis. An ac current of 1 A flows into the node and an opposite one into its image on the other side (P2 for P1), with the input signal off, so that the bias nets shared by both sides stay at rest. A current into P1 alone would also move NB through the gate-drain capacitance of the bleeds, which the NB mirror multiplies below the pole of NB. The capacitance is Im(Y)/w at 1 kHz, 10 kHz, 100 kHz and 1 MHz, and the measurement fails when these differ by more than 0.1 %. N1 is not flat below a few megahertz, so it is read at 10 MHz and 100 MHz with 0.5 % allowed between them. The table gives the figures at tt of ``taskset -c 6,7 .venv/bin/python -m pytest -q -s tests/test_node_capacitance.py`` on commit 1bbd836 (2 cores), for the device sizes of designs/opamp.toml and the table-based operating point, without wiring. The landed terms are cgg alone at a gate, cjd and cgdol at every drain and cjs and cgs at a source. The test holds P1 and G7_1 within 5 %.
+``opamp.node_capacitance`` measures the differential capacitance of a node in the schematic at one corner, with the load, VCM and IBIAS of the design basis. An ac current of 1 A flows into the node and an opposite one into its image on the other side (P2 for P1), with the input signal off, so that the bias nets shared by both sides stay at rest. A current into P1 alone would also move NB through the gate-drain capacitance of the bleeds, which the NB mirror multiplies below the pole of NB. The capacitance is Im(Y)/w at 1 kHz, 10 kHz, 100 kHz and 1 MHz, and the measurement fails when these differ by more than 0.1 %. N1 is not flat below a few megahertz, so it is read at 10 MHz and 100 MHz with 0.5 % allowed between them. The table gives the figures at tt of ``taskset -c 4,5 .venv/bin/python -m pytest -q -s tests/test_node_capacitance.py`` on commit 6603138 (2 cores, the tables of key f535e4ba84615c5a), for the device sizes of designs/opamp.toml and the table-based operating point, without wiring. The landed terms are cgg alone at a gate, cjd and cgdol at every drain and cjs and cgs at a source. The test holds P1 and G7_1 within 5 %.
 
 .. list-table::
    :header-rows: 1
@@ -487,18 +487,18 @@ The capacitance of a node is the sum of the terms of the devices on it, with the
      - landed terms
    * - P1
      - 575.37 fF
-     - 574.17 fF (-0.21 %)
-     - 578.56 fF (+0.55 %)
+     - 574.42 fF (-0.16 %)
+     - 578.54 fF (+0.55 %)
    * - G7_1
      - 13.40 fF
-     - 13.19 fF (-1.55 %)
-     - 14.64 fF (+9.30 %)
+     - 13.19 fF (-1.56 %)
+     - 14.64 fF (+9.29 %)
    * - N1
      - 8.52 fF
      - 9.19 fF (+7.9 %)
      - 9.19 fF (+7.9 %)
 
-P1 is mostly the drains of the input pair and the bleeds. The landed terms leave out the gate overlaps of M5_1 and M6_1 and take the diode M3 without the fall of its drain charge (cdg) but with its gate-drain overlap, and at P1 the two nearly cancel. Without any overlap P1 would read 301.32 fF. With cgsol added at the source, N1 would read 10.00 fF.
+P1 is mostly the drains of the input pair and the bleeds. The landed terms leave out the gate overlaps of M5_1 and M6_1 and take the diode M3 without the fall of its drain charge (cdg) but with its gate-drain overlap, and at P1 the two nearly cancel. Without any overlap P1 would read 301.29 fF. With cgsol added at the source, N1 would read 10.00 fF.
 
 The slew rate is predicted from a slewing state solved with the tables. The whole tail current flows in one input device, and both outputs are held at their common mode at rest, the middle of the slew bench's 20 % to 80 % window. The driven P node follows from its diode and bleed, the bleed pulls the starved P node to VSS, and the mirror gate and the nodes under the four cascodes (N and Q) are solved with VCN, VCP, PB and CMG at rest. The cascodes pull N and Q so far that M6 and M8 leave saturation at the peak. At tt M6 carries 1.68 uA and M8 2.10 uA, where (I0 - Ib)/r gives 2.67 uA, and their VDS lies 0.30 V and 0.08 V below VDSAT. The differential slew rate is the current of each output's driven device less the idle M9 or M10 current on the same output, summed over both outputs and divided by Cout. Both steps are solved, and the slower one is kept, as the bench keeps the slower of rise and fall. The solution takes about 14 ms per corner.
 

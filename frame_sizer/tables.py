@@ -37,7 +37,7 @@ FLAT = ("cjd", "cjs", "cgbol", "cs", "cjd2", "cjs2")
 FINGERS = (1, 2)
 LENGTHS_UM = (0.5, 0.6, 0.7, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
 # widths above the kit's minimum finger width, which is read from its technology file, dense below
-# 1 um, where the nmos current per width bends at about 0.6 um at some lengths
+# 1 um, where narrow-width effects and the nmos scattering boundary bend the current per width
 WIDTHS_UM = (0.4, 0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 10.0)
 WIDEST_UM = WIDTHS_UM[-1]
 VSB = (0.0, 0.5, 1.0, 1.5)
@@ -657,7 +657,7 @@ class Device:
             raise TableError(f"L = {length:g} um is not a swept length of {self.table.path}")
         _bracket([float(x) for x in axes["widths"]], width, "W per finger", "um")
         # per-width quantities follow edge terms that scale with 1/W, and the threshold that the
-        # model reports does not move with W, so widths are blended at equal VGS
+        # model reports moves little with W, so widths are blended at equal VGS
         widths = _lagrange([1 / float(x) for x in axes["widths"]], 1 / width, WIDTH_POINTS)
         self.geometry = [(lengths[0], w, weight) for w, weight in widths]
         self.planes = {}
@@ -675,8 +675,8 @@ class Device:
         return quantity
 
     def _arrays(self, quantity):
-        # positive quantities are held in their logarithm, because in weak inversion they grow by a
-        # third from one 10 mV step of VGS to the next; values at or below zero, which the model gives
+        # positive quantities are held in their logarithm, because in weak inversion they grow by
+        # about a half from one 20 mV step of VGS to the next; values at or below zero, which the model gives
         # only in cut-off (sid, sfl, and gm and gmb of the pmos at fast_cold), are raised to the
         # smallest positive value of their array first
         name = self._name(quantity)

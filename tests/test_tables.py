@@ -65,13 +65,13 @@ OFF_GRID = (
     Point("finest", "nmos", 3.5, 0.3, 1, 0.83, 0.65, 0.25),
     Point("knee", "nmos", 9.0, 6.0, 1, 0.77, 0.16, 0.7),
     Point("body", "nmos", 0.55, 4.5, 1, 0.81, 0.018, 2.5, True),
-    Point("top", "nmos", 0.75, 3.0, 1, 1.99, 0.018, 3.3, True),
+    Point("rail", "nmos", 0.75, 3.0, 1, 1.99, 0.018, 3.3, True),
     Point("between", "pmos", 1.25, 3.0, 1, 0.89, 0.55, 0.35),
     Point("short", "pmos", 0.55, 1.5, 1, 1.21, 1.1, 0.8),
     Point("finest", "pmos", 3.5, 0.3, 1, 0.93, 0.65, 0.25),
     Point("knee", "pmos", 9.0, 6.0, 1, 0.87, 0.16, 0.7),
     Point("body", "pmos", 0.55, 4.5, 1, 1.01, 0.018, 2.5, True),
-    Point("top", "pmos", 0.75, 3.0, 1, 2.19, 0.018, 3.3, True),
+    Point("rail", "pmos", 0.75, 3.0, 1, 2.19, 0.018, 3.3, True),
 )
 CORNERS = ("tt", "fast_cold")
 # cases that miss their bound, kept as listed misses

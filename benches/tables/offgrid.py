@@ -52,8 +52,13 @@ def main():
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "offgrid")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args()
-    lookup = tables.Lookup(args.tables)
-    drawn = points(lookup, args.count, args.seed)
+    if args.count < 1 or args.workers < 1:
+        parser.error("--count and --workers must be positive integers")
+    try:
+        lookup = tables.Lookup(args.tables)
+        drawn = points(lookup, args.count, args.seed)
+    except tables.TableError as error:
+        sys.exit(f"offgrid: {error}")
 
     def direct(item):
         point, where = item

@@ -33,7 +33,7 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 
 | command | reads | writes |
 |---|---|---|
-| `frame-sizer tables` | the kit's hv MOS and rppd models, the corners of signoff/opamp.limits.toml and signoff/input_mux.limits.toml | build/tables/DEVICE_CORNER.npz, the gm/ID tables, and build/tables/rppd_CORNER.npz (`--out` for another folder) |
+| `frame-sizer tables` | the kit's hv MOS and rppd models, the corners of signoff/opamp.limits.toml and signoff/input_mux.limits.toml | build/tables/DEVICE_CORNER.npz and DEVICE_switch_CORNER.npz, the gm/ID tables of the amplifier and switch grids, and build/tables/rppd_CORNER.npz (`--out` for another folder) |
 | `frame-sizer figures` | build/tables/ | doc/figures/*.png, gm/ID and gm/gds curves at tt (`--out` for another folder) |
 | `frame-sizer size opamp` | specs/opamp.toml (topology and starting sizes), specs/basis.toml, the rows and corners of signoff/opamp.limits.toml, the goals of signoff/opamp.toml, signoff/pending, build/tables/ | designs/opamp.toml, the sized point with its predictions and the search's result (`--out` for another file), and a report of each row's worst corner and margin |
 | `frame-sizer point opamp` | a design point without predictions (default specs/opamp.toml, `--source` for another), specs/basis.toml, the corners of signoff/opamp.limits.toml, build/tables/ | the point with the predictions made from the tables (`--out` for another file, default designs/opamp.toml) |
@@ -54,7 +54,9 @@ Every command that reads a design point first compares each device's L, W per fi
 
 `frame-sizer antenna` runs the kit's antenna deck, which signoff leaves out, through the kit's DRC runner with `PYTHON_EXE`. It fails on any violation, and on a run that leaves no readable report declaring every antenna rule of the deck. `make antenna` runs it for every block, and `make signoff` runs it before signoff.
 
-Three studies run outside CI. `python3 benches/opamp/offset_nets.py NETLIST HEADER` takes the RC-extracted netlist and the corner header of a signoff run of the op bench, shorts the wiring resistance of each net in turn, and ranks the nets by the offset that it causes. `python3 benches/opamp/threshold_sensitivity.py --corner tt` places a 1 mV source in series with the gate of each kit MOS instance of build/cells/opamp.spice in turn (written by `make build-views`), runs the op bench on each copy, and prints the change of vocm_err_mv per mV of gate shift, the threshold sigma that the kit's mismatch library gives the instance, and their product, with the root sum of squares of the products. The corner's model lines, temperature and supply are taken from signoff/opamp.limits.toml.
+Four studies run outside CI. `python3 benches/opamp/offset_nets.py NETLIST HEADER` takes the RC-extracted netlist and the corner header of a signoff run of the op bench, shorts the wiring resistance of each net in turn, and ranks the nets by the offset that it causes. `python3 benches/opamp/threshold_sensitivity.py --corner tt` places a 1 mV source in series with the gate of each kit MOS instance of build/cells/opamp.spice in turn (written by `make build-views`), runs the op bench on each copy, and prints the change of vocm_err_mv per mV of gate shift, the threshold sigma that the kit's mismatch library gives the instance, and their product, with the root sum of squares of the products. The corner's model lines, temperature and supply are taken from signoff/opamp.limits.toml.
+
+`python3 benches/tables/offgrid.py --count 200 --seed 1` draws points at random off the grid of the gm/ID tables, compares the look-up with a direct ngspice run of one device at each, and ends with the count of points outside the bounds of the table checks (doc/sizer.rst, Points drawn at random).
 
 `python3 benches/opamp/crossings.py --netlist NETLIST` runs the ac, noise, op and cmloop benches on an RC-extracted netlist at the crossings of the specification's ranges, which the binding rows do not cover. These are slow_hot at -40 C, fast_cold at 85 C, every corner of signoff/opamp.limits.toml at 3.0 V and 3.6 V, fast_cold with res wcs and slow_hot with res bcs. The five corners of the limits file are run beside them for comparison, and the cmdetect bench runs at those five corners and at slow_hot at -40 C and fast_cold at 85 C. Each run has its own folder under build/crossings/ with the corner header it was given, and the figures are printed against the limits of the rows. A run that fails is printed as failed and the command exits non-zero.
 
