@@ -237,7 +237,7 @@ The noise efficiency factor, NEF = vn sqrt(2 Itot / (pi UT 4kT)) with vn the the
 Figures
 -------
 
-The figures below come from ``signoff run signoff/opamp.toml`` on commit 5528229, run in the project's working tree on 4 cores (``taskset -c 4-7``), which ended in SIGNOFF OPEN. Every row is judged on the netlist that signoff extracted from the layout with wire resistance and capacitance (``parasitics = "rc"``, 2.38 pF and 1 869 resistors of wiring, 29 544 um2), at the five corners of the specification, over 10 mismatch samples at tt (20 for the offset) and over 20 samples at each of tt, fast_cold and slow_hot for the output common mode. The worst corner is given.
+The figures below come from ``signoff run signoff/opamp.toml`` in the CI run of ``.ci/run`` on commit 6603138 (a clean clone with an empty HOME, 2 cores), which ended in SIGNOFF OPEN. The devices and the layout are those of the signoff run on commit 5528229, and every figure but ugb_prediction came out as in that run. Every row is judged on the netlist that signoff extracted from the layout with wire resistance and capacitance (``parasitics = "rc"``, 2.38 pF and 1 767 resistors of wiring, 29 544 um2), at the five corners of the specification, over 10 mismatch samples at tt (20 for the offset) and over 20 samples at each of tt, fast_cold and slow_hot for the output common mode. The worst corner is given.
 
 .. list-table::
    :header-rows: 1
@@ -262,9 +262,9 @@ The figures below come from ``signoff run signoff/opamp.toml`` on commit 5528229
      - at most 400 uA
      - 269.8 uA
      - fast_cold
-   * - ugb_prediction (table-based prediction, node form in this run)
+   * - ugb_prediction (eq. 9 as written, the node form 2.29 % beside it)
      - at most 25 %
-     - 2.42 %
+     - 7.99 %
      - slow_hot
    * - cm_phase_margin
      - at least 45 deg
@@ -305,7 +305,7 @@ The figures below come from ``signoff run signoff/opamp.toml`` on commit 5528229
 
 The quarter_input_pair fault (the input pair's width divided by four in the design point, netlist and layout rebuilt from it) was caught by the noise row, at 26.5 nV/rtHz at slow_hot. The offset row's samples span -1.28 mV to +1.10 mV in mean plus and minus 3 sigma, and the offset without mismatch is -3.3e-5 mV at every corner.
 
-The table-based predictions of designs/opamp.toml against the extracted netlist of the same run:
+The table-based predictions of designs/opamp.toml (the unity-gain frequency in the node form, with the wiring estimate) against the extracted netlist of the same run:
 
 .. list-table::
    :header-rows: 1
@@ -320,56 +320,56 @@ The table-based predictions of designs/opamp.toml against the extracted netlist 
      - phase margin predicted
      - phase margin extracted
    * - tt
-     - 2.559 MHz
+     - 2.558 MHz
      - 2.501 MHz
-     - +2.31 %
+     - +2.27 %
      - 14.31 nV/rtHz
      - 14.45 nV/rtHz
      - -0.99 %
-     - 69.48 deg
+     - 69.63 deg
      - 69.87 deg
    * - slow_hot
-     - 2.245 MHz
+     - 2.242 MHz
      - 2.192 MHz
-     - +2.42 %
-     - 16.68 nV/rtHz
+     - +2.29 %
+     - 16.69 nV/rtHz
      - 16.82 nV/rtHz
-     - -0.85 %
-     - 69.95 deg
+     - -0.80 %
+     - 70.10 deg
      - 70.32 deg
    * - fast_cold
-     - 2.976 MHz
+     - 2.969 MHz
      - 2.915 MHz
-     - +2.08 %
-     - 11.69 nV/rtHz
+     - +1.84 %
+     - 11.71 nV/rtHz
      - 11.82 nV/rtHz
-     - -1.12 %
-     - 68.46 deg
+     - -0.95 %
+     - 68.66 deg
      - 68.83 deg
    * - slow_fast
-     - 2.576 MHz
+     - 2.572 MHz
      - 2.518 MHz
-     - +2.31 %
-     - 14.16 nV/rtHz
+     - +2.15 %
+     - 14.17 nV/rtHz
      - 14.29 nV/rtHz
-     - -0.89 %
-     - 69.34 deg
+     - -0.82 %
+     - 69.51 deg
      - 69.73 deg
    * - fast_slow
-     - 2.541 MHz
+     - 2.534 MHz
      - 2.484 MHz
-     - +2.29 %
-     - 14.47 nV/rtHz
+     - +2.00 %
+     - 14.49 nV/rtHz
      - 14.62 nV/rtHz
-     - -1.03 %
-     - 69.63 deg
+     - -0.90 %
+     - 69.81 deg
      - 70.02 deg
 
-Extraction lowers the unity-gain frequency by about 2 % against the prediction with the wiring estimate, within the UGB margin of 5 %, and the phase-margin prediction with the wiring estimate, which was fitted on the hand-sized point's layout, lies 0.37 to 0.39 degrees below the extracted phase margin of the sized point. The slew bench gives 0.714 V/us to 0.740 V/us, 0.9 % to 1.3 % below the predictions (Predictions against simulation).
+Extraction lowers the unity-gain frequency by about 2 % against the prediction with the wiring estimate, within the UGB margin of 5 %, and the phase-margin prediction with the wiring estimate, which was fitted on the hand-sized point's layout, lies 0.17 to 0.24 degrees below the extracted phase margin of the sized point. The slew bench gives 0.714 V/us to 0.740 V/us, 1.2 % to 1.6 % below the predictions (Predictions against simulation).
 
 The CI run on commit 52c5a5f, whose layout split the detector's sensing pair between the halves (Layout), gave 129.1 dB to 133.0 dB of DC gain and an output common-mode spread of -46.5 mV to +55.6 mV at fast_cold. Its other rows differed from the table above by at most 2.5 % (output swing 3.648 V), apart from the offset (1.54 mV) and ugb_prediction (1.84 %).
 
-In both runs the ugb_prediction row judged the node form (ugb_mhz). It now judges eq. 9 as written (ugb_eq9_mhz), which gave 7.88 % to 8.13 % on the extracted netlist in a run of the ac bench on commit 5233bd5 (Unity-gain frequency in two forms).
+In the runs on commits 5528229 and 52c5a5f the ugb_prediction row judged the node form (ugb_mhz, 2.42 % and 1.84 %). It now judges eq. 9 as written (ugb_eq9_mhz), 7.56 % to 7.99 % in the run of the table above (Unity-gain frequency in two forms).
 
 Output common mode at rest
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -420,7 +420,7 @@ Predictions against simulation
 
 The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/sizer.rst). ``frame-sizer point opamp`` solves the bias at each corner from the tables: the IBIAS diode MB1, the constant-gm loop of MB2 and RB (RB from the kit's rppd model at the corner's resistor corner and temperature, tabulated beside the transistors), the mirrors from PB, NB, VCN, VBX and VCP, the tail and P nodes, the mirror node G7, the detector and reference branches, the node CMG, and the output cascode nodes. The output common mode is the rest point of the common-mode loop, where the sourced and sunk output currents are equal. Every node is a bracketed one-dimensional solution inside the tables, and a node without a solution there is an error that names it. Every device's operating point then feeds the hand equations (frame_sizer/equations.py), the same ones that ``frame-sizer check`` feeds with ngspice operating points.
 
-``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (950 kHz to 1070 kHz over the five corners of the sized point, in the CI run on commit 2b01116). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. Every deck that the check writes carries the load, VCM and IBIAS of the design basis and names them in its second line. The line after ugb_schematic_mhz gives ugb_eq9_schematic_mhz, eq. 9 as written without the wiring estimate, against the same ``.ac``. It is neither gated nor marked, and the gate and the goal on the unity-gain frequency apply to ugb_schematic_mhz, the sizer's form. The table shows tt from ``frame-sizer check opamp`` on the sized point (commit 52c5a5f). The CI run on commit 2b01116 printed the same figures at tt under the keys of the design point. Each figure is printed under its key in the design point, given in the first column.
+``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (951 kHz to 1070 kHz over the five corners of the sized point, in the CI run on commit 6603138). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. Every deck that the check writes carries the load, VCM and IBIAS of the design basis and names them in its second line. The line after ugb_schematic_mhz gives ugb_eq9_schematic_mhz, eq. 9 as written without the wiring estimate, against the same ``.ac``. It is neither gated nor marked, and the gate and the goal on the unity-gain frequency apply to ugb_schematic_mhz, the sizer's form. The table shows tt from ``frame-sizer check opamp`` in the CI run on commit 6603138. Each figure is printed under its key in the design point, given in the first column.
 
 .. list-table::
    :header-rows: 1
@@ -431,42 +431,42 @@ The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/
      - schematic
      - tables deviation
    * - unity-gain frequency (ugb_schematic_mhz)
-     - 2.569 MHz
-     - 2.562 MHz
+     - 2.568 MHz
+     - 2.560 MHz
      - 2.545 MHz
-     - +0.95 %
+     - +0.91 %
    * - DC gain (gain_db)
+     - 118.4 dB
      - 118.5 dB
      - 118.5 dB
-     - 118.5 dB
-     - -0.03 dB
+     - -0.13 dB
    * - phase margin (pm_schematic_deg)
-     - 76.34 deg
-     - 76.37 deg
+     - 76.48 deg
+     - 76.51 deg
      - 76.17 deg
-     - +0.17 deg
+     - +0.31 deg
    * - noise at 10 kHz (vn_10k_nv)
      - 14.31 nV/rtHz
      - 14.33 nV/rtHz
      - 14.35 nV/rtHz
      - -0.27 %
-   * - thermal noise at 998 kHz (vn_thermal_nv)
-     - 8.269 nV/rtHz
+   * - thermal noise at 999 kHz (vn_thermal_nv)
+     - 8.267 nV/rtHz
      - 8.284 nV/rtHz
      - 8.359 nV/rtHz
-     - -1.07 %
+     - -1.10 %
    * - supply current (idd_ua)
-     - 262.5 uA
+     - 262.9 uA
      - 262.1 uA
      - 262.1 uA
-     - +0.16 %
+     - +0.31 %
    * - common-mode phase margin (cm_pm_deg)
-     - 89.42 deg
-     - 89.42 deg
+     - 89.43 deg
+     - 89.43 deg
      - 89.27 deg
-     - +0.15 deg
+     - +0.16 deg
 
-Over the five corners of the same run the table-based column is within +0.67 % to +1.13 % on the unity-gain frequency, -0.15 dB to +0.07 dB on gain, 0.21 degree on phase margin, 0.28 % on noise at 10 kHz, -0.99 % to -1.12 % on thermal noise (950 kHz to 1070 kHz), +0.12 % to +0.23 % on supply current and 0.16 degree on the common-mode phase margin. Every corner and figure is inside its goal. The hand-sized point (tests/cases/opamp_hand.toml) gave similar spreads in the same kind of run on commit 3033f8f. The output common mode at rest in the table-based solution is not gated.
+Over the five corners of the same run the table-based column is within +0.44 % to +0.95 % on the unity-gain frequency, -0.15 dB to -0.03 dB on gain, +0.28 to +0.40 degree on phase margin, 0.27 % on noise at 10 kHz, -0.86 % to -1.10 % on thermal noise (951 kHz to 1070 kHz), +0.16 % to +0.31 % on supply current and 0.17 degree on the common-mode phase margin. Every corner and figure is inside its goal. The hand-sized point (tests/cases/opamp_hand.toml) gave similar spreads in the same kind of run on commit 3033f8f. The output common mode at rest in the table-based solution is not gated.
 
 The common-mode loop is predicted from the detector's transconductance (MC3 and MC4 under the cascode MC2), the mirror MC9 against MC1, the conductance of the node CMG, the gm of both M9 devices and the common-mode output resistance and capacitance, with poles at the outputs, XS, CP1, CMG and the N nodes. At tt its DC gain is 88.2 dB, its unity-gain frequency 78 kHz and its phase margin 89.4 degrees. The output pole dominates, and the next pole (CMG, 70 Mrad/s) is about 900 times higher, so the 5 degree gate tests the dominant pole and little else. The noise efficiency factor is given under Sizing.
 
@@ -504,7 +504,7 @@ The slew rate is predicted from a slewing state solved with the tables. The whol
 
 The output swing is predicted as the differential range in which M6, M6C, M8 and M8C stay in saturation (VDS at least the VDSAT of the tables). N and Q stay at rest while the outputs move, so each output spans from the VDS of M6 plus the VDSAT of M6C up to VDD less the VSD of M8 and the VDSAT of M8C. The outputs move in opposite directions about their common mode at rest, and the swing is twice the sum of the differences reached in the two directions. With M6 or M8 in triode at rest the swing is zero. The swing bench stops where the output common mode leaves VCM by 50 mV, which the prediction does not model. The detector loses the common mode before the output devices leave saturation, so the prediction lies 8 % to 41 % above the bench.
 
-The table gives the predictions of designs/opamp.toml beside ``signoff sim signoff/opamp.toml slew --schematic`` and ``swing --schematic`` on the same sizes (commit 52c5a5f).
+The table gives the predictions of designs/opamp.toml beside ``signoff sim signoff/opamp.toml slew swing --schematic -j 4`` on the same sizes (commit 119ef80, which gave the same bench figures as commit 52c5a5f).
 
 .. list-table::
    :header-rows: 1
@@ -515,27 +515,27 @@ The table gives the predictions of designs/opamp.toml beside ``signoff sim signo
      - swing predicted
      - swing bench
    * - tt
-     - 0.7391 V/us
+     - 0.7420 V/us
      - 0.7384 V/us
-     - 4.676 V
+     - 4.675 V
      - 3.998 V
    * - slow_hot
-     - 0.7493 V/us
+     - 0.7513 V/us
      - 0.7486 V/us
      - 4.410 V
      - 4.064 V
    * - fast_cold
-     - 0.7201 V/us
+     - 0.7227 V/us
      - 0.7211 V/us
      - 4.966 V
      - 3.517 V
    * - slow_fast
-     - 0.7402 V/us
+     - 0.7427 V/us
      - 0.7393 V/us
      - 4.681 V
      - 3.858 V
    * - fast_slow
-     - 0.7384 V/us
+     - 0.7402 V/us
      - 0.7379 V/us
      - 4.669 V
      - 4.099 V
@@ -545,7 +545,7 @@ With RC extraction the slew bench gives 0.714 V/us to 0.740 V/us (Figures), 1 % 
 Unity-gain frequency in two forms
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both forms of eq. 9 (Operation) were held to the ``.ac`` unity-gain frequency on commit 5233bd5, each run on 2 cores (``taskset -c 0,1``). On the schematic, ``frame-sizer check opamp`` compared the forms without the wiring estimate.
+Both forms of eq. 9 (Operation) are held to the ``.ac`` unity-gain frequency. The figures below come from the CI run of ``.ci/run`` on commit 6603138 (2 cores, ``taskset -c 0,1``, a clean clone with an empty HOME), which sized the op-amp again into build/designs/opamp.toml with the same figures as designs/opamp.toml. On the schematic, ``frame-sizer check opamp`` compared the forms without the wiring estimate.
 
 .. list-table::
    :header-rows: 1
@@ -558,36 +558,36 @@ Both forms of eq. 9 (Operation) were held to the ``.ac`` unity-gain frequency on
      - deviation
    * - tt
      - 2.545 MHz
-     - 2.712 MHz
-     - +6.56 %
-     - 2.569 MHz
-     - +0.95 %
+     - 2.711 MHz
+     - +6.53 %
+     - 2.568 MHz
+     - +0.91 %
    * - slow_hot
      - 2.230 MHz
-     - 2.380 MHz
-     - +6.73 %
-     - 2.255 MHz
-     - +1.13 %
+     - 2.376 MHz
+     - +6.55 %
+     - 2.251 MHz
+     - +0.95 %
    * - fast_cold
      - 2.968 MHz
-     - 3.159 MHz
-     - +6.44 %
-     - 2.988 MHz
-     - +0.67 %
+     - 3.152 MHz
+     - +6.20 %
+     - 2.981 MHz
+     - +0.44 %
    * - slow_fast
      - 2.563 MHz
-     - 2.733 MHz
-     - +6.63 %
-     - 2.587 MHz
-     - +0.94 %
+     - 2.728 MHz
+     - +6.44 %
+     - 2.582 MHz
+     - +0.74 %
    * - fast_slow
      - 2.526 MHz
-     - 2.691 MHz
-     - +6.51 %
-     - 2.551 MHz
-     - +0.97 %
+     - 2.683 MHz
+     - +6.20 %
+     - 2.544 MHz
+     - +0.69 %
 
-After extraction, ``signoff sim signoff/opamp.toml ac -j 2`` on the layout of ``frame-sizer layout opamp`` (RC extraction) printed ugb_error_pct for eq. 9 as written and ugb_node_error_pct for the node form, both with the wiring estimate.
+After extraction, the ac bench of ``signoff run signoff/opamp.toml`` in the same CI run (RC extraction) printed ugb_error_pct for eq. 9 as written, which the ugb_prediction row judges, and ugb_node_error_pct for the node form, both with the wiring estimate.
 
 .. list-table::
    :header-rows: 1
@@ -600,36 +600,36 @@ After extraction, ``signoff sim signoff/opamp.toml ac -j 2`` on the layout of ``
      - ugb_node_error_pct
    * - tt
      - 2.501 MHz
-     - 2.701 MHz
-     - 7.99 %
-     - 2.559 MHz
-     - 2.31 %
+     - 2.700 MHz
+     - 7.95 %
+     - 2.558 MHz
+     - 2.27 %
    * - slow_hot
      - 2.192 MHz
-     - 2.370 MHz
-     - 8.13 %
-     - 2.245 MHz
-     - 2.42 %
+     - 2.367 MHz
+     - 7.99 %
+     - 2.242 MHz
+     - 2.29 %
    * - fast_cold
      - 2.915 MHz
-     - 3.146 MHz
-     - 7.91 %
-     - 2.976 MHz
-     - 2.08 %
+     - 3.139 MHz
+     - 7.67 %
+     - 2.969 MHz
+     - 1.84 %
    * - slow_fast
      - 2.518 MHz
-     - 2.722 MHz
-     - 8.11 %
-     - 2.576 MHz
-     - 2.31 %
+     - 2.717 MHz
+     - 7.91 %
+     - 2.572 MHz
+     - 2.15 %
    * - fast_slow
      - 2.484 MHz
-     - 2.680 MHz
-     - 7.88 %
-     - 2.541 MHz
-     - 2.29 %
+     - 2.672 MHz
+     - 7.56 %
+     - 2.534 MHz
+     - 2.00 %
 
-Eq. 9 as written lies 5.5 % to 5.7 % above the node form at every corner, the ratio of the three output conductances on P1 to gm3, and its error is larger by about that much. Every figure lies within the 25 % of the ugb_prediction row. Over the 10 mismatch samples at tt of the same run, ugb_error_pct spans 5.15 % to 10.11 % and ugb_node_error_pct 0.10 % to 4.32 %. ``signoff sim signoff/opamp.toml ac --schematic -j 2`` on the same commit holds the predictions with the wiring estimate to the schematic, and printed 6.11 % to 6.31 % for eq. 9 as written and 0.43 % to 0.71 % for the node form.
+Eq. 9 as written lies 5.5 % to 5.7 % above the node form at every corner, the ratio of the three output conductances on P1 to gm3, and its error is larger by about that much. Every figure lies within the 25 % of the ugb_prediction row, whose worst figure is 7.99 % at slow_hot. An earlier run of the ac bench on commit 5233bd5, before the tables' rework, printed 7.88 % to 8.13 % for eq. 9 as written and 2.08 % to 2.42 % for the node form after extraction, and over the 10 mismatch samples at tt 5.15 % to 10.11 % and 0.10 % to 4.32 %. ``signoff sim signoff/opamp.toml ac --schematic -j 2`` on that commit held the predictions with the wiring estimate to the schematic, and printed 6.11 % to 6.31 % for eq. 9 as written and 0.43 % to 0.71 % for the node form.
 
 Layout
 ------
@@ -761,6 +761,6 @@ Open items
 The open items are listed in signoff/pending.
 
 - The output_cm_error row is unmet (-96.4 mV to +81.8 mV at fast_cold, sigma 26 mV to 30 mV). On the hand-sized point the threshold study put most of the spread in the detector's mirror and load devices.
-- The slew stretch row is unmet (0.714 V/us at fast_cold against 3.3 V/us). The output cascodes push M6 and M8 into triode at the peak, and ``frame-sizer size`` reaches at most 0.744 V/us (predicted) with every held row kept, so the row needs a class-AB input stage or a slew boost.
+- The slew stretch row is unmet (0.714 V/us at fast_cold against 3.3 V/us). The output cascodes push M6 and M8 into triode at the peak, and ``frame-sizer size`` reaches at most 0.980 V/us (predicted) with every held row kept, so the row needs a class-AB input stage or a slew boost.
 - The output_swing stretch row is unmet at fast_cold (3.56 V) and slow_fast (3.89 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output (Crossings). The complementary PMOS sensing pair named in the architecture is not built.
 - The crossings were run once on the sized point, and the benches named under Crossings were not run there.
