@@ -56,7 +56,7 @@ A MOS table holds one device type at one MOS corner on one grid. The MOS corners
 
 The kit's minimum length and finger width are read from its PCell technology file (nmosHV_minL, pmosHV_minL, nmosHV_minW and pmosHV_minW). The width grid is dense below 1 um, where the nmos current per um bends (see Limits of the look-up). The VDS grid is dense below 1 V, where the saturation edge of a device lies at every overdrive that a design uses and gds changes by decades, and above 2 V, where gds passes its least value and rises again with impact ionisation. The switch grid serves the transmission gates of the input mux. A gate's nmos has its body at VSS and its source at the signal, and its pmos the reverse, so each sees up to 3.0 V of body bias at the supply of 3.3 V while its drain and source stay within millivolts of each other. A switch grid of its own covers that range with twelve planes at seven drain voltages near zero, where planes up to 3.3 V on the amplifier grid would sweep 26 drain voltages at every plane, most of them at biases that no circuit on a 3.3 V supply reaches (VDS plus VSB above the supply), and would take more than twice the disk of the amplifier tables.
 
-A request may ask for VGS from 0 V to 3.3 V only. The sweep runs 0.3 V beyond both ends because a request near an end is read on the other VSB planes and the other lengths at equal overdrive, which can lie outside 0 V to 3.3 V (see Look-up). A step of 20 mV gives the same look-up as a step of 10 mV within 0.2 % at 60 points off the grid (see Table checks), and takes half the sweep and half the disk.
+A request may ask for VGS from 0 V to 3.3 V only. The sweep runs 0.3 V beyond both ends because a request near an end is read on the other VSB planes and the other lengths at equal overdrive, which can lie outside 0 V to 3.3 V (see Look-up). A step of 20 mV takes half the sweep and half the disk of a step of 10 mV. In one comparison on an earlier grid, tables swept in steps of 10 mV and the same tables with every other VGS value dropped were looked up at 60 random points off the grid (drawn as in Points drawn at random, seed 3). The deviation from the direct run moved by at most 0.53 % in id/W, 0.22 % in gm/ID, 0.45 % in gds, 0.68 % in the thermal density and 1.52 % in the flicker density, the largest shifts at points that were already 5 % to 10 % off. The scripts of that comparison are not in the repository.
 
 Every MOS quantity is an operating-point output of the kit's PSP instance: ids, gm, gds, gmb, vth, vdss, cgg, cgs, cgd, cdg, cdd, the overlap capacitances cgsol and cgdol, the gate-bulk overlap capacitance cgbol (the instance's lp_cgbov, a constant of one finger), the junction capacitances cjd and cjs, the thermal drain noise density sid, the flicker drain noise density sfl at 1 Hz and the Coulomb-scattering coefficient cs of the geometry (the instance's lp_cs). Currents, conductances, capacitances and noise densities are divided by the total width, so a table holds them per um. The junction and overlap capacitances are swept again with two fingers. A drain shared by two fingers has a smaller area per width, and the nmos overlaps hold a share that does not grow with the finger count (two fingers of 2 um have 2.70 fF of overlap at tt, one finger of 4 um 3.20 fF). The quantities of two fingers change slowly with VGS or not at all, so they are swept in steps of 0.1 V and brought to the 20 mV steps linearly. A pmos is swept with its source at ground and every other terminal mirrored, and its voltages are magnitudes.
 
@@ -100,9 +100,9 @@ Look-up
 
 Any quantity of the table can be asked for by its name as well. The gate capacitance that a node sees in ``.ac`` is cgg + cgsol + cgdol + cgbol (cgbol is zero for the pmos), which tests/test_tables.py holds within 2 % of an ``.ac`` run of one device with one, three and ten nmos fingers and two pmos fingers. ``resistance(corner, w, l, volts)`` gives the resistance of one rppd in ohm at the resistor corner and temperature of a corner of the limits files.
 
-L is interpolated at equal overdrive in the logarithm of L. The look-up reads the four swept lengths around the request (the two on either side, or the four nearest at an end of the grid), each at the VGS at which its own threshold gives the requested overdrive, and blends them with the Lagrange weights of a cubic in log L, because a current or capacitance per um follows a power of L that bends towards the shortest lengths. The threshold of the request is the same blend of the four thresholds. Each length's threshold moves a little with VGS, so the VGS of equal overdrive is found in two fixed-point steps. Positive values are blended in their logarithm and the others (vth, vdss, and a capacitance that is zero or negative on one length) as they are. A request on a swept length reads that length alone. The nmos model clamps its Coulomb-scattering coefficient at zero below an area of about 1 um2 (the boundary runs from W = 0.3 um at L = 4 to 4.5 um to W = 4 um at L = 0.45 um), and the current bends there. The four lengths blended are therefore taken on one side of that boundary when a run of four lengths around the request allows, and otherwise the two on either side of it alone, linearly in log L.
+L is interpolated at equal overdrive in the logarithm of L. The look-up reads the four swept lengths around the request (the two on either side, or the four nearest at an end of the grid), each at the VGS at which its own threshold gives the requested overdrive, and blends them with the Lagrange weights of a cubic in log L, because a current or capacitance per um follows a power of L that bends towards the shortest lengths. The threshold of the request is the same blend of the four thresholds. Each length's threshold moves a little with VGS, so the VGS of equal overdrive is found in two fixed-point steps. Positive values are blended in their logarithm and the others (vth, vdss, and a capacitance that is zero or negative on one length) as they are. A request on a swept length reads that length alone. The nmos model clamps its Coulomb-scattering coefficient at zero below an area of about 1 um2 (the boundary runs from W = 0.3 um at L = 4 um to 4.5 um down to W = 2 um to 4 um at L = 0.45 um), and the current bends there. The four lengths blended are therefore taken on one side of that boundary when a run of four lengths around the request allows, and otherwise the two on either side of it alone, linearly in log L.
 
-W per finger is interpolated linearly in 1/W at equal VGS, because the per-width quantities follow edge terms that scale with 1/W and the threshold that the model reports moves by less than 21 mV from 0.3 um to 2 um (nmos at L = 2 um, tt). VGS is interpolated linearly between the swept values. The positive quantities (ids, gm, gds, gmb, sid and sfl) are held in their logarithm along W and VGS, because in weak inversion a current grows by about a half from one 20 mV step of VGS to the next. Along VDS gds is taken in its logarithm as a monotone cubic (Fritsch and Butland) through the swept values around the request, because it falls by decades and bends sharply at the saturation edge, and a cubic through four values overshoots there. The other quantities are linear in VDS, because a triode current is linear in VDS. Values at or below zero, which the model gives only in cut-off (sid and sfl, and gm and gmb of the pmos at fast_cold), are raised to the smallest positive value of their array before the logarithm is taken.
+W per finger is interpolated linearly in 1/W at equal VGS, because the per-width quantities follow edge terms that scale with 1/W and the threshold that the model reports moves by less than 21 mV from 0.3 um to 2 um (nmos at L = 2 um, tt). VGS is interpolated linearly between the swept values. The positive quantities (ids, gm, gds, gmb, sid and sfl) are held in their logarithm along W and VGS, because in weak inversion a current grows by 60 % to 80 % from one 20 mV step of VGS to the next (1.63 to 1.78 times in the tt tables at L = 1 um). Along VDS gds is taken in its logarithm as a monotone cubic (Fritsch and Butland) through the swept values around the request, because it falls by decades and bends sharply at the saturation edge, and a cubic through four values overshoots there. The other quantities are linear in VDS, because a triode current is linear in VDS. Values at or below zero, which the model gives only in cut-off (sid and sfl, and gm and gmb of the pmos at fast_cold), are raised to the smallest positive value of their array before the logarithm is taken.
 
 VSB is interpolated at equal overdrive. The threshold vth is taken at the requested VGS on each of the four VSB planes around the request and interpolated through them with a cubic polynomial, because it follows the square root of the body voltage. Every other quantity is then read on each plane at the same overdrive (VGS less this threshold). The VGS of equal overdrive on a plane depends on that plane's threshold at this VGS, and is found in two fixed-point steps. The positive quantities are combined through the four planes as a cubic polynomial in their logarithm, because at equal overdrive they still differ from plane to plane through the slope factor, in weak inversion by about half a decade of current. The capacitances and vdss are combined as a plain cubic polynomial. Near the ends of the VGS sweep the VGS of equal overdrive on a distant plane can fall outside -0.3 V to 3.6 V. Only the two planes on either side of the request are then used, linearly in VSB (in the logarithm for the positive quantities). The junction capacitances are interpolated linearly in VSB and VDS, because they depend on the drain and source voltages to bulk and not on the channel.
 
@@ -110,7 +110,7 @@ The overlaps of an nmos of ng fingers are taken as those of two fingers plus the
 
 A device remembers up to 4096 biases at which it was read, with the threshold, the VGS of equal overdrive on each plane and every quantity read there, and forgets them all when it reaches that count. A bias solution that returns to a bias therefore reads it once. At a VSB on a swept value the cubic gives every other plane a weight of exactly zero, so only that plane is read. A positive quantity that a table does not hold in its logarithm is still read on every plane, since a value at or below zero on a plane of no weight would turn its blend to the plain cubic. A device between swept lengths remembers its biases in the same way.
 
-A GM_ID request is solved on the forward look-up, so that the VGS returned gives the requested gm/ID back within 1e-6. gm/ID is read at the table's VGS steps from 0 V to 3.3 V at the requested L, W, VDS and VSB, the falling branch of gm/ID is taken from its peak in weak inversion, and the crossing is solved by false position with the Illinois step, at most 60 steps. The expression asked for is then read at that VGS. The former look-up inverted each of the two VSB planes around the request on its own curve and blended the results, and its VGS gave back a gm/ID 0.08 % to 2.2 % above the request.
+A GM_ID request is solved on the forward look-up, so that the VGS returned gives the requested gm/ID back within 1e-6. gm/ID is read at the table's VGS steps from 0 V to 3.3 V at the requested L, W, VDS and VSB, the falling branch of gm/ID is taken from its peak in weak inversion, and the crossing is solved by false position with the Illinois step, at most 60 steps. The expression asked for is then read at that VGS. The former look-up inverted each of the two VSB planes around the request on its own curve and blended the results, and its VGS was found to give back a gm/ID 0.08 % to 2.2 % above the request, always above (a finding made before this rework and not repeated here).
 
 The rppd resistance is interpolated linearly in 1/W, in L and in voltage, because the resistance of a strip is linear in its length and nearly so in 1/W.
 
@@ -396,7 +396,7 @@ The rppd check compares ``resistance`` with ``.op`` of one rppd (W = 1.5 um, L =
 Points drawn at random
 ----------------------
 
-``python3 benches/tables/offgrid.py --count 200 --seed S`` draws points at random off the grid (L from 0.46 um to 9.9 um at least 3 % from a swept length, W per finger from 0.32 um to 9.5 um, VDS from 0.06 V to 2.9 V, VSB from 0.02 V to 1.48 V, VGS from 0.1 V below to 0.9 V above the threshold, the two types and the five corners in turn), compares the look-up with the direct run of the table checks at each, and prints each point, the largest deviations and a last line with the count of points outside the bounds. With seeds 1 and 2 (400 points, commit 6603138, the tables of key f535e4ba84615c5a, 4 workers), 22 points lie outside: 13 nmos points in the band of the scattering boundary (see Limits of the look-up, up to -8.5 % in id/W, -8.1 % in gds and -16.3 % in flicker), 6 points in strong inversion whose thermal density is 5.3 % to 12.2 % below the direct run, and 3 points 2.0 % to 2.2 % off in gds, one of them also -2.03 % in id/W.
+``python3 benches/tables/offgrid.py --count 200 --seed S`` draws points at random off the grid (L from 0.46 um to 9.9 um at least 3 % from a swept length, W per finger from 0.32 um to 9.5 um, VDS from 0.06 V to 2.9 V, VSB from 0.02 V to 1.48 V, VGS from 0.1 V below to 0.9 V above the threshold, the two types and the five corners in turn), compares the look-up with the direct run of the table checks at each, and prints each point, the largest deviations and a last line with the count of points outside the bounds. With seeds 1 and 2 (400 points, the look-up of commit 6603138, the tables of key f535e4ba84615c5a, 4 workers), 22 points lie outside: 13 nmos points in the band of the scattering boundary (see Limits of the look-up, up to -8.5 % in id/W, -8.1 % in gds and -16.3 % in flicker), 6 points in strong inversion whose thermal density is 5.3 % to 12.2 % below the direct run, and 3 points 2.0 % to 2.2 % off in gds, one of them also -2.03 % in id/W.
 
 A probe of 24 points off the grid made on the former look-up, which blended lengths linearly at equal VGS with VDS values 50 mV apart at the knee, found id/W off by up to +6.4 %, gds by +11.6 % and the flicker density by +13.9 %, every one of them reading high. That probe was not repeated here.
 

@@ -676,7 +676,7 @@ class Device:
 
     def _arrays(self, quantity):
         # positive quantities are held in their logarithm, because in weak inversion they grow by
-        # about a half from one 20 mV step of VGS to the next; values at or below zero, which the model gives
+        # 60 % to 80 % from one 20 mV step of VGS to the next; values at or below zero, which the model gives
         # only in cut-off (sid, sfl, and gm and gmb of the pmos at fast_cold), are raised to the
         # smallest positive value of their array first
         name = self._name(quantity)
