@@ -108,7 +108,7 @@ The review also found that the quarter_input_pair patch is cut against the hand-
 Third review, before the detector repair, the Fig. 6(b) study and the input mux
 -------------------------------------------------------------------------------
 
-After the sized op-amp landed, one reviewer read the requirements, the architecture with its new parts (detector accuracy and range, switch sizing, the Fig. 6(b) study) and the drafts of the next work, and worked cases with kit simulations of its own (Design review of the architecture, section "Third review, before the detector repair, the Fig. 6(b) study and the input mux"). Of the work that these findings ask for, only the tables' width grid of finding 17 is built. Each row names the rest, and signoff/pending holds it open.
+After the sized op-amp landed, one reviewer read the requirements, the architecture with its new parts (detector accuracy and range, switch sizing, the Fig. 6(b) study) and the drafts of the next work, and worked cases with kit simulations of its own (Design review of the architecture, section "Third review, before the detector repair, the Fig. 6(b) study and the input mux"). Of the work that these findings ask for, the tables' width grid of finding 17 and the predicted spread of finding 16 are built. Each row names the rest, and signoff/pending holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ After the sized op-amp landed, one reviewer read the requirements, the architect
      - serious
      - A budget of 10 mV systematic error and 12 mV sigma fails signoff's 20-sample estimate of mean plus and minus 3 sigma with a probability of 0.24 a corner.
      - Sigma at most 9 mV and systematic error at most 8 mV. The sizer holds the predicted magnitude of the mean plus 3.9 sigma at most 50 mV.
-     - Not built yet. The predicted sigma of the output common mode and the sizing of the detector's mirrors and cascodes belong to the detector repair (pending rows ``opamp:spec:output_cm_error`` and ``sizer:detector_sizing``).
+     - Partly built. ``frame-sizer spread opamp`` predicts the mean and sigma of the output common mode at tt, fast_cold and slow_hot and is compared with the threshold study and the signoff samples (doc/opamp.rst, Predicted spread of the output common mode). The sizing of the detector's mirrors and cascodes that holds |mean| + 3.9 sigma within 50 mV belongs to the detector repair (pending rows ``opamp:spec:output_cm_error`` and ``sizer:detector_sizing``).
    * - 17
      - serious
      - The Fig. 6(b) study scales the output stage below the tables' 1 um finger width for every r above the sized point's, so the look-up raises an error, and extrapolation would be 7.7 % off.

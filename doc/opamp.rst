@@ -410,6 +410,84 @@ The op bench prints vocm_err_mv, the output common mode less VCM, at every corne
 
 The output_cm_error row is therefore unmet. The hand-sized point gave a sigma of 22.0 mV to 24.8 mV on its layout (CI run on commit f4cb769). ``benches/opamp/threshold_sensitivity.py --corner tt`` on the hand-sized point's schematic places 1 mV in series with each gate in turn and weights the change of vocm_err_mv with the threshold sigma of the kit's mismatch library. Threshold mismatch alone gives 23.4 mV of sigma at tt (run on commit 8c9379a), and 24.3 mV at fast_cold and 21.6 mV at slow_hot (runs on commit 92e24f6, with the same corner lines and schematic). The NMOS mirror of the detector (MC12 and MC13, 4/2 um, 5.6 mV of common mode per mV of threshold) gives 14 mV each, and MC1, MC2, MC5, MC6, MC9 and MC11 give about 5 mV each. The triode sensing and reference devices (MC3, MC4, MC7, MC8) give 0.8 mV each. Larger detector mirror, load and cascode devices, or a detector of higher gain, are the mends, and belong to the detector work. The M9 current stays between 0.111 uA and 0.166 uA over the 60 samples of the run above, so M9 sinks a designed current in every sample.
 
+Predicted spread of the output common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``frame-sizer spread opamp`` predicts the output common mode at rest and its sigma over threshold mismatch from the tables alone, at tt, fast_cold and slow_hot. The table-based solution of the bias and of the common-mode loop's rest point (Predictions against simulation) is solved again with the threshold of one device raised and then lowered by 2 mV, and the difference of the two rest points gives that device's sensitivity. The devices of the two sides, which the solution holds equal, are shifted as a pair, and each device of a pair carries half of the pair's sensitivity. Each sensitivity is multiplied by the threshold sigma that the kit's coefficient (sg13g2_hv_nmos_delvto_mm or sg13g2_hv_pmos_delvto_mm) gives the device's area of all its instances, the coefficient that ``frame-sizer size`` reads for the offset estimate, and the contributions are summed in power. The mean is the rest point less VCM. The command prints every device's sensitivity, threshold sigma and contribution at each corner, the mean, the sigma and the magnitude of the mean plus 3.9 sigma, and a last line that compares the largest of those with the window of 50 mV. It takes 37 s on one core. The sigma does not enter the sizing search yet.
+
+The design point of commit 6603138 gives the following (``frame-sizer spread opamp`` on commit 7ab72f4 with the change that adds the command, the tables of key f535e4ba84615c5a). The rows list the devices of more than 2 mV at some corner, and the pairs give one device each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W/L (um) and count
+     - sensitivity at tt (mV/mV)
+     - threshold sigma (mV)
+     - contribution, tt, fast_cold, slow_hot (mV)
+   * - MC13 (copy sink)
+     - 4/2, 1
+     - -5.650
+     - 2.475
+     - 13.98, 14.39, 13.25
+   * - MC12 (copy diode)
+     - 4/2, 1
+     - +5.611
+     - 2.475
+     - 13.89, 14.30, 13.16
+   * - MC2, MC6 (cascodes)
+     - 8/1, 1
+     - +2.059, -2.081
+     - 2.475
+     - 5.10 to 5.15, 5.85 to 5.90, 4.30 to 4.32
+   * - MC1, MC5, MC9, MC11 (pmos loads and copies)
+     - 8/2, 1
+     - -4.288 to +4.309
+     - 1.125
+     - 4.78 to 4.85, 4.90 to 4.97, 4.53 to 4.59
+   * - M8_1, M8_2 (output sources)
+     - 1.5/1, 1
+     - -0.809
+     - 3.674
+     - 2.97, 2.72, 2.95
+   * - M7_1, M7_2 (mirror diodes)
+     - 1.5/1, 2
+     - +0.808
+     - 2.598
+     - 2.10, 1.92, 2.08
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mean predicted
+     - sigma predicted
+     - threshold study, sigma
+     - signoff samples, mean and sigma
+     - sigma deviation from the samples
+   * - tt
+     - -5.28 mV
+     - 23.83 mV
+     - 23.77 mV
+     - -8.1 mV, 28.6 mV
+     - -16.6 %
+   * - fast_cold
+     - -4.17 mV
+     - 24.63 mV
+     - not run
+     - -7.3 mV, 29.7 mV
+     - -17.1 %
+   * - slow_hot
+     - -6.47 mV
+     - 22.43 mV
+     - not run
+     - -8.8 mV, 26.4 mV
+     - -15.0 %
+
+The threshold study on the schematic of the same point (``taskset -c 4-7 .venv/bin/python benches/opamp/threshold_sensitivity.py --corner tt`` on commit 7ab72f4 with build/cells/opamp.spice of the committed netlist) gives 23.77 mV at tt, 0.2 % below the prediction, with -5.16 mV at rest, and its sensitivities of MC13 and MC12 (5.669 and 5.589 mV per mV) lie within 0.4 % of the prediction's. The signoff samples are those of the CI run on commit 7ab72f4 after RC extraction (20 samples at each corner, mean and sigma read back from the row's mean plus and minus 3 sigma), and the prediction lies 15 % to 17 % below them, within the 25 % that the detector work asks for. The samples also vary the current factor, which the prediction leaves out, and their estimate of sigma from 20 samples scatters by about a sixth. tests/test_spread.py holds the contribution of MC13 at tt within 5 % of a hand calculation, gm13 / gm9 x gm1 / Gdet times the threshold sigma, with gm from the table-based operating point and Gdet the detector transconductance of the common-mode loop prediction (13.92 mV by hand against 13.98 mV).
+
+With |mean| + 3.9 sigma at 94 mV to 100 mV the point misses the budget of the detector work (at most 50 mV, sigma at most 9 mV, at most 3 mV from any one mirror or cascode device). The sizing of the detector's mirrors and cascodes from this prediction is not built (signoff/pending).
+
 Systematic offset with wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

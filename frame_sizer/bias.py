@@ -119,7 +119,7 @@ def span(design, net, volts, inner=(), mapping=None, found=None):
 
 
 class Circuit:
-    def __init__(self, design, corner, lookup, vdd, vcm, ibias):
+    def __init__(self, design, corner, lookup, vdd, vcm, ibias, shifts=None):
         self.design = design
         self.corner = corner
         self.vdd = vdd
@@ -142,6 +142,11 @@ class Circuit:
         self.lookup = lookup
         self.depth = 0
         self.final = False
+        # thresholds of some devices raised, in volts, as a mismatch sample would
+        self.shifts = dict(shifts or {})
+        unknown = sorted(set(self.shifts) - set(self.devices))
+        if unknown:
+            raise BiasError(f"no MOS device named {', '.join(unknown)} to shift")
 
     def voltage(self, net):
         net = SYMMETRIC.get(net, net)
@@ -165,10 +170,16 @@ class Circuit:
             d, g, s, b = volts[d], volts[g], volts[s], volts[b]
         except KeyError as error:
             raise BiasError(f"net {error.args[0]} has no voltage yet") from None
+        vgs = g - s if nmos else s - g
+        shift = self.shifts.get(name)
+        if shift:
+            # a root search can ask near VGS = 0, where the shift would leave the table, and the
+            # current there is that of cut-off either way
+            vgs = min(max(vgs - shift, tables.VGS_RANGE[0]), tables.VGS_RANGE[1])
         try:
             if nmos:
-                return model.at("ids", g - s, d - s, s - b) * width
-            return model.at("ids", s - g, s - d, b - s) * width
+                return model.at("ids", vgs, d - s, s - b) * width
+            return model.at("ids", vgs, s - d, b - s) * width
         except tables.TableError as error:
             raise BiasError(f"{name}: {error}") from None
 
@@ -357,8 +368,8 @@ def large_signal(circuit):
     return {f"P{side}": slewing_step(circuit, side, tail) for side in SIDES}
 
 
-def solve(design, corner, lookup, vdd, vcm, ibias):
-    circuit = Circuit(design, corner, lookup, vdd, vcm, ibias)
+def solve(design, corner, lookup, vdd, vcm, ibias, shifts=None):
+    circuit = Circuit(design, corner, lookup, vdd, vcm, ibias, shifts)
     _reference(circuit)
     _detector(circuit, ("MC7", "MC8"), "MC6", "MC5", "XR", "CP2")
     _diode(circuit, "CR", "MC11", "MC12")

@@ -73,6 +73,42 @@ def _size(args):
     print(f"wrote {out}")
 
 
+def spread_report(design, found):
+    names = list(found)
+    rows = sorted(
+        (device.name for device in design.devices if device.name in found[names[0]]["devices"]),
+        key=lambda name: -max(found[corner]["devices"][name]["contribution_mv"] for corner in names),
+    )
+    lines = [
+        "output common mode at rest over threshold mismatch: sensitivity (mV/mV), threshold sigma (mV) and contribution (mV) at each corner",
+        f"{'device':9}{'kind':6}{'W/L x count':>16}" + "".join(f"{corner:>26}" for corner in names),
+    ]
+    for name in rows:
+        device = design.device(name)
+        size = f"{device.w:g}/{device.l:g} x {device.count}"
+        cells = []
+        for corner in names:
+            entry = found[corner]["devices"][name]
+            cells.append(f"{entry['sensitivity']:+8.3f} {entry['sigma_vth_mv']:7.3f} {entry['contribution_mv']:8.3f}")
+        lines.append(f"{name:9}{device.kind:6}{size:>16}" + "".join(f"{cell:>26}" for cell in cells))
+    for label, key in (("mean less VCM (mV)", "mean_mv"), ("sigma (mV)", "sigma_mv"), (f"|mean| + {opamp.CM_SIGMAS:g} sigma (mV)", "bound_mv")):
+        lines.append(f"{label:31}" + "".join(f"{found[corner][key]:26.2f}" for corner in names))
+    worst = max(names, key=lambda corner: found[corner]["bound_mv"])
+    verdict = "within" if found[worst]["bound_mv"] <= opamp.CM_WINDOW_MV else "beyond"
+    lines.append(
+        f"spread {design.name}: |mean| + {opamp.CM_SIGMAS:g} sigma at most {found[worst]['bound_mv']:.1f} mV at {worst}, "
+        f"{verdict} the window of {opamp.CM_WINDOW_MV:g} mV"
+    )
+    return "\n".join(lines)
+
+
+def _spread(args):
+    source = Path(args.design or f"designs/{args.block}.toml")
+    limits = args.limits or f"signoff/{args.block}.limits.toml"
+    design, found = opamp.spread(source, limits, basis_module.read(args.basis), args.tables)
+    print(spread_report(design, found))
+
+
 def kind(figure):
     return TOLERANCE[opamp.REPORTED.get(figure, figure)][0]
 
@@ -213,6 +249,14 @@ def main(argv=None):
     command.add_argument("--work", default="build/runs/check",
                          help="run folder, with one folder a corner and bench, each emptied first (default %(default)s)")
     command.set_defaults(run=_check)
+
+    command = commands.add_parser("spread", help="predict the output common mode at rest and its sigma over threshold mismatch")
+    command.add_argument("block", choices=("opamp",), help="block, opamp (required)")
+    command.add_argument("--design", help="design point (default designs/BLOCK.toml)")
+    command.add_argument("--limits", help="limits file with the corners (default signoff/BLOCK.limits.toml)")
+    command.add_argument("--basis", default="specs/basis.toml", help="design basis (default %(default)s)")
+    command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER), help="table folder (default %(default)s)")
+    command.set_defaults(run=_spread)
 
     command = commands.add_parser("netlist", help="write the schematic netlist of a block")
     command.add_argument("block", choices=BLOCKS, help=BLOCK_HELP)

@@ -402,3 +402,64 @@ def point(source, limits, basis, folder=tables.DEFAULT_FOLDER):
     with runs.process_pool(workers) as executor:
         results = dict(zip((corner.name for corner in selected), executor.map(_evaluate_corner, tasks)))
     return render(load(source), Path(source), results, key)
+
+
+# devices of the two sides, which the table-based solution holds equal, so each pair is shifted together
+PAIRS = (
+    ("M1", "M2"), ("M3", "M4"), ("M3B", "M4B"),
+    *((f"{name}_1", f"{name}_2") for name in ("M5", "M6", "M6C", "M7", "M8", "M8C", "M9", "M10")),
+)
+SPREAD_CORNERS = ("tt", "fast_cold", "slow_hot")
+SHIFT_V = 2e-3
+# the specification's output common-mode window and the spread that the sizing holds inside it
+CM_WINDOW_MV = 50.0
+CM_SIGMAS = 3.9
+
+
+def common_mode_spread(design, corner, lookup, basis, mismatch):
+    # the output common mode at rest and its sigma over threshold mismatch: each device's (or side
+    # pair's) sensitivity from the table-based solution with its threshold raised and lowered by
+    # SHIFT_V, times the threshold sigma that the kit's coefficient gives its area, summed in power
+    opamp = basis["opamp"]
+    vcm = opamp["common_mode_v"]
+    arguments = (design, corner, lookup, corner.vdd, vcm, opamp["bias_current_ua"] * 1e-6)
+    rest = bias.solve(*arguments).voltage("OUTP")
+    names = {device.name for device in design.devices}
+    paired = {name: pair for pair in PAIRS if set(pair) <= names for name in pair}
+    groups, seen = [], set()
+    for device in design.devices:
+        if device.kind in tables.MODELS and device.name not in seen:
+            group = paired.get(device.name, (device.name,))
+            seen.update(group)
+            groups.append(group)
+    devices = {}
+    for group in groups:
+        moved = [bias.solve(*arguments, shifts={name: sign * SHIFT_V for name in group}).voltage("OUTP") for sign in (1, -1)]
+        # a pair moved together shifts the common mode of both sides, and one device of it half as much
+        sensitivity = (moved[0] - moved[1]) / (2 * SHIFT_V) / len(group)
+        for name in group:
+            device = design.device(name)
+            sigma_vth = mismatch[device.kind].threshold_v_um / math.sqrt(device.w * device.l * device.count)
+            devices[name] = {
+                "sensitivity": sensitivity,
+                "sigma_vth_mv": sigma_vth * 1e3,
+                "contribution_mv": abs(sensitivity) * sigma_vth * 1e3,
+            }
+    sigma = math.sqrt(sum(entry["contribution_mv"] ** 2 for entry in devices.values()))
+    mean = (rest - vcm) * 1e3
+    return {"mean_mv": mean, "sigma_mv": sigma, "bound_mv": abs(mean) + CM_SIGMAS * sigma, "devices": devices}
+
+
+def spread(source, limits, basis, folder=tables.DEFAULT_FOLDER, names=SPREAD_CORNERS):
+    design = load(source)
+    found = {corner.name: corner for corner in runs.corners(limits)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise design_module.DesignError(f"{limits}: no corner {', '.join(missing)}")
+    lookup = tables.Lookup(folder)
+    mismatch = kit.mismatch()
+
+    def one(name):
+        return common_mode_spread(design, found[name], lookup, basis, mismatch)
+
+    return design, dict(zip(names, runs.pool_map(one, names, len(names))))
