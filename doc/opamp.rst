@@ -413,9 +413,9 @@ The output_cm_error row is therefore unmet. The hand-sized point gave a sigma of
 Predicted spread of the output common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``frame-sizer spread opamp`` predicts the output common mode at rest and its sigma over threshold mismatch from the tables alone, at tt, fast_cold and slow_hot. The table-based solution of the bias and of the common-mode loop's rest point (Predictions against simulation) is solved again with the threshold of one device raised and then lowered by 2 mV, and the difference of the two rest points gives that device's sensitivity. The devices of the two sides, which the solution holds equal, are shifted as a pair, and each device of a pair carries half of the pair's sensitivity. Each sensitivity is multiplied by the threshold sigma that the kit's coefficient (sg13g2_hv_nmos_delvto_mm or sg13g2_hv_pmos_delvto_mm) gives the device's area of all its instances, the coefficient that ``frame-sizer size`` reads for the offset estimate, and the contributions are summed in power. The mean is the rest point less VCM. The command prints every device's sensitivity, threshold sigma and contribution at each corner, the mean, the sigma and the magnitude of the mean plus 3.9 sigma, and a last line that compares the largest of those with the window of 50 mV. It takes 37 s on one core. The sigma does not enter the sizing search yet.
+``frame-sizer spread opamp`` predicts the output common mode at rest and its sigma over threshold mismatch from the tables alone, at tt, fast_cold and slow_hot. The table-based solution of the bias and of the common-mode loop's rest point (Predictions against simulation) is solved again with the threshold of one device raised and then lowered by 2 mV, and the difference of the two rest points gives that device's sensitivity. The devices of the two sides, which the solution holds equal, are shifted as a pair, and each device of a pair carries half of the pair's sensitivity. Each sensitivity is multiplied by the threshold sigma that the kit's coefficient (sg13g2_hv_nmos_delvto_mm or sg13g2_hv_pmos_delvto_mm) gives the device's area of all its instances, the coefficient that ``frame-sizer size`` reads for the offset estimate, and the contributions are summed in power. The mean is the rest point less VCM. The command prints every device's sensitivity, threshold sigma and contribution at each corner, the mean, the sigma and the magnitude of the mean plus 3.9 sigma, and a last line that compares the largest of those with the window of 50 mV. It took 37 s on one core in that run. The sigma does not enter the sizing search yet.
 
-The design point of commit 6603138 gives the following (``frame-sizer spread opamp`` on commit 7ab72f4 with the change that adds the command, the tables of key f535e4ba84615c5a). The rows list the devices of more than 2 mV at some corner, and the pairs give one device each.
+The design point of commit 6603138 gives the following (``frame-sizer spread opamp`` on commit 23655af, the tables of key f535e4ba84615c5a). The rows list the devices of more than 2 mV at some corner, and the pairs give one device each.
 
 .. list-table::
    :header-rows: 1
