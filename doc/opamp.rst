@@ -484,7 +484,7 @@ The design point of commit 6603138 gives the following (``frame-sizer spread opa
      - -8.8 mV, 26.4 mV
      - -15.0 %
 
-The threshold study on the schematic of the same point (``taskset -c 4-7 .venv/bin/python benches/opamp/threshold_sensitivity.py --corner tt`` on commit 7ab72f4 with build/cells/opamp.spice of the committed netlist) gives 23.77 mV at tt, 0.2 % below the prediction, with -5.16 mV at rest, and its sensitivities of MC13 and MC12 (5.669 and 5.589 mV per mV) lie within 0.4 % of the prediction's. The signoff samples are those of the CI run on commit 7ab72f4 after RC extraction (20 samples at each corner, mean and sigma read back from the row's mean plus and minus 3 sigma), and the prediction lies 15 % to 17 % below them, within the 25 % that the detector work asks for. The samples also vary the current factor, which the prediction leaves out, and their estimate of sigma from 20 samples scatters by about a sixth. tests/test_spread.py holds the contribution of MC13 at tt within 5 % of a hand calculation, gm13 / gm9 x gm1 / Gdet times the threshold sigma, with gm from the table-based operating point and Gdet the detector transconductance of the common-mode loop prediction (13.92 mV by hand against 13.98 mV).
+The threshold study on the schematic of the same point (``taskset -c 4-7 .venv/bin/python benches/opamp/threshold_sensitivity.py --corner tt`` on commit 7ab72f4 with build/cells/opamp.spice of the committed netlist) gives 23.77 mV at tt, 0.2 % below the prediction, with -5.16 mV at rest, and its sensitivities of MC13 and MC12 (5.669 and 5.589 mV per mV) lie within 0.4 % of the prediction's. The signoff samples are those of the CI run on commit 7ab72f4 after RC extraction (20 samples at each corner, mean and sigma read back from the row's mean plus and minus 3 sigma), and the prediction lies 15 % to 17 % below them, within the 25 % that the detector work asks for. The samples also vary the current factor, which the prediction leaves out, and their estimate of sigma from 20 samples scatters by about a sixth. tests/test_spread.py holds the contribution of MC13 at tt within 5 % of its closed form, gm13 / gm9 x gm1 / Gdet times the threshold sigma, with gm from the table-based operating point and Gdet the detector transconductance of the common-mode loop prediction (13.92 mV in closed form against 13.98 mV).
 
 With |mean| + 3.9 sigma at 94 mV to 100 mV the point misses the budget of the detector work (at most 50 mV, sigma at most 9 mV, at most 3 mV from any one mirror or cascode device). The sizing of the detector's mirrors and cascodes from this prediction is not built (signoff/pending).
 

@@ -757,15 +757,7 @@ class Device:
         axis = self.vsb_axis
         size = min(4, len(axis))
         start = min(max(b - 1, 0), len(axis) - size)
-        window = range(start, start + size)
-        weights = []
-        for k in window:
-            weight = 1.0
-            for m in window:
-                if m != k:
-                    weight *= (vsb - axis[m]) / (axis[k] - axis[m])
-            weights.append((k, weight))
-        return weights
+        return _weights(axis, vsb, range(start, start + size))
 
     def _overdrive(self, planes, vgs, d, dt, threshold=None):
         # the threshold at VGS, a cubic through the planes because it follows the square root of the

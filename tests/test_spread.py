@@ -9,8 +9,8 @@ from frame_sizer import bias, cli, kit, opamp, runs, tables
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "opamp.toml"
 LIMITS = ROOT / "signoff" / "opamp.limits.toml"
-# agreement of the spread's contribution with the hand calculation, tight enough to catch a factor of 2
-HAND_BOUND = 0.05
+# agreement of the spread's contribution with its closed form, tight enough to catch a factor of 2
+CLOSED_BOUND = 0.05
 
 
 @pytest.fixture(scope="module")
@@ -34,7 +34,7 @@ def found(tt, basis, lookup):
     return opamp.common_mode_spread(opamp.load(DESIGN), tt, lookup, basis, kit.mismatch())
 
 
-def test_the_copy_sink_agrees_with_a_hand_calculation(found, tt, basis, lookup):
+def test_the_copy_sink_agrees_with_its_closed_form(found, tt, basis, lookup):
     # a higher threshold of MC13 sinks gm13 per volt less from CMG, so MC9 must source as much less,
     # which the sense branch gives for gm13 / gm9 x gm1 / Gdet volts of output common mode
     design = opamp.load(DESIGN)
@@ -47,14 +47,14 @@ def test_the_copy_sink_agrees_with_a_hand_calculation(found, tt, basis, lookup):
     sensitivity = -gm["MC13"] / gm["MC9"] * gm["MC1"] / detector
     device = design.device("MC13")
     sigma_vth = kit.mismatch()["nmos"].threshold_v_um / math.sqrt(device.w * device.l * device.count)
-    hand = abs(sensitivity) * sigma_vth * 1e3
+    closed = abs(sensitivity) * sigma_vth * 1e3
     entry = found["devices"]["MC13"]
-    print(f"MC13 at tt: sensitivity {entry['sensitivity']:+.3f} against {sensitivity:+.3f} by hand, "
-          f"contribution {entry['contribution_mv']:.3f} mV against {hand:.3f} mV")
+    print(f"MC13 at tt: sensitivity {entry['sensitivity']:+.3f} against {sensitivity:+.3f} in closed form, "
+          f"contribution {entry['contribution_mv']:.3f} mV against {closed:.3f} mV")
     assert entry["sensitivity"] * sensitivity > 0
-    assert abs(entry["contribution_mv"] / hand - 1) <= HAND_BOUND
-    for wrong in (2 * hand, hand / 2):
-        assert abs(entry["contribution_mv"] / wrong - 1) > HAND_BOUND
+    assert abs(entry["contribution_mv"] / closed - 1) <= CLOSED_BOUND
+    for wrong in (2 * closed, closed / 2):
+        assert abs(entry["contribution_mv"] / wrong - 1) > CLOSED_BOUND
 
 
 def test_the_sigma_is_the_root_sum_of_the_contributions(found):
