@@ -251,7 +251,7 @@ def main(argv=None):
     command.set_defaults(run=_check)
 
     command = commands.add_parser("spread", help="predict the output common mode at rest and its sigma over threshold mismatch")
-    command.add_argument("block", choices=("opamp",), help="block, opamp (required)")
+    command.add_argument("block", choices=BLOCKS, help=BLOCK_HELP)
     command.add_argument("--design", help="design point (default designs/BLOCK.toml)")
     command.add_argument("--limits", help="limits file with the corners (default signoff/BLOCK.limits.toml)")
     command.add_argument("--basis", default="specs/basis.toml", help="design basis (default %(default)s)")

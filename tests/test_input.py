@@ -470,7 +470,7 @@ def commands(capsys):
 
 def test_every_command_is_listed(capsys, monkeypatch):
     monkeypatch.setenv("COLUMNS", "100")
-    assert commands(capsys) == ["tables", "figures", "point", "size", "check", "netlist", "layout", "antenna"]
+    assert commands(capsys) == ["tables", "figures", "point", "size", "check", "spread", "netlist", "layout", "antenna"]
 
 
 @pytest.mark.parametrize("columns", ["80", "300"])
