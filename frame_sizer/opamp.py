@@ -108,9 +108,8 @@ def operating_point(design, corner, folder, surroundings):
     for device in design.devices:
         if device.kind == "rppd":
             continue
-        # an output of the kit's own (lp_cgbov) is that of one finger, the others are totals of the instance
         devices[device.name] = {
-            quantity: figures[f"{device.name.lower()}.{quantity}"] * (device.ng if quantity in tables.OUTPUTS else 1)
+            quantity: figures[f"{device.name.lower()}.{quantity}"] * (device.ng if quantity in tables.PER_FINGER else 1)
             for quantity in QUANTITIES
         }
     nodes = {node: figures[f"v_{node.lower()}"] for node in NODES}

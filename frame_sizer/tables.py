@@ -25,6 +25,8 @@ QUANTITIES = (
 # the kit's PSP instance gives the gate-bulk overlap of one finger as the constant lp_cgbov
 # and its Coulomb-scattering coefficient as lp_cs, a constant of the geometry
 OUTPUTS = {"cgbol": "lp_cgbov", "cs": "lp_cs"}
+# outputs that the instance gives for one finger, where the others are totals of the instance
+PER_FINGER = ("cgbol",)
 VOLTAGES = ("vth", "vdss")
 # junction capacitances again for two fingers, whose shared drain has a smaller area per width
 JUNCTIONS = ("cjd", "cjs")
@@ -585,6 +587,13 @@ def _lagrange(axis, value, points):
     return _weights(axis, value, _windows(axis, value, points)[0])
 
 
+def _within_reach(reach, vgs, vsb):
+    low, high = reach
+    if not (low - 1e-9 <= vgs <= high + 1e-9):
+        raise TableError(f"VGS = {vgs:.6g} V is outside the table's {low:g} V to {high:g} V (VSB = {vsb:g} V)")
+    return min(max(vgs, low), high)
+
+
 def _pairs(i, t):
     return [(k, weight) for k, weight in ((i, 1 - t), (i + 1, t)) if weight > 0]
 
@@ -747,10 +756,7 @@ class Device:
         return math.exp(value) if logarithm else value
 
     def _vgs(self, vgs, vsb):
-        low, high = self.reach
-        if not (low - 1e-9 <= vgs <= high + 1e-9):
-            raise TableError(f"VGS = {vgs:.6g} V is outside the table's {low:g} V to {high:g} V (VSB = {vsb:g} V)")
-        return min(max(vgs, low), high)
+        return _within_reach(self.reach, vgs, vsb)
 
     def _cubic(self, vsb, b):
         # Lagrange weights of the four VSB planes around the request
@@ -988,9 +994,7 @@ class Between:
         site = self.sites.get(key)
         if site is not None:
             return site
-        low, high = self.reach
-        if not (low - 1e-9 <= vgs <= high + 1e-9):
-            raise TableError(f"VGS = {vgs:.6g} V is outside the table's {low:g} V to {high:g} V (VSB = {vsb:g} V)")
+        _within_reach(self.reach, vgs, vsb)
         # the threshold of each length moves a little with VGS, so the point of equal overdrive is
         # taken in two steps
         shifted = [vgs] * len(self.devices)
@@ -1159,14 +1163,18 @@ class Lookup:
         vgs_axis = device.vgs_axis[(device.vgs_axis >= VGS_RANGE[0] - 1e-9) & (device.vgs_axis <= VGS_RANGE[1] + 1e-9)]
         ratio = np.full(len(vgs_axis), np.nan)
         ids = np.zeros(len(vgs_axis))
+        failed = None
         for k, vgs in enumerate(vgs_axis):
             try:
                 ids[k] = device.at("ids", float(vgs), vds, vsb)
                 if ids[k] > 0:
                     ratio[k] = device.at("gm", float(vgs), vds, vsb) / ids[k]
-            except TableError:
+            except TableError as error:
                 # a plane of another body bias can need the sweep past its end near a rail
                 ids[k] = 0.0
+                failed = failed or error
+        if failed is not None and not np.any(np.isfinite(ratio)):
+            raise failed
         start, stop = _falling_branch(ratio, ids)
         low, high = ratio[stop - 1], ratio[start]
         if not (low <= gm_id <= high):
