@@ -594,10 +594,68 @@ The search changes one variable of the architecture at a time, each along a ladd
      - M8, M7 unit
      - 1 um to 6 um, 1 um to 4 um
      - gm/ID of the PMOS path
+   * - detector copy count
+     - MC9, MC11, MC12, MC13 count
+     - 2, 4 or 6 instances, against 2 of MC1 and MC5
+     - the ratio of the copied branch currents at CMG, the detector's current
+   * - detector pmos width and length
+     - MC1, MC5, MC9, MC11 unit
+     - 1 um to 8 um, 2 um to 10 um
+     - gm/ID and threshold sigma of the PMOS loads and copies
+   * - detector nmos width and length
+     - MC12, MC13 unit
+     - 1 um to 8 um, 2 um to 10 um
+     - gm/ID and threshold sigma of the NMOS copy mirror
+   * - detector cascode width and length
+     - MC2, MC6 unit
+     - 2 um to 16 um, 1 um to 6 um
+     - the triode drain voltage, the cascodes' threshold sigma
 
 The fixed sources M10 are not a variable of the search. After every move the shape of M10 (width 1 um to 4 um, length 2 um to 10 um) is chosen so that its current at the first corner of the limits file (tt) is nearest half the M6 current there, and M9 sinks the rest. Each candidate is a whole design point, evaluated at a corner by the table-based evaluation above, one worker process a corner and candidate.
 
 The rows come from the limits file and the configuration. A binding row must hold at every corner with the design margin of specs/basis.toml ([margins]): 15 % on noise (17 nV/rtHz against 20), 8 degrees on the phase margin with the wiring estimate and on the common-mode phase margin, 3 dB on DC gain and 20 % on supply current. A stretch row that signoff/opamp.toml holds as a goal and that signoff/pending does not list is held like a binding row, with a margin of its own: 5 % on the unity-gain frequency (2.058 MHz against 1.96 MHz), 20 % on the offset and 10 % on the area. The offset is the 3-sigma input offset from the kit's Pelgrom coefficients (the threshold and current-factor terms of its hv mismatch library) over every device that reaches the differential output, referred as the noise is. The area is the drawn area of the starting point scaled by the sum of the instances' footprints, and the chosen point is then drawn by the layout generator, whose bounding box must hold the area row. The rows that signoff judges over mismatch samples (dc_gain_mc, phase_margin_mc, output_cm_error) and the prediction error itself (ugb_prediction) are left to signoff, and the report says so.
+
+The budget of the output common mode at rest in the architecture (Detector accuracy and range) is held beside the specification's rows, without a further margin, because the budget itself leaves the margin to the row of 50 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - at most
+     - corners
+   * - cm_spread
+     - magnitude of the rest point less VCM plus 3.9 sigma
+     - 50 mV
+     - tt, fast_cold, slow_hot
+   * - cm_sigma
+     - sigma over threshold mismatch
+     - 9 mV
+     - tt, fast_cold, slow_hot
+   * - cm_rest
+     - magnitude of the rest point less VCM
+     - 8 mV
+     - every corner
+   * - cm_device_share
+     - largest contribution of a mirror (MC1, MC5, MC9, MC11, MC12, MC13) or cascode (MC2, MC6)
+     - 3 mV
+     - tt, fast_cold, slow_hot
+   * - cm_pair_share
+     - largest contribution of a sensing or reference device (MC3, MC4, MC7, MC8)
+     - 1.5 mV
+     - tt, fast_cold, slow_hot
+   * - cm_mirror_gm_id
+     - largest gm/ID of the mirrors
+     - 5 1/V
+     - tt
+   * - detector_current
+     - current of MC1, MC5, MC9, MC11 and MC14 from VDD
+     - 78.7 uA (48.7 uA of the former point plus 30 uA)
+     - tt
+
+The sigma comes from the equations of the common-mode loop (frame_sizer/equations.py), not from a solution of the bias for every device. The loop settles where the sense branch, through the mirror of MC1 and MC9, makes up any current that an error adds at CMG while CMG stays where M9 sinks what the outputs need. A device's sensitivity is therefore its gm, carried to CMG by the mirror ratios on its path, over the MC9 gm per sense current and the detector's transconductance Gdet of the loop prediction. The cascodes MC2 and MC6 act through the triode conductance of the pair below them, and the output devices M6, M8, M9 and M10 (and M5 and M7 through the source of the other side) through the CMG voltage that M9 needs. Each sensitivity is multiplied by the threshold sigma that the kit's coefficient gives the device's area of all its instances, and the contributions are summed in power. The preamplifier, the tail and the bias devices move the currents of both outputs alike and are left out. The threshold study and ``frame-sizer spread opamp``, which solves the bias again for every shifted device, give each of them less than 0.12 mV on the former point, and tests/test_detector.py holds every contribution of more than 0.3 mV within 5 % of that solution and the sigma within 3 % (doc/opamp.rst, Predicted spread of the output common mode). Every candidate's operating point table in designs/opamp.toml carries each device's contribution (cm_mv).
+
+Among the candidates that hold every row, the gate area of the detector's sized devices is weighed in the cost as the input pair's area is, so that the search takes the smallest detector that holds the budget.
 
 The ugb row is bounded by the higher of the specification's figure and the unity-gain target of the modulator in [modulator] of the design basis, wt = unity_gain_factor x oversampling_ratio x 2 x bandwidth_rad_s (low-noise integrator paper, Section 5). The project's basis gives 12.29 Mrad/s, which is 1.956 MHz, so the goal of 1.96 MHz binds there. A basis of a higher sampling rate raises the target (OSR 2048 gives 3.911 MHz), and the UGB margin applies to whichever bound binds. The report prints both bounds and names the one that binds.
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import basis as basis_module
 from . import design as design_module
-from . import netlist, opamp, runs, tables
+from . import equations, netlist, opamp, runs, tables
 
 BLOCKS = {"opamp": opamp}
 
@@ -80,8 +80,10 @@ def spread_report(design, found):
         key=lambda name: -max(found[corner]["devices"][name]["contribution_mv"] for corner in names),
     )
     lines = [
-        "output common mode at rest over threshold mismatch: sensitivity (mV/mV), threshold sigma (mV) and contribution (mV) at each corner",
-        f"{'device':9}{'kind':6}{'W/L x count':>16}" + "".join(f"{corner:>26}" for corner in names),
+        "output common mode at rest over threshold mismatch: sensitivity (mV/mV), threshold sigma (mV) and contribution (mV) "
+        "at each corner from the table-based solution with each device shifted, and the contribution (mV) from the "
+        f"equations of the sizing ({equations.SPREAD_LEFT_OUT} left out, shown as -)",
+        f"{'device':9}{'kind':6}{'W/L x count':>16}" + "".join(f"{corner:>34}" for corner in names),
     ]
     for name in rows:
         device = design.device(name)
@@ -89,10 +91,15 @@ def spread_report(design, found):
         cells = []
         for corner in names:
             entry = found[corner]["devices"][name]
-            cells.append(f"{entry['sensitivity']:+8.3f} {entry['sigma_vth_mv']:7.3f} {entry['contribution_mv']:8.3f}")
-        lines.append(f"{name:9}{device.kind:6}{size:>16}" + "".join(f"{cell:>26}" for cell in cells))
-    for label, key in (("mean less VCM (mV)", "mean_mv"), ("sigma (mV)", "sigma_mv"), (f"|mean| + {opamp.CM_SIGMAS:g} sigma (mV)", "bound_mv")):
-        lines.append(f"{label:31}" + "".join(f"{found[corner][key]:26.2f}" for corner in names))
+            model = entry.get("equations_mv")
+            model = "-" if model is None else f"{model:.3f}"
+            cells.append(f"{entry['sensitivity']:+8.3f} {entry['sigma_vth_mv']:7.3f} {entry['contribution_mv']:8.3f} {model:>7}")
+        lines.append(f"{name:9}{device.kind:6}{size:>16}" + "".join(f"{cell:>34}" for cell in cells))
+    for label, key in (
+        ("mean less VCM (mV)", "mean_mv"), ("sigma (mV)", "sigma_mv"), ("sigma of the equations (mV)", "equations_sigma_mv"),
+        (f"|mean| + {opamp.CM_SIGMAS:g} sigma (mV)", "bound_mv"),
+    ):
+        lines.append(f"{label:31}" + "".join(f"{found[corner][key]:34.2f}" for corner in names))
     worst = max(names, key=lambda corner: found[corner]["bound_mv"])
     verdict = "within" if found[worst]["bound_mv"] <= opamp.CM_WINDOW_MV else "beyond"
     lines.append(

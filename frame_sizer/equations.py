@@ -8,6 +8,8 @@ ELEMENTARY_CHARGE = 1.602176634e-19
 WIRING_BASE_F = 20e-15
 WIRING_PER_UM_F = 0.15e-15
 SPOT_HZ = 1e4
+# sigmas of the output common mode's spread that the sizing holds inside the specification's window
+CM_SIGMAS = 3.9
 # overlap capacitances of the gate, each with the pin at its other end
 OVERLAPS = {"cgsol": "s", "cgdol": "d", "cgbol": "b"}
 # flicker exponents of the kit's hv PSP cards (parameter efo); sfl is the density at 1 Hz
@@ -129,6 +131,126 @@ def common_mode_loop(g, load_f, r_outputs):
     unity = unity_crossing(gain, poles.values())
     margin = 180 - sum(math.degrees(math.atan(unity / pole)) for pole in poles.values())
     return {"gain": gain, "unity": unity, "margin": margin, "poles": poles, "detector": detector, "gm9": gm9}
+
+
+# the detector's devices that the budget of the output common mode names
+DETECTOR_MIRRORS = ("MC1", "MC5", "MC9", "MC11", "MC12", "MC13")
+DETECTOR_CASCODES = ("MC2", "MC6")
+DETECTOR_PAIRS = ("MC3", "MC4", "MC7", "MC8")
+# the devices that feed the detector from VDD, whose current the budget bounds at tt
+DETECTOR_SUPPLY = ("MC1", "MC5", "MC9", "MC11", "MC14")
+# the preamplifier, tail and bias devices move both outputs' currents alike and are left out: the
+# threshold study of the committed point gives each of them less than 0.12 mV
+SPREAD_LEFT_OUT = "preamplifier, tail and bias devices"
+
+
+class SpreadError(ValueError):
+    pass
+
+
+def threshold_sigma(device, mismatch):
+    # the group's threshold sigma, every instance drawn on its own
+    if device.kind not in mismatch:
+        raise SpreadError(f"{device.name}: no threshold coefficient for {device.kind}")
+    return mismatch[device.kind].threshold_v_um / math.sqrt(device.w * device.l * device.count)
+
+
+def largest_share(devices, names):
+    # the device of names with the largest contribution, the earlier name on a tie
+    missing = [name for name in names if name not in devices]
+    if missing:
+        raise SpreadError(f"no contribution of {', '.join(missing)}")
+    found = None
+    for name in names:
+        value = devices[name]["contribution_mv"]
+        if found is None or value > found[1]:
+            found = (name, value)
+    return found
+
+
+def common_mode_sensitivities(g):
+    # volts of output common mode at rest per volt of a device's threshold (its magnitude raised). The
+    # loop settles where the sense branch, through the MC1/MC9 mirror, makes up any current that an error
+    # adds at CMG with CMG held where M9 sinks what the outputs need.
+    gm_sense = g("MC3", "gm") + g("MC4", "gm")
+    g_sense = g("MC3", "gds") + g("MC4", "gds")
+    g_cascode = g("MC2", "gm") + g("MC2", "gmb") + g("MC2", "gds")
+    g_diode = g("MC1", "gm") + g("MC1", "gds")
+    detector = gm_sense * g_cascode / (g_cascode + g_sense * (1 + g("MC2", "gds") / g_diode))
+    per_amp = g_diode / (g("MC9", "gm") * detector)
+
+    # reference branch into CMG through MC5, MC11 and the MC12/MC13 mirror
+    g_reference = g("MC7", "gds") + g("MC8", "gds")
+    g_cascode_r = g("MC6", "gm") + g("MC6", "gmb") + g("MC6", "gds")
+    g_cp2 = g("MC5", "gm") + g("MC5", "gds")
+    g_cr = g("MC12", "gm") + g("MC12", "gds") + g("MC11", "gds")
+    degeneration_r = g_cascode_r / (g_cascode_r + g_reference * (1 + g("MC6", "gds") / g_cp2))
+    to_cmg = g("MC11", "gm") / g_cp2 * g("MC13", "gm") / g_cr
+
+    # an output current error moves CMG by its share of the M9 transconductance, and the drains at CMG
+    # ask the sense branch for that much more
+    g_gate = g("MC10", "gm") + g("MC10", "gds") + g("MC9", "gds") + g("MC13", "gds") + g("MC14", "gds")
+    gm9 = g("M9_1", "gm") + g("M9_2", "gm")
+    per_output_amp = g_gate / gm9 * per_amp
+
+    found = {
+        "MC3": g("MC3", "gm") / gm_sense,
+        "MC4": g("MC4", "gm") / gm_sense,
+        "MC2": g_sense * g("MC2", "gm") / (g_cascode * gm_sense),
+        "MC1": -g("MC1", "gm") / g_diode * g("MC9", "gm") * per_amp,
+        "MC9": g("MC9", "gm") * per_amp,
+        "MC10": -g("MC10", "gm") * per_amp,
+        "MC14": g("MC14", "gm") * per_amp,
+        "MC13": -g("MC13", "gm") * per_amp,
+        "MC12": g("MC12", "gm") / g_cr * g("MC13", "gm") * per_amp,
+        "MC11": -g("MC11", "gm") * g("MC13", "gm") / g_cr * per_amp,
+        "MC5": g("MC5", "gm") / g_cp2 * g("MC11", "gm") * g("MC13", "gm") / g_cr * per_amp,
+        "MC6": -g_reference * g("MC6", "gm") / g_cascode_r * degeneration_r * to_cmg * per_amp,
+        "MC7": -g("MC7", "gm") * degeneration_r * to_cmg * per_amp,
+        "MC8": -g("MC8", "gm") * degeneration_r * to_cmg * per_amp,
+    }
+    for side, other in ((1, 2), (2, 1)):
+        g_mirror = g(f"M7_{side}", "gm") + g(f"M7_{side}", "gds") + g(f"M5_{side}", "gds")
+        found[f"M9_{side}"] = g(f"M9_{side}", "gm") * per_output_amp
+        found[f"M6_{side}"] = g(f"M6_{side}", "gm") * per_output_amp
+        found[f"M8_{side}"] = -g(f"M8_{side}", "gm") * per_output_amp
+        found[f"M10_{side}"] = -g(f"M10_{side}", "gm") * per_output_amp
+        found[f"M6C_{side}"] = (g(f"M6_{side}", "gds") + g(f"M9_{side}", "gds")) * per_output_amp
+        found[f"M8C_{side}"] = -(g(f"M8_{side}", "gds") + g(f"M10_{side}", "gds")) * per_output_amp
+        # the diode of one side sets the source of the other
+        found[f"M7_{side}"] = g(f"M7_{side}", "gm") / g_mirror * g(f"M8_{other}", "gm") * per_output_amp
+        found[f"M5_{side}"] = -g(f"M5_{side}", "gm") / g_mirror * g(f"M8_{other}", "gm") * per_output_amp
+    return found
+
+
+def contribution(device, sensitivity, mismatch):
+    # a device's share of the sigma of the output common mode, from its sensitivity (V/V) and threshold sigma
+    sigma_vth = threshold_sigma(device, mismatch)
+    return {"sensitivity": sensitivity, "sigma_vth_mv": sigma_vth * 1e3, "contribution_mv": abs(sensitivity) * sigma_vth * 1e3}
+
+
+def summed_in_power(devices):
+    return math.sqrt(sum(entry["contribution_mv"] ** 2 for entry in devices.values()))
+
+
+def common_mode_spread(g, mismatch, rest_v, vcm):
+    # each device's share of the sigma of the output common mode at rest, the budget's figures beside it
+    sensitivities = common_mode_sensitivities(g)
+    devices = {name: contribution(g.design.device(name), value, mismatch) for name, value in sensitivities.items()}
+    sigma = summed_in_power(devices)
+    mean = (rest_v - vcm) * 1e3
+
+    figures = {
+        "cm_rest_mv": mean,
+        "cm_rest_abs_mv": abs(mean),
+        "cm_sigma_mv": sigma,
+        "cm_bound_mv": abs(mean) + CM_SIGMAS * sigma,
+        "cm_mirror_share_mv": largest_share(devices, DETECTOR_MIRRORS + DETECTOR_CASCODES)[1],
+        "cm_pair_share_mv": largest_share(devices, DETECTOR_PAIRS)[1],
+        "cm_mirror_gm_id": max(g(name, "gm") / g(name, "ids") for name in DETECTOR_MIRRORS),
+        "detector_ua": sum(g(name, "ids") for name in DETECTOR_SUPPLY) * 1e6,
+    }
+    return figures, devices
 
 
 def current_mismatch(g, device, mismatch):

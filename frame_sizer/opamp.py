@@ -382,8 +382,14 @@ def evaluate(design, corner, lookup, basis):
     # the design point at one corner from the gm/ID tables alone
     opamp = basis["opamp"]
     op = bias.operating_point(design, corner, lookup, corner.vdd, opamp["common_mode_v"], opamp["bias_current_ua"] * 1e-6, NODES)
-    prediction, groups = equations.predict(design, op, corner, opamp["load_pf"] * 1e-12, kit.mismatch())
-    return prediction, groups, summary(design, op)
+    mismatch = kit.mismatch()
+    prediction, groups = equations.predict(design, op, corner, opamp["load_pf"] * 1e-12, mismatch)
+    table = summary(design, op)
+    figures, devices = equations.common_mode_spread(equations.Totals(design, op), mismatch, op["nodes"]["OUTP"], opamp["common_mode_v"])
+    prediction.update(figures)
+    for name, entry in devices.items():
+        table[name]["cm_mv"] = entry["contribution_mv"]
+    return prediction, groups, table
 
 
 def _evaluate_corner(task):
@@ -412,7 +418,7 @@ SPREAD_CORNERS = ("tt", "fast_cold", "slow_hot")
 SHIFT_V = 2e-3
 # the specification's output common-mode window and the spread that the sizing holds inside it
 CM_WINDOW_MV = 50.0
-CM_SIGMAS = 3.9
+CM_SIGMAS = equations.CM_SIGMAS
 
 
 def common_mode_spread(design, corner, lookup, basis, mismatch):
@@ -437,16 +443,18 @@ def common_mode_spread(design, corner, lookup, basis, mismatch):
         # a pair moved together shifts the common mode of both sides, and one device of it half as much
         sensitivity = (moved[0] - moved[1]) / (2 * SHIFT_V) / len(group)
         for name in group:
-            device = design.device(name)
-            sigma_vth = mismatch[device.kind].threshold_v_um / math.sqrt(device.w * device.l * device.count)
-            devices[name] = {
-                "sensitivity": sensitivity,
-                "sigma_vth_mv": sigma_vth * 1e3,
-                "contribution_mv": abs(sensitivity) * sigma_vth * 1e3,
-            }
-    sigma = math.sqrt(sum(entry["contribution_mv"] ** 2 for entry in devices.values()))
+            devices[name] = equations.contribution(design.device(name), sensitivity, mismatch)
+    sigma = equations.summed_in_power(devices)
     mean = (rest - vcm) * 1e3
-    return {"mean_mv": mean, "sigma_mv": sigma, "bound_mv": abs(mean) + CM_SIGMAS * sigma, "devices": devices}
+
+    # the equations' figures of the same point beside them, which the sizing uses
+    prediction, _, table = evaluate(design, corner, lookup, basis)
+    for name, entry in devices.items():
+        entry["equations_mv"] = table[name].get("cm_mv")
+    return {
+        "mean_mv": mean, "sigma_mv": sigma, "bound_mv": abs(mean) + CM_SIGMAS * sigma, "devices": devices,
+        "equations_sigma_mv": prediction["cm_sigma_mv"],
+    }
 
 
 def spread(source, limits, basis, folder=tables.DEFAULT_FOLDER, names=SPREAD_CORNERS):

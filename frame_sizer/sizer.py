@@ -10,6 +10,7 @@ from . import basis as basis_module
 from . import design as design_module
 from . import layout, opamp, runs, tables
 
+DETECTOR_PMOS = ("MC1", "MC5", "MC9", "MC11")
 # widest finger that the tables hold
 FINGER_UM = tables.WIDEST_UM
 # M10 carries about half the M6 current, so that M9 always sinks
@@ -48,6 +49,32 @@ VARIABLES = (
     Variable("mirror ratio", ("M5_1", "M5_2", "M7_1", "M7_2"), "count", tuple(range(1, 6))),
     Variable("source width", ("M8_1", "M8_2", "M7_1", "M7_2"), "w", (1.0, 1.5, 2.0, 3.0, 4.0, 6.0)),
     Variable("source length", ("M8_1", "M8_2", "M7_1", "M7_2"), "l", (1.0, 1.5, 2.0, 3.0, 4.0)),
+    # the detector: MC9 and MC11 copy the two branch currents from MC1 and MC5 (two instances each) at
+    # the ratio of their counts, and the NMOS mirror MC12/MC13 carries the copied reference current
+    Variable("detector copy count", ("MC9", "MC11", "MC12", "MC13"), "count", (2, 4, 6)),
+    Variable("detector pmos width", DETECTOR_PMOS, "w", (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0)),
+    Variable("detector pmos length", DETECTOR_PMOS, "l", (2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)),
+    Variable("detector nmos width", ("MC12", "MC13"), "w", (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0)),
+    Variable("detector nmos length", ("MC12", "MC13"), "l", (2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)),
+    Variable("detector cascode width", ("MC2", "MC6"), "w", (2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 16.0)),
+    Variable("detector cascode length", ("MC2", "MC6"), "l", (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0)),
+)
+# gate area of the detector's sized devices, weighed in the cost like the input pair's
+DETECTOR_SIZED = ("MC1", "MC5", "MC9", "MC11", "MC12", "MC13", "MC2", "MC6")
+
+# the architecture's budget of the output common mode at rest (Detector accuracy and range): the spread
+# and sigma at the corners that the output_cm_error row names, the rest point at every corner, the
+# shares of single devices, the mirrors in strong inversion and the detector's current at tt
+SPREAD_CORNERS = ("tt", "fast_cold", "slow_hot")
+DETECTOR_PRESENT_UA = 48.7
+DETECTOR_BUDGET = (
+    ("cm_spread", "cm_bound_mv", 50.0, "mV", SPREAD_CORNERS),
+    ("cm_sigma", "cm_sigma_mv", 9.0, "mV", SPREAD_CORNERS),
+    ("cm_rest", "cm_rest_abs_mv", 8.0, "mV", ()),
+    ("cm_device_share", "cm_mirror_share_mv", 3.0, "mV", SPREAD_CORNERS),
+    ("cm_pair_share", "cm_pair_share_mv", 1.5, "mV", SPREAD_CORNERS),
+    ("cm_mirror_gm_id", "cm_mirror_gm_id", 5.0, "1/V", ("tt",)),
+    ("detector_current", "detector_ua", DETECTOR_PRESENT_UA + 30.0, "uA", ("tt",)),
 )
 
 # specification rows, their predicted figure and the design margin of specs/basis.toml that applies
@@ -104,6 +131,11 @@ class Row:
     origin: str = "the specification's row"
     # the limit or goal of the specification, before a higher target of the design basis
     specified: float = None
+    # the corners at which the row is judged, every corner when empty
+    corners: tuple = ()
+
+    def judges(self, corner):
+        return not self.corners or corner in self.corners
 
     def slack(self, value):
         # distance from the target towards failure, relative to the target, negative when missed
@@ -221,6 +253,9 @@ def rows(limits_path, config_path, pending_path, margins, block="opamp", modulat
         )
     if not found:
         raise SizingError(f"{limits_path}: no spec rows")
+    if block == "opamp":
+        for name, key, limit, unit, corners in DETECTOR_BUDGET:
+            found.append(Row(name, key, "max", limit, limit, "budget", unit, "the architecture's detector budget", limit, corners))
     return found, left
 
 
@@ -384,6 +419,9 @@ class Sizer:
         pair = [device for device in self.devices(candidate) if device.name in ("M1", "M2")]
         return sum(device.w * device.l * device.count for device in pair)
 
+    def detector_area(self, candidate):
+        return sum(device.w * device.l * device.count for device in self.devices(candidate) if device.name in DETECTOR_SIZED)
+
     def area(self, candidate):
         return self.start_area * footprint(self.devices(candidate)) / footprint(self.devices(self.origin))
 
@@ -440,7 +478,11 @@ class Sizer:
         candidate.results[corner] = (prediction, result[1], result[2])
 
     def figures(self, candidate, row):
-        return {corner: result[0][row.key] for corner, result in candidate.results.items() if row.key in result[0]}
+        return {
+            corner: result[0][row.key]
+            for corner, result in candidate.results.items()
+            if row.key in result[0] and row.judges(corner)
+        }
 
     def judge(self, candidate):
         # violation summed over rows as relative shortfalls, then the cost of a point that holds
@@ -451,12 +493,14 @@ class Sizer:
             if row.kind == "stretch" and row.name not in self.held:
                 continue
             figures = self.figures(candidate, row)
-            if len(figures) != len(candidate.results):
+            if len(figures) != sum(1 for corner in candidate.results if row.judges(corner)):
                 raise SizingError(f"the prediction has no {row.key} for row {row.name}")
+            if not figures:
+                continue
             _, value = worst(row, figures)
             violation += max(0.0, -row.slack(value))
         supply = max(result[0]["idd_ua"] for result in candidate.results.values())
-        return violation, supply + self.pair_area(candidate) / self.weight
+        return violation, supply + (self.pair_area(candidate) + self.detector_area(candidate)) / self.weight
 
     def _record(self, candidate):
         if candidate.errors or not candidate.results:
@@ -694,7 +738,7 @@ def binding(rows_held, results):
     for corner, (prediction, _, _) in results.items():
         least = None
         for row in rows_held:
-            if row.key in BLOCK_FIGURES:
+            if row.key in BLOCK_FIGURES or not row.judges(corner):
                 continue
             slack = row.slack(prediction[row.key])
             if least is None or slack < least[1]:
@@ -810,5 +854,17 @@ def report(sizer, chosen, judged, stretch, drawn, least):
     for group in ("M1", "M3", "M3B", "M5_1", "M6_1", "M7_1", "M8_1", "M10_1"):
         device = next(device for device in sizer.devices(chosen) if device.name == group)
         lines.append(f"  {group:<6} gm/ID {table[group]['gm_id']:>5.3g} 1/V, L {device.l:g} um, W {device.w:g} um x {device.count}")
+    lines.append(
+        f"output common mode at rest over threshold mismatch (the detector's figures, frame-sizer spread {sizer.topology.name} "
+        "prints every device):"
+    )
+    for corner in [corner.name for corner in sizer.corners if corner.name in SPREAD_CORNERS]:
+        prediction, _, table = chosen.results[corner]
+        name, share = max(((name, entry["cm_mv"]) for name, entry in table.items() if "cm_mv" in entry), key=lambda item: item[1])
+        lines.append(
+            f"  {corner:<10} rest {prediction['cm_rest_mv']:+.2f} mV, sigma {prediction['cm_sigma_mv']:.2f} mV, "
+            f"|rest| + {opamp.CM_SIGMAS:g} sigma {prediction['cm_bound_mv']:.1f} mV, largest {name} {share:.2f} mV, "
+            f"mirrors gm/ID at most {prediction['cm_mirror_gm_id']:.2f}, detector {prediction['detector_ua']:.1f} uA"
+        )
     lines.append(f"{sizer.count} candidates evaluated, {sizer.visits} looked at of the count of {sizer.budget}")
     return "\n".join(lines)

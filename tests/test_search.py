@@ -8,8 +8,9 @@ from frame_sizer import runs, sizer
 CORNERS = [runs.Corner("tt", "tt", 3.3, 27.0), runs.Corner("slow_hot", "ss", 3.3, 85.0)]
 # the sink width is the eighth variable; its ladder starts 1.0, 1.1, 1.2 um
 SINK = 7
-FIRST = (1, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0)
-SECOND = (1, 0, 0, 0, 0, 0, 0, 2, 0, 0, 0, 0)
+REST = (0,) * (len(sizer.VARIABLES) - SINK - 1)
+FIRST = (1, 0, 0, 0, 0, 0, 0, 1) + REST
+SECOND = (1, 0, 0, 0, 0, 0, 0, 2) + REST
 FIT_FIRST = (1.0, 8.0)
 FIT_SECOND = (1.5, 8.0)
 # the stand-in gives up after this many batches, far past every bound of the search
@@ -55,6 +56,9 @@ class StandIn(sizer.Sizer):
         return 0.0
 
     def pair_area(self, candidate):
+        return 0.0
+
+    def detector_area(self, candidate):
         return 0.0
 
     def fixed_source(self, candidate):
@@ -118,7 +122,7 @@ def unreachable(text, corner):
 
 def test_failure_says_what_was_searched_and_who_reached_each_best_figure():
     search = StandIn(budget=200, refit=lambda indices, fixed: fixed, rows=(NOISE, GAIN))
-    start = (1,) + (0,) * 11
+    start = (1,) + (0,) * (len(sizer.VARIABLES) - 1)
     search.origin = sizer.Candidate(start, FIT_FIRST)
     chosen, _ = search.settle(sizer.Candidate(start, FIT_FIRST), search.judge, Executor(unreachable))
     lines = search.unmet(chosen).splitlines()
@@ -141,7 +145,7 @@ def test_failure_says_what_was_searched_and_who_reached_each_best_figure():
 
 def test_failure_at_the_count_says_so():
     search = StandIn(budget=20, refit=lambda indices, fixed: fixed, rows=(NOISE,))
-    start = (1,) + (0,) * 11
+    start = (1,) + (0,) * (len(sizer.VARIABLES) - 1)
     search.origin = sizer.Candidate(start, FIT_FIRST)
     chosen, stopped = search.settle(sizer.Candidate(start, FIT_FIRST), search.judge, Executor(unreachable))
     assert stopped

@@ -81,9 +81,14 @@ def test_a_corner_that_the_limits_file_lacks_fails(basis, tmp_path):
 
 def stand_in(bounds):
     design = opamp.load(DESIGN)
-    devices = {"MC13": {"sensitivity": -1.0, "sigma_vth_mv": 1.0, "contribution_mv": 1.0}}
-    return design, {name: {"mean_mv": 0.0, "sigma_mv": bound / opamp.CM_SIGMAS, "bound_mv": bound, "devices": devices}
-                    for name, bound in bounds}
+    devices = {"MC13": {"sensitivity": -1.0, "sigma_vth_mv": 1.0, "contribution_mv": 1.0, "equations_mv": 1.0}}
+    return design, {
+        name: {
+            "mean_mv": 0.0, "sigma_mv": bound / opamp.CM_SIGMAS, "bound_mv": bound, "devices": devices,
+            "equations_sigma_mv": bound / opamp.CM_SIGMAS,
+        }
+        for name, bound in bounds
+    }
 
 
 @pytest.mark.parametrize("bounds, corner", [((("tt", 40.0), ("fast_cold", 45.0)), "fast_cold"), ((("tt", 45.0), ("fast_cold", 40.0)), "tt")])

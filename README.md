@@ -35,10 +35,10 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 |---|---|---|
 | `frame-sizer tables` | the kit's hv MOS and rppd models, the corners of signoff/opamp.limits.toml and signoff/input_mux.limits.toml | build/tables/DEVICE_CORNER.npz and DEVICE_switch_CORNER.npz, the gm/ID tables of the amplifier and switch grids, and build/tables/rppd_CORNER.npz (`--out` for another folder) |
 | `frame-sizer figures` | build/tables/ | doc/figures/*.png, gm/ID and gm/gds curves at tt (`--out` for another folder) |
-| `frame-sizer size opamp` | specs/opamp.toml (topology and starting sizes), specs/basis.toml, the rows and corners of signoff/opamp.limits.toml, the goals of signoff/opamp.toml, signoff/pending, build/tables/ | designs/opamp.toml, the sized point with its predictions and the search's result (`--out` for another file), and a report of each row's worst corner and margin |
+| `frame-sizer size opamp` | specs/opamp.toml (topology and starting sizes), specs/basis.toml, the rows and corners of signoff/opamp.limits.toml, the goals of signoff/opamp.toml, signoff/pending, build/tables/ | designs/opamp.toml, the sized point with its predictions and the search's result (`--out` for another file), and a report of each row's worst corner and margin, the rows of the detector's budget among them, with the output common mode at rest, its sigma and its largest contributor at tt, fast_cold and slow_hot |
 | `frame-sizer point opamp` | a design point without predictions (default specs/opamp.toml, `--source` for another), specs/basis.toml, the corners of signoff/opamp.limits.toml, build/tables/ | the point with the predictions made from the tables (`--out` for another file, default designs/opamp.toml) |
 | `frame-sizer check opamp` | designs/opamp.toml, specs/basis.toml | each prediction of the design point beside the same equations fed with an ngspice operating point and beside the schematic's simulation with the load, VCM and IBIAS of the design basis, failing beyond the tolerances of doc/opamp.rst, with the runs under build/runs/check/ (`--work` for another folder) |
-| `frame-sizer spread opamp` | designs/opamp.toml, specs/basis.toml, the corners tt, fast_cold and slow_hot of signoff/opamp.limits.toml, build/tables/ | a table on the terminal: each device's sensitivity of the output common mode at rest to its threshold, its threshold sigma and contribution, and the predicted mean, sigma and mean plus 3.9 sigma at each corner, from the tables alone (doc/opamp.rst, Predicted spread of the output common mode) |
+| `frame-sizer spread opamp` | designs/opamp.toml, specs/basis.toml, the corners tt, fast_cold and slow_hot of signoff/opamp.limits.toml, build/tables/ | a table on the terminal: each device's sensitivity of the output common mode at rest to its threshold, its threshold sigma and contribution, the contribution from the equations that `frame-sizer size` uses, and the predicted mean, sigma and mean plus 3.9 sigma at each corner, from the tables alone (doc/opamp.rst, Predicted spread of the output common mode) |
 | `frame-sizer netlist opamp --writer hdl21` | designs/opamp.toml | cells/opamp.spice and build/cells/opamp.spice (`--out` for one file) |
 | `frame-sizer layout opamp` | designs/opamp.toml (`--design` for another file) | build/gds/opamp.gds, and beside it opamp.routes.json with the placed devices, mirrored pairs and wires (`--out` for another file) |
 | `frame-sizer antenna opamp` | build/gds/opamp.gds (`--gds` for another file) | build/antenna/opamp/, the kit's report and logs |
