@@ -1,6 +1,6 @@
 import math
 from contextlib import contextmanager
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import pya
 
@@ -269,13 +269,15 @@ def block_width(items):
     return sum(item.width for item in items) + SLOT_GAP * (len(items) - 1)
 
 
-def pack(blocks, width):
-    rows = []
+def pack(blocks, width, rows=()):
+    rows = [list(row) for row in rows]
     for block in sorted(blocks, key=lambda block: -max(item.height for item in block)):
-        for row in rows:
-            if block_width(row) + SLOT_GAP + block_width(block) <= width:
-                row.extend(block)
-                break
+        # a row with room that is already as tall as the block comes first, so that short rows stay short
+        height = max(item.height for item in block)
+        room = [row for row in rows if block_width(row) + SLOT_GAP + block_width(block) <= width]
+        level = [row for row in room if max(item.height for item in row) >= height]
+        if level or room:
+            (level or room)[0].extend(block)
         else:
             rows.append(list(block))
     return rows
@@ -297,7 +299,7 @@ class Plan:
     ties: tuple
     mirrored: set = field(default_factory=set)
     axis: int = 0
-    routes: dict = field(default_factory=lambda: {"pairs": [], "centre": [], "stubs": [], "tracks": [], "columns": [], "ports": []})
+    routes: dict = field(default_factory=lambda: {"pairs": [], "centre": [], "rows": [], "stubs": [], "tracks": [], "columns": [], "ports": []})
 
 
 @dataclass
@@ -305,6 +307,12 @@ class Row:
     middle: list = field(default_factory=list)
     left: list = field(default_factory=list)
     right: list = field(default_factory=list)
+    # matched sets and side-by-side pairs by device name, the tags of the pairs' items, and the number of
+    # innermost left places that the set takes
+    groups: list = field(default_factory=list)
+    together: list = field(default_factory=list)
+    centre: set = field(default_factory=set)
+    inner: int = 0
 
     @property
     def items(self):
@@ -321,10 +329,15 @@ class Row:
         return max(item.height for item in self.items)
 
 
-def pack_halves(pairs, width):
+def pack_halves(pairs, width, rows=()):
+    """Rows of mirrored pairs, first in the room left at the outer ends of the given rows, then in rows of their own."""
     partner = {id(left): right for left, right in pairs}
-    rows = pack([[left] for left, _ in pairs], width)
-    return [Row(left=row, right=[partner[id(item)] for item in row]) for row in rows]
+    packed = pack([[left] for left, _ in pairs], width, [row.left for row in rows])
+    filled = []
+    for row, items in zip(rows, packed):
+        outer = items[len(row.left) :]
+        filled.append(replace(row, left=outer + row.left, right=[partner[id(item)] for item in outer] + row.right))
+    return filled + [Row(left=items, right=[partner[id(item)] for item in items]) for items in packed[len(rows) :]]
 
 
 def channel_slots(row, plan, extra=()):
@@ -450,13 +463,21 @@ def draw_well(canvas, kind, tie, rows, x0, y0, width, plan):
             x += item.width + SLOT_GAP
 
         # each right item is its left partner drawn in the mirror of the axis
+        first = len(canvas.devices)
         x = plan.axis - AXIS_GAP // 2 - block_width(row.left)
         for item, partner in zip(row.left, row.right):
             channel.stubs += item.draw(canvas, x, base)
             with canvas.mirrored(plan.axis):
                 channel.stubs += partner.draw(canvas, x, base)
-            plan.routes["pairs"].append([item.tag, partner.tag])
+            if item.tag in row.centre:
+                plan.routes["centre"] += [item.tag, partner.tag]
+            else:
+                plan.routes["pairs"].append([item.tag, partner.tag])
             x += item.width + SLOT_GAP
+        if row.inner:
+            boxes = [placed["box"] for placed in canvas.devices[first + 2 * (len(row.left) - row.inner) :]]
+            extent = [min(box[0] for box in boxes), min(box[1] for box in boxes), max(box[2] for box in boxes), max(box[3] for box in boxes)]
+            plan.routes["rows"].append({"groups": row.groups, "together": row.together, "box": extent})
     strips = [strip for _, _, strip in placed]
     frame_width, frame_height = well_size(rows, tie, width, plan)
     frame = pya.Box(x0, y0, x0 + frame_width, y0 + frame_height)
@@ -493,6 +514,31 @@ def pair_rows(first, second, dummy, width):
             spare[other] += 1
         rows.append(Row(left=left, right=right))
     return rows
+
+
+@dataclass
+class Matched:
+    """A set of devices in common-centroid order, its left items from the outside in and their mirror partners on
+    the right, with the pairs kept side by side at its centre."""
+    dummy: object
+    left: list
+    right: list
+    groups: list
+    nets: set
+    centre_left: list = field(default_factory=list)
+    centre_right: list = field(default_factory=list)
+    together: list = field(default_factory=list)
+
+    @property
+    def items(self):
+        return [self.dummy, *self.left, *self.right, *self.centre_left, *self.centre_right]
+
+    # one row, the mirror image of itself about the axis, with a dummy at each end
+    def row(self):
+        left = [self.dummy, *self.left, *self.centre_left]
+        right = [self.dummy, *self.right, *self.centre_right]
+        centre = {item.tag for item in self.centre_left + self.centre_right}
+        return Row(left=left, right=right, groups=self.groups, together=self.together, centre=centre, inner=len(left))
 
 
 def choose_width(arrange, low, high, plan, step=2000, aspect=2.0):

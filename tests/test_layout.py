@@ -5,7 +5,7 @@ import subprocess
 import sys
 import tomllib
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import pytest
@@ -17,7 +17,12 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "designs" / "opamp.toml"
 PCELLS = {"nmosHV": "nmos", "pmosHV": "pmos", "rppd": "rppd"}
 CASES = ROOT / "tests" / "cases"
-SOURCES = [SOURCE, CASES / "opamp_layout_narrow.toml", CASES / "opamp_layout_large.toml"]
+DETECTOR = [CASES / "opamp_detector_counts.toml", CASES / "opamp_detector_large.toml"]
+SOURCES = [SOURCE, CASES / "opamp_layout_narrow.toml", CASES / "opamp_layout_large.toml", *DETECTOR]
+GRID = 10
+# reach of a pin's stub beyond the box of its instance, sideways and above, and below the box
+STUB_REACH = 1000
+STUB_BELOW = 1500
 
 sys.path.insert(0, str(ROOT / "layout"))
 import symmetry  # noqa: E402
@@ -30,6 +35,9 @@ MIRRORED = [
 ]
 TOGETHER = ("MC3", "MC4")
 SPLIT = ["M0", "MB2"]
+# common-centroid sets of the detector in the order of their rows, and the pairs kept side by side on the axis
+GROUPS = [["MC2", "MC6"], ["MC12", "MC13"], ["MC10"], ["MC1", "MC5", "MC9", "MC11"]]
+BESIDE = [["MC3", "MC4"], ["MC7", "MC8"]]
 
 # read back by KLayout itself, so the tests need no KLayout Python module
 READER = """
@@ -385,3 +393,217 @@ def test_each_klayout_run_has_a_temporary_folder_of_its_own(tmp_path, monkeypatc
     assert len(set(folders)) == 2
     assert tempfile.gettempdir() not in folders
     assert not any(Path(folder).exists() for folder in folders)
+
+
+def test_route_description_holds_the_drawn_instances(drawn):
+    _, found, routes = drawn
+    placed = sorted([tag, left, bottom, right, top] for tag, left, bottom, right, top, _ in found["placed"] if tag)
+    assert sorted([item["tag"], *item["box"]] for item in routes["devices"]) == placed
+
+
+def row_items(routes, row):
+    """The instances whose centres lie in the box of a row of matched sets; other mirrored pairs may share the row
+    outside that box."""
+    left, bottom, right, top = row["box"]
+    inside = [item for item in routes["devices"] if left < (item["box"][0] + item["box"][2]) / 2 < right and bottom < (item["box"][1] + item["box"][3]) / 2 < top]
+    return sorted(inside, key=lambda item: item["box"][0])
+
+
+def dummy_pins(routes, row, box):
+    """The pins of the dummy in a box of a row, from the stubs of the description that start at it."""
+    left, _, right, _ = box
+    _, bottom, _, top = row["box"]
+    return {
+        stub["pin"]: stub["net"]
+        for stub in routes["stubs"]
+        if stub["device"] == "dummy" and left - STUB_REACH <= stub["x"] <= right + STUB_REACH and bottom - STUB_BELOW <= stub["y"] <= top + STUB_REACH
+    }
+
+
+def check_rows(routes, point):
+    """Each row of matched sets and side-by-side pairs in a route description ends in a dummy at each side with its
+    pins on the body of the row's devices, holds every instance of its sets with each device's centroid on the axis,
+    and holds each pair as one run of instances centred on the axis."""
+    axis = routes["axis"]
+    owner = device_of(point)
+    for row in routes["rows"]:
+        named = [name for group in row["groups"] + row["together"] for name in group]
+        inside = row_items(routes, row)
+        assert inside and inside[0]["tag"] == "dummy" and inside[-1]["tag"] == "dummy", f"the row of {named} has no dummy at each end"
+        bodies = {point.device(name).pins["b"] for name in named}
+        assert len(bodies) == 1, f"the row of {named} holds devices of the bodies {sorted(bodies)}"
+        for end in (inside[0], inside[-1]):
+            pins = dummy_pins(routes, row, end["box"])
+            assert pins == dict.fromkeys("dgs", *bodies), f"a dummy of the row of {named} has its pins on {pins}"
+        for group in row["groups"]:
+            for name in group:
+                xs = [(item["box"][0] + item["box"][2]) / 2 for item in inside if owner.get(item["tag"]) == name]
+                assert len(xs) == point.device(name).count, f"the row of {named} holds {len(xs)} instances of {name}"
+                offset = sum(xs) / len(xs) - axis
+                assert abs(offset) <= GRID, f"{name} has its centroid {offset:g} nm off the axis"
+        for pair in row["together"]:
+            run = [index for index, item in enumerate(inside) if owner.get(item["tag"]) in pair]
+            assert {owner[inside[index]["tag"]] for index in run} == set(pair), f"the row of {named} lacks part of {pair}"
+            assert run == list(range(run[0], run[-1] + 1)), f"{pair} are not adjacent"
+            offset = (inside[run[0]]["box"][0] + inside[run[-1]]["box"][2]) / 2 - axis
+            assert abs(offset) <= GRID, f"{pair} are centred {offset:g} nm off the axis"
+
+
+def test_detector_rows_are_common_centroid_with_dummies(drawn):
+    point, _, routes = drawn
+    together = sorted(pair for row in routes["rows"] for pair in row["together"])
+    assert together == BESIDE
+    groups = [group for row in routes["rows"] for group in row["groups"]]
+    if point.device("MC1").count > 1:
+        assert groups == [group for group in GROUPS if group != ["MC10"] or point.device("MC10").count % 2 == 0]
+    else:
+        assert groups == []
+    check_rows(routes, point)
+
+
+def check_row_wiring(routes):
+    """Every net whose pins all lie in rows of matched sets and side-by-side pairs has its tracks centred on the axis
+    and its columns in mirrored places."""
+    axis = routes["axis"]
+    tags = {item["tag"] for row in routes["rows"] for item in row_items(routes, row)}
+    owners = {}
+    for stub in routes["stubs"]:
+        owners.setdefault(stub["net"], set()).add(stub["device"])
+    nets = sorted(net for net, found in owners.items() if found <= tags)
+    for net in nets:
+        for track in (track for track in routes["tracks"] if track["net"] == net):
+            offset = (track["x0"] + track["x1"]) / 2 - axis
+            assert abs(offset) <= GRID, f"the {net} track at y = {track['y']} is centred {offset:g} nm off the axis"
+        offsets = sorted(column["x"] - axis for column in routes["columns"] if column["net"] == net)
+        assert offsets == sorted(-offset for offset in offsets), f"the {net} columns lie at {offsets} nm from the axis"
+    return nets
+
+
+def test_detector_rows_are_wired_symmetrically(drawn):
+    point, _, routes = drawn
+    nets = check_row_wiring(routes)
+    if point.device("MC1").count > 1:
+        assert {"CP1", "CP2", "CR", "XS", "XR"} <= set(nets)
+
+
+def test_row_wiring_off_the_axis_fails():
+    routes = described(["dummy", "XA_0", "XB_0", "XP", "XQ", "XB_1", "XA_1", "dummy"])
+    routes["stubs"] = [{"net": "N", "device": tag, "pin": "d", "x": 0, "y": 0, "track": -900} for tag in ("XA_0", "XA_1")]
+    routes["tracks"] = [{"net": "N", "y": -900, "x0": -7500, "x1": 6500, "wire": 400}]
+    routes["columns"] = [{"net": "N", "x": -1400, "y0": -900, "y1": 5000, "wire": 400}, {"net": "N", "x": 400, "y0": -900, "y1": 5000, "wire": 400}]
+    assert check_row_wiring(routes) == ["N"]
+    routes["columns"][1]["x"] = 500
+    with pytest.raises(AssertionError, match="the N columns lie at"):
+        check_row_wiring(routes)
+    routes["tracks"][0]["x1"] = 7500
+    with pytest.raises(AssertionError, match="the N track at y = -900 is centred 500 nm off the axis"):
+        check_row_wiring(routes)
+
+
+@dataclass
+class Instances:
+    name: str
+    count: int
+    pins: dict = field(default_factory=lambda: {"b": "VSS"})
+
+    def instance_names(self):
+        return [f"X{self.name}"] if self.count == 1 else [f"X{self.name}_{k}" for k in range(self.count)]
+
+
+class Point:
+    devices = [Instances("A", 2), Instances("B", 2), Instances("P", 1), Instances("Q", 1)]
+
+    def device(self, name):
+        return next(device for device in self.devices if device.name == name)
+
+
+def described(tags):
+    """A route description of one row about the axis x = -500, the tags drawn 1 um wide on a 2 um pitch, with the
+    pins of each dummy on VSS."""
+    devices = [{"tag": tag, "mirrored": False, "box": [2000 * k - 1000 * len(tags), 0, 2000 * k - 1000 * len(tags) + 1000, 800]} for k, tag in enumerate(tags)]
+    stubs = [
+        {"net": "VSS", "device": "dummy", "pin": pin, "x": item["box"][0] + 500, "y": y, "track": -900}
+        for item in devices if item["tag"] == "dummy" for pin, y in (("s", 1300), ("d", 100), ("g", -600))
+    ]
+    return {"axis": -500, "devices": devices, "stubs": stubs, "rows": [{"groups": [["A", "B"]], "together": [["P", "Q"]], "box": [devices[0]["box"][0], 0, devices[-1]["box"][2], 800]}]}
+
+
+def test_rows_of_a_common_centroid_description_pass():
+    check_rows(described(["dummy", "XA_0", "XB_0", "XP", "XQ", "XB_1", "XA_1", "dummy"]), Point())
+
+
+def test_pairs_beside_the_box_of_a_row_are_left_out():
+    routes = described(["XZ_0", "dummy", "XA_0", "XB_0", "XP", "XQ", "XB_1", "XA_1", "dummy", "XZ_1"])
+    routes["rows"][0]["box"][0] += 2000
+    routes["rows"][0]["box"][2] -= 2000
+    check_rows(routes, Point())
+    routes["rows"][0]["box"][0] -= 2000
+    with pytest.raises(AssertionError, match="no dummy at each end"):
+        check_rows(routes, Point())
+
+
+def test_set_off_the_axis_fails():
+    with pytest.raises(AssertionError, match="A has its centroid -1000 nm off the axis"):
+        check_rows(described(["dummy", "XA_0", "XB_0", "XP", "XQ", "XA_1", "XB_1", "dummy"]), Point())
+
+
+def test_set_short_of_an_instance_fails():
+    with pytest.raises(AssertionError, match="holds 1 instances of A"):
+        check_rows(described(["dummy", "XA_0", "XB_0", "XP", "XQ", "XB_1", "dummy"]), Point())
+
+
+def test_row_without_a_dummy_at_its_end_fails():
+    with pytest.raises(AssertionError, match="no dummy at each end"):
+        check_rows(described(["dummy", "XA_0", "XB_0", "XP", "XQ", "XB_1", "XA_1"]), Point())
+
+
+def test_dummy_off_the_body_fails():
+    routes = described(["dummy", "XA_0", "XB_0", "XP", "XQ", "XB_1", "XA_1", "dummy"])
+    routes["stubs"][-1]["net"] = "G"
+    with pytest.raises(AssertionError, match="a dummy of the row of .* has its pins on .*'g': 'G'"):
+        check_rows(routes, Point())
+
+
+def test_pair_apart_fails():
+    with pytest.raises(AssertionError, match="not adjacent"):
+        check_rows(described(["dummy", "XA_0", "XP", "XB_0", "XB_1", "XQ", "XA_1", "dummy"]), Point())
+
+
+def test_pair_off_the_axis_fails():
+    routes = described(["dummy", "XA_0", "XB_0", "XP", "XQ", "XB_1", "XA_1", "dummy"])
+    for item in routes["devices"][3:5]:
+        item["box"][0] += 200
+        item["box"][2] += 200
+    with pytest.raises(AssertionError, match=r"\['P', 'Q'\] are centred 200 nm off the axis"):
+        check_rows(routes, Point())
+
+
+def test_matched_sets_of_the_detector_case():
+    point = design_module.load(DETECTOR[0])
+    pairs, centre, image = symmetry.mirror_pairs(point.devices, (point.device("M1"), point.device("M2")))
+    twins, rest = symmetry.copies(centre)
+    assert [tuple(device.name for device in pair) for pair in twins] == [("MC7", "MC8")]
+    groups, rest = symmetry.matched_sets(rest, image, {"VDD", "VSS"})
+    assert [[device.name for device in members + joining] for members, joining in groups] == [
+        ["MC1", "MC5", "MC9", "MC11"], ["MC2", "MC6"], ["MC12", "MC13", "MC10"],
+    ]
+    assert [[device.name for device in joining] for _, joining in groups] == [[], [], ["MC10"]]
+    assert {"M0", "MB2", "MC14"} <= {device.name for device in rest}
+
+
+def test_copies_of_a_mirror_share_the_set_of_its_diode():
+    diode = Device("D", {"d": "X", "g": "X", "s": "VSS", "b": "VSS"}, w=4.0, count=2)
+    copy = Device("C", {"d": "Y", "g": "X", "s": "VSS", "b": "VSS"}, w=2.0, count=6)
+    longer = Device("L", {"d": "Y", "g": "X", "s": "VSS", "b": "VSS"}, l=2.0, count=2)
+    odd = Device("O", {"d": "Z", "g": "X", "s": "VSS", "b": "VSS"}, count=3)
+    groups, rest = symmetry.matched_sets([diode, copy, longer, odd], {}, {"VSS"})
+    assert [([device.name for device in members], [device.name for device in joining]) for members, joining in groups] == [(["D", "C"], ["L"])]
+    assert [device.name for device in rest] == ["O"]
+
+
+def test_device_sharing_no_net_with_a_set_stays_out():
+    sets = [Device("A1", {"d": "X", "g": "G", "s": "VSS", "b": "VSS"}, count=2), Device("A2", {"d": "Y", "g": "G", "s": "VSS", "b": "VSS"}, count=2)]
+    alone = Device("C", {"d": "Z", "g": "Z", "s": "VSS", "b": "VSS"}, l=3.0, count=2)
+    groups, rest = symmetry.matched_sets([*sets, alone], {}, {"VSS"})
+    assert [[device.name for device in members] for members, _ in groups] == [["A1", "A2"]]
+    assert groups[0][1] == [] and [device.name for device in rest] == ["C"]

@@ -40,7 +40,7 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 | `frame-sizer check opamp` | designs/opamp.toml, specs/basis.toml | each prediction of the design point beside the same equations fed with an ngspice operating point and beside the schematic's simulation with the load, VCM and IBIAS of the design basis, failing beyond the tolerances of doc/opamp.rst, with the runs under build/runs/check/ (`--work` for another folder) |
 | `frame-sizer spread opamp` | designs/opamp.toml, specs/basis.toml, the corners tt, fast_cold and slow_hot of signoff/opamp.limits.toml, build/tables/ | a table on the terminal: each device's sensitivity of the output common mode at rest to its threshold, its threshold sigma and contribution, the contribution from the equations that `frame-sizer size` uses, and the predicted mean, sigma and mean plus 3.9 sigma at each corner, from the tables alone (doc/opamp.rst, Predicted spread of the output common mode) |
 | `frame-sizer netlist opamp --writer hdl21` | designs/opamp.toml | cells/opamp.spice and build/cells/opamp.spice (`--out` for one file) |
-| `frame-sizer layout opamp` | designs/opamp.toml (`--design` for another file) | build/gds/opamp.gds, and beside it opamp.routes.json with the placed devices, mirrored pairs and wires (`--out` for another file) |
+| `frame-sizer layout opamp` | designs/opamp.toml (`--design` for another file) | build/gds/opamp.gds, and beside it opamp.routes.json with the placed devices, mirrored pairs, common-centroid rows and wires (`--out` for another file) |
 | `frame-sizer antenna opamp` | build/gds/opamp.gds (`--gds` for another file) | build/antenna/opamp/, the kit's report and logs |
 
 The tables, their look-up, their checks against direct ngspice runs and the figures are described in doc/sizer.rst.
