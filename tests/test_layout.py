@@ -338,7 +338,7 @@ def squares_to_port(routes, net):
 
 
 def test_supply_paths_of_the_halves_are_equal(drawn):
-    _, _, routes = drawn
+    point, _, routes = drawn
     seen = set()
     for net in ("VSS", "VDD"):
         squares = squares_to_port(routes, net)
@@ -349,7 +349,8 @@ def test_supply_paths_of_the_halves_are_equal(drawn):
                 if (left, pin) in squares:
                     assert squares[(left, pin)] == pytest.approx(squares[(right, pin)], abs=1e-6)
                     seen.add((left, pin))
-    assert {("XM3B_0", "s"), ("XM3", "s"), ("XM5_1_0", "s"), ("XM7_1_0", "s"), ("XM0_0", "s")} <= seen
+    firsts = {(point.device(name).instance_names()[0], "s") for name in ("M3B", "M3", "M5_1", "M7_1", "M0")}
+    assert firsts <= seen
     left = {pair[0] for pair in routes["pairs"]}
     assert seen == {(stub["device"], stub["pin"]) for stub in routes["stubs"] if stub["device"] in left and stub["net"] in ("VSS", "VDD")}
 

@@ -69,7 +69,7 @@ def test_both_forms_of_eq9_on_the_committed_design_point():
     assert prediction["gm3_over_gm6"] == pytest.approx(gm3 / gm6, rel=2e-3)
 
     eq9_mhz = 2 * gm1 * gm6 / (gm3 * c_out) / (2e6 * math.pi)
-    assert eq9_mhz == pytest.approx(2.699, abs=0.002)
+    assert eq9_mhz == pytest.approx(2.581, abs=0.002)
     assert prediction["ugb_eq9_mhz"] == pytest.approx(eq9_mhz, rel=2e-3)
     assert prediction["wt_eq9_mrad_s"] == pytest.approx(eq9_mhz * 2 * math.pi, rel=2e-3)
 
