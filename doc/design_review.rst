@@ -101,14 +101,14 @@ After the first pass of the op-amp, one reviewer read the requirements, the arch
      - serious
      - A mismatch row with samples and no corners is judged at tt alone, and a signed figure with only a max passes a large negative error. The output common mode at rest reached 56 mV below VCM at other corners.
      - The output common-mode row holds mean plus and minus 3 sigma between -50 mV and +50 mV, at tt, fast_cold and slow_hot, with its reason.
-     - The op bench prints vocm_err_mv (output common mode less VCM, signed) at every corner and sample. The output_cm_error row of signoff/opamp.toml holds its mean plus and minus 3 sigma over 20 samples between -50 mV and +50 mV at tt, fast_cold and slow_hot. tests/test_bench_decks.py checks the printed figure and its sign on two stand-ins, one above VCM and one below. In the CI run on commit 09fde5c the row is unmet, at -64.5 mV to +84.5 mV at fast_cold, and open (pending row ``opamp:spec:output_cm_error``).
+     - The op bench prints vocm_err_mv (output common mode less VCM, signed) at every corner and sample. The output_cm_error row of signoff/opamp.toml holds its mean plus and minus 3 sigma over 20 samples between -50 mV and +50 mV at tt, fast_cold and slow_hot. tests/test_bench_decks.py checks the printed figure and its sign on two stand-ins, one above VCM and one below. In the CI run on commit 09fde5c the row was unmet, at -64.5 mV to +84.5 mV at fast_cold. Since the detector was sized it is met, at -28.8 mV to +20.4 mV at fast_cold (``make signoff`` on commit 990787f), and its pending row is gone.
 
-The review also found that the quarter_input_pair patch is cut against the hand-sized width of the input pair, so it stops applying once a sized design point is written and must then be cut again from that point. The patch was cut again from the design point written by ``frame-sizer size``, and it still divides the input pair's width by four.
+The review also found that the quarter_input_pair patch is cut against the hand-sized width of the input pair, so it stops applying once a sized design point is written and must then be cut again from that point. The patch was cut again from the design point written by ``frame-sizer size``, and again from the point of commit 990787f, whose input pair has ten instances (commit 2a11558). It still divides the input pair's width by four.
 
 Third review, before the detector repair, the Fig. 6(b) study and the input mux
 -------------------------------------------------------------------------------
 
-After the sized op-amp landed, one reviewer read the requirements, the architecture with its new parts (detector accuracy and range, switch sizing, the Fig. 6(b) study) and the drafts of the next work, and worked cases with kit simulations of its own (Design review of the architecture, section "Third review, before the detector repair, the Fig. 6(b) study and the input mux"). Of the work that these findings ask for, the tables' width grid of finding 17 and the predicted spread of finding 16 are built. Each row names the rest, and signoff/pending holds it open.
+After the sized op-amp landed, one reviewer read the requirements, the architecture with its new parts (detector accuracy and range, switch sizing, the Fig. 6(b) study) and the drafts of the next work, and worked cases with kit simulations of its own (Design review of the architecture, section "Third review, before the detector repair, the Fig. 6(b) study and the input mux"). Of the work that these findings ask for, the tables' width grid of finding 17 and the detector sizing of findings 16 and 19 are built. Each row names the rest, and signoff/pending holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ After the sized op-amp landed, one reviewer read the requirements, the architect
      - serious
      - A budget of 10 mV systematic error and 12 mV sigma fails signoff's 20-sample estimate of mean plus and minus 3 sigma with a probability of 0.24 a corner.
      - Sigma at most 9 mV and systematic error at most 8 mV. The sizer holds the predicted magnitude of the mean plus 3.9 sigma at most 50 mV.
-     - Partly built. ``frame-sizer spread opamp`` predicts the mean and sigma of the output common mode at tt, fast_cold and slow_hot and is compared with the threshold study and the signoff samples (doc/opamp.rst, Predicted spread of the output common mode). The sizing of the detector's mirrors and cascodes that holds |mean| + 3.9 sigma within 50 mV belongs to the detector repair (pending rows ``opamp:spec:output_cm_error`` and ``sizer:detector_sizing``).
+     - Built. ``frame-sizer size opamp`` sizes the detector's mirrors and cascodes from the sigma that the equations of the common-mode loop predict, and holds |mean| + 3.9 sigma at most 50 mV, the sigma at most 9 mV and the rest within 8 mV (doc/sizer.rst, Search). tests/test_detector.py holds the equations against the shifted solutions device by device and the budget rows just inside and just past 50 mV and 3 mV, and tests/test_spread.py holds the contribution of MC13 against its closed form. ``frame-sizer spread opamp`` and the threshold study on commit 990787f give 5.76 mV to 6.92 mV of sigma at tt, fast_cold and slow_hot (doc/opamp.rst, Predicted spread of the output common mode). The layout of commit fcd2159 draws the detector's mirrors and cascodes in common-centroid rows with dummies and its sensing and reference pairs together on the axis, which tests/test_layout.py checks (doc/opamp.rst, Layout). After RC extraction the output_cm_error row is met at tt, fast_cold and slow_hot, with mean plus and minus 3 sigma of -28.8 mV to +20.4 mV at fast_cold and 6.8 mV to 8.2 mV of sigma over 20 samples a corner (``make signoff`` on commit 990787f, doc/opamp.rst, Output common mode at rest), and its row has left signoff/pending.
    * - 17
      - serious
      - The Fig. 6(b) study scales the output stage below the tables' 1 um finger width for every r above the sized point's, so the look-up raises an error, and extrapolation would be 7.7 % off.
@@ -143,4 +143,4 @@ After the sized op-amp landed, one reviewer read the requirements, the architect
      - minor
      - The supply budget gave the detector 15 uA, but the drawn detector takes 48.7 uA at tt and 61.7 uA at fast_cold, and a PMOS half of equal gain would add as much again.
      - The budget holds the drawn detector current, and any change of the detector stays within 30 uA of it.
-     - Not built yet. The detector's supply current is part of the supply_current row today, which holds at 273.7 uA predicted at fast_cold in designs/opamp.toml. A bound on the detector's own current belongs to the detector repair (pending row ``sizer:detector_sizing``).
+     - Built. The sizer holds the detector's current (MC1, MC5, MC9, MC11 and MC14 from VDD) at most 78.7 uA at tt as a budget row (doc/sizer.rst, Search), which tests/test_detector.py lists among the budget rows. The point of commit 990787f takes 73.2 uA at tt (61.5 uA at slow_hot, 91.4 uA at fast_cold), and the supply_current row holds at 302.8 uA predicted at fast_cold against the sizing target of 320 uA.

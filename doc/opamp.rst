@@ -186,7 +186,7 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
 Sizing
 ------
 
-``frame-sizer size opamp`` chose the sizes of the input pair, tail, bleeds, diodes, output sinks and sources and the mirror ratio by a deterministic search from the hand-sized point, with every other device kept (doc/sizer.rst, Sizing). Every binding row holds at every corner in the table-based predictions with the design margins of specs/basis.toml (noise at most 17 nV/rtHz, phase margin with the wiring estimate and common-mode phase margin at least 68 and 53 degrees, DC gain at least 83 dB, supply current at most 320 uA), and so do the goals held in signoff/opamp.toml (UGB at least 2.058 MHz, 3-sigma offset estimate at most 1.6 mV, area at most 36 000 um2). Among the points that hold, the search minimised the worst-corner supply current plus the input pair area at 100 um2 a microampere. The rows judged over mismatch samples and ugb_prediction are left to signoff. The table gives the written [sizing] tables of designs/opamp.toml, sized again on commit 6603138 with the tables of key f535e4ba84615c5a (``taskset -c 0,1 .venv/bin/python -m frame_sizer.cli size opamp --workers 2``). The devices came out as before the rework of the tables, and the predictions moved by at most 0.3 degree and 0.4 % (phase margin at fast_cold 68.46 deg before).
+``frame-sizer size opamp`` chose the sizes of the input pair, tail, bleeds, diodes, output sinks and sources, the mirror ratio and the detector's mirrors and cascodes (MC1, MC2, MC5, MC6, MC9, MC11, MC12 and MC13) by a deterministic search from the starting sizes of specs/opamp.toml, with every other device kept (doc/sizer.rst, Sizing). Every binding row holds at every corner in the table-based predictions with the design margins of specs/basis.toml (noise at most 17 nV/rtHz, phase margin with the wiring estimate and common-mode phase margin at least 68 and 53 degrees, DC gain at least 83 dB, supply current at most 320 uA), and so do the goals held in signoff/opamp.toml (UGB at least 2.058 MHz, 3-sigma offset estimate at most 1.6 mV, area at most 36 000 um2). The detector's budget holds too (|mean| + 3.9 sigma of the output common mode at most 50 mV, sigma at most 9 mV, rest within 8 mV, at most 3 mV from one mirror or cascode device and 1.5 mV from one sensing or reference device, mirrors at gm/ID at most 5 and the detector's current at most 78.7 uA at tt). Among the points that hold, the search minimised the worst-corner supply current plus the input pair area at 100 um2 a microampere and the gate area of the detector's sized devices. The rows judged over mismatch samples and ugb_prediction are left to signoff. The table gives the [sizing] tables of designs/opamp.toml as ``make views`` wrote them on commit fcd2159 (committed as 990787f), with the tables of key f535e4ba84615c5a. The detector's devices and the budget of its output common mode are given under Predicted spread of the output common mode and in doc/sizer.rst (Search).
 
 .. list-table::
    :header-rows: 1
@@ -197,47 +197,47 @@ Sizing
      - slack
    * - phase_margin
      - at least 68 deg
-     - 68.66 deg, fast_cold
-     - 1.0 %
+     - 68.23 deg, fast_cold
+     - 0.3 %
    * - noise
      - at most 17 nV/rtHz
-     - 16.69 nV/rtHz, slow_hot
-     - 1.8 %
+     - 16.88 nV/rtHz, slow_hot
+     - 0.7 %
    * - ugb (goal)
      - at least 2.058 MHz
-     - 2.242 MHz, slow_hot
-     - 8.9 %
+     - 2.154 MHz, slow_hot
+     - 4.7 %
    * - supply_current
      - at most 320 uA
-     - 273.7 uA, fast_cold
-     - 14.5 %
+     - 302.8 uA, fast_cold
+     - 5.4 %
    * - area (goal)
      - at most 36 000 um2
-     - 29 544 um2 as drawn
-     - 17.9 %
+     - 34 237 um2 as drawn
+     - 4.9 %
    * - offset (goal, 3 sigma)
      - at most 1.6 mV
-     - 1.230 mV, fast_slow
-     - 23 %
+     - 1.165 mV, fast_slow
+     - 27 %
    * - dc_gain
      - at least 83 dB
-     - 117.6 dB, fast_cold
-     - 42 %
+     - 117.3 dB, fast_cold
+     - 41 %
    * - cm_phase_margin
      - at least 53 deg
-     - 89.38 deg, fast_cold
-     - 69 %
+     - 88.19 deg, fast_cold
+     - 66 %
 
-The phase margin at fast_cold binds the point. The phase margin is also the row with the least slack at tt, slow_fast and fast_slow, and noise at slow_hot. The tail current stayed at 8 instances (179 uA at tt), because no candidate with one instance less, alone or with one step of another variable, held every row. The search kept the input pair at 12 instances and shortened it from 1 um to 0.8 um, which raised the P node pole from 102 Mrad/s to 108 Mrad/s at tt, and it lowered the mirror ratio k from 3 to 2 and the mirror devices from 2/2 um to 1.5/1 um. The pair's count takes even values only, so that each half of its mirrored common-centroid rows holds as many units of M1 as of M2. The fixed sources stayed at 1/8 um, which carries 0.48 times the M6 current at tt.
+The share of the cascode MC2 in the sigma of the output common mode at fast_cold binds the point (2.993 mV against 3 mV), and among the rows of the specification the phase margin at fast_cold and the noise at slow_hot have the least slack. The tail current stayed at 8 instances (179 uA at tt). Against the point of commit 6603138, the last one sized before the detector, the search took the input pair from 12 to 10 instances of 100/0.8 um, the mirror ratio k from 2 to 1 and the mirror devices M7 and M8 from 1.5/1 um to 2/1.5 um, with the P node pole at 128 Mrad/s at tt. The pair's count takes even values only, so that each half of its mirrored common-centroid rows holds as many units of M1 as of M2. The fixed sources M10 stayed at 1/8 um.
 
-The stretch rows still open were raised from the chosen point with every held row kept. The predicted output swing already exceeds 4 V at every corner (4.41 V at slow_hot), but the prediction counts only the saturation of the output devices, and the swing bench stops where the common-mode detector loses the output common mode (Predictions against simulation). The slew rate reached at most 0.98 V/us at fast_cold, where the steps that would raise it further miss the noise row at slow_hot, the supply current at fast_cold, the output swing at tt or the phase margin at fast_cold. The search keeps a stretch point only where it meets its row, so the design point stays at 0.72 V/us. The slew row needs another circuit (a class-AB input stage or a slew boost), not other sizes.
+The stretch rows still open were raised from the chosen point with every held row kept. The predicted output swing already exceeds 4 V at every corner (4.41 V at slow_hot), but the prediction counts only the saturation of the output devices, and the swing bench stops where the common-mode detector loses the output common mode (Predictions against simulation). The slew rate could not be raised above the point's 0.72 V/us at fast_cold, because every step that would raise it misses the noise row at slow_hot, the supply current at fast_cold, the output swing at tt, the detector's current at tt, the phase margin at fast_cold, the rest point at slow_hot or the share of one detector device at fast_cold. The slew row needs another circuit (a class-AB input stage or a slew boost), not other sizes.
 
-The noise efficiency factor, NEF = vn sqrt(2 Itot / (pi UT 4kT)) with vn the thermal input noise density and Itot the whole supply current, is 5.16 at tt and 5.06 to 5.43 over the corners (designs/opamp.toml). The low-noise integrator paper (Sections 1 and 5) gives its op-amp an input-referred noise floor of -171 dB and its whole integrator 2.8 mW from 3.0 V. Read as a density of -171 dB relative to 1 V2/Hz (2.8 nV/rtHz) with all of the integrator's 0.93 mA in the op-amp at 300 K, that op-amp's NEF would be at most 3.3. The paper does not give the op-amp's own current, so this is a bound from the integrator's power, not the op-amp's figure.
+The noise efficiency factor, NEF = vn sqrt(2 Itot / (pi UT 4kT)) with vn the thermal input noise density and Itot the whole supply current, is 6.07 at tt and 5.90 to 6.46 over the corners (designs/opamp.toml). The low-noise integrator paper (Sections 1 and 5) gives its op-amp an input-referred noise floor of -171 dB and its whole integrator 2.8 mW from 3.0 V. Read as a density of -171 dB relative to 1 V2/Hz (2.8 nV/rtHz) with all of the integrator's 0.93 mA in the op-amp at 300 K, that op-amp's NEF would be at most 3.3. The paper does not give the op-amp's own current, so this is a bound from the integrator's power, not the op-amp's figure.
 
 Figures
 -------
 
-The figures below come from ``signoff run signoff/opamp.toml`` in the CI run of ``.ci/run`` on commit 6603138 (a clean clone with an empty HOME, 2 cores), which ended in SIGNOFF OPEN. The devices and the layout are those of the signoff run on commit 5528229, and every figure but ugb_prediction came out as in that run. Every row is judged on the netlist that signoff extracted from the layout with wire resistance and capacitance (``parasitics = "rc"``, 2.38 pF and 1 767 resistors of wiring, 29 544 um2), at the five corners of the specification, over 10 mismatch samples at tt (20 for the offset) and over 20 samples at each of tt, fast_cold and slow_hot for the output common mode. The worst corner is given.
+The figures below come from ``make signoff`` on commit 990787f with the fault patch of commit 2a11558, held to two cores (``taskset -c 2,3``), which ended in SIGNOFF FAIL only because signoff/pending still held the output_cm_error row that the run met. Every row is judged on the netlist that signoff extracted from the layout with wire resistance and capacitance (``parasitics = "rc"``, 2 510 fF and 1 885 resistors of wiring, 34 237 um2), at the five corners of the specification, over 10 mismatch samples at tt (20 for the offset) and over 20 samples at each of tt, fast_cold and slow_hot for the output common mode. The worst corner is given.
 
 .. list-table::
    :header-rows: 1
@@ -248,64 +248,64 @@ The figures below come from ``signoff run signoff/opamp.toml`` in the CI run of 
      - worst at
    * - dc_gain
      - at least 80 dB
-     - 117.3 dB
+     - 114.6 dB
      - fast_cold
    * - noise (10 kHz, input referred)
      - at most 20 nV/rtHz
-     - 16.82 nV/rtHz
+     - 17.05 nV/rtHz
      - slow_hot
    * - phase_margin
      - at least 60 deg
-     - 68.8 deg
+     - 68.5 deg
      - fast_cold
    * - supply_current
      - at most 400 uA
-     - 269.8 uA
+     - 299.9 uA
      - fast_cold
-   * - ugb_prediction (eq. 9 as written, the node form 2.29 % beside it)
+   * - ugb_prediction (eq. 9 as written)
      - at most 25 %
-     - 7.99 %
-     - slow_hot
+     - 8.94 %
+     - slow_fast
    * - cm_phase_margin
      - at least 45 deg
-     - 88.6 deg
+     - 84.7 deg
      - fast_cold
    * - dc_gain_mc
      - at least 80 dB
-     - 116.0 dB
-     - tt, sample 2
+     - 114.1 dB
+     - tt, sample 1
    * - phase_margin_mc
      - at least 60 deg
-     - 68.6 deg
-     - tt, sample 6
+     - 68.0 deg
+     - tt, sample 9
    * - output_cm_error (mean plus and minus 3 sigma)
      - -50 mV to +50 mV
-     - -96.4 mV to +81.8 mV, unmet
+     - -28.8 mV to +20.4 mV
      - fast_cold
    * - ugb (stretch)
      - at least 1.96 MHz
-     - 2.19 MHz
+     - 2.09 MHz
      - slow_hot
    * - offset (stretch, 3 sigma)
      - at most 2 mV
-     - 1.10 mV (mean less 3 sigma -1.28 mV)
+     - 1.15 mV (mean less 3 sigma -1.59 mV)
      - tt
    * - area (stretch)
      - at most 40 000 um2
-     - 29 544 um2
+     - 34 237 um2
      - 
    * - output_swing (stretch)
      - at least 4.0 V
-     - 3.56 V, unmet
+     - 3.54 V, unmet
      - fast_cold
    * - slew (stretch)
      - at least 3.3 V/us
-     - 0.714 V/us, unmet
+     - 0.711 V/us, unmet
      - fast_cold
 
-The quarter_input_pair fault (the input pair's width divided by four in the design point, netlist and layout rebuilt from it) was caught by the noise row, at 26.5 nV/rtHz at slow_hot. The offset row's samples span -1.28 mV to +1.10 mV in mean plus and minus 3 sigma, and the offset without mismatch is -3.3e-5 mV at every corner.
+The quarter_input_pair fault (the input pair's width divided by four in the design point, netlist and layout rebuilt from it) was caught by the noise row, at 27.8 nV/rtHz at slow_hot. The offset without mismatch is -5.2e-5 mV to -5.5e-5 mV at the five corners.
 
-The table-based predictions of designs/opamp.toml (the unity-gain frequency in the node form, with the wiring estimate) against the extracted netlist of the same run:
+The table-based predictions of designs/opamp.toml (the unity-gain frequency in the node form and the phase margin, both with the wiring estimate) against the extracted netlist of the same run:
 
 .. list-table::
    :header-rows: 1
@@ -320,61 +320,61 @@ The table-based predictions of designs/opamp.toml (the unity-gain frequency in t
      - phase margin predicted
      - phase margin extracted
    * - tt
-     - 2.558 MHz
-     - 2.501 MHz
-     - +2.27 %
-     - 14.31 nV/rtHz
-     - 14.45 nV/rtHz
-     - -0.99 %
-     - 69.63 deg
-     - 69.87 deg
+     - 2.450 MHz
+     - 2.373 MHz
+     - +3.23 %
+     - 14.48 nV/rtHz
+     - 14.64 nV/rtHz
+     - -1.07 %
+     - 69.10 deg
+     - 69.38 deg
    * - slow_hot
-     - 2.242 MHz
-     - 2.192 MHz
-     - +2.29 %
-     - 16.69 nV/rtHz
-     - 16.82 nV/rtHz
-     - -0.80 %
-     - 70.10 deg
-     - 70.32 deg
+     - 2.154 MHz
+     - 2.086 MHz
+     - +3.28 %
+     - 16.88 nV/rtHz
+     - 17.05 nV/rtHz
+     - -0.97 %
+     - 69.50 deg
+     - 69.75 deg
    * - fast_cold
-     - 2.969 MHz
-     - 2.915 MHz
-     - +1.84 %
-     - 11.71 nV/rtHz
-     - 11.82 nV/rtHz
-     - -0.95 %
-     - 68.66 deg
-     - 68.83 deg
+     - 2.836 MHz
+     - 2.753 MHz
+     - +3.01 %
+     - 11.81 nV/rtHz
+     - 11.97 nV/rtHz
+     - -1.30 %
+     - 68.23 deg
+     - 68.53 deg
    * - slow_fast
-     - 2.572 MHz
-     - 2.518 MHz
-     - +2.15 %
-     - 14.17 nV/rtHz
-     - 14.29 nV/rtHz
-     - -0.82 %
-     - 69.51 deg
-     - 69.73 deg
+     - 2.468 MHz
+     - 2.389 MHz
+     - +3.29 %
+     - 14.32 nV/rtHz
+     - 14.48 nV/rtHz
+     - -1.14 %
+     - 68.94 deg
+     - 69.24 deg
    * - fast_slow
-     - 2.534 MHz
-     - 2.484 MHz
-     - +2.00 %
-     - 14.49 nV/rtHz
-     - 14.62 nV/rtHz
-     - -0.90 %
-     - 69.81 deg
-     - 70.02 deg
+     - 2.433 MHz
+     - 2.357 MHz
+     - +3.24 %
+     - 14.61 nV/rtHz
+     - 14.79 nV/rtHz
+     - -1.23 %
+     - 69.22 deg
+     - 69.53 deg
 
-Extraction lowers the unity-gain frequency by about 2 % against the prediction with the wiring estimate, within the UGB margin of 5 %, and the phase-margin prediction with the wiring estimate, which was fitted on the hand-sized point's layout, lies 0.17 to 0.24 degrees below the extracted phase margin of the sized point. The slew bench gives 0.714 V/us to 0.740 V/us, 1.2 % to 1.6 % below the predictions (Predictions against simulation).
+Extraction lowers the unity-gain frequency by about 3 % against the prediction with the wiring estimate, within the UGB margin of 5 %, and the phase-margin prediction with the wiring estimate, which was fitted on the hand-sized point's layout, lies 0.25 to 0.31 degrees below the extracted phase margin. The slew bench gives 0.711 V/us to 0.735 V/us, 1.2 % to 1.5 % below the predictions. The extracted DC gain (114.6 dB to 116.8 dB) lies 2.3 dB to 2.7 dB below the schematic's 117.3 dB to 119.1 dB (``frame-sizer check opamp`` in the same run), and the common-mode phase margin (84.7 deg to 85.4 deg) about 3 degrees below the schematic's. The layout before the detector's common-centroid rows gave 117.3 dB and 88.6 deg after extraction (CI run on commit 6603138) on the point of that commit. The wiring that lowers the gain has not been traced with benches/opamp/offset_nets.py or another study.
 
-The CI run on commit 52c5a5f, whose layout split the detector's sensing pair between the halves (Layout), gave 129.1 dB to 133.0 dB of DC gain and an output common-mode spread of -46.5 mV to +55.6 mV at fast_cold. Its other rows differed from the table above by at most 2.5 % (output swing 3.648 V), apart from the offset (1.54 mV) and ugb_prediction (1.84 %).
+The CI run on commit 52c5a5f, whose layout split the detector's sensing pair between the halves (Layout), gave 129.1 dB to 133.0 dB of DC gain and an output common-mode spread of -46.5 mV to +55.6 mV at fast_cold.
 
-In the runs on commits 5528229 and 52c5a5f the ugb_prediction row judged the node form (ugb_mhz, 2.42 % and 1.84 %). It now judges eq. 9 as written (ugb_eq9_mhz), 7.56 % to 7.99 % in the run of the table above (Unity-gain frequency in two forms).
+In the runs on commits 5528229 and 52c5a5f the ugb_prediction row judged the node form (ugb_mhz, 2.42 % and 1.84 %). It now judges eq. 9 as written (ugb_eq9_mhz), 8.71 % to 8.94 % in the run of the table above (Unity-gain frequency in two forms).
 
 Output common mode at rest
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The op bench prints vocm_err_mv, the output common mode less VCM, at every corner and mismatch sample. In the run above it lies between -5.56 mV (slow_hot) and -3.61 mV (fast_cold) at the five corners without mismatch. Over the mismatch samples the figures are as follows.
+The op bench prints vocm_err_mv, the output common mode less VCM, at every corner and mismatch sample. In the run above it lies between -7.84 mV (slow_hot) and -4.43 mV (fast_cold) at the five corners without mismatch. Over the mismatch samples the figures are as follows.
 
 .. list-table::
    :header-rows: 1
@@ -387,35 +387,35 @@ The op bench prints vocm_err_mv, the output common mode less VCM, at every corne
      - mean less 3 sigma
      - mean plus 3 sigma
    * - tt
-     - -57.6 mV
-     - 41.3 mV
-     - -8.1 mV
-     - 28.6 mV
-     - -93.8 mV
-     - 77.6 mV
+     - -18.3 mV
+     - 8.2 mV
+     - -5.9 mV
+     - 7.5 mV
+     - -28.5 mV
+     - 16.6 mV
    * - fast_cold
-     - -56.8 mV
-     - 45.2 mV
-     - -7.3 mV
-     - 29.7 mV
-     - -96.4 mV
-     - 81.8 mV
+     - -18.1 mV
+     - 10.7 mV
+     - -4.2 mV
+     - 8.2 mV
+     - -28.8 mV
+     - 20.4 mV
    * - slow_hot
-     - -56.0 mV
-     - 35.9 mV
-     - -8.8 mV
-     - 26.4 mV
-     - -88.0 mV
-     - 70.4 mV
+     - -19.2 mV
+     - 5.3 mV
+     - -7.7 mV
+     - 6.8 mV
+     - -28.1 mV
+     - 12.7 mV
 
-The output_cm_error row is therefore unmet. The hand-sized point gave a sigma of 22.0 mV to 24.8 mV on its layout (CI run on commit f4cb769). ``benches/opamp/threshold_sensitivity.py --corner tt`` on the hand-sized point's schematic places 1 mV in series with each gate in turn and weights the change of vocm_err_mv with the threshold sigma of the kit's mismatch library. Threshold mismatch alone gives 23.4 mV of sigma at tt (run on commit 8c9379a), and 24.3 mV at fast_cold and 21.6 mV at slow_hot (runs on commit 92e24f6, with the same corner lines and schematic). The NMOS mirror of the detector (MC12 and MC13, 4/2 um, 5.6 mV of common mode per mV of threshold) gives 14 mV each, and MC1, MC2, MC5, MC6, MC9 and MC11 give about 5 mV each. The triode sensing and reference devices (MC3, MC4, MC7, MC8) give 0.8 mV each. Larger detector mirror, load and cascode devices, or a detector of higher gain, are the mends, and belong to the detector work. The M9 current stays between 0.111 uA and 0.166 uA over the 60 samples of the run above, so M9 sinks a designed current in every sample.
+The output_cm_error row is met at the three corners with 21 mV of room. The sigma is read from the 20 samples of each corner with the divisor 19, as signoff reads it. Before the detector was sized (the point of commit 6603138, MC12 and MC13 of 4/2 um) the same row spanned -96.4 mV to +81.8 mV at fast_cold with 26.4 mV to 29.7 mV of sigma (CI run on commit 7ab72f4), 14 mV of it from each of MC12 and MC13. The M9 current stays between 0.101 uA and 0.171 uA over the 60 samples and five corners of the run above, so M9 sinks a designed current in every sample.
 
 Predicted spread of the output common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``frame-sizer spread opamp`` predicts the output common mode at rest and its sigma over threshold mismatch from the tables alone, at tt, fast_cold and slow_hot. The table-based solution of the bias and of the common-mode loop's rest point (Predictions against simulation) is solved again with the threshold of one device raised and then lowered by 2 mV, and the difference of the two rest points gives that device's sensitivity. The devices of the two sides, which the solution holds equal, are shifted as a pair, and each device of a pair carries half of the pair's sensitivity. Each sensitivity is multiplied by the threshold sigma that the kit's coefficient (sg13g2_hv_nmos_delvto_mm or sg13g2_hv_pmos_delvto_mm) gives the device's area of all its instances, the coefficient that ``frame-sizer size`` reads for the offset estimate, and the contributions are summed in power. The mean is the rest point less VCM. The command prints every device's sensitivity, threshold sigma and contribution at each corner, the mean, the sigma and the magnitude of the mean plus 3.9 sigma, and a last line that compares the largest of those with the window of 50 mV. It took 37 s on one core in that run. The sigma does not enter the sizing search yet.
+``frame-sizer spread opamp`` predicts the output common mode at rest and its sigma over threshold mismatch from the tables alone, at tt, fast_cold and slow_hot. The table-based solution of the bias and of the common-mode loop's rest point (Predictions against simulation) is solved again with the threshold of one device raised and then lowered by 2 mV, and the difference of the two rest points gives that device's sensitivity. The devices of the two sides, which the solution holds equal, are shifted as a pair, and each device of a pair carries half of the pair's sensitivity. Each sensitivity is multiplied by the threshold sigma that the kit's coefficient (sg13g2_hv_nmos_delvto_mm or sg13g2_hv_pmos_delvto_mm) gives the device's area of all its instances, the coefficient that ``frame-sizer size`` reads for the offset estimate, and the contributions are summed in power. The mean is the rest point less VCM. Beside each contribution the command prints the one that ``frame-sizer size`` takes from the equations of the common-mode loop (doc/sizer.rst, Search), which do not solve the bias again and leave out the preamplifier, the tail and the bias devices, and it prints the sigma of those equations under the sigma of the shifted solutions. The last line compares the largest magnitude of the mean plus 3.9 sigma with the window of 50 mV. The command took 32.5 s on one core in the run below.
 
-The design point of commit 6603138 gives the following (``frame-sizer spread opamp`` on commit 23655af, the tables of key f535e4ba84615c5a). The rows list the devices of more than 2 mV at some corner, and the pairs give one device each.
+The detector of the sized point (``make views`` on commit fcd2159, written as commit 990787f) has the following devices, with MC3, MC4, MC7 and MC8 (2/10 um), MC10 (2/4 um) and MC14 (2/4 um) as before. ``frame-sizer spread opamp`` on commit 990787f, with the tables of key f535e4ba84615c5a, gives the contributions below. Each cell of a corner gives the contribution of the shifted solutions first and that of the equations of the sizing second, and the devices of the two sides give one row each.
 
 .. list-table::
    :header-rows: 1
@@ -424,69 +424,157 @@ The design point of commit 6603138 gives the following (``frame-sizer spread opa
      - W/L (um) and count
      - sensitivity at tt (mV/mV)
      - threshold sigma (mV)
-     - contribution, tt, fast_cold, slow_hot (mV)
+     - contribution at tt (mV)
+     - contribution at fast_cold (mV)
+     - contribution at slow_hot (mV)
    * - MC13 (copy sink)
-     - 4/2, 1
-     - -5.650
-     - 2.475
-     - 13.98, 14.39, 13.25
+     - 2/8, 4
+     - -2.969
+     - 0.875
+     - 2.598, 2.615
+     - 2.810, 2.824
+     - 2.389, 2.357
    * - MC12 (copy diode)
-     - 4/2, 1
-     - +5.611
-     - 2.475
-     - 13.89, 14.30, 13.16
-   * - MC2, MC6 (cascodes)
-     - 8/1, 1
-     - +2.059, -2.081
-     - 2.475
-     - 5.10 to 5.15, 5.85 to 5.90, 4.30 to 4.32
-   * - MC1, MC5, MC9, MC11 (pmos loads and copies)
-     - 8/2, 1
-     - -4.288 to +4.309
-     - 1.125
-     - 4.78 to 4.85, 4.90 to 4.97, 4.53 to 4.59
+     - 2/8, 4
+     - +2.960
+     - 0.875
+     - 2.590, 2.608
+     - 2.803, 2.816
+     - 2.381, 2.349
+   * - MC2 (sense cascode)
+     - 8/2, 2
+     - +1.905
+     - 1.237
+     - 2.358, 2.454
+     - 2.946, 2.993
+     - 2.009, 1.963
+   * - MC6 (reference cascode)
+     - 8/2, 2
+     - -1.892
+     - 1.237
+     - 2.341, 2.439
+     - 2.937, 2.982
+     - 2.045, 1.947
+   * - MC1 (sense load)
+     - 1/6, 2
+     - -1.161
+     - 1.299
+     - 1.508, 1.536
+     - 1.507, 1.547
+     - 1.468, 1.460
+   * - MC5 (reference load)
+     - 1/6, 2
+     - +1.151
+     - 1.299
+     - 1.495, 1.519
+     - 1.500, 1.537
+     - 1.450, 1.437
+   * - MC9 (sense copy)
+     - 1/6, 4
+     - +1.174
+     - 0.919
+     - 1.079, 1.088
+     - 1.080, 1.096
+     - 1.050, 1.034
+   * - MC11 (reference copy)
+     - 1/6, 4
+     - -1.164
+     - 0.919
+     - 1.070, 1.076
+     - 1.075, 1.089
+     - 1.037, 1.018
    * - M8_1, M8_2 (output sources)
-     - 1.5/1, 1
-     - -0.809
-     - 3.674
-     - 2.97, 2.72, 2.95
-   * - M7_1, M7_2 (mirror diodes)
-     - 1.5/1, 2
-     - +0.808
+     - 2/1.5, 1
+     - -0.382
      - 2.598
-     - 2.10, 1.92, 2.08
+     - 0.992, 0.977
+     - 0.861, 0.895
+     - 1.015, 1.013
+   * - M7_1, M7_2 (mirror diodes)
+     - 2/1.5, 1
+     - +0.381
+     - 2.598
+     - 0.991, 0.975
+     - 0.860, 0.894
+     - 1.013, 1.011
+   * - MC3, MC4 (sensing pair)
+     - 2/10, 1
+     - +0.500
+     - 1.565
+     - 0.783, 0.783
+     - 0.783, 0.783
+     - 0.783, 0.783
+   * - MC7, MC8 (reference pair)
+     - 2/10, 1
+     - -0.495
+     - 1.565
+     - 0.775, 0.770
+     - 0.779, 0.776
+     - 0.771, 0.764
+   * - MC10 (CMG diode)
+     - 2/4, 1
+     - -0.259
+     - 2.475
+     - 0.641, 0.641
+     - 0.593, 0.598
+     - 0.665, 0.643
+   * - M5_1, M5_2 (bleeds)
+     - 1.1/10, 1
+     - -0.206
+     - 2.111
+     - 0.434, 0.443
+     - 0.375, 0.383
+     - 0.474, 0.471
+   * - M6_1, M6_2 (output sinks)
+     - 1.1/10, 1
+     - +0.202
+     - 2.111
+     - 0.425, 0.435
+     - 0.366, 0.375
+     - 0.466, 0.463
+   * - M9_1, M9_2 (common-mode sinks)
+     - 1/8, 1
+     - +0.141
+     - 2.475
+     - 0.349, 0.352
+     - 0.312, 0.315
+     - 0.374, 0.366
+
+Every other device contributes less than 0.3 mV at each corner. The diode MC10 and the sinks M9 give 0.31 mV to 0.67 mV, a quarter of the 3 mV that a single mirror or cascode device may take, so the search leaves their shapes as the topology gives them (M9 through the fitted M10, doc/sizer.rst, Search).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - mean predicted
-     - sigma predicted
-     - threshold study, sigma
+     - sigma predicted (shifted solutions, equations)
+     - threshold study, rest and sigma
      - signoff samples, mean and sigma
-     - sigma deviation from the samples
+     - sigma predicted against the samples
    * - tt
-     - -5.28 mV
-     - 23.83 mV
-     - 23.77 mV
-     - -8.1 mV, 28.6 mV
+     - -4.65 mV
+     - 6.26 mV, 6.35 mV
+     - -4.56 mV, 6.37 mV
+     - -5.94 mV, 7.51 mV
      - -16.6 %
    * - fast_cold
-     - -4.17 mV
-     - 24.63 mV
-     - not run
-     - -7.3 mV, 29.7 mV
-     - -17.1 %
+     - -2.47 mV
+     - 6.82 mV, 6.91 mV
+     - -2.49 mV, 6.92 mV
+     - -4.20 mV, 8.20 mV
+     - -16.8 %
    * - slow_hot
-     - -6.47 mV
-     - 22.43 mV
-     - not run
-     - -8.8 mV, 26.4 mV
-     - -15.0 %
+     - -6.96 mV
+     - 5.86 mV, 5.76 mV
+     - -6.52 mV, 5.78 mV
+     - -7.70 mV, 6.81 mV
+     - -14.0 %
 
-The threshold study on the schematic of the same point (``taskset -c 4-7 .venv/bin/python benches/opamp/threshold_sensitivity.py --corner tt`` on commit 7ab72f4 with build/cells/opamp.spice of the committed netlist) gives 23.77 mV at tt, 0.2 % below the prediction, with -5.16 mV at rest, and its sensitivities of MC13 and MC12 (5.669 and 5.589 mV per mV) lie within 0.4 % of the prediction's. The signoff samples are those of the CI run on commit 7ab72f4 after RC extraction (20 samples at each corner, mean and sigma read back from the row's mean plus and minus 3 sigma), and the prediction lies 15 % to 17 % below them, within the 25 % that the detector work asks for. The samples also vary the current factor, which the prediction leaves out, and their estimate of sigma from 20 samples scatters by about a sixth. tests/test_spread.py holds the contribution of MC13 at tt within 5 % of its closed form, gm13 / gm9 x gm1 / Gdet times the threshold sigma, with gm from the table-based operating point and Gdet the detector transconductance of the common-mode loop prediction (13.92 mV in closed form against 13.98 mV).
+The threshold study on the schematic of the same point (``taskset -c 4,5 .venv/bin/python benches/opamp/threshold_sensitivity.py --corner CORNER --jobs 2`` for tt, fast_cold and slow_hot, on commit 990787f with build/cells/opamp.spice written by ``make views``) places 1 mV in series with each of the 118 gates in turn, in 39 s, 53 s and 32 s on two cores. Its sigma lies 1.8 % (tt) and 1.5 % (fast_cold) above and 1.4 % (slow_hot) below the prediction of the shifted solutions, within the 20 % that the detector work asks for, and its rest point lies within 0.44 mV of the predicted mean. Its four instances of MC13 at tt give 1.313 mV each, 2.627 mV summed in power, against 2.598 mV predicted, and its two instances of MC2 give 1.744 mV each, 2.467 mV summed, against 2.358 mV. A shift in series with an NMOS gate lowers that device's threshold, so the study's sensitivities of the NMOS devices have the opposite sign of those above. The signoff samples are those of the run under Figures (20 samples at each corner after RC extraction), and the prediction of the shifted solutions lies 14 % to 17 % below them, within the 25 % that the detector work asks for. The samples also vary the current factor, which the prediction leaves out, and their estimate of sigma from 20 samples scatters by about a sixth. Without mismatch the extracted netlist rests 1.3 mV to 1.9 mV lower than the schematic in the threshold study (-6.12 mV at tt, -4.43 mV at fast_cold and -7.84 mV at slow_hot).
 
-With |mean| + 3.9 sigma at 94 mV to 100 mV the point misses the budget of the detector work (at most 50 mV, sigma at most 9 mV, at most 3 mV from any one mirror or cascode device). The sizing of the detector's mirrors and cascodes from this prediction is not built (signoff/pending).
+tests/test_spread.py holds the contribution of MC13 at tt within 5 % of its closed form, gm13 / gm9 x gm1 / Gdet times the threshold sigma, with gm from the table-based operating point and Gdet the detector transconductance of the common-mode loop prediction. tests/test_detector.py holds every contribution of the equations above 0.3 mV within 5 % of the shifted solutions and their sigma within 3 %, checks the sense of every large sensitivity, and holds the devices that the equations leave out below 0.15 mV in the shifted solutions.
+
+The point of commit 6603138, before the detector was sized (MC12 and MC13 of 4/2 um, one instance each), gave 22.4 mV to 24.6 mV of sigma predicted and 94 mV to 100 mV of |mean| + 3.9 sigma, 14 mV each from MC12 and MC13. The threshold study gave 23.77 mV at tt on that point, and the signoff samples of the CI run on commit 7ab72f4 gave 26.4 mV to 29.7 mV (prediction 15 % to 17 % below).
 
 Systematic offset with wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -498,7 +586,7 @@ Predictions against simulation
 
 The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/sizer.rst). ``frame-sizer point opamp`` solves the bias at each corner from the tables: the IBIAS diode MB1, the constant-gm loop of MB2 and RB (RB from the kit's rppd model at the corner's resistor corner and temperature, tabulated beside the transistors), the mirrors from PB, NB, VCN, VBX and VCP, the tail and P nodes, the mirror node G7, the detector and reference branches, the node CMG, and the output cascode nodes. The output common mode is the rest point of the common-mode loop, where the sourced and sunk output currents are equal. Every node is a bracketed one-dimensional solution inside the tables, and a node without a solution there is an error that names it. Every device's operating point then feeds the hand equations (frame_sizer/equations.py), the same ones that ``frame-sizer check`` feeds with ngspice operating points.
 
-``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (951 kHz to 1070 kHz over the five corners of the sized point, in the CI run on commit 6603138). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. Every deck that the check writes carries the load, VCM and IBIAS of the design basis and names them in its second line. The line after ugb_schematic_mhz gives ugb_eq9_schematic_mhz, eq. 9 as written without the wiring estimate, against the same ``.ac``. It is neither gated nor marked, and the gate and the goal on the unity-gain frequency apply to ugb_schematic_mhz, the sizer's form. The table shows tt from ``frame-sizer check opamp`` in the CI run on commit 6603138. Each figure is printed under its key in the design point, given in the first column.
+``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (680 kHz to 748 kHz over the five corners of the sized point, in ``make signoff`` on commit 990787f, the run under Figures). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. Every deck that the check writes carries the load, VCM and IBIAS of the design basis and names them in its second line. The line after ugb_schematic_mhz gives ugb_eq9_schematic_mhz, eq. 9 as written without the wiring estimate, against the same ``.ac``. It is neither gated nor marked, and the gate and the goal on the unity-gain frequency apply to ugb_schematic_mhz, the sizer's form. The table shows tt from ``frame-sizer check opamp`` in that run. Each figure is printed under its key in the design point, given in the first column.
 
 .. list-table::
    :header-rows: 1
@@ -509,48 +597,48 @@ The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/
      - schematic
      - tables deviation
    * - unity-gain frequency (ugb_schematic_mhz)
-     - 2.568 MHz
-     - 2.560 MHz
-     - 2.545 MHz
-     - +0.91 %
+     - 2.460 MHz
+     - 2.454 MHz
+     - 2.443 MHz
+     - +0.70 %
    * - DC gain (gain_db)
-     - 118.4 dB
-     - 118.5 dB
-     - 118.5 dB
-     - -0.13 dB
+     - 118.2 dB
+     - 118.3 dB
+     - 118.3 dB
+     - -0.09 dB
    * - phase margin (pm_schematic_deg)
-     - 76.48 deg
-     - 76.51 deg
-     - 76.17 deg
-     - +0.31 deg
+     - 76.61 deg
+     - 76.62 deg
+     - 76.26 deg
+     - +0.35 deg
    * - noise at 10 kHz (vn_10k_nv)
-     - 14.31 nV/rtHz
-     - 14.33 nV/rtHz
-     - 14.35 nV/rtHz
-     - -0.27 %
-   * - thermal noise at 999 kHz (vn_thermal_nv)
-     - 8.267 nV/rtHz
-     - 8.284 nV/rtHz
-     - 8.359 nV/rtHz
-     - -1.10 %
+     - 14.48 nV/rtHz
+     - 14.47 nV/rtHz
+     - 14.49 nV/rtHz
+     - -0.08 %
+   * - thermal noise at 711 kHz (vn_thermal_nv)
+     - 9.305 nV/rtHz
+     - 9.312 nV/rtHz
+     - 9.398 nV/rtHz
+     - -0.99 %
    * - supply current (idd_ua)
-     - 262.9 uA
-     - 262.1 uA
-     - 262.1 uA
-     - +0.31 %
+     - 286.7 uA
+     - 285.8 uA
+     - 285.8 uA
+     - +0.30 %
    * - common-mode phase margin (cm_pm_deg)
-     - 89.43 deg
-     - 89.43 deg
-     - 89.27 deg
-     - +0.16 deg
+     - 88.37 deg
+     - 88.37 deg
+     - 88.03 deg
+     - +0.34 deg
 
-Over the five corners of the same run the table-based column is within +0.44 % to +0.95 % on the unity-gain frequency, -0.15 dB to -0.03 dB on gain, +0.28 to +0.40 degree on phase margin, 0.27 % on noise at 10 kHz, -0.86 % to -1.10 % on thermal noise (951 kHz to 1070 kHz), +0.16 % to +0.31 % on supply current and 0.17 degree on the common-mode phase margin. Every corner and figure is inside its goal. The hand-sized point (tests/cases/opamp_hand.toml) gave similar spreads in the same kind of run on commit 3033f8f. The output common mode at rest in the table-based solution is not gated.
+Over the five corners of the same run the table-based column is within +0.60 % to +0.76 % on the unity-gain frequency, -0.09 dB to +0.02 dB on gain, +0.31 to +0.39 degree on phase margin, -0.08 % to -0.21 % on noise at 10 kHz, -0.93 % to -1.06 % on thermal noise (680 kHz to 748 kHz), +0.13 % to +0.30 % on supply current and +0.31 to +0.37 degree on the common-mode phase margin. Every corner and figure is inside its goal. The hand-sized point (tests/cases/opamp_hand.toml) gave similar spreads in the same kind of run on commit 3033f8f. The output common mode at rest in the table-based solution is not gated.
 
-The common-mode loop is predicted from the detector's transconductance (MC3 and MC4 under the cascode MC2), the mirror MC9 against MC1, the conductance of the node CMG, the gm of both M9 devices and the common-mode output resistance and capacitance, with poles at the outputs, XS, CP1, CMG and the N nodes. At tt its DC gain is 88.2 dB, its unity-gain frequency 78 kHz and its phase margin 89.4 degrees. The output pole dominates, and the next pole (CMG, 70 Mrad/s) is about 900 times higher, so the 5 degree gate tests the dominant pole and little else. The noise efficiency factor is given under Sizing.
+The common-mode loop is predicted from the detector's transconductance (MC3 and MC4 under the cascode MC2), the mirror MC9 against MC1, the conductance of the node CMG, the gm of both M9 devices and the common-mode output resistance and capacitance, with poles at the outputs, XS, CP1, CMG and the N nodes. At tt its DC gain is 94.3 dB, its unity-gain frequency 155 kHz and its phase margin 88.4 degrees (designs/opamp.toml of commit 990787f). The output pole dominates, and the next pole (CMG, 69 Mrad/s) lies about 71 times above the loop's unity-gain frequency (0.97 Mrad/s), so the 5 degree gate tests the dominant pole and little else. The noise efficiency factor is given under Sizing.
 
-The noise prediction sums the thermal and 10 kHz flicker drain noise of every device that reaches the differential output, each referred by its own gain. Flicker is taken from the PSP density at 1 Hz with the kit's flicker exponents (1.0 for NMOS, 1.152 for PMOS). Bias, tail and detector devices act on the common mode only and drop out. At slow_hot the prediction splits as follows (nV/rtHz at 10 kHz): input pair 7.7, diode loads and bleeds 5.7, output sinks and sources 10.5, mirror path 7.4, common-mode sinks and fixed sources 4.4, output cascodes 0.05.
+The noise prediction sums the thermal and 10 kHz flicker drain noise of every device that reaches the differential output, each referred by its own gain. Flicker is taken from the PSP density at 1 Hz with the kit's flicker exponents (1.0 for NMOS, 1.152 for PMOS). Bias, tail and detector devices act on the common mode only and drop out. At slow_hot the prediction for the design point of commit 696ba45 splits as follows (nV/rtHz at 10 kHz): input pair 7.7, diode loads and bleeds 5.7, output sinks and sources 10.5, mirror path 7.4, common-mode sinks and fixed sources 4.4, output cascodes 0.05.
 
-The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/C7 and zero at twice that frequency), the cascode nodes and the gm/cdg zero of each device in the signal path. The last term is 5.6 degrees at fast_cold in the operating point of designs/opamp.toml, summed over the input pair and the long weak-inversion devices M5, M6 and M8. The prediction with wiring (pm_deg in the design point) adds an effective wiring capacitance to each node of 20 fF plus 0.15 fF for each um of device width on the node. The estimate was fitted to the capacitance-only extraction of the layout of the hand-sized point, where the P nodes carried about 340 fF of wiring. For that point it predicted 67.3 deg at fast_cold against 66.9 deg with capacitance alone and 64.7 deg with wire resistance, because the estimate carries no resistance. It was kept unchanged for the sized point, whose layout it did not see, so the sized point's extraction tests it (Figures). It puts 224 fF of wiring on each P node of the sized point.
+The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/C7 and zero at twice that frequency), the cascode nodes and the gm/cdg zero of each device in the signal path. The last term was 5.6 degrees at fast_cold in the operating point of the design point of commit 696ba45, summed over the input pair and the long weak-inversion devices M5, M6 and M8. The prediction with wiring (pm_deg in the design point) adds an effective wiring capacitance to each node of 20 fF plus 0.15 fF for each um of device width on the node. The estimate was fitted to the capacitance-only extraction of the layout of the hand-sized point, where the P nodes carried about 340 fF of wiring. For that point it predicted 67.3 deg at fast_cold against 66.9 deg with capacitance alone and 64.7 deg with wire resistance, because the estimate carries no resistance. It was kept unchanged for the sized point, whose layout it did not see, so the sized point's extraction tests it (Figures). It puts 224 fF of wiring on each P node of the sized point.
 
 The capacitance of a node is the sum of the terms of the devices on it, with the wiring estimate added or left out. A gate adds cgg, which the kit's PSP instance reports without its overlaps, and each overlap whose other pin is not on the node: gate-source (cgsol), gate-drain (cgdol) and gate-bulk (cgbol, the instance's lp_cgbov once for each finger, zero for the PMOS). A drain adds its junction cjd and the gate-drain overlap. A diode's drain adds its junction and cdd less cdg, because the node carries the drain charge beside the gate charge and the drain charge falls as the gate rises, and its gate-drain overlap joins two pins on the node and counts nowhere. A source adds its junction cjs and cgs. The gate-source overlap is not added there, because N1, which holds the source of the cascode M6C, already reads 7.9 % above its ``.ac`` with cgs alone (table below).
 
@@ -623,7 +711,7 @@ With RC extraction the slew bench gives 0.714 V/us to 0.740 V/us (Figures), 1 % 
 Unity-gain frequency in two forms
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both forms of eq. 9 (Operation) are held to the ``.ac`` unity-gain frequency. The figures below come from the CI run of ``.ci/run`` on commit 6603138 (2 cores, ``taskset -c 0,1``, a clean clone with an empty HOME), which sized the op-amp again into build/designs/opamp.toml with the same figures as designs/opamp.toml. On the schematic, ``frame-sizer check opamp`` compared the forms without the wiring estimate.
+Both forms of eq. 9 (Operation) are held to the ``.ac`` unity-gain frequency. The figures below come from ``make signoff`` on commit 990787f, the run under Figures, which sized the op-amp again into build/designs/opamp.toml with the same figures as designs/opamp.toml. On the schematic, ``frame-sizer check opamp`` compared the forms without the wiring estimate.
 
 .. list-table::
    :header-rows: 1
@@ -635,37 +723,37 @@ Both forms of eq. 9 (Operation) are held to the ``.ac`` unity-gain frequency. Th
      - node form
      - deviation
    * - tt
-     - 2.545 MHz
-     - 2.711 MHz
-     - +6.53 %
-     - 2.568 MHz
-     - +0.91 %
+     - 2.443 MHz
+     - 2.592 MHz
+     - +6.10 %
+     - 2.460 MHz
+     - +0.70 %
    * - slow_hot
-     - 2.230 MHz
-     - 2.376 MHz
-     - +6.55 %
-     - 2.251 MHz
-     - +0.95 %
+     - 2.148 MHz
+     - 2.280 MHz
+     - +6.17 %
+     - 2.163 MHz
+     - +0.72 %
    * - fast_cold
-     - 2.968 MHz
-     - 3.152 MHz
-     - +6.20 %
-     - 2.981 MHz
-     - +0.44 %
+     - 2.831 MHz
+     - 3.005 MHz
+     - +6.14 %
+     - 2.848 MHz
+     - +0.60 %
    * - slow_fast
-     - 2.563 MHz
-     - 2.728 MHz
-     - +6.44 %
-     - 2.582 MHz
-     - +0.74 %
+     - 2.459 MHz
+     - 2.614 MHz
+     - +6.29 %
+     - 2.478 MHz
+     - +0.76 %
    * - fast_slow
-     - 2.526 MHz
-     - 2.683 MHz
-     - +6.20 %
-     - 2.544 MHz
-     - +0.69 %
+     - 2.426 MHz
+     - 2.572 MHz
+     - +6.01 %
+     - 2.443 MHz
+     - +0.70 %
 
-After extraction, the ac bench of ``signoff run signoff/opamp.toml`` in the same CI run (RC extraction) printed ugb_error_pct for eq. 9 as written, which the ugb_prediction row judges, and ugb_node_error_pct for the node form, both with the wiring estimate.
+After extraction, the ac bench of ``signoff run signoff/opamp.toml`` in the same run (RC extraction) printed ugb_error_pct for eq. 9 as written, which the ugb_prediction row judges, and ugb_node_error_pct for the node form, both with the wiring estimate.
 
 .. list-table::
    :header-rows: 1
@@ -677,42 +765,44 @@ After extraction, the ac bench of ``signoff run signoff/opamp.toml`` in the same
      - node form
      - ugb_node_error_pct
    * - tt
-     - 2.501 MHz
-     - 2.700 MHz
-     - 7.95 %
-     - 2.558 MHz
-     - 2.27 %
+     - 2.373 MHz
+     - 2.581 MHz
+     - 8.75 %
+     - 2.450 MHz
+     - 3.23 %
    * - slow_hot
-     - 2.192 MHz
-     - 2.367 MHz
-     - 7.99 %
-     - 2.242 MHz
-     - 2.29 %
+     - 2.086 MHz
+     - 2.271 MHz
+     - 8.89 %
+     - 2.154 MHz
+     - 3.28 %
    * - fast_cold
-     - 2.915 MHz
-     - 3.139 MHz
-     - 7.67 %
-     - 2.969 MHz
-     - 1.84 %
+     - 2.753 MHz
+     - 2.993 MHz
+     - 8.71 %
+     - 2.836 MHz
+     - 3.01 %
    * - slow_fast
-     - 2.518 MHz
-     - 2.717 MHz
-     - 7.91 %
-     - 2.572 MHz
-     - 2.15 %
+     - 2.389 MHz
+     - 2.603 MHz
+     - 8.94 %
+     - 2.468 MHz
+     - 3.29 %
    * - fast_slow
-     - 2.484 MHz
-     - 2.672 MHz
-     - 7.56 %
-     - 2.534 MHz
-     - 2.00 %
+     - 2.357 MHz
+     - 2.562 MHz
+     - 8.71 %
+     - 2.433 MHz
+     - 3.24 %
 
-Eq. 9 as written lies 5.5 % to 5.7 % above the node form at every corner, the ratio of the three output conductances on P1 to gm3, and its error is larger by about that much. Every figure lies within the 25 % of the ugb_prediction row, whose worst figure is 7.99 % at slow_hot. An earlier run of the ac bench on commit 5233bd5, before the tables' rework, printed 7.88 % to 8.13 % for eq. 9 as written and 2.08 % to 2.42 % for the node form after extraction, and over the 10 mismatch samples at tt 5.15 % to 10.11 % and 0.10 % to 4.32 %. ``signoff sim signoff/opamp.toml ac --schematic -j 2`` on that commit held the predictions with the wiring estimate to the schematic, and printed 6.11 % to 6.31 % for eq. 9 as written and 0.43 % to 0.71 % for the node form.
+Eq. 9 as written lies 5.3 % to 5.5 % above the node form at every corner, the ratio of the three output conductances on P1 to gm3, and its error is larger by about that much. Every figure lies within the 25 % of the ugb_prediction row, whose worst figure is 8.94 % at slow_fast. The CI run on commit 6603138, on the point and layout before the detector was sized, printed 7.56 % to 7.99 % for eq. 9 as written and 1.84 % to 2.29 % for the node form after extraction. An earlier run of the ac bench on commit 5233bd5, before the tables' rework, printed 7.88 % to 8.13 % for eq. 9 as written and 2.08 % to 2.42 % for the node form after extraction, and over the 10 mismatch samples at tt 5.15 % to 10.11 % and 0.10 % to 4.32 %. ``signoff sim signoff/opamp.toml ac --schematic -j 2`` on that commit held the predictions with the wiring estimate to the schematic, and printed 6.11 % to 6.31 % for eq. 9 as written and 0.43 % to 0.71 % for the node form.
 
 Layout
 ------
 
-``frame-sizer layout opamp`` draws the layout from the design point with the kit's SG13_dev PCells. The two halves of the op-amp are mirror images about one vertical axis. Devices whose pins are mirror images under the net map grown from the input pair (M1 and M2, P1 and P2, OUTP and OUTN) are placed as mirrored pairs, the right device drawn as the mirror of the left one. A device that is its own mirror image and has several instances is split between the halves, and the rest sit in rows on the axis. The detector's sensing pair MC3 and MC4, which differ only in their gates and share their drain, is kept together in ABBA order in one row on the axis. Split into the two halves, its differential current flowed in the VSS wiring of each half, which the output sinks share, and the positive feedback on the output conductance raised the extracted DC gain. In the CI run on commit 52c5a5f, whose layout split the pair, the extracted gain at tt was 129.9 dB against 118.5 dB on the schematic.
+``frame-sizer layout opamp`` draws the layout from the design point with the kit's SG13_dev PCells. The two halves of the op-amp are mirror images about one vertical axis. Devices whose pins are mirror images under the net map grown from the input pair (M1 and M2, P1 and P2, OUTP and OUTN) are placed as mirrored pairs, the right device drawn as the mirror of the left one. A device that is its own mirror image and has several instances is split between the halves, and the rest sit in rows on the axis. The detector's sensing pair MC3 and MC4, which differ only in their gates and share their drain, is kept together in ABBA order at the centre of a row on the axis, and so is its reference pair MC7 and MC8. Split into the two halves, its differential current flowed in the VSS wiring of each half, which the output sinks share, and the positive feedback on the output conductance raised the extracted DC gain. In the CI run on commit 52c5a5f, whose layout split the pair, the extracted gain at tt was 129.9 dB against 118.5 dB on the schematic.
+
+The detector's mirrors and cascodes are drawn in common-centroid rows. A matched set holds the devices of one group, kind, length and body, each with an even count of instances on nets that are their own mirror images, and each sharing its gate or source net with another device of the set. On the committed point the sets are the cascodes MC2 and MC6, the NMOS mirror MC12 and MC13, and the PMOS loads and copies MC1, MC5, MC9 and MC11. A device of the same group, kind and body with a length of its own joins the set with which it shares most nets other than the supplies, as MC10 does where it has an even count (tests/cases/opamp_detector_counts.toml). Half of each device's instances lie in the left half of its row, spread over it in proportion to the device's count, and the other half in the mirror places, so that every device has its centroid on the axis. Each row ends in a one-finger dummy at each side, tied to the body. The sensing pair joins the row of the cascodes and the reference pair the row of the NMOS mirror, the sets with which they share most nets, and mirrored pairs of other devices fill the room at the outer ends of those rows. The route description lists each row with its sets, its pairs and its box, and tests/test_layout.py checks, on the committed point and on two cases with other counts and larger devices (tests/cases/opamp_detector_counts.toml and opamp_detector_large.toml), that every instance of a set lies in its row with the device's centroid within 10 nm of the axis, that each row ends in a dummy whose pins lie on the body, that each pair is one run of adjacent instances centred on the axis, and that every net whose pins all lie in those rows (CP1, CP2, CR, XS and XR on the committed point) has its tracks centred on the axis and its columns in mirrored places. Each of those checks fails on a route description drawn wrong in that one respect (tests/test_layout.py).
 
 The input pair's rows hold ABBA sequences in each half, with the other half as their mirror image with the devices swapped, and a one-finger dummy at each end of each row, tied to the body. The pair count is even, so each half holds as many units of M1 as of M2. NMOS rows sit in a ptap ring and PMOS rows in an ntap ring, with a tap strip over every row. VSS and VDD have a two-slot track in every channel and a 1.4 um Metal4 spine on the axis, joined by via arrays, and their ports are labelled on the axis. Every other net has a Metal3 track in the channel below each row it touches, and Metal4 columns join the tracks. The generator writes a route description beside the GDS (build/gds/opamp.routes.json), from which tests/test_layout.py checks the mirrored instance boxes, the common centroid of the input pair, the supply ports on the axis and equal supply path squares of the two halves.
 
@@ -728,19 +818,19 @@ Verification
 
    * - check
      - tool and deck
-     - result on the layout of commit 5528229
+     - result on the layout of commit 990787f (``make signoff``, the run under Figures)
    * - DRC
      - signoff, with the kit's KLayout deck ihp-sg13g2.drc (front end and back end) and its sg13g2_maximal.drc
      - no violation
    * - antennas
      - ``frame-sizer antenna opamp``, the kit's rule_decks/antenna.drc through the kit's run_drc.py (``--antenna_only``)
-     - no violation in any of the deck's 31 rule categories, 4.7 s on 1 thread
+     - no violation in any of the deck's 31 rule categories, 3.7 s on 1 thread
    * - LVS
      - signoff, Magic and Netgen
-     - match, 111 device instances (56 after Netgen merges parallel devices)
+     - match, 119 devices and 8 ports (56 devices after Netgen merges parallel devices)
    * - extraction
      - signoff, Magic with wire resistance and capacitance
-     - 2.38 pF and 1 869 resistors
+     - 2.51 pF and 1 885 resistors of wiring
    * - density and fill
      - not run
      - they apply to a finished tile only
@@ -793,7 +883,7 @@ The RC extraction takes 3 to 5 minutes, once for the run and once for the fault'
 Crossings
 ---------
 
-The rows bind at 3.3 V at the five corners of the limits file. The crossings of the specification's ranges were run once, outside CI, on the RC-extracted netlist of the run under Figures (commit 5528229), with ``python3 benches/opamp/crossings.py --netlist build/crossings_input/opamp.spice`` (a copy of build/signoff/opamp/netlists/opamp.spice) with its default of two parallel runs, held to four cores, in 5 min 41 s. The runner writes a corner header for each case and runs the ac, noise, op and cmloop benches (and cmdetect where named) in their own folders, one ngspice thread each. The cases are slow (ss, wcs) at -40 C, fast (ff, bcs) at 85 C, each of the five corners at 3.0 V and at 3.6 V, ff at -40 C with the resistors at wcs and ss at 85 C with the resistors at bcs. The sf and fs cases take the kit's typical diode corner, because the kit has no skewed one. At the five corners themselves the runner gave the figures of the signoff run to the digits printed.
+The rows bind at 3.3 V at the five corners of the limits file. The crossings of the specification's ranges were run once, outside CI, on the RC-extracted netlist of the run under Figures (commit 990787f), with ``taskset -c 0,1,4,5 python3 benches/opamp/crossings.py --netlist build/crossings_input/opamp.spice`` (a copy of build/signoff/opamp/netlists/opamp.spice of that run) with its default of two parallel runs, in 7 min 53 s. The runner writes a corner header for each case and runs the ac, noise, op and cmloop benches (and cmdetect where named) in their own folders, one ngspice thread each. The cases are slow (ss, wcs) at -40 C, fast (ff, bcs) at 85 C, each of the five corners at 3.0 V and at 3.6 V, ff at -40 C with the resistors at wcs and ss at 85 C with the resistors at bcs. The sf and fs cases take the kit's typical diode corner, because the kit has no skewed one. At the five corners themselves the runner gave the figures of the signoff run to the digits printed.
 
 .. list-table::
    :header-rows: 1
@@ -803,42 +893,43 @@ The rows bind at 3.3 V at the five corners of the limits file. The crossings of 
      - greatest over corners and crossings
      - limit of the row
    * - DC gain
-     - 117.06 dB (ff, res wcs, -40 C)
-     - 119.30 dB (ss, res bcs, 85 C)
+     - 114.55 dB (ff, res wcs, -40 C)
+     - 116.93 dB (ss, res bcs, 85 C)
      - at least 80 dB
    * - unity-gain frequency
-     - 2.152 MHz (slow_hot at 3.0 V)
-     - 2.960 MHz (fast_cold at 3.6 V)
+     - 2.049 MHz (slow_hot at 3.0 V)
+     - 2.793 MHz (fast_cold at 3.6 V)
      - at least 1.96 MHz (stretch)
    * - phase margin
-     - 68.71 deg (fast_cold at 3.0 V)
-     - 70.34 deg (slow_hot at 3.6 V)
+     - 68.40 deg (fast_cold at 3.0 V)
+     - 69.77 deg (slow_hot at 3.6 V)
      - at least 60 deg
    * - noise at 10 kHz
-     - 11.80 nV/rtHz (fast_cold at 3.0 V)
-     - 16.88 nV/rtHz (slow_hot at 3.0 V)
+     - 11.95 nV/rtHz (fast_cold at 3.0 V)
+     - 17.11 nV/rtHz (slow_hot at 3.0 V)
      - at most 20 nV/rtHz
    * - supply current
-     - 230.7 uA (ss, -40 C)
-     - 289.6 uA (ff, 85 C)
+     - 254.7 uA (ss, -40 C)
+     - 315.6 uA (ff, 85 C)
      - at most 400 uA
    * - common-mode phase margin
-     - 88.61 deg (ss, -40 C)
-     - 88.74 deg (ff, 85 C)
+     - 84.68 deg (ss, -40 C)
+     - 86.55 deg (ff, 85 C)
      - at least 45 deg
    * - output common mode less VCM at rest
-     - -8.66 mV (ff, 85 C)
-     - -1.22 mV (ss, -40 C)
+     - -15.85 mV (ff, 85 C)
+     - -2.70 mV (ss, -40 C)
      - row judged over mismatch samples only
 
-No crossing misses a limit. The detector bench (cmdetect) keeps 14.2 % of its centre gain at 0.6 V and 2.7 V on an output at ss and -40 C, and 47.2 % at ff and 85 C, against 21.1 % to 32.4 % at the five corners. Not run at the crossings: the swing, slew and offset benches, every statistic over mismatch samples, the detector bench at 3.0 V, 3.6 V and the resistor crossings, and ugb_prediction, for which the design point holds no prediction at those conditions. The benches keep VCM at 1.65 V and IBIAS at 5 uA at every supply.
+No crossing misses a limit. The rest point at ff and 85 C lies 8 mV below the lowest of the five corners. With the sigma of fast_cold (8.2 mV) about it, the mean less 3 sigma would lie near -40 mV, but no mismatch samples were run at that crossing. The detector bench (cmdetect) keeps 10.7 % of its centre gain at 0.6 V and 2.7 V on an output at ss and -40 C, and 46.0 % at ff and 85 C, against 16.5 % to 29.2 % at the five corners. Not run at the crossings: the swing, slew and offset benches, every statistic over mismatch samples, the detector bench at 3.0 V, 3.6 V and the resistor crossings, and ugb_prediction, for which the design point holds no prediction at those conditions. The benches keep VCM at 1.65 V and IBIAS at 5 uA at every supply.
+
+The run on the netlist of commit 5528229, before the detector was sized, gave the same kind of table with 117.06 dB to 119.30 dB of DC gain, 68.71 to 70.34 degrees of phase margin, 230.7 uA to 289.6 uA of supply current and -8.66 mV to -1.22 mV at rest.
 
 Open items
 ----------
 
 The open items are listed in signoff/pending.
 
-- The output_cm_error row is unmet (-96.4 mV to +81.8 mV at fast_cold, sigma 26 mV to 30 mV). On the hand-sized point the threshold study put most of the spread in the detector's mirror and load devices.
-- The slew stretch row is unmet (0.714 V/us at fast_cold against 3.3 V/us). The output cascodes push M6 and M8 into triode at the peak, and ``frame-sizer size`` reaches at most 0.980 V/us (predicted) with every held row kept, so the row needs a class-AB input stage or a slew boost.
-- The output_swing stretch row is unmet at fast_cold (3.56 V) and slow_fast (3.89 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output (Crossings). The complementary PMOS sensing pair named in the architecture is not built.
+- The slew stretch row is unmet (0.711 V/us at fast_cold against 3.3 V/us). The output cascodes push M6 and M8 into triode at the peak, and ``frame-sizer size`` cannot raise the predicted 0.72 V/us with every held row kept, so the row needs a class-AB input stage or a slew boost.
+- The output_swing stretch row is unmet at fast_cold (3.54 V), slow_fast (3.83 V) and tt (3.98 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output (Crossings). The complementary PMOS sensing pair named in the architecture is not built.
 - The crossings were run once on the sized point, and the benches named under Crossings were not run there.

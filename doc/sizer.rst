@@ -489,6 +489,10 @@ The goal of 90 s on 8 cores is not met (99.5 s, and 106.5 s in an earlier run in
 
 With the tables of key f535e4ba84615c5a (commit 6603138) ``taskset -c 0,1 frame-sizer size opamp --workers 2`` evaluated 360 candidates, of 523 looked at, in 143 s, while a study ran on four other cores. It wrote the devices of the design point before, with predictions that moved by at most 0.3 degree and 0.4 %. On commit 119ef80, with the machine to itself, the same command took 132.6 s on 2 cores and 49.8 s with ``--workers 8`` on 8 cores, and both wrote designs/opamp.toml byte for byte (``cmp``). The search path is longer than before (360 candidates against 279), because the slew stretch phase now reaches 0.98 V/us before it stops, and a candidate takes about 0.4 s against 0.2 s. The share of the larger table arrays, of the M10 shapes of 5 um length (now read between swept lengths at equal overdrive) and of the devices built afresh for each candidate in that cost was not measured.
 
+The detector's seven variables (commit e128d6f) lengthen the search. From the starting sizes of specs/opamp.toml, ``taskset -c 2,3 frame-sizer size opamp --workers 2`` on that commit evaluated 582 candidates, of 849 looked at, in 282 s (4 min 42 s), while other work ran on four other cores. From a detector farther from the chosen one (MC1, MC5, MC9 and MC11 of 4/2 um, MC12 and MC13 of 2/2 um and MC2 and MC6 of 4/1 um, two instances each) the same command on two other cores reached the same devices and figures after 1199 candidates, of 1480 looked at, in 792 s. The starting sizes of specs/opamp.toml therefore sit near the chosen detector, and the search from them is what CI runs.
+
+The search reads the area of the starting point as the layout generator draws it, and scales its area estimate of every candidate to it. The generator of commit fcd2159 draws the detector in common-centroid rows, so the starting point's drawn area changed, and the search took another path to another point (commit 990787f, doc/opamp.rst, Sizing). On that commit ``taskset -c 4,5 frame-sizer size opamp --workers 2`` evaluated 580 candidates, of 819 looked at, in 215 s (3 min 35 s), while other work ran on four other cores, and wrote designs/opamp.toml byte for byte as ``make views`` had with six workers (``cmp``). The search from the farther detector was not run again on that commit.
+
 The runs below were made with the tables before their rework. ``frame-sizer size opamp`` was timed from cached tables on this machine of 8 cores, which other work shared. Each figure below is one run. The search, the same in every commit of the table, evaluated 279 candidates in 1613 evaluations of a candidate at a corner, and every commit wrote designs/opamp.toml byte for byte. Commit a41fbcf merges the faster look-up of commit 15750ba with the search that counts its visits (445 candidates looked at).
 
 .. list-table::
@@ -523,7 +527,7 @@ The runs below were made with the tables before their rework. ``frame-sizer size
      - 395fa8c
      - 43.1 s
 
-The goal of 20 s on two cores is not met (132.6 s with the present tables, 54.7 s before their rework). An evaluation at one corner reads the tables at about 5000 biases that it has not read before, most of them in the nested root searches of P1 inside TAIL and of CP1 inside XS, and each such read takes about 11 us of Python arithmetic. The search compares costs at full precision and the design point holds its figures to four digits, so the reads of commit 15750ba kept the arithmetic of commit 395fa8c to the last bit and the root searches kept their steps. Over 105 evaluations at every corner of 20 neighbours of the chosen point and of the chosen point with another M10 shape (five of them without a bias solution), on one core with the tables already read, an evaluation took 0.26 s to 0.30 s with commit 395fa8c and 0.11 s to 0.12 s with commit 15750ba (three runs each). Each worker reads its tables and solves the starting point at every corner while the layout of the starting point is drawn. A further run of commit 15750ba on the same two cores, made through ``sizer.size`` with the same arguments, took 64.1 s, of which the evaluations took 57.3 s and the two layout drawings 6.4 s, and a worker reached a peak resident memory of 1.6 GB. An earlier version of the ladders (odd pair counts allowed) evaluated 411 candidates and wrote the same file with two and with six workers. In that version the search without its stretch phase evaluated 214 candidates, so the stretch phase took the other 197.
+The goal of 20 s on two cores is not met (215 s with the detector's variables on commit 990787f, 132.6 s before them with the present tables, 54.7 s before their rework). An evaluation at one corner reads the tables at about 5000 biases that it has not read before, most of them in the nested root searches of P1 inside TAIL and of CP1 inside XS, and each such read takes about 11 us of Python arithmetic. The search compares costs at full precision and the design point holds its figures to four digits, so the reads of commit 15750ba kept the arithmetic of commit 395fa8c to the last bit and the root searches kept their steps. Over 105 evaluations at every corner of 20 neighbours of the chosen point and of the chosen point with another M10 shape (five of them without a bias solution), on one core with the tables already read, an evaluation took 0.26 s to 0.30 s with commit 395fa8c and 0.11 s to 0.12 s with commit 15750ba (three runs each). Each worker reads its tables and solves the starting point at every corner while the layout of the starting point is drawn. A further run of commit 15750ba on the same two cores, made through ``sizer.size`` with the same arguments, took 64.1 s, of which the evaluations took 57.3 s and the two layout drawings 6.4 s, and a worker reached a peak resident memory of 1.6 GB. An earlier version of the ladders (odd pair counts allowed) evaluated 411 candidates and wrote the same file with two and with six workers. In that version the search without its stretch phase evaluated 214 candidates, so the stretch phase took the other 197.
 
 Why not pygmid
 --------------
@@ -657,9 +661,15 @@ The sigma comes from the equations of the common-mode loop (frame_sizer/equation
 
 Among the candidates that hold every row, the gate area of the detector's sized devices is weighed in the cost as the input pair's area is, so that the search takes the smallest detector that holds the budget.
 
+The common-mode loop's poles at XS, CP1, CR and CMG take the node capacitance of each candidate's devices (gate capacitance with the overlaps from the tables, Gate capacitance), so a larger detector lowers them and the common-mode phase margin row judges that. On the project's basis (``make views`` on commit fcd2159, written as commit 990787f) the search chose four instances of MC9, MC11, MC12 and MC13 against two of MC1 and MC5, PMOS mirrors of 1/6 um, NMOS mirrors of 2/8 um and cascodes of 8/2 um. The budget row that binds is the share of MC2 at fast_cold (2.993 mV against 3 mV). The spread is at most 29.4 mV, the sigma at most 6.91 mV (fast_cold), the rest point -6.96 mV at slow_hot, the mirrors' gm/ID at most 2.90 at tt and the detector's current 73.2 uA at tt (61.5 uA at slow_hot and 91.4 uA at fast_cold). The common-mode phase margin is 88.2 degrees at fast_cold and the supply current 302.8 uA at fast_cold. Every row of the specification holds with its design margin, and the generator of commit fcd2159 draws the point in 34 237 um2 against the target of 36 000 um2. The point of commit e128d6f, sized with the generator before the detector's rows, had cascodes of 10/3 um, PMOS mirrors of 1/8 um and the share of MC13 binding (2.989 mV).
+
+With a UGB margin of 17 % (tests/cases/sizer_basis_ugb.toml) the search no longer finds a point. On commit e128d6f, with the layout generator before the detector's rows, at a count of 3000 it stopped after 507 candidates with the detector's current at 84.45 uA at tt and the share of MC13 at 3.001 mV, where no single step lowers the summed shortfall. Its progress lines showed the rest point at slow_hot 82 % past its 8 mV after 146 candidates, once the search had moved the output stage for the higher unity-gain frequency, and the detector's current as the worst row from 180 candidates on, with six copies at the end. Margins of 15 % and 16 % stopped at the count of 300 with the unity-gain frequency 0.4 % and 1.3 % short. On commit 2a11558 the same basis with a count of 3000 (``frame-sizer size opamp --workers 4``, 112 s) stops after 513 candidates with the unity-gain frequency 2.1 % short at slow_hot (2.244 MHz against 2.293 MHz) and every other row held. tests/test_sizer.py keeps the case as a listed miss.
+
+Two other loads were sized on commit 2a11558 with bases that are not committed (specs/basis.toml with [opamp] load_pf changed, ``frame-sizer size opamp --workers 2`` on two cores). With 6 pF the search evaluated 1340 candidates, of 1621 looked at, in 9 min 5 s, and wrote a point that holds every row and the detector's budget (the share of one detector device binds at 2.988 mV at fast_cold, noise at slow_hot holds with 0.5 % of slack, 29 252 um2 drawn). That point's layout is clean in DRC and LVS (``signoff run signoff/opamp.toml --only drc,lvs``) and in the antenna deck, and the checks of its detector rows in tests/test_layout.py hold on its route description. With 8 pF the search stops after 643 candidates, of which 630 were evaluated, with the unity-gain frequency 0.7 % short of its target at slow_hot (2.043 MHz against 2.058 MHz) and every other row held. On commit e128d6f, before the layout generator's detector rows changed the drawn area of the starting point, the same 8 pF basis was sized after 1163 candidates with every row held. Between the two commits only the layout generator changed among the inputs of ``frame-sizer size``. The search is local and the drawn area of the starting point scales its area estimate, so a change of the generator alone can move it to another point or, as with 8 pF, leave it short of a row.
+
 The ugb row is bounded by the higher of the specification's figure and the unity-gain target of the modulator in [modulator] of the design basis, wt = unity_gain_factor x oversampling_ratio x 2 x bandwidth_rad_s (low-noise integrator paper, Section 5). The project's basis gives 12.29 Mrad/s, which is 1.956 MHz, so the goal of 1.96 MHz binds there. A basis of a higher sampling rate raises the target (OSR 2048 gives 3.911 MHz), and the UGB margin applies to whichever bound binds. The report prints both bounds and names the one that binds.
 
-A candidate whose bias has no solution inside the tables at a corner is never chosen, and a starting point that cannot be evaluated stops the command with the reason. Each candidate is judged by its violation, the sum over the held rows of the shortfall at the row's worst corner relative to the target. Among the candidates that hold every row, the cost is the worst-corner supply current plus the input pair area at 100 um2 a microampere ([sizing] pair_area_um2_per_ua). From the starting point the search moves to the best of all one-step neighbours, and when no one-step neighbour is better, it tries a step of the tail current together with a step of every other variable. It works on the corners that set a row at the starting point, and widens to every corner that sets a row at the point where it stops, until the set no longer grows. After every move M10 is fitted again, and the fitted shape can lead back to a point that the search has left. Within one descent a point once left is never taken again, so the search cannot alternate between two points. The search is deterministic and bounded by [sizing] candidates (3000), a count of the candidates that it looks at, whether it evaluates them or takes them from its cache. On the project's basis it looks at 445 candidates and evaluates 279 of them (``frame-sizer size opamp`` on commit a41fbcf). When the count is reached, the search ends with the best point so far and prints a line that says so, and a stretch row that it has not analysed is reported as such. Where the point at which it ends misses a row, the command stops with an error that begins with "no point found". The error gives the phase, the candidates used of the count and the starting point, and for each missed row its worst corner and figure, the best figure that any candidate reached, that candidate (its steps from the starting point) and the corners at which it was evaluated. The search is local, so the error does not claim that no point exists.
+A candidate whose bias has no solution inside the tables at a corner is never chosen, and a starting point that cannot be evaluated stops the command with the reason. Each candidate is judged by its violation, the sum over the held rows of the shortfall at the row's worst corner relative to the target. Among the candidates that hold every row, the cost is the worst-corner supply current plus the input pair area at 100 um2 a microampere ([sizing] pair_area_um2_per_ua). From the starting point the search moves to the best of all one-step neighbours, and when no one-step neighbour is better, it tries a step of the tail current together with a step of every other variable. It works on the corners that set a row at the starting point, and widens to every corner that sets a row at the point where it stops, until the set no longer grows. After every move M10 is fitted again, and the fitted shape can lead back to a point that the search has left. Within one descent a point once left is never taken again, so the search cannot alternate between two points. The search is deterministic and bounded by [sizing] candidates (3000), a count of the candidates that it looks at, whether it evaluates them or takes them from its cache. On the project's basis it looks at 819 candidates and evaluates 580 of them (``frame-sizer size opamp`` on commit 990787f). When the count is reached, the search ends with the best point so far and prints a line that says so, and a stretch row that it has not analysed is reported as such. Where the point at which it ends misses a row, the command stops with an error that begins with "no point found". The error gives the phase, the candidates used of the count and the starting point, and for each missed row its worst corner and figure, the best figure that any candidate reached, that candidate (its steps from the starting point) and the corners at which it was evaluated. The search is local, so the error does not claim that no point exists.
 
 While it runs, ``frame-sizer size`` prints a progress line on standard error at most every 3 seconds. The line gives the phase, the candidates looked at of the count and those evaluated, the cost of the present point (or the sum of its shortfalls) and the row with the least slack with its corner.
 

@@ -378,8 +378,9 @@ def test_ugb_margin_binds_at_the_chosen_point(ugb_bound):
     strict=True,
     reason=(
         "with the detector's seven variables the search no longer settles on this basis: it stops at its count of "
-        "300 in the feasible phase, and with a count of 3000 it finds no step that lowers the shortfall at 84.45 uA "
-        "of detector current at tt against the budget's 78.7 uA and 3.001 mV from MC13 against 3 mV"
+        "300 in the feasible phase, and with a count of 3000 it finds no step that lowers the shortfall, 2.1 % short "
+        "of the raised UGB target at slow_hot after 513 candidates with the detector's common-centroid rows, and at "
+        "84.45 uA of detector current at tt and 3.001 mV from MC13 after 507 candidates with the layout before them"
     ),
 )
 def test_chosen_point_holds_the_raised_ugb_target(ugb_evaluated):
