@@ -41,7 +41,7 @@ Three reviewers received only the requirements, the architecture, the locked lim
      - serious
      - A plain differential difference pair loses all gain once each output moves 0.2 V from VCM, and needs a source above VDD.
      - A detector whose gain holds from 0.6 V to 2.7 V per output at slow, -40 C and at fast, 85 C, shown in a bench before layout.
-     - The detector is a pair of NMOS devices in triode whose gates are OUTP and OUTN, compared with a pair at VCM, with the difference of the two branch currents on a standing current driving M9. The swing bench holds the output common mode to 50 mV of VCM, and the cm_phase_margin row holds the loop. The NMOS pair keeps 21 % to 32 % of its centre gain at 0.6 V and 2.7 V per output over the five corners (cmdetect bench on the schematic, doc/opamp.rst), and the swing row misses at fast_cold, slow_fast and tt with wire resistance. The complementary PMOS pair named in the architecture is not built, and the row is open (pending row ``opamp:goals:spec.output_swing``).
+     - The detector is a pair of NMOS devices in triode whose gates are OUTP and OUTN, compared with a pair at VCM, with the difference of the two branch currents on a standing current driving M9. The swing bench holds the output common mode to 50 mV of VCM, and the cm_phase_margin row holds the loop. The NMOS pair keeps 21 % to 32 % of its centre gain at 0.6 V and 2.7 V per output over the five corners (cmdetect bench on the schematic, Front-end op-amp), and the swing row misses at fast_cold, slow_fast and tt with wire resistance. The complementary PMOS pair named in the architecture is not built, and the row is open (pending row ``opamp:goals:spec.output_swing``).
    * - 6
      - serious
      - An off mux channel whose pad is driven 1 V beyond a rail conducts 0.29 mA into the selected channel.
@@ -51,7 +51,7 @@ Three reviewers received only the requirements, the architecture, the locked lim
      - moderate
      - The class-AB peak current is (I0 - Ib)/r, so the slew rate is about 1 V/us against the 3.3 V/us stretch row.
      - Slew as a sizing constraint reported by the tool. No claim of linear settling until the row is met.
-     - designs/opamp.toml predicts the slew at every corner from a slewing state solved with the tables, where M6 and M8 leave saturation (slew_v_per_us, 0.72 V/us to 0.75 V/us), and the slew bench measures it. The prediction lies within 0.3 % of the bench on the schematic and within 1.3 % with RC extraction (doc/opamp.rst), and tests/test_slew.py compares the slewing state with an ngspice operating point and a hand calculation. ``frame-sizer size`` reports the slew and the rows that stop it from rising. The slew stretch row is unmet and open (pending row ``opamp:goals:spec.slew``). No document of the project claims linear settling.
+     - designs/opamp.toml predicts the slew at every corner from a slewing state solved with the tables, where M6 and M8 leave saturation (slew_v_per_us, 0.72 V/us to 0.75 V/us), and the slew bench measures it. The prediction lies within 0.3 % of the bench on the schematic and within 1.3 % with RC extraction (Front-end op-amp), and tests/test_slew.py compares the slewing state with an ngspice operating point and a hand calculation. ``frame-sizer size`` reports the slew and the rows that stop it from rising. The slew stretch row is unmet and open (pending row ``opamp:goals:spec.slew``). No document of the project claims linear settling.
    * - 8
      - moderate
      - ``[[rebuilt]]`` compared the committed views with themselves, and a fault's rebuild could undo its own patch.
@@ -81,12 +81,12 @@ After the first pass of the op-amp, one reviewer read the requirements, the arch
      - serious
      - The op-amp was extracted with capacitance alone, because its ``[[cell]]`` set no ``parasitics`` and signoff's default is capacitance. Every figure of the first pass was judged without wire resistance.
      - ``parasitics = "rc"`` on every cell. A failure of signoff's RC extraction is a pending row whose reason starts with 'tool:', with the smallest own check standing in.
-     - signoff/opamp.toml sets ``parasitics = "rc"`` on the op-amp, so the sign-off run of ``.ci/run`` extracts wire resistance and judges every row on that netlist. In the CI run on commit 09fde5c every binding row of signoff/opamp.limits.toml held with wire resistance (phase margin 64.7 deg at fast_cold), and doc/opamp.rst names the run and the extraction behind each figure.
+     - signoff/opamp.toml sets ``parasitics = "rc"`` on the op-amp, so the sign-off run of ``.ci/run`` extracts wire resistance and judges every row on that netlist. In the CI run on commit 09fde5c every binding row of signoff/opamp.limits.toml held with wire resistance (phase margin 64.7 deg at fast_cold), and the datasheet Front-end op-amp names the run and the extraction behind each figure.
    * - 11
      - serious
      - No binding row bounds the UGB from below. A least-current search lowers it onto the held goal of 1.96 MHz, and extraction (2 % lower on the first layout) then fails the goal.
      - A UGB margin in specs/basis.toml. Every goal held in signoff/opamp.toml is a constraint of the search, and the phase-margin margin applies to the prediction with wiring.
-     - specs/basis.toml holds a UGB margin of 5 % ([margins] ugb_pct), and ``frame-sizer size`` holds the ugb, offset and area goals of signoff/opamp.toml as constraints, with the phase-margin margin on the prediction with the wiring estimate (doc/sizer.rst, Sizing). tests/test_sizer.py: ``test_ugb_margin_binds_at_the_chosen_point`` and ``test_chosen_point_holds_the_raised_ugb_target`` size with a basis whose UGB margin is 17 % (tests/cases/sizer_basis_ugb.toml), where the chosen point's binding row was ugb with the tables before their rework. With the tables of equal overdrive in L the search settles with noise binding, so ``test_ugb_margin_binds_at_the_chosen_point`` is kept as a listed miss (an expected failure) and the raised target is held but no longer binds. ``test_margin_just_inside_holds_and_just_past_fails`` places a figure just inside and just past each target, ``test_kinds_of_the_project_rows`` and ``test_goal_on_the_pending_list_is_a_stretch_row`` check which rows are held. The ugb goal of signoff/opamp.toml still holds the stretch row on the extracted netlist at every corner.
+     - specs/basis.toml holds a UGB margin of 5 % ([margins] ugb_pct), and ``frame-sizer size`` holds the ugb, offset and area goals of signoff/opamp.toml as constraints, with the phase-margin margin on the prediction with the wiring estimate (The sizing tool, Sizing). tests/test_sizer.py: ``test_ugb_margin_binds_at_the_chosen_point`` and ``test_chosen_point_holds_the_raised_ugb_target`` size with a basis whose UGB margin is 17 % (tests/cases/sizer_basis_ugb.toml), where the chosen point's binding row was ugb with the tables before their rework. With the tables of equal overdrive in L the search settles with noise binding, so ``test_ugb_margin_binds_at_the_chosen_point`` is kept as a listed miss (an expected failure) and the raised target is held but no longer binds. ``test_margin_just_inside_holds_and_just_past_fails`` places a figure just inside and just past each target, ``test_kinds_of_the_project_rows`` and ``test_goal_on_the_pending_list_is_a_stretch_row`` check which rows are held. The ugb goal of signoff/opamp.toml still holds the stretch row on the extracted netlist at every corner.
    * - 12
      - serious
      - The sizer must hold cm_phase_margin and the mismatch rows, but the common-mode loop has no prediction, and a search over the output-stage currents can shrink the M10 current that keeps M9 sinking (finding 1).
@@ -128,12 +128,12 @@ After the sized op-amp landed, one reviewer read the requirements, the architect
      - serious
      - A budget of 10 mV systematic error and 12 mV sigma fails signoff's 20-sample estimate of mean plus and minus 3 sigma with a probability of 0.24 a corner.
      - Sigma at most 9 mV and systematic error at most 8 mV. The sizer holds the predicted magnitude of the mean plus 3.9 sigma at most 50 mV.
-     - Built. ``frame-sizer size opamp`` sizes the detector's mirrors and cascodes from the sigma that the equations of the common-mode loop predict, and holds |mean| + 3.9 sigma at most 50 mV, the sigma at most 9 mV and the rest within 8 mV (doc/sizer.rst, Search). tests/test_detector.py holds the equations against the shifted solutions device by device and the budget rows just inside and just past 50 mV and 3 mV, and tests/test_spread.py holds the contribution of MC13 against its closed form. ``frame-sizer spread opamp`` and the threshold study on commit 990787f give 5.76 mV to 6.92 mV of sigma at tt, fast_cold and slow_hot (doc/opamp.rst, Predicted spread of the output common mode). The layout of commit fcd2159 draws the detector's mirrors and cascodes in common-centroid rows with dummies and its sensing and reference pairs together on the axis, which tests/test_layout.py checks (doc/opamp.rst, Layout). After RC extraction the output_cm_error row is met at tt, fast_cold and slow_hot, with mean plus and minus 3 sigma of -28.8 mV to +20.4 mV at fast_cold and 6.8 mV to 8.2 mV of sigma over 20 samples a corner (``make signoff`` on commit 990787f, doc/opamp.rst, Output common mode at rest), and its row has left signoff/pending.
+     - Built. ``frame-sizer size opamp`` sizes the detector's mirrors and cascodes from the sigma that the equations of the common-mode loop predict, and holds |mean| + 3.9 sigma at most 50 mV, the sigma at most 9 mV and the rest within 8 mV (The sizing tool, Sizing). tests/test_detector.py holds the equations against the shifted solutions device by device and the budget rows just inside and just past 50 mV and 3 mV, and tests/test_spread.py holds the contribution of MC13 against its closed form. ``frame-sizer spread opamp`` and the threshold study on commit 990787f give 5.76 mV to 6.92 mV of sigma at tt, fast_cold and slow_hot (Front-end op-amp, Predicted spread of the output common mode). The layout of commit fcd2159 draws the detector's mirrors and cascodes in common-centroid rows with dummies and its sensing and reference pairs together on the axis, which tests/test_layout.py checks (Front-end op-amp, Layout). After RC extraction the output_cm_error row is met at tt, fast_cold and slow_hot, with mean plus and minus 3 sigma of -28.8 mV to +20.4 mV at fast_cold and 6.8 mV to 8.2 mV of sigma over 20 samples a corner (``make signoff`` on commit 990787f, Front-end op-amp, Output common mode at rest), and its row has left signoff/pending.
    * - 17
      - serious
      - The Fig. 6(b) study scales the output stage below the tables' 1 um finger width for every r above the sized point's, so the look-up raises an error, and extrapolation would be 7.7 % off.
      - The width grid reaches the kit's minimum finger width for both device types, with table checks at the narrow end. No study point extrapolates, and a point that the kit cannot draw is an error naming its r.
-     - Partly built. The width grid of the tables starts at the kit's minimum finger width of 0.3 um for both types, read from the kit's technology file, and tests/test_tables.py checks a point of each type at 0.3 um against a direct run (doc/sizer.rst, Table checks). The study is not written (pending row ``sizer:tradeoff``).
+     - Partly built. The width grid of the tables starts at the kit's minimum finger width of 0.3 um for both types, read from the kit's technology file, and tests/test_tables.py checks a point of each type at 0.3 um against a direct run (The sizing tool, Table checks). The study is not written (pending row ``sizer:tradeoff``).
    * - 18
      - moderate
      - Gates sized to 330 ohm at slow_hot and 3.3 V give 484 ohm at slow_hot and 3.0 V, and wiring at the wide gates takes part of the rest, so the 3.0 V crossing would miss the 500 ohm row.
@@ -143,4 +143,4 @@ After the sized op-amp landed, one reviewer read the requirements, the architect
      - minor
      - The supply budget gave the detector 15 uA, but the drawn detector takes 48.7 uA at tt and 61.7 uA at fast_cold, and a PMOS half of equal gain would add as much again.
      - The budget holds the drawn detector current, and any change of the detector stays within 30 uA of it.
-     - Built. The sizer holds the detector's current (MC1, MC5, MC9, MC11 and MC14 from VDD) at most 78.7 uA at tt as a budget row (doc/sizer.rst, Search), which tests/test_detector.py lists among the budget rows. The point of commit 990787f takes 73.2 uA at tt (61.5 uA at slow_hot, 91.4 uA at fast_cold), and the supply_current row holds at 302.8 uA predicted at fast_cold against the sizing target of 320 uA.
+     - Built. The sizer holds the detector's current (MC1, MC5, MC9, MC11 and MC14 from VDD) at most 78.7 uA at tt as a budget row (The sizing tool, Sizing), which tests/test_detector.py lists among the budget rows. The point of commit 990787f takes 73.2 uA at tt (61.5 uA at slow_hot, 91.4 uA at fast_cold), and the supply_current row holds at 302.8 uA predicted at fast_cold against the sizing target of 320 uA.

@@ -1,7 +1,7 @@
 Front-end op-amp
 ================
 
-The op-amp is the fully differential amplifier of the first integrator of a single-bit delta-sigma modulator, after the low-noise integrator paper (Section 5). A PMOS input pair drives diode loads with bleed sources (the preamplifier), and the two preamplifier nodes drive a class-AB output stage whose only compensation is the 5 pF load on each output. Every device is a ``sg13_hv_nmos`` or ``sg13_hv_pmos`` of IHP SG13G2, apart from one ``rppd`` resistor in the bias. The design point is designs/opamp.toml, written by ``frame-sizer size opamp`` from the design basis (specs/basis.toml) and the tool's own gm/ID tables (doc/sizer.rst). Its predictions at every corner of the specification are made from the tables alone. The hand-sized point that preceded it is kept as tests/cases/opamp_hand.toml, and it is the search's starting point.
+The op-amp is the fully differential amplifier of the first integrator of a single-bit delta-sigma modulator, after the low-noise integrator paper (Section 5). A PMOS input pair drives diode loads with bleed sources (the preamplifier), and the two preamplifier nodes drive a class-AB output stage whose only compensation is the 5 pF load on each output. Every device is a ``sg13_hv_nmos`` or ``sg13_hv_pmos`` of IHP SG13G2, apart from one ``rppd`` resistor in the bias. The design point is designs/opamp.toml, written by ``frame-sizer size opamp`` from the design basis (specs/basis.toml) and the tool's own gm/ID tables (The sizing tool). Its predictions at every corner of the specification are made from the tables alone. The hand-sized point that preceded it is kept as tests/cases/opamp_hand.toml, and it is the search's starting point.
 
 Ports
 -----
@@ -186,7 +186,7 @@ Widths and lengths are in um and belong to one instance. Count instances are pla
 Sizing
 ------
 
-``frame-sizer size opamp`` chose the sizes of the input pair, tail, bleeds, diodes, output sinks and sources, the mirror ratio and the detector's mirrors and cascodes (MC1, MC2, MC5, MC6, MC9, MC11, MC12 and MC13) by a deterministic search from the starting sizes of specs/opamp.toml, with every other device kept (doc/sizer.rst, Sizing). Every binding row holds at every corner in the table-based predictions with the design margins of specs/basis.toml (noise at most 17 nV/rtHz, phase margin with the wiring estimate and common-mode phase margin at least 68 and 53 degrees, DC gain at least 83 dB, supply current at most 320 uA), and so do the goals held in signoff/opamp.toml (UGB at least 2.058 MHz, 3-sigma offset estimate at most 1.6 mV, area at most 36 000 um2). The detector's budget holds too (|mean| + 3.9 sigma of the output common mode at most 50 mV, sigma at most 9 mV, rest within 8 mV, at most 3 mV from one mirror or cascode device and 1.5 mV from one sensing or reference device, mirrors at gm/ID at most 5 and the detector's current at most 78.7 uA at tt). Among the points that hold, the search minimised the worst-corner supply current plus the input pair area at 100 um2 a microampere and the gate area of the detector's sized devices. The rows judged over mismatch samples and ugb_prediction are left to signoff. The table gives the [sizing] tables of designs/opamp.toml as ``make views`` wrote them on commit fcd2159 (committed as 990787f), with the tables of key f535e4ba84615c5a. The detector's devices and the budget of its output common mode are given under Predicted spread of the output common mode and in doc/sizer.rst (Search).
+``frame-sizer size opamp`` chose the sizes of the input pair, tail, bleeds, diodes, output sinks and sources, the mirror ratio and the detector's mirrors and cascodes (MC1, MC2, MC5, MC6, MC9, MC11, MC12 and MC13) by a deterministic search from the starting sizes of specs/opamp.toml, with every other device kept (The sizing tool, Sizing). Every binding row holds at every corner in the table-based predictions with the design margins of specs/basis.toml (noise at most 17 nV/rtHz, phase margin with the wiring estimate and common-mode phase margin at least 68 and 53 degrees, DC gain at least 83 dB, supply current at most 320 uA), and so do the goals held in signoff/opamp.toml (UGB at least 2.058 MHz, 3-sigma offset estimate at most 1.6 mV, area at most 36 000 um2). The rows of the detector's budget hold too (The sizing tool, Sizing). Among the points that hold, the search minimised the worst-corner supply current plus the input pair area at 100 um2 a microampere and the gate area of the detector's sized devices. The rows judged over mismatch samples and ugb_prediction are left to signoff. The table gives the [sizing] tables of designs/opamp.toml as ``make views`` wrote them on commit fcd2159 (committed as 990787f), with the tables of key f535e4ba84615c5a. The detector's devices and the budget of its output common mode are given under Predicted spread of the output common mode and in The sizing tool (Sizing).
 
 .. list-table::
    :header-rows: 1
@@ -365,7 +365,7 @@ The table-based predictions of designs/opamp.toml (the unity-gain frequency in t
      - 69.22 deg
      - 69.53 deg
 
-Extraction lowers the unity-gain frequency by about 3 % against the prediction with the wiring estimate, within the UGB margin of 5 %, and the phase-margin prediction with the wiring estimate, which was fitted on the hand-sized point's layout, lies 0.25 to 0.31 degrees below the extracted phase margin. The slew bench gives 0.711 V/us to 0.735 V/us, 1.2 % to 1.5 % below the predictions. The extracted DC gain (114.6 dB to 116.8 dB) lies 2.3 dB to 2.7 dB below the schematic's 117.3 dB to 119.1 dB (``frame-sizer check opamp`` in the same run), and the common-mode phase margin (84.7 deg to 85.4 deg) about 3 degrees below the schematic's. The layout before the detector's common-centroid rows gave 117.3 dB and 88.6 deg after extraction (CI run on commit 6603138) on the point of that commit. The wiring that lowers the gain has not been traced with benches/opamp/offset_nets.py or another study.
+Extraction lowers the unity-gain frequency by about 3 % against the prediction with the wiring estimate, within the UGB margin of 5 %, and the phase-margin prediction with the wiring estimate, which was fitted on the hand-sized point's layout, lies 0.25 to 0.31 degrees below the extracted phase margin. The slew bench gives 0.711 V/us to 0.735 V/us, 1.2 % to 1.6 % below the predictions. The extracted DC gain (114.6 dB to 116.8 dB) lies 2.3 dB to 2.7 dB below the schematic's 117.3 dB to 119.1 dB (``frame-sizer check opamp`` in the same run), and the common-mode phase margin (84.7 deg to 85.4 deg) about 3 degrees below the schematic's. The layout before the detector's common-centroid rows gave 117.3 dB and 88.6 deg after extraction (CI run on commit 6603138) on the point of that commit. The wiring that lowers the gain has not been traced with benches/opamp/offset_nets.py or another study.
 
 The CI run on commit 52c5a5f, whose layout split the detector's sensing pair between the halves (Layout), gave 129.1 dB to 133.0 dB of DC gain and an output common-mode spread of -46.5 mV to +55.6 mV at fast_cold.
 
@@ -401,7 +401,7 @@ The op bench prints vocm_err_mv, the output common mode less VCM, at every corne
      - -28.8 mV
      - 20.4 mV
    * - slow_hot
-     - -19.2 mV
+     - -19.1 mV
      - 5.3 mV
      - -7.7 mV
      - 6.8 mV
@@ -413,7 +413,7 @@ The output_cm_error row is met at the three corners with 21 mV of room. The sigm
 Predicted spread of the output common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``frame-sizer spread opamp`` predicts the output common mode at rest and its sigma over threshold mismatch from the tables alone, at tt, fast_cold and slow_hot. The table-based solution of the bias and of the common-mode loop's rest point (Predictions against simulation) is solved again with the threshold of one device raised and then lowered by 2 mV, and the difference of the two rest points gives that device's sensitivity. The devices of the two sides, which the solution holds equal, are shifted as a pair, and each device of a pair carries half of the pair's sensitivity. Each sensitivity is multiplied by the threshold sigma that the kit's coefficient (sg13g2_hv_nmos_delvto_mm or sg13g2_hv_pmos_delvto_mm) gives the device's area of all its instances, the coefficient that ``frame-sizer size`` reads for the offset estimate, and the contributions are summed in power. The mean is the rest point less VCM. Beside each contribution the command prints the one that ``frame-sizer size`` takes from the equations of the common-mode loop (doc/sizer.rst, Search), which do not solve the bias again and leave out the preamplifier, the tail and the bias devices, and it prints the sigma of those equations under the sigma of the shifted solutions. The last line compares the largest magnitude of the mean plus 3.9 sigma with the window of 50 mV. The command took 32.5 s on one core in the run below.
+``frame-sizer spread opamp`` predicts the output common mode at rest and its sigma over threshold mismatch from the tables alone, at tt, fast_cold and slow_hot. The table-based solution of the bias and of the common-mode loop's rest point (Predictions against simulation) is solved again with the threshold of one device raised and then lowered by 2 mV, and the difference of the two rest points gives that device's sensitivity. The devices of the two sides, which the solution holds equal, are shifted as a pair, and each device of a pair carries half of the pair's sensitivity. Each sensitivity is multiplied by the threshold sigma that the kit's coefficient (sg13g2_hv_nmos_delvto_mm or sg13g2_hv_pmos_delvto_mm) gives the device's area of all its instances, the coefficient that ``frame-sizer size`` reads for the offset estimate, and the contributions are summed in power. The mean is the rest point less VCM. Beside each contribution the command prints the one that ``frame-sizer size`` takes from the equations of the common-mode loop (The sizing tool, Sizing), which do not solve the bias again and leave out the preamplifier, the tail and the bias devices, and it prints the sigma of those equations under the sigma of the shifted solutions. The last line compares the largest magnitude of the mean plus 3.9 sigma with the window of 50 mV. The command took 32.5 s on one core in the run below.
 
 The detector of the sized point (``make views`` on commit fcd2159, written as commit 990787f) has the following devices, with MC3, MC4, MC7 and MC8 (2/10 um), MC10 (2/4 um) and MC14 (2/4 um) as before. ``frame-sizer spread opamp`` on commit 990787f, with the tables of key f535e4ba84615c5a, gives the contributions below. Each cell of a corner gives the contribution of the shifted solutions first and that of the equations of the sizing second, and the devices of the two sides give one row each.
 
@@ -540,7 +540,7 @@ The detector of the sized point (``make views`` on commit fcd2159, written as co
      - 0.312, 0.315
      - 0.374, 0.366
 
-Every other device contributes less than 0.3 mV at each corner. The diode MC10 and the sinks M9 give 0.31 mV to 0.67 mV, a quarter of the 3 mV that a single mirror or cascode device may take, so the search leaves their shapes as the topology gives them (M9 through the fitted M10, doc/sizer.rst, Search).
+Every other device contributes less than 0.3 mV at each corner. The diode MC10 and the sinks M9 give 0.31 mV to 0.67 mV, a quarter of the 3 mV that a single mirror or cascode device may take, so the search leaves their shapes as the topology gives them (M9 through the fitted M10, The sizing tool, Sizing).
 
 .. list-table::
    :header-rows: 1
@@ -556,13 +556,13 @@ Every other device contributes less than 0.3 mV at each corner. The diode MC10 a
      - 6.26 mV, 6.35 mV
      - -4.56 mV, 6.37 mV
      - -5.94 mV, 7.51 mV
-     - -16.6 %
+     - -16.7 %
    * - fast_cold
      - -2.47 mV
      - 6.82 mV, 6.91 mV
      - -2.49 mV, 6.92 mV
      - -4.20 mV, 8.20 mV
-     - -16.8 %
+     - -16.9 %
    * - slow_hot
      - -6.96 mV
      - 5.86 mV, 5.76 mV
@@ -570,7 +570,7 @@ Every other device contributes less than 0.3 mV at each corner. The diode MC10 a
      - -7.70 mV, 6.81 mV
      - -14.0 %
 
-The threshold study on the schematic of the same point (``taskset -c 4,5 .venv/bin/python benches/opamp/threshold_sensitivity.py --corner CORNER --jobs 2`` for tt, fast_cold and slow_hot, on commit 990787f with build/cells/opamp.spice written by ``make views``) places 1 mV in series with each of the 118 gates in turn, in 39 s, 53 s and 32 s on two cores. Its sigma lies 1.8 % (tt) and 1.5 % (fast_cold) above and 1.4 % (slow_hot) below the prediction of the shifted solutions, within the 20 % that the detector work asks for, and its rest point lies within 0.44 mV of the predicted mean. Its four instances of MC13 at tt give 1.313 mV each, 2.627 mV summed in power, against 2.598 mV predicted, and its two instances of MC2 give 1.744 mV each, 2.467 mV summed, against 2.358 mV. A shift in series with an NMOS gate lowers that device's threshold, so the study's sensitivities of the NMOS devices have the opposite sign of those above. The signoff samples are those of the run under Figures (20 samples at each corner after RC extraction), and the prediction of the shifted solutions lies 14 % to 17 % below them, within the 25 % that the detector work asks for. The samples also vary the current factor, which the prediction leaves out, and their estimate of sigma from 20 samples scatters by about a sixth. Without mismatch the extracted netlist rests 1.3 mV to 1.9 mV lower than the schematic in the threshold study (-6.12 mV at tt, -4.43 mV at fast_cold and -7.84 mV at slow_hot).
+The threshold study on the schematic of the same point (``taskset -c 4,5 .venv/bin/python benches/opamp/threshold_sensitivity.py --corner CORNER --jobs 2`` for tt, fast_cold and slow_hot, on commit 990787f with build/cells/opamp.spice written by ``make views``) places 1 mV in series with each of the 118 gates in turn, in 39 s, 53 s and 32 s on two cores. Its sigma lies 1.8 % (tt) and 1.5 % (fast_cold) above and 1.4 % (slow_hot) below the prediction of the shifted solutions, within the 20 % that the detector work asks for, and its rest point lies within 0.44 mV of the predicted mean. Its four instances of MC13 at tt give 1.313 mV each, 2.627 mV summed in power, against 2.598 mV predicted, and its two instances of MC2 give 1.744 mV each, 2.467 mV summed, against 2.358 mV. A shift in series with an NMOS gate lowers that device's threshold, so the study's sensitivities of the NMOS devices have the opposite sign of those above. The signoff samples are those of the run under Figures (20 samples at each corner after RC extraction), and the prediction of the shifted solutions lies 14.0 % to 16.9 % below them, within the 25 % that the detector work asks for. The samples also vary the current factor, which the prediction leaves out, and their estimate of sigma from 20 samples scatters by about a sixth. Without mismatch the extracted netlist rests 1.3 mV to 1.9 mV lower than the schematic in the threshold study (-6.12 mV at tt, -4.43 mV at fast_cold and -7.84 mV at slow_hot).
 
 tests/test_spread.py holds the contribution of MC13 at tt within 5 % of its closed form, gm13 / gm9 x gm1 / Gdet times the threshold sigma, with gm from the table-based operating point and Gdet the detector transconductance of the common-mode loop prediction. tests/test_detector.py holds every contribution of the equations above 0.3 mV within 5 % of the shifted solutions and their sigma within 3 %, checks the sense of every large sensitivity, and holds the devices that the equations leave out below 0.15 mV in the shifted solutions.
 
@@ -584,7 +584,7 @@ This section describes the layout of the hand-sized point, which the mirrored la
 Predictions against simulation
 ------------------------------
 
-The predictions of designs/opamp.toml are made from the gm/ID tables alone (doc/sizer.rst). ``frame-sizer point opamp`` solves the bias at each corner from the tables: the IBIAS diode MB1, the constant-gm loop of MB2 and RB (RB from the kit's rppd model at the corner's resistor corner and temperature, tabulated beside the transistors), the mirrors from PB, NB, VCN, VBX and VCP, the tail and P nodes, the mirror node G7, the detector and reference branches, the node CMG, and the output cascode nodes. The output common mode is the rest point of the common-mode loop, where the sourced and sunk output currents are equal. Every node is a bracketed one-dimensional solution inside the tables, and a node without a solution there is an error that names it. Every device's operating point then feeds the hand equations (frame_sizer/equations.py), the same ones that ``frame-sizer check`` feeds with ngspice operating points.
+The predictions of designs/opamp.toml are made from the gm/ID tables alone (The sizing tool). ``frame-sizer point opamp`` solves the bias at each corner from the tables: the IBIAS diode MB1, the constant-gm loop of MB2 and RB (RB from the kit's rppd model at the corner's resistor corner and temperature, tabulated beside the transistors), the mirrors from PB, NB, VCN, VBX and VCP, the tail and P nodes, the mirror node G7, the detector and reference branches, the node CMG, and the output cascode nodes. The output common mode is the rest point of the common-mode loop, where the sourced and sunk output currents are equal. Every node is a bracketed one-dimensional solution inside the tables, and a node without a solution there is an error that names it. Every device's operating point then feeds the hand equations (frame_sizer/equations.py), the same ones that ``frame-sizer check`` feeds with ngspice operating points.
 
 ``frame-sizer check opamp`` prints three columns at every corner: the table-based prediction of the design point, the same equations fed with an ngspice ``.op`` of the whole schematic, and the schematic's ``.ac``, ``.noise`` and common-mode loop bench. The schematic carries no wiring, so the unity-gain frequency and phase margin are compared with the predictions made without the wiring estimate. The thermal noise is compared with a ``.noise`` run at the frequency where the predicted flicker falls to 2 % of the thermal power (680 kHz to 748 kHz over the five corners of the sized point, in ``make signoff`` on commit 990787f, the run under Figures). The check fails ``make build`` when the table-based column is beyond 10 % (unity-gain frequency and noise), 3 dB (gain), 5 degrees (both phase margins) or 2 % (supply current). The goals inside that gate are 5 % on the unity-gain frequency and 10 % on noise. Every deck that the check writes carries the load, VCM and IBIAS of the design basis and names them in its second line. The line after ugb_schematic_mhz gives ugb_eq9_schematic_mhz, eq. 9 as written without the wiring estimate, against the same ``.ac``. It is neither gated nor marked, and the gate and the goal on the unity-gain frequency apply to ugb_schematic_mhz, the sizer's form. The table shows tt from ``frame-sizer check opamp`` in that run. Each figure is printed under its key in the design point, given in the first column.
 
@@ -638,7 +638,7 @@ The common-mode loop is predicted from the detector's transconductance (MC3 and 
 
 The noise prediction sums the thermal and 10 kHz flicker drain noise of every device that reaches the differential output, each referred by its own gain. Flicker is taken from the PSP density at 1 Hz with the kit's flicker exponents (1.0 for NMOS, 1.152 for PMOS). Bias, tail and detector devices act on the common mode only and drop out. At slow_hot the prediction for the design point of commit 696ba45 splits as follows (nV/rtHz at 10 kHz): input pair 7.7, diode loads and bleeds 5.7, output sinks and sources 10.5, mirror path 7.4, common-mode sinks and fixed sources 4.4, output cascodes 0.05.
 
-The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/C7 and zero at twice that frequency), the cascode nodes and the gm/cdg zero of each device in the signal path. The last term was 5.6 degrees at fast_cold in the operating point of the design point of commit 696ba45, summed over the input pair and the long weak-inversion devices M5, M6 and M8. The prediction with wiring (pm_deg in the design point) adds an effective wiring capacitance to each node of 20 fF plus 0.15 fF for each um of device width on the node. The estimate was fitted to the capacitance-only extraction of the layout of the hand-sized point, where the P nodes carried about 340 fF of wiring. For that point it predicted 67.3 deg at fast_cold against 66.9 deg with capacitance alone and 64.7 deg with wire resistance, because the estimate carries no resistance. It was kept unchanged for the sized point, whose layout it did not see, so the sized point's extraction tests it (Figures). It puts 224 fF of wiring on each P node of the sized point.
+The phase-margin prediction takes the P node pole, the mirror doublet (pole gm7/C7 and zero at twice that frequency), the cascode nodes and the gm/cdg zero of each device in the signal path. The last term was 5.6 degrees at fast_cold in the operating point of the design point of commit 696ba45, summed over the input pair and the long weak-inversion devices M5, M6 and M8. The prediction with wiring (pm_deg in the design point) adds an effective wiring capacitance to each node of 20 fF plus 0.15 fF for each um of device width on the node. The estimate was fitted to the capacitance-only extraction of the layout of the hand-sized point, where the P nodes carried about 340 fF of wiring. For that point it predicted 67.3 deg at fast_cold against 66.9 deg with capacitance alone and 64.7 deg with wire resistance, because the estimate carries no resistance. It was kept unchanged for the sized point, whose layout it did not see, so the sized point's extraction tests it (Figures). It puts 194 fF of wiring on each P node of the point of commit 990787f, and 224 fF on those of the point of commit 6603138.
 
 The capacitance of a node is the sum of the terms of the devices on it, with the wiring estimate added or left out. A gate adds cgg, which the kit's PSP instance reports without its overlaps, and each overlap whose other pin is not on the node: gate-source (cgsol), gate-drain (cgdol) and gate-bulk (cgbol, the instance's lp_cgbov once for each finger, zero for the PMOS). A drain adds its junction cjd and the gate-drain overlap. A diode's drain adds its junction and cdd less cdg, because the node carries the drain charge beside the gate charge and the drain charge falls as the gate rises, and its gate-drain overlap joins two pins on the node and counts nowhere. A source adds its junction cjs and cgs. The gate-source overlap is not added there, because N1, which holds the source of the cascode M6C, already reads 7.9 % above its ``.ac`` with cgs alone (table below).
 
@@ -827,7 +827,7 @@ Verification
      - no violation in any of the deck's 31 rule categories, 3.7 s on 1 thread
    * - LVS
      - signoff, Magic and Netgen
-     - match, 119 devices and 8 ports (56 devices after Netgen merges parallel devices)
+     - match, 119 devices and 8 ports (48 devices and 8 ports after Netgen merges parallel devices)
    * - extraction
      - signoff, Magic with wire resistance and capacitance
      - 2.51 pF and 1 885 resistors of wiring
@@ -931,5 +931,5 @@ Open items
 The open items are listed in signoff/pending.
 
 - The slew stretch row is unmet (0.711 V/us at fast_cold against 3.3 V/us). The output cascodes push M6 and M8 into triode at the peak, and ``frame-sizer size`` cannot raise the predicted 0.72 V/us with every held row kept, so the row needs a class-AB input stage or a slew boost.
-- The output_swing stretch row is unmet at fast_cold (3.54 V), slow_fast (3.83 V) and tt (3.98 V). The output common mode leaves the 50 mV window there, because the NMOS triode detector loses gain near 0.6 V on an output (Crossings). The complementary PMOS sensing pair named in the architecture is not built.
+- The output_swing stretch row is unmet at fast_cold (3.54 V), slow_fast (3.83 V) and tt (3.98 V). On the layout of commit 5528229 the output common mode left the 50 mV window at the swing bench's edge, because the NMOS triode detector loses gain near 0.6 V on an output (Crossings). The bench prints the swing alone, so the run under Figures does not show which of its two conditions set the edge. The complementary PMOS sensing pair named in the architecture is not built.
 - The crossings were run once on the sized point, and the benches named under Crossings were not run there.
