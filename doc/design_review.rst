@@ -128,7 +128,7 @@ After the sized op-amp landed, one reviewer read the requirements, the architect
      - serious
      - A budget of 10 mV systematic error and 12 mV sigma fails signoff's 20-sample estimate of mean plus and minus 3 sigma with a probability of 0.24 a corner.
      - Sigma at most 9 mV and systematic error at most 8 mV. The sizer holds the predicted magnitude of the mean plus 3.9 sigma at most 50 mV.
-     - Built. ``frame-sizer size opamp`` sizes the detector's mirrors and cascodes from the sigma that the equations of the common-mode loop predict, and holds |mean| + 3.9 sigma at most 50 mV, the sigma at most 9 mV and the rest within 8 mV (The sizing tool, Sizing). tests/test_detector.py holds the equations against the shifted solutions device by device and the budget rows just inside and just past 50 mV and 3 mV, and tests/test_spread.py holds the contribution of MC13 against its closed form. ``frame-sizer spread opamp`` and the threshold study on commit 990787f give 5.76 mV to 6.92 mV of sigma at tt, fast_cold and slow_hot (Front-end op-amp, Predicted spread of the output common mode). The layout of commit fcd2159 draws the detector's mirrors and cascodes in common-centroid rows with dummies and its sensing and reference pairs together on the axis, which tests/test_layout.py checks (Front-end op-amp, Layout). After RC extraction the output_cm_error row is met at tt, fast_cold and slow_hot, with mean plus and minus 3 sigma of -28.8 mV to +20.4 mV at fast_cold and 6.8 mV to 8.2 mV of sigma over 20 samples a corner (``make signoff`` on commit 990787f, Front-end op-amp, Output common mode at rest), and its row has left signoff/pending.
+     - Built. ``frame-sizer size opamp`` sizes the detector's mirrors and cascodes from the sigma that the equations of the common-mode loop predict, and holds |mean| + 3.9 sigma at most 50 mV, the sigma at most 9 mV and the rest within 8 mV (The sizing tool, Sizing). tests/test_detector.py holds the equations against the shifted solutions device by device and the budget rows just inside and just past 50 mV and 3 mV, and tests/test_spread.py holds the contribution of MC13 against its closed form. ``frame-sizer spread opamp`` and the threshold study on commit 990787f give 5.76 mV to 6.92 mV of sigma at tt, fast_cold and slow_hot (Front-end op-amp, Predicted spread of the output common mode). The layout of commit fcd2159 draws the detector's mirrors and cascodes in common-centroid rows with dummies and its sensing and reference pairs together on the axis, which tests/test_layout.py checks (Front-end op-amp, Layout). After RC extraction the output_cm_error row is met at tt, fast_cold and slow_hot, with mean plus and minus 3 sigma of -28.8 mV to +20.4 mV at fast_cold and 6.8 mV to 8.2 mV of sigma over 20 samples a corner (``make signoff`` on commit 990787f, Front-end op-amp, Output common mode at rest), and its row has left signoff/pending. The CI run of ``.ci/run`` on commit 848c7b9 gave the same figures and caught the quarter_input_pair fault on the noise row.
    * - 17
      - serious
      - The Fig. 6(b) study scales the output stage below the tables' 1 um finger width for every r above the sized point's, so the look-up raises an error, and extrapolation would be 7.7 % off.

@@ -230,14 +230,14 @@ Sizing
 
 The share of the cascode MC2 in the sigma of the output common mode at fast_cold binds the point (2.993 mV against 3 mV), and among the rows of the specification the phase margin at fast_cold and the noise at slow_hot have the least slack. The tail current stayed at 8 instances (179 uA at tt). Against the point of commit 6603138, the last one sized before the detector, the search took the input pair from 12 to 10 instances of 100/0.8 um, the mirror ratio k from 2 to 1 and the mirror devices M7 and M8 from 1.5/1 um to 2/1.5 um, with the P node pole at 128 Mrad/s at tt. The pair's count takes even values only, so that each half of its mirrored common-centroid rows holds as many units of M1 as of M2. The fixed sources M10 stayed at 1/8 um.
 
-The stretch rows still open were raised from the chosen point with every held row kept. The predicted output swing already exceeds 4 V at every corner (4.41 V at slow_hot), but the prediction counts only the saturation of the output devices, and the swing bench stops where the common-mode detector loses the output common mode (Predictions against simulation). The slew rate could not be raised above the point's 0.72 V/us at fast_cold, because every step that would raise it misses the noise row at slow_hot, the supply current at fast_cold, the output swing at tt, the detector's current at tt, the phase margin at fast_cold, the rest point at slow_hot or the share of one detector device at fast_cold. The slew row needs another circuit (a class-AB input stage or a slew boost), not other sizes.
+The stretch rows still open were raised from the chosen point with every held row kept. The predicted output swing already exceeds 4 V at every corner (4.41 V at slow_hot), but the prediction counts only the saturation of the output devices, and the swing bench stops where the common-mode detector loses the output common mode (Predictions against simulation). The slew rate could not be raised above the point's 0.72 V/us at fast_cold, because each step that would raise it misses the noise row at slow_hot, the supply current at fast_cold, the output swing at tt, the detector's current at tt, the phase margin at fast_cold, the rest point at slow_hot or the share of one detector device at fast_cold. The slew row needs another circuit (a class-AB input stage or a slew boost), not other sizes.
 
 The noise efficiency factor, NEF = vn sqrt(2 Itot / (pi UT 4kT)) with vn the thermal input noise density and Itot the whole supply current, is 6.07 at tt and 5.90 to 6.46 over the corners (designs/opamp.toml). The low-noise integrator paper (Sections 1 and 5) gives its op-amp an input-referred noise floor of -171 dB and its whole integrator 2.8 mW from 3.0 V. Read as a density of -171 dB relative to 1 V2/Hz (2.8 nV/rtHz) with all of the integrator's 0.93 mA in the op-amp at 300 K, that op-amp's NEF would be at most 3.3. The paper does not give the op-amp's own current, so this is a bound from the integrator's power, not the op-amp's figure.
 
 Figures
 -------
 
-The figures below come from ``make signoff`` on commit 990787f with the fault patch of commit 2a11558, held to two cores (``taskset -c 2,3``), which ended in SIGNOFF FAIL only because signoff/pending still held the output_cm_error row that the run met. Every row is judged on the netlist that signoff extracted from the layout with wire resistance and capacitance (``parasitics = "rc"``, 2 510 fF and 1 885 resistors of wiring, 34 237 um2), at the five corners of the specification, over 10 mismatch samples at tt (20 for the offset) and over 20 samples at each of tt, fast_cold and slow_hot for the output common mode. The worst corner is given.
+The figures below come from ``make signoff`` on commit 990787f with the fault patch of commit 2a11558, held to two cores (``taskset -c 2,3``), which ended in SIGNOFF FAIL only because signoff/pending still held the output_cm_error row that the run met. The CI run of ``.ci/run`` on commit 848c7b9 (a clean clone with an empty HOME, ``taskset -c 0,1``), with that row gone, ended in SIGNOFF OPEN with every row of the table below at the same figures to the digits printed. Every row is judged on the netlist that signoff extracted from the layout with wire resistance and capacitance (``parasitics = "rc"``, 2 510 fF and 1 885 resistors of wiring, 34 237 um2), at the five corners of the specification, over 10 mismatch samples at tt (20 for the offset) and over 20 samples at each of tt, fast_cold and slow_hot for the output common mode. The worst corner is given.
 
 .. list-table::
    :header-rows: 1
@@ -802,7 +802,7 @@ Layout
 
 ``frame-sizer layout opamp`` draws the layout from the design point with the kit's SG13_dev PCells. The two halves of the op-amp are mirror images about one vertical axis. Devices whose pins are mirror images under the net map grown from the input pair (M1 and M2, P1 and P2, OUTP and OUTN) are placed as mirrored pairs, the right device drawn as the mirror of the left one. A device that is its own mirror image and has several instances is split between the halves, and the rest sit in rows on the axis. The detector's sensing pair MC3 and MC4, which differ only in their gates and share their drain, is kept together in ABBA order at the centre of a row on the axis, and so is its reference pair MC7 and MC8. Split into the two halves, its differential current flowed in the VSS wiring of each half, which the output sinks share, and the positive feedback on the output conductance raised the extracted DC gain. In the CI run on commit 52c5a5f, whose layout split the pair, the extracted gain at tt was 129.9 dB against 118.5 dB on the schematic.
 
-The detector's mirrors and cascodes are drawn in common-centroid rows. A matched set holds the devices of one group, kind, length and body, each with an even count of instances on nets that are their own mirror images, and each sharing its gate or source net with another device of the set. On the committed point the sets are the cascodes MC2 and MC6, the NMOS mirror MC12 and MC13, and the PMOS loads and copies MC1, MC5, MC9 and MC11. A device of the same group, kind and body with a length of its own joins the set with which it shares most nets other than the supplies, as MC10 does where it has an even count (tests/cases/opamp_detector_counts.toml). Half of each device's instances lie in the left half of its row, spread over it in proportion to the device's count, and the other half in the mirror places, so that every device has its centroid on the axis. Each row ends in a one-finger dummy at each side, tied to the body. The sensing pair joins the row of the cascodes and the reference pair the row of the NMOS mirror, the sets with which they share most nets, and mirrored pairs of other devices fill the room at the outer ends of those rows. The route description lists each row with its sets, its pairs and its box, and tests/test_layout.py checks, on the committed point and on two cases with other counts and larger devices (tests/cases/opamp_detector_counts.toml and opamp_detector_large.toml), that every instance of a set lies in its row with the device's centroid within 10 nm of the axis, that each row ends in a dummy whose pins lie on the body, that each pair is one run of adjacent instances centred on the axis, and that every net whose pins all lie in those rows (CP1, CP2, CR, XS and XR on the committed point) has its tracks centred on the axis and its columns in mirrored places. Each of those checks fails on a route description drawn wrong in that one respect (tests/test_layout.py).
+The detector's mirrors and cascodes are drawn in common-centroid rows. A matched set holds the devices of one group, kind, length and body, each with an even count of instances on nets that are their own mirror images, and each sharing its gate or source net with another device of the set. On the committed point the sets are the cascodes MC2 and MC6, the NMOS mirror MC12 and MC13, and the PMOS loads and copies MC1, MC5, MC9 and MC11. A device of the same group, kind and body with a length of its own joins the set with which it shares most nets other than the supplies, as MC10 does where it has an even count (tests/cases/opamp_detector_counts.toml). Half of each device's instances lie in the left half of its row, spread over it in proportion to the device's count, and the other half in the mirror places, so that the centroid of each device lies on the axis. Each row ends in a one-finger dummy at each side, tied to the body. The sensing pair joins the row of the cascodes and the reference pair the row of the NMOS mirror, the sets with which they share most nets, and mirrored pairs of other devices fill the room at the outer ends of those rows. The route description lists each row with its sets, its pairs and its box, and tests/test_layout.py checks, on the committed point and on two cases with other counts and larger devices (tests/cases/opamp_detector_counts.toml and opamp_detector_large.toml), that the instances of each set lie in its row with each device's centroid within 10 nm of the axis, that each row ends in a dummy whose pins lie on the body, that each pair is one run of adjacent instances centred on the axis, and that each net whose pins all lie in those rows (CP1, CP2, CR, XS and XR on the committed point) has its tracks centred on the axis and its columns in mirrored places. Each of those checks fails on a route description drawn wrong in that one respect (tests/test_layout.py).
 
 The input pair's rows hold ABBA sequences in each half, with the other half as their mirror image with the devices swapped, and a one-finger dummy at each end of each row, tied to the body. The pair count is even, so each half holds as many units of M1 as of M2. NMOS rows sit in a ptap ring and PMOS rows in an ntap ring, with a tap strip over every row. VSS and VDD have a two-slot track in every channel and a 1.4 um Metal4 spine on the axis, joined by via arrays, and their ports are labelled on the axis. Every other net has a Metal3 track in the channel below each row it touches, and Metal4 columns join the tracks. The generator writes a route description beside the GDS (build/gds/opamp.routes.json), from which tests/test_layout.py checks the mirrored instance boxes, the common centroid of the input pair, the supply ports on the axis and equal supply path squares of the two halves.
 
@@ -877,8 +877,14 @@ Run time
      - 868 s
      - 240 s
      - 1679 s
+   * - 848c7b9
+     - resistance and capacitance
+     - 302 s
+     - 1078 s
+     - 219 s
+     - 2395 s
 
-The RC extraction takes 3 to 5 minutes, once for the run and once for the fault's rebuilt layout. From commit 52c5a5f ``make build`` sizes the op-amp again from the tables (about 3 minutes on 2 cores), and the tests run two further sizings. From commit f4cb769 the run also sweeps the gm/ID tables from nothing (about 3 minutes on 2 cores) and runs their checks against direct ngspice runs in the tests. The swing and slew benches were shortened for it. The swing bench checks each side in 8 DC steps of 425 mV, sweeps the step that holds the edge in 128 points and bisects it in 7 checks, and takes each check's operating point from its ``.ac`` run. The slew bench holds each level for 8 us. On the schematic (``signoff sim signoff/opamp.toml swing --schematic`` and ``slew --schematic`` on commits 82d0411 and 8052923) the figures moved by at most 0.0004 % (swing) and 0.034 % (slew) at every corner, and the two commands took 27 s and 14 s on 2 cores against 90 s and 30 s before.
+The RC extraction takes 3 to 5 minutes, once for the run and once for the fault's rebuilt layout. In the run on commit 848c7b9 the tests took 315 s, and the sizing of ``make build`` evaluated 580 candidates with the detector's variables (215 s in a run of its own on two cores, The sizing tool, Run time). The run was not timed step by step beyond the table above. From commit 52c5a5f ``make build`` sizes the op-amp again from the tables (about 3 minutes on 2 cores), and the tests run two further sizings. From commit f4cb769 the run also sweeps the gm/ID tables from nothing (about 3 minutes on 2 cores) and runs their checks against direct ngspice runs in the tests. The swing and slew benches were shortened for it. The swing bench checks each side in 8 DC steps of 425 mV, sweeps the step that holds the edge in 128 points and bisects it in 7 checks, and takes each check's operating point from its ``.ac`` run. The slew bench holds each level for 8 us. On the schematic (``signoff sim signoff/opamp.toml swing --schematic`` and ``slew --schematic`` on commits 82d0411 and 8052923) the figures moved by at most 0.0004 % (swing) and 0.034 % (slew) at every corner, and the two commands took 27 s and 14 s on 2 cores against 90 s and 30 s before.
 
 Crossings
 ---------
@@ -930,6 +936,6 @@ Open items
 
 The open items are listed in signoff/pending.
 
-- The slew stretch row is unmet (0.711 V/us at fast_cold against 3.3 V/us). The output cascodes push M6 and M8 into triode at the peak, and ``frame-sizer size`` cannot raise the predicted 0.72 V/us with every held row kept, so the row needs a class-AB input stage or a slew boost.
+- The slew stretch row is unmet (0.711 V/us at fast_cold against 3.3 V/us). The output cascodes push M6 and M8 into triode at the peak, and ``frame-sizer size`` cannot raise the predicted 0.72 V/us with the held rows kept, so the row needs a class-AB input stage or a slew boost.
 - The output_swing stretch row is unmet at fast_cold (3.54 V), slow_fast (3.83 V) and tt (3.98 V). On the layout of commit 5528229 the output common mode left the 50 mV window at the swing bench's edge, because the NMOS triode detector loses gain near 0.6 V on an output (Crossings). The bench prints the swing alone, so the run under Figures does not show which of its two conditions set the edge. The complementary PMOS sensing pair named in the architecture is not built.
 - The crossings were run once on the sized point, and the benches named under Crossings were not run there.

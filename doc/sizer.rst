@@ -491,7 +491,7 @@ With the tables of key f535e4ba84615c5a (commit 6603138) ``taskset -c 0,1 frame-
 
 The detector's seven variables (commit e128d6f) lengthen the search. From the starting sizes of specs/opamp.toml, ``taskset -c 2,3 frame-sizer size opamp --workers 2`` on that commit evaluated 582 candidates, of 849 looked at, in 282 s (4 min 42 s), while other work ran on four other cores. From a detector farther from the chosen one (MC1, MC5, MC9 and MC11 of 4/2 um, MC12 and MC13 of 2/2 um and MC2 and MC6 of 4/1 um, two instances each) the same command on two other cores reached the same devices and figures after 1199 candidates, of 1480 looked at, in 792 s. The starting sizes of specs/opamp.toml therefore sit near the chosen detector, and the search from them is what CI runs.
 
-The search reads the area of the starting point as the layout generator draws it, and scales its area estimate of every candidate to it. The generator of commit fcd2159 draws the detector in common-centroid rows, so the starting point's drawn area changed, and the search took another path to another point (commit 990787f, Front-end op-amp, Sizing). On that commit ``taskset -c 4,5 frame-sizer size opamp --workers 2`` evaluated 580 candidates, of 819 looked at, in 215 s (3 min 35 s), while other work ran on four other cores, and wrote designs/opamp.toml byte for byte as ``make views`` had with six workers (``cmp``). The search from the farther detector was not run again on that commit.
+The search reads the area of the starting point as the layout generator draws it, and scales its area estimate of each candidate to it. The generator of commit fcd2159 draws the detector in common-centroid rows, so the starting point's drawn area changed, and the search took another path to another point (commit 990787f, Front-end op-amp, Sizing). On that commit ``taskset -c 4,5 frame-sizer size opamp --workers 2`` evaluated 580 candidates, of 819 looked at, in 215 s (3 min 35 s), while other work ran on four other cores, and wrote designs/opamp.toml byte for byte as ``make views`` had with six workers (``cmp``). The search from the farther detector was not run again on that commit.
 
 The runs below were made with the tables before their rework. ``frame-sizer size opamp`` was timed from cached tables on this machine of 8 cores, which other work shared. Each figure below is one run. The search, the same in every commit of the table, evaluated 279 candidates in 1613 evaluations of a candidate at a corner, and every commit wrote designs/opamp.toml byte for byte. Commit a41fbcf merges the faster look-up of commit 15750ba with the search that counts its visits (445 candidates looked at).
 
@@ -663,9 +663,9 @@ Among the candidates that hold every row, the gate area of the detector's sized 
 
 The common-mode loop's poles at XS, CP1, CR and CMG take the node capacitance of each candidate's devices (gate capacitance with the overlaps from the tables, Front-end op-amp, Predictions against simulation), so a larger detector lowers them and the common-mode phase margin row judges that. On the project's basis (``make views`` on commit fcd2159, written as commit 990787f) the search chose four instances of MC9, MC11, MC12 and MC13 against two of MC1 and MC5, PMOS mirrors of 1/6 um, NMOS mirrors of 2/8 um and cascodes of 8/2 um. The budget row that binds is the share of MC2 at fast_cold (2.993 mV against 3 mV). The spread is at most 29.4 mV, the sigma at most 6.91 mV (fast_cold), the rest point -6.96 mV at slow_hot, the mirrors' gm/ID at most 2.90 at tt and the detector's current 73.2 uA at tt (61.5 uA at slow_hot and 91.4 uA at fast_cold). The common-mode phase margin is 88.2 degrees at fast_cold and the supply current 302.8 uA at fast_cold. Every row of the specification holds with its design margin, and the generator of commit fcd2159 draws the point in 34 237 um2 against the target of 36 000 um2. The point of commit e128d6f, sized with the generator before the detector's rows, had cascodes of 10/3 um, PMOS mirrors of 1/8 um and the share of MC13 binding (2.989 mV).
 
-With a UGB margin of 17 % (tests/cases/sizer_basis_ugb.toml) the search no longer finds a point. On commit e128d6f, with the layout generator before the detector's rows, at a count of 3000 it stopped after 507 candidates with the detector's current at 84.45 uA at tt and the share of MC13 at 3.001 mV, where no single step lowers the summed shortfall. Its progress lines showed the rest point at slow_hot 82 % past its 8 mV after 146 candidates, once the search had moved the output stage for the higher unity-gain frequency, and the detector's current as the worst row from 180 candidates on, with six copies at the end. Margins of 15 % and 16 % stopped at the count of 300 with the unity-gain frequency 0.4 % and 1.3 % short. On commit 2a11558 the same basis with a count of 3000 (``frame-sizer size opamp --workers 4``, 112 s) stops after 513 candidates with the unity-gain frequency 2.1 % short at slow_hot (2.244 MHz against 2.293 MHz) and every other row held. tests/test_sizer.py keeps the case as a listed miss.
+With a UGB margin of 17 % (tests/cases/sizer_basis_ugb.toml) the search no longer finds a point. On commit e128d6f, with the layout generator before the detector's rows, at a count of 3000 it stopped after 507 candidates with the detector's current at 84.45 uA at tt and the share of MC13 at 3.001 mV, where no single step lowers the summed shortfall. Its progress lines showed the rest point at slow_hot 82 % past its 8 mV after 146 candidates, once the search had moved the output stage for the higher unity-gain frequency, and the detector's current as the worst row from 180 candidates on, with six copies at the end. Margins of 15 % and 16 % stopped at the count of 300 with the unity-gain frequency 0.4 % and 1.3 % short. On commit 2a11558 the same basis with a count of 3000 (``frame-sizer size opamp --workers 4``, 112 s) stops after 513 candidates with the unity-gain frequency 2.1 % short at slow_hot (2.244 MHz against 2.293 MHz) and the other rows held. tests/test_sizer.py keeps the case as a listed miss.
 
-Two other loads were sized on commit 990787f with bases that are not committed (specs/basis.toml with [opamp] load_pf changed, ``frame-sizer size opamp --workers 2`` on two cores). With 6 pF the search evaluated 1340 candidates, of 1621 looked at, in 9 min 5 s, and wrote a point that holds every row and the detector's budget (the share of one detector device binds at 2.988 mV at fast_cold, noise at slow_hot holds with 0.5 % of slack, 29 252 um2 drawn). In a copy of the project with that point as designs/opamp.toml, ``make build-views``, ``signoff run signoff/opamp.toml --only drc,lvs`` and ``frame-sizer antenna opamp`` found its layout clean in DRC, LVS and the antenna deck, and check_rows and check_row_wiring of tests/test_layout.py, called on its route description, passed, with the rows of the committed point and the nets CP1, CP2, CR, VCM, XR and XS wired symmetrically. With 8 pF the search stops after 643 candidates, of which 630 were evaluated, with the unity-gain frequency 0.7 % short of its target at slow_hot (2.043 MHz against 2.058 MHz) and every other row held. On commit e128d6f, before the layout generator's detector rows changed the drawn area of the starting point, the same 8 pF basis was sized after 1163 candidates with every row held. Between the two commits only the layout generator changed among the inputs of ``frame-sizer size``. The search is local and the drawn area of the starting point scales its area estimate, so a change of the generator alone can move it to another point or, as with 8 pF, leave it short of a row.
+Two other loads were sized on commit 990787f with bases that are not committed (specs/basis.toml with [opamp] load_pf changed, ``frame-sizer size opamp --workers 2`` on two cores). With 6 pF the search evaluated 1340 candidates, of 1621 looked at, in 9 min 5 s, and wrote a point that holds all rows and the detector's budget (the share of one detector device binds at 2.988 mV at fast_cold, noise at slow_hot holds with 0.5 % of slack, 29 252 um2 drawn). In a copy of the project with that point as designs/opamp.toml, ``make build-views``, ``signoff run signoff/opamp.toml --only drc,lvs`` and ``frame-sizer antenna opamp`` found its layout clean in DRC, LVS and the antenna deck, and check_rows and check_row_wiring of tests/test_layout.py, called on its route description, passed, with the rows of the committed point and the nets CP1, CP2, CR, VCM, XR and XS wired symmetrically. With 8 pF the search stops after 643 candidates, of which 630 were evaluated, with the unity-gain frequency 0.7 % short of its target at slow_hot (2.043 MHz against 2.058 MHz) and the other rows held. On commit e128d6f, before the layout generator's detector rows changed the drawn area of the starting point, the same 8 pF basis was sized after 1163 candidates with all rows held. Between the two commits only the layout generator changed among the inputs of ``frame-sizer size``. The search is local and the drawn area of the starting point scales its area estimate, so a change of the generator alone can move it to another point or, as with 8 pF, leave it short of a row.
 
 The ugb row is bounded by the higher of the specification's figure and the unity-gain target of the modulator in [modulator] of the design basis, wt = unity_gain_factor x oversampling_ratio x 2 x bandwidth_rad_s (low-noise integrator paper, Section 5). The project's basis gives 12.29 Mrad/s, which is 1.956 MHz, so the goal of 1.96 MHz binds there. A basis of a higher sampling rate raises the target (OSR 2048 gives 3.911 MHz), and the UGB margin applies to whichever bound binds. The report prints both bounds and names the one that binds.
 
