@@ -491,7 +491,7 @@ With the tables of key f535e4ba84615c5a (commit 6603138) ``taskset -c 0,1 frame-
 
 The detector's seven variables (commit e128d6f) lengthen the search. From the starting sizes of specs/opamp.toml, ``taskset -c 2,3 frame-sizer size opamp --workers 2`` on that commit evaluated 582 candidates, of 849 looked at, in 282 s (4 min 42 s), while other work ran on four other cores. From a detector farther from the chosen one (MC1, MC5, MC9 and MC11 of 4/2 um, MC12 and MC13 of 2/2 um and MC2 and MC6 of 4/1 um, two instances each) the same command on two other cores reached the same devices and figures after 1199 candidates, of 1480 looked at, in 792 s. The starting sizes of specs/opamp.toml therefore sit near the chosen detector, and the search from them is what CI runs.
 
-The search reads the area of the starting point as the layout generator draws it, and scales its area estimate of each candidate to it. The generator of commit fcd2159 draws the detector in common-centroid rows, so the starting point's drawn area changed, and the search took another path to another point (commit 990787f, Front-end op-amp, Sizing). On that commit ``taskset -c 4,5 frame-sizer size opamp --workers 2`` evaluated 580 candidates, of 819 looked at, in 215 s (3 min 35 s), while other work ran on four other cores, and wrote designs/opamp.toml byte for byte as ``make views`` had with six workers (``cmp``). The search from the farther detector was not run again on that commit.
+The search reads the area of the starting point as the layout generator draws it, and scales its area estimate of each candidate to it. The generator of commit fcd2159 draws the detector in common-centroid rows, so the starting point's drawn area changed, and the search took another path to another point (commit 990787f, Front-end op-amp, Sizing). On that commit ``taskset -c 4,5 frame-sizer size opamp --workers 2`` evaluated 580 candidates, of 819 looked at, in 215 s (3 min 35 s), while other work ran on four other cores, and wrote designs/opamp.toml byte for byte as ``make views`` had with six workers (``cmp``). From the farther detector above, ``taskset -c 2-5 frame-sizer size opamp --workers 4`` on commit b1e154d, whose inputs of the search are those of commit 990787f, evaluated 1376 candidates, of 1630 looked at, in 287 s. It ended at another point, with the detector of commit e128d6f (PMOS mirrors of 1/8 um, cascodes of 10/3 um), three instances of M5 and of M7 against one, M7 and M8 of 1.5/1 um against 2/1.5 um, and the noise row binding at slow_hot (16.95 nV/rtHz). Its cost is 319.95 against 321.48 for the committed point, so with the present layout generator the starting sizes of specs/opamp.toml no longer lead to the lowest cost that the search has reached. Both points hold every row and the detector's budget. The committed point was kept, because the signoff runs and studies of this section's commit were made on it.
 
 The runs below were made with the tables before their rework. ``frame-sizer size opamp`` was timed from cached tables on this machine of 8 cores, which other work shared. Each figure below is one run. The search, the same in every commit of the table, evaluated 279 candidates in 1613 evaluations of a candidate at a corner, and every commit wrote designs/opamp.toml byte for byte. Commit a41fbcf merges the faster look-up of commit 15750ba with the search that counts its visits (445 candidates looked at).
 
