@@ -139,8 +139,8 @@ DETECTOR_CASCODES = ("MC2", "MC6")
 DETECTOR_PAIRS = ("MC3", "MC4", "MC7", "MC8")
 # the devices that feed the detector from VDD, whose current the budget bounds at tt
 DETECTOR_SUPPLY = ("MC1", "MC5", "MC9", "MC11", "MC14")
-# the preamplifier, tail and bias devices move both outputs' currents alike and are left out: the
-# threshold study of the committed point gives each of them less than 0.12 mV
+# the preamplifier, tail and bias devices move both outputs' currents alike and are left out, because
+# in the shifted solutions of the sized point each of them gives less than 0.06 mV
 SPREAD_LEFT_OUT = "preamplifier, tail and bias devices"
 
 
@@ -233,6 +233,15 @@ def summed_in_power(devices):
     return math.sqrt(sum(entry["contribution_mv"] ** 2 for entry in devices.values()))
 
 
+def spread_bound(mean_mv, sigma_mv):
+    return abs(mean_mv) + CM_SIGMAS * sigma_mv
+
+
+def strongest_inversion(g, names):
+    # the largest gm/ID among the devices, the mirror that sits nearest weak inversion
+    return max(g(name, "gm") / g(name, "ids") for name in names)
+
+
 def common_mode_spread(g, mismatch, rest_v, vcm):
     # each device's share of the sigma of the output common mode at rest, the budget's figures beside it
     sensitivities = common_mode_sensitivities(g)
@@ -244,10 +253,10 @@ def common_mode_spread(g, mismatch, rest_v, vcm):
         "cm_rest_mv": mean,
         "cm_rest_abs_mv": abs(mean),
         "cm_sigma_mv": sigma,
-        "cm_bound_mv": abs(mean) + CM_SIGMAS * sigma,
+        "cm_bound_mv": spread_bound(mean, sigma),
         "cm_mirror_share_mv": largest_share(devices, DETECTOR_MIRRORS + DETECTOR_CASCODES)[1],
         "cm_pair_share_mv": largest_share(devices, DETECTOR_PAIRS)[1],
-        "cm_mirror_gm_id": max(g(name, "gm") / g(name, "ids") for name in DETECTOR_MIRRORS),
+        "cm_mirror_gm_id": strongest_inversion(g, DETECTOR_MIRRORS),
         "detector_ua": sum(g(name, "ids") for name in DETECTOR_SUPPLY) * 1e6,
     }
     return figures, devices

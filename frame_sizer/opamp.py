@@ -378,11 +378,12 @@ def check(path, limits, basis, work):
     return rows, frequencies
 
 
-def evaluate(design, corner, lookup, basis):
-    # the design point at one corner from the gm/ID tables alone
+def evaluate(design, corner, lookup, basis, mismatch=None):
+    # the design point at one corner from the gm/ID tables alone, with the kit's mismatch coefficients unless given
     opamp = basis["opamp"]
     op = bias.operating_point(design, corner, lookup, corner.vdd, opamp["common_mode_v"], opamp["bias_current_ua"] * 1e-6, NODES)
-    mismatch = kit.mismatch()
+    if mismatch is None:
+        mismatch = kit.mismatch()
     prediction, groups = equations.predict(design, op, corner, opamp["load_pf"] * 1e-12, mismatch)
     table = summary(design, op)
     figures, devices = equations.common_mode_spread(equations.Totals(design, op), mismatch, op["nodes"]["OUTP"], opamp["common_mode_v"])
@@ -448,11 +449,11 @@ def common_mode_spread(design, corner, lookup, basis, mismatch):
     mean = (rest - vcm) * 1e3
 
     # the equations' figures of the same point beside them, which the sizing uses
-    prediction, _, table = evaluate(design, corner, lookup, basis)
+    prediction, _, table = evaluate(design, corner, lookup, basis, mismatch)
     for name, entry in devices.items():
         entry["equations_mv"] = table[name].get("cm_mv")
     return {
-        "mean_mv": mean, "sigma_mv": sigma, "bound_mv": abs(mean) + CM_SIGMAS * sigma, "devices": devices,
+        "mean_mv": mean, "sigma_mv": sigma, "bound_mv": equations.spread_bound(mean, sigma), "devices": devices,
         "equations_sigma_mv": prediction["cm_sigma_mv"],
     }
 

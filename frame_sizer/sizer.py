@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import basis as basis_module
 from . import design as design_module
-from . import layout, opamp, runs, tables
+from . import equations, layout, opamp, runs, tables
 
 DETECTOR_PMOS = ("MC1", "MC5", "MC9", "MC11")
 # widest finger that the tables hold
@@ -49,8 +49,8 @@ VARIABLES = (
     Variable("mirror ratio", ("M5_1", "M5_2", "M7_1", "M7_2"), "count", tuple(range(1, 6))),
     Variable("source width", ("M8_1", "M8_2", "M7_1", "M7_2"), "w", (1.0, 1.5, 2.0, 3.0, 4.0, 6.0)),
     Variable("source length", ("M8_1", "M8_2", "M7_1", "M7_2"), "l", (1.0, 1.5, 2.0, 3.0, 4.0)),
-    # the detector: MC9 and MC11 copy the two branch currents from MC1 and MC5 (two instances each) at
-    # the ratio of their counts, and the NMOS mirror MC12/MC13 carries the copied reference current
+    # MC9 and MC11 copy the detector's two branch currents from MC1 and MC5 (two instances each) at the
+    # ratio of their counts, and the NMOS mirror MC12 and MC13 carries the copied reference current
     Variable("detector copy count", ("MC9", "MC11", "MC12", "MC13"), "count", (2, 4, 6)),
     Variable("detector pmos width", DETECTOR_PMOS, "w", (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0)),
     Variable("detector pmos length", DETECTOR_PMOS, "l", (2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)),
@@ -60,21 +60,22 @@ VARIABLES = (
     Variable("detector cascode length", ("MC2", "MC6"), "l", (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0)),
 )
 # gate area of the detector's sized devices, weighed in the cost like the input pair's
-DETECTOR_SIZED = ("MC1", "MC5", "MC9", "MC11", "MC12", "MC13", "MC2", "MC6")
+DETECTOR_SIZED = equations.DETECTOR_MIRRORS + equations.DETECTOR_CASCODES
 
-# the architecture's budget of the output common mode at rest (Detector accuracy and range): the spread
-# and sigma at the corners that the output_cm_error row names, the rest point at every corner, the
-# shares of single devices, the mirrors in strong inversion and the detector's current at tt
-SPREAD_CORNERS = ("tt", "fast_cold", "slow_hot")
-DETECTOR_PRESENT_UA = 48.7
+# budget of the output common mode at rest, with the spread and sigma at the corners of the output_cm_error
+# row, the rest point at every corner, the shares of single devices, the mirrors in strong inversion and the
+# detector's current at tt, which may exceed that of the detector before its sizing by 30 uA
+CM_ROW = "output_cm_error"
+SPREAD_CORNERS = opamp.SPREAD_CORNERS
+DETECTOR_UNSIZED_UA = 48.7
 DETECTOR_BUDGET = (
-    ("cm_spread", "cm_bound_mv", 50.0, "mV", SPREAD_CORNERS),
+    ("cm_spread", "cm_bound_mv", opamp.CM_WINDOW_MV, "mV", SPREAD_CORNERS),
     ("cm_sigma", "cm_sigma_mv", 9.0, "mV", SPREAD_CORNERS),
     ("cm_rest", "cm_rest_abs_mv", 8.0, "mV", ()),
     ("cm_device_share", "cm_mirror_share_mv", 3.0, "mV", SPREAD_CORNERS),
     ("cm_pair_share", "cm_pair_share_mv", 1.5, "mV", SPREAD_CORNERS),
     ("cm_mirror_gm_id", "cm_mirror_gm_id", 5.0, "1/V", ("tt",)),
-    ("detector_current", "detector_ua", DETECTOR_PRESENT_UA + 30.0, "uA", ("tt",)),
+    ("detector_current", "detector_ua", DETECTOR_UNSIZED_UA + 30.0, "uA", ("tt",)),
 )
 
 # specification rows, their predicted figure and the design margin of specs/basis.toml that applies
@@ -254,6 +255,13 @@ def rows(limits_path, config_path, pending_path, margins, block="opamp", modulat
     if not found:
         raise SizingError(f"{limits_path}: no spec rows")
     if block == "opamp":
+        window = [entry for entry in limits.get("spec", []) + config.get("spec", []) if entry.get("name") == CM_ROW]
+        named = tuple(window[0].get("corners", ())) if len(window) == 1 else None
+        if named is None or set(named) != set(SPREAD_CORNERS):
+            raise SizingError(
+                f"{limits_path} or {config_path}: the {CM_ROW} row names the corners {named}, "
+                f"and the detector's budget is judged at {', '.join(SPREAD_CORNERS)}"
+            )
         for name, key, limit, unit, corners in DETECTOR_BUDGET:
             found.append(Row(name, key, "max", limit, limit, "budget", unit, "the architecture's detector budget", limit, corners))
     return found, left
@@ -375,6 +383,11 @@ class Sizer:
         self.weight = basis["sizing"]["pair_area_um2_per_ua"]
         self.rows, self.left = rows(limits_path, config_path, pending_path, basis["margins"], modulator=basis["modulator"])
         self.corners = runs.corners(limits_path)
+        known = {corner.name for corner in self.corners}
+        for row in self.rows:
+            missing = [corner for corner in row.corners if corner not in known]
+            if missing:
+                raise SizingError(f"{limits_path}: no corner {', '.join(missing)}, at which row {row.name} is judged")
         self.folder = str(folder)
         self.key = tables.table_key()
         self.lookup = tables.Lookup(folder, self.key)
@@ -860,7 +873,8 @@ def report(sizer, chosen, judged, stretch, drawn, least):
     )
     for corner in [corner.name for corner in sizer.corners if corner.name in SPREAD_CORNERS]:
         prediction, _, table = chosen.results[corner]
-        name, share = max(((name, entry["cm_mv"]) for name, entry in table.items() if "cm_mv" in entry), key=lambda item: item[1])
+        shares = {name: {"contribution_mv": entry["cm_mv"]} for name, entry in table.items() if "cm_mv" in entry}
+        name, share = equations.largest_share(shares, tuple(shares))
         lines.append(
             f"  {corner:<10} rest {prediction['cm_rest_mv']:+.2f} mV, sigma {prediction['cm_sigma_mv']:.2f} mV, "
             f"|rest| + {opamp.CM_SIGMAS:g} sigma {prediction['cm_bound_mv']:.1f} mV, largest {name} {share:.2f} mV, "

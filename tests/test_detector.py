@@ -13,7 +13,7 @@ LIMITS = ROOT / "signoff" / "opamp.limits.toml"
 # agreement of the equations with the table-based solution shifted device by device
 DEVICE_BOUND = 0.05
 SIGMA_BOUND = 0.03
-# contributions below this are compared in sign and size only through the sigma
+# contributions compared device by device, the smaller ones only through the sigma
 COMPARED_MV = 0.3
 STEP = 1e-4
 
@@ -55,28 +55,26 @@ def test_equations_agree_with_the_shifted_solution_device_by_device(point, shift
         assert abs(model / entry["contribution_mv"] - 1) <= DEVICE_BOUND
     assert compared >= 10
     assert abs(prediction["cm_sigma_mv"] / shifted["sigma_mv"] - 1) <= SIGMA_BOUND
-    for wrong in (2 * shifted["sigma_mv"], shifted["sigma_mv"] / 2):
-        assert abs(prediction["cm_sigma_mv"] / wrong - 1) > SIGMA_BOUND
     assert prediction["cm_rest_mv"] == pytest.approx(shifted["mean_mv"], abs=1e-9)
 
 
-def test_equations_give_the_sense_of_every_large_shift(point, shifted, tt, basis, lookup):
+def test_equations_give_the_sense_of_every_large_shift(shifted, tt, basis, lookup):
     design_point = opamp.load(DESIGN)
-    _, _, table = point
     op = opamp.bias.operating_point(
         design_point, tt, lookup, tt.vdd, basis["opamp"]["common_mode_v"], basis["opamp"]["bias_current_ua"] * 1e-6, opamp.NODES
     )
     sensitivities = equations.common_mode_sensitivities(equations.Totals(design_point, op))
-    for name, entry in shifted["devices"].items():
-        if entry["contribution_mv"] >= COMPARED_MV:
-            # the shifted solution moves a side pair together, so its sensitivity is that of one device
-            assert sensitivities[name] * entry["sensitivity"] > 0, name
+    compared = [name for name, entry in shifted["devices"].items() if entry["contribution_mv"] >= COMPARED_MV]
+    assert len(compared) >= 10
+    for name in compared:
+        # the shifted solution moves a side pair together, so its sensitivity is that of one device
+        assert sensitivities[name] * shifted["devices"][name]["sensitivity"] > 0, name
 
 
 def test_left_out_devices_are_small_in_the_shifted_solution(point, shifted):
     _, _, table = point
     left = {name: entry["contribution_mv"] for name, entry in shifted["devices"].items() if "cm_mv" not in table[name]}
-    assert left and max(left.values()) < 0.15
+    assert left and max(left.values()) < 0.06
     assert {"M1", "M0", "MB1"} <= set(left)
 
 
@@ -85,6 +83,33 @@ def test_the_largest_share_is_picked_in_either_order(first, second):
     devices = {name: {"contribution_mv": value} for name, value in (first, second)}
     assert equations.largest_share(devices, ("MC12", "MC13")) == max((first, second), key=lambda item: item[1])
     assert equations.largest_share(devices, ("MC13", "MC12")) == max((first, second), key=lambda item: item[1])
+
+
+@pytest.mark.parametrize("first, second", [(("MC1", 2.0, 1e-6), ("MC12", 3.0, 1e-6)), (("MC1", 3.0, 1e-6), ("MC12", 2.0, 1e-6))])
+def test_the_mirror_nearest_weak_inversion_is_picked_in_either_order(first, second):
+    values = {(name, "gm"): gm_id * ids for name, gm_id, ids in (first, second)}
+    values.update({(name, "ids"): ids for name, _, ids in (first, second)})
+
+    def g(name, quantity):
+        return values[(name, quantity)]
+
+    largest = max(first[1], second[1])
+    assert equations.strongest_inversion(g, (first[0], second[0])) == pytest.approx(largest)
+    assert equations.strongest_inversion(g, (second[0], first[0])) == pytest.approx(largest)
+
+
+def test_the_detector_figures_of_the_committed_point_from_its_operating_point(point):
+    # the mirrors' gm/ID and the detector's current, read again from the devices' table-based operating point
+    prediction, _, table = point
+    assert prediction["cm_mirror_gm_id"] == pytest.approx(max(table[name]["gm_id"] for name in equations.DETECTOR_MIRRORS), rel=1e-9)
+    current = sum(table[name]["id_ua"] for name in ("MC1", "MC5", "MC9", "MC11", "MC14"))
+    assert prediction["detector_ua"] == pytest.approx(current, rel=1e-9)
+
+
+def test_the_equations_take_the_given_coefficients(point, tt, basis, lookup):
+    found = opamp.common_mode_spread(opamp.load(DESIGN), tt, lookup, basis, scaled(2.0))
+    assert found["equations_sigma_mv"] == pytest.approx(2 * point[0]["cm_sigma_mv"], rel=1e-9)
+    assert found["sigma_mv"] == pytest.approx(2 * point[0]["cm_sigma_mv"], rel=SIGMA_BOUND)
 
 
 def test_the_largest_share_of_no_device_fails():

@@ -355,6 +355,7 @@ def test_missing_tables_fail_naming_them(tmp_path):
 
 @pytest.mark.xfail(
     strict=True,
+    raises=sizer.SizingError,
     reason=(
         "with the tables of equal overdrive in L, widths to 0.3 um and 26 drain voltages the search stopped at its "
         "count of 300 in the feasible phase, and with a count of 3000 it settled after 316 candidates with noise "
@@ -376,6 +377,7 @@ def test_ugb_margin_binds_at_the_chosen_point(ugb_bound):
 
 @pytest.mark.xfail(
     strict=True,
+    raises=sizer.SizingError,
     reason=(
         "with the detector's seven variables the search no longer settles on this basis: it stops at its count of "
         "300 in the feasible phase, and with a count of 3000 it finds no step that lowers the shortfall, 2.1 % short "
@@ -542,3 +544,31 @@ def test_kit_without_mismatch_file_fails(tmp_path, monkeypatch):
 def test_mismatch_of_an_unknown_kit_fails():
     with pytest.raises(runs.RunError, match="kit nokit has no ngspice set-up"):
         kit.mismatch("nokit")
+
+
+# the corners of the detector's budget
+
+def test_a_limits_file_without_a_corner_of_the_budget_fails(tmp_path):
+    text = Path(LIMITS).read_text()
+    assert text.count('name = "fast_cold"') == 1
+    limits = tmp_path / "opamp.limits.toml"
+    limits.write_text(text.replace('name = "fast_cold"', 'name = "fast_frozen"'))
+    with pytest.raises(sizer.SizingError, match=r"no corner fast_cold, at which row cm_spread is judged"):
+        sizer.Sizer(TOPOLOGY, read_basis(BASIS), limits, CONFIG, PENDING, tables.DEFAULT_FOLDER)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ('corners = ["tt", "fast_cold", "slow_hot"]', 'corners = ["tt", "fast_cold"]'),
+        ('corners = ["tt", "fast_cold", "slow_hot"]', ""),
+        ('[[spec]]\nname = "output_cm_error"', '[[removed]]\nname = "output_cm_error"'),
+    ],
+)
+def test_a_common_mode_row_with_other_corners_fails(tmp_path, old, new):
+    text = Path(CONFIG).read_text()
+    assert text.count(old) == 1
+    config = tmp_path / "opamp.toml"
+    config.write_text(text.replace(old, new))
+    with pytest.raises(sizer.SizingError, match=r"the output_cm_error row names the corners .*, and the detector's budget is judged at tt, fast_cold, slow_hot"):
+        sizer.rows(LIMITS, config, PENDING, read_basis(BASIS)["margins"])
