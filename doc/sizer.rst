@@ -657,7 +657,9 @@ The budget of the output common mode at rest in the architecture (Detector accur
      - 78.7 uA (48.7 uA of the former point plus 30 uA)
      - tt
 
-The sigma comes from the equations of the common-mode loop (frame_sizer/equations.py), not from a solution of the bias for every device. The loop settles where the sense branch, through the mirror of MC1 and MC9, makes up any current that an error adds at CMG while CMG stays where M9 sinks what the outputs need. A device's sensitivity is therefore its gm, carried to CMG by the mirror ratios on its path, over the MC9 gm per sense current and the detector's transconductance Gdet of the loop prediction. The cascodes MC2 and MC6 act through the triode conductance of the pair below them, and the output devices M6, M8, M9 and M10 (and M5 and M7 through the source of the other side) through the CMG voltage that M9 needs. Each sensitivity is multiplied by the threshold sigma that the kit's coefficient gives the device's area of all its instances, and the contributions are summed in power. The preamplifier, the tail and the bias devices move the currents of both outputs alike and are left out. The threshold study and ``frame-sizer spread opamp``, which solves the bias again for every shifted device, give each of them less than 0.12 mV on the former point, and tests/test_detector.py holds every contribution of more than 0.3 mV within 5 % of that solution and the sigma within 3 % (Front-end op-amp, Predicted spread of the output common mode). Every candidate's operating point table in designs/opamp.toml carries each device's contribution (cm_mv).
+The rows judged at tt, fast_cold and slow_hot take those corners from the output_cm_error row of signoff/opamp.toml. A configuration whose row names other corners or lacks the row, and a limits file without one of those corners, stop the command with an error (tests/test_sizer.py).
+
+The sigma comes from the equations of the common-mode loop (frame_sizer/equations.py), not from a solution of the bias for every device. The loop settles where the sense branch, through the mirror of MC1 and MC9, makes up any current that an error adds at CMG while CMG stays where M9 sinks what the outputs need. A device's sensitivity is therefore its gm, carried to CMG by the mirror ratios on its path, over the MC9 gm per sense current and the detector's transconductance Gdet of the loop prediction. The cascodes MC2 and MC6 act through the triode conductance of the pair below them, and the output devices M6, M8, M9 and M10 (and M5 and M7 through the source of the other side) through the CMG voltage that M9 needs. Each sensitivity is multiplied by the threshold sigma that the kit's coefficient gives the device's area of all its instances, and the contributions are summed in power. The preamplifier, the tail and the bias devices move the currents of both outputs alike and are left out. The threshold study and ``frame-sizer spread opamp``, which solves the bias again for every shifted device, give each of them less than 0.12 mV on the former point and less than 0.06 mV on the point of commit 990787f, and tests/test_detector.py holds every contribution of more than 0.3 mV within 5 % of that solution and the sigma within 3 % (Front-end op-amp, Predicted spread of the output common mode). Every candidate's operating point table in designs/opamp.toml carries each device's contribution (cm_mv).
 
 Among the candidates that hold every row, the gate area of the detector's sized devices is weighed in the cost as the input pair's area is, so that the search takes the smallest detector that holds the budget.
 
