@@ -113,9 +113,12 @@ def matched_sets(devices, image, supplies):
 
 
 def copies(devices):
-    """Two devices of the same group and size on the same nets, listed in pairs, and the devices left."""
+    """Two transistors of the same group and size on the same nets, listed in pairs, and the devices left. Resistors
+    stay out because the side-by-side row ends in transistor dummies."""
     found = {}
     for device in devices:
+        if device.kind not in ("nmos", "pmos"):
+            continue
         found.setdefault((signature(device), tuple(sorted(device.pins.items()))), []).append(device)
     twins = [tuple(members) for members in found.values() if len(members) == 2]
     taken = {id(device) for pair in twins for device in pair}

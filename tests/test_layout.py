@@ -137,6 +137,21 @@ pins = { d = "P1", g = "NB", s = "VSS", b = "VSS" }
     assert drawn == expected
 
 
+def test_parallel_resistors_are_drawn_in_the_centre(tmp_path):
+    entry = re.search(r'^\[\[device\]\]\nname = "RB"\n(?:.+\n)+', SOURCE.read_text(), flags=re.M).group(0)
+    longer = re.sub(r"^l = ([0-9.]+)$", lambda match: f"l = {2 * float(match.group(1))}", entry, flags=re.M)
+    source = tmp_path / "opamp.toml"
+    source.write_text(SOURCE.read_text().replace(entry, longer + "\n" + longer.replace('"RB"', '"RB2"')))
+    point = design_module.load(source)
+    assert [point.device(name).pins for name in ("RB", "RB2")] == [point.device("RB").pins] * 2
+    gds, _ = layout.build("opamp", source, tmp_path / "opamp.gds")
+    drawn, expected = device_counts(read_back(gds, tmp_path), point)
+    assert drawn == expected
+    routes = json.loads(gds.with_suffix(".routes.json").read_text())
+    assert {"XRB", "XRB2"} <= set(routes["centre"])
+    assert not [pair for row in routes["rows"] for pair in row["together"] if "RB" in pair]
+
+
 def test_missing_device_fails(tmp_path):
     source = tmp_path / "opamp.toml"
     source.write_text(without_device(SOURCE.read_text(), "M2"))
@@ -198,6 +213,14 @@ def test_copies_on_the_same_nets_stay_in_the_centre():
     copies = [Device("C1", {"d": "X", "g": "VCM"}), Device("C2", {"d": "X", "g": "VCM"})]
     pairs, centre, _ = symmetry.mirror_pairs([*pair, *copies], pair)
     assert pairs == [] and [device.name for device in centre] == ["C1", "C2"]
+
+
+def test_equal_resistors_on_the_same_nets_are_no_twins():
+    resistors = [Device(name, {"a": "RW", "b": "VSS", "bn": "VSS"}, kind="rppd") for name in ("R1", "R2")]
+    transistors = [Device(name, {"d": "X", "g": "G", "s": "VSS", "b": "VSS"}) for name in ("T1", "T2")]
+    twins, rest = symmetry.copies([*resistors, *transistors])
+    assert names(twins) == [("T1", "T2")]
+    assert [device.name for device in rest] == ["R1", "R2"]
 
 
 def test_different_sizes_are_no_pair():
