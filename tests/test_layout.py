@@ -20,6 +20,8 @@ CASES = ROOT / "tests" / "cases"
 DETECTOR = [CASES / "opamp_detector_counts.toml", CASES / "opamp_detector_large.toml"]
 SOURCES = [SOURCE, CASES / "opamp_layout_narrow.toml", CASES / "opamp_layout_large.toml", *DETECTOR]
 GRID = 10
+# largest distance in pitches between the mean place of a device in the left half of a matched row and that of its set
+SPREAD = 0.75
 # reach of a pin's stub beyond the box of its instance, sideways and above, and below the box
 STUB_REACH = 1000
 STUB_BELOW = 1500
@@ -426,7 +428,7 @@ def test_route_description_holds_the_drawn_instances(drawn):
 
 
 def row_items(routes, row):
-    """The instances whose centres lie in the box of a row of matched sets; other mirrored pairs may share the row
+    """The instances whose centres lie in the box of a row of matched sets. Other mirrored pairs may share the row
     outside that box."""
     left, bottom, right, top = row["box"]
     inside = [item for item in routes["devices"] if left < (item["box"][0] + item["box"][2]) / 2 < right and bottom < (item["box"][1] + item["box"][3]) / 2 < top]
@@ -444,10 +446,15 @@ def dummy_pins(routes, row, box):
     }
 
 
+def centre_x(item):
+    return (item["box"][0] + item["box"][2]) / 2
+
+
 def check_rows(routes, point):
     """Each row of matched sets and side-by-side pairs in a route description ends in a dummy at each side with its
     pins on the body of the row's devices, holds every instance of its sets with each device's centroid on the axis,
-    and holds each pair as one run of instances centred on the axis."""
+    and holds each pair as one run of instances centred on the axis. In the left half of the row, the mean place of
+    each device of a set lies within SPREAD of the row's largest pitch from the mean place of the whole set."""
     axis = routes["axis"]
     owner = device_of(point)
     for row in routes["rows"]:
@@ -472,7 +479,36 @@ def check_rows(routes, point):
             offset = (inside[run[0]]["box"][0] + inside[run[-1]]["box"][2]) / 2 - axis
             assert abs(offset) <= GRID, f"{pair} are centred {offset:g} nm off the axis"
 
+    # spread of each set over the left half
+    for row in routes["rows"]:
+        left = [item for item in row_items(routes, row) if centre_x(item) < axis]
+        pitch = max(second["box"][0] - first["box"][0] for first, second in zip(left, left[1:]))
+        xs = {name: [centre_x(item) for item in left if owner.get(item["tag"]) == name] for group in row["groups"] for name in group}
+        if not xs:
+            continue
+        assert all(xs.values()), f"the left half of the row of {sorted(xs)} lacks a device"
+        mean = sum(sum(found) for found in xs.values()) / sum(len(found) for found in xs.values())
+        for name, found in xs.items():
+            offset = sum(found) / len(found) - mean
+            assert abs(offset) <= SPREAD * pitch, f"{name} lies {offset:g} nm from the mean of its set in the left half, on a pitch of {pitch} nm"
 
+
+# listed misses of the row checks, by case
+ROW_MISSES = {
+    "opamp_detector_large": (
+        "the set is not spread evenly over the left half in two rows: MC10 lies 9109 nm (0.94 of the 9680 nm pitch) "
+        "from the mean of MC12, MC13 and MC10, and MC1 lies 1.5 pitches and MC11 0.83 pitches from the mean of MC1, "
+        "MC5, MC9 and MC11, because instances of equal ideal place are ordered as the devices are listed in their set"
+    ),
+}
+
+
+def row_cases():
+    marks = {stem: [pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)] for stem, reason in ROW_MISSES.items()}
+    return [pytest.param(path, id=path.stem, marks=marks.get(path.stem, [])) for path in SOURCES]
+
+
+@pytest.mark.parametrize("drawn", row_cases(), indirect=True)
 def test_detector_rows_are_common_centroid_with_dummies(drawn):
     point, _, routes = drawn
     together = sorted(pair for row in routes["rows"] for pair in row["together"])
@@ -486,8 +522,8 @@ def test_detector_rows_are_common_centroid_with_dummies(drawn):
 
 
 def check_row_wiring(routes):
-    """Every net whose pins all lie in rows of matched sets and side-by-side pairs has its tracks centred on the axis
-    and its columns in mirrored places."""
+    """Every net whose pins all lie in rows of matched sets and side-by-side pairs has at least one track, its tracks
+    centred on the axis and its columns in mirrored places."""
     axis = routes["axis"]
     tags = {item["tag"] for row in routes["rows"] for item in row_items(routes, row)}
     owners = {}
@@ -495,7 +531,9 @@ def check_row_wiring(routes):
         owners.setdefault(stub["net"], set()).add(stub["device"])
     nets = sorted(net for net, found in owners.items() if found <= tags)
     for net in nets:
-        for track in (track for track in routes["tracks"] if track["net"] == net):
+        tracks = [track for track in routes["tracks"] if track["net"] == net]
+        assert tracks, f"the {net} net has stubs in the rows and no track"
+        for track in tracks:
             offset = (track["x0"] + track["x1"]) / 2 - axis
             assert abs(offset) <= GRID, f"the {net} track at y = {track['y']} is centred {offset:g} nm off the axis"
         offsets = sorted(column["x"] - axis for column in routes["columns"] if column["net"] == net)
@@ -524,6 +562,14 @@ def test_row_wiring_off_the_axis_fails():
         check_row_wiring(routes)
 
 
+def test_row_net_without_a_track_fails():
+    routes = described(["dummy", "XA_0", "XB_0", "XP", "XQ", "XB_1", "XA_1", "dummy"])
+    routes["stubs"] = [{"net": "N", "device": tag, "pin": "d", "x": 0, "y": 0, "track": -900} for tag in ("XA_0", "XA_1")]
+    routes["tracks"], routes["columns"] = [], []
+    with pytest.raises(AssertionError, match="the N net has stubs in the rows and no track"):
+        check_row_wiring(routes)
+
+
 @dataclass
 class Instances:
     name: str
@@ -535,7 +581,8 @@ class Instances:
 
 
 class Point:
-    devices = [Instances("A", 2), Instances("B", 2), Instances("P", 1), Instances("Q", 1)]
+    def __init__(self, **counts):
+        self.devices = [Instances(name, count) for name, count in {"A": 2, "B": 2, "P": 1, "Q": 1, **counts}.items()]
 
     def device(self, name):
         return next(device for device in self.devices if device.name == name)
@@ -569,6 +616,16 @@ def test_pairs_beside_the_box_of_a_row_are_left_out():
 def test_set_off_the_axis_fails():
     with pytest.raises(AssertionError, match="A has its centroid -1000 nm off the axis"):
         check_rows(described(["dummy", "XA_0", "XB_0", "XP", "XQ", "XA_1", "XB_1", "dummy"]), Point())
+
+
+def test_set_interleaved_over_its_half_passes():
+    check_rows(described(["dummy", "XA_0", "XB_0", "XA_1", "XB_1", "XP", "XQ", "XB_2", "XA_2", "XB_3", "XA_3", "dummy"]), Point(A=4, B=4))
+
+
+def test_set_clustered_in_its_half_fails():
+    routes = described(["dummy", "XA_0", "XA_1", "XB_0", "XB_1", "XP", "XQ", "XB_2", "XB_3", "XA_2", "XA_3", "dummy"])
+    with pytest.raises(AssertionError, match="A lies -2000 nm from the mean of its set in the left half, on a pitch of 2000 nm"):
+        check_rows(routes, Point(A=4, B=4))
 
 
 def test_set_short_of_an_instance_fails():
