@@ -110,8 +110,8 @@ def build(design_path, out_path):
     except symmetry.SymmetryError as error:
         raise draw.LayoutError(str(error)) from None
 
-    # mirrored halves, rows of matched sets and side-by-side pairs, and centre items of each well; any other device
-    # with several instances on self-mirrored nets is split between the halves
+    # The mirrored halves, the rows of matched sets and side-by-side pairs, and the centre items are gathered for
+    # each well. Any other device with several instances on self-mirrored nets is split between the halves.
     supplies = {device.pins["b"] for device in point.devices if device.kind != "rppd"} | {substrate}
     halves, blocks, beside = {}, {}, []
     for left, right in pairs:
