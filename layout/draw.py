@@ -490,30 +490,35 @@ def draw_well(canvas, kind, tie, rows, x0, y0, width, plan):
 
 def pair_rows(first, second, dummy, width):
     """Rows of the input pair, each half an ABBA sequence of both devices and its mirror image the other half with
-    the devices swapped, so that the two devices see the same wiring and share their centroid. A dummy ends each row."""
+    the devices swapped, so that the two devices see the same wiring. The rows go in twos of opposite sequences,
+    which cancel at each distance from the axis. A last row without a partner, or the outer places of a row beyond
+    its shorter partner, cancel four at a time. Two places left over hold each device on both sides of the axis,
+    and the devices then share their centroid in every row length. A dummy ends each row."""
     count = len(first)
     unit = max(item.width for item in first + second) + SLOT_GAP
     per_row = max(1, ((width - AXIS_GAP) // 2 - dummy.width) // unit)
     lines = math.ceil(count / per_row)
     per_row = math.ceil(count / lines)
-    letters = []
-    for line in range(lines):
-        size = min(per_row, count - line * per_row)
-        letters.append((("ABBA" if line % 2 == 0 else "BAAB") * size)[:size])
-    used = {"A": 0, "B": 0}
-    spare = {letter: sum(text.count(letter) for text in letters) for letter in "AB"}
-    pools = {"A": first, "B": second}
-    rows = []
-    for text in letters:
-        left, right = [dummy], [dummy]
-        for letter in text:
-            other = "B" if letter == "A" else "A"
-            left.append(pools[letter][used[letter]])
-            right.append(pools[other][spare[other]])
-            used[letter] += 1
-            spare[other] += 1
-        rows.append(Row(left=left, right=right))
-    return rows
+    sizes = [min(per_row, count - line * per_row) for line in range(lines)]
+    letters = [list((("ABBA" if line % 2 == 0 else "BAAB") * size)[:size]) for line, size in enumerate(sizes)]
+    swapped = {"A": "B", "B": "A"}
+
+    # places without a partner at the same distance from the axis, from the outside in
+    if lines % 2:
+        line, spare = lines - 1, sizes[-1]
+    else:
+        line, spare = lines - 2, sizes[-2] - sizes[-1]
+        letters[-1] = [swapped[letter] for letter in letters[-2][spare:]]
+    pairs = [[(letter, swapped[letter]) for letter in text] for text in letters]
+    if spare % 4 == 2:
+        for place in (spare - 2, spare - 1):
+            letter = letters[line][place]
+            pairs[line][place] = (letter, letter)
+
+    pools = {"A": iter(first), "B": iter(second)}
+    left = [[dummy, *(next(pools[letter]) for letter, _ in row)] for row in pairs]
+    right = [[dummy, *(next(pools[letter]) for _, letter in row)] for row in pairs]
+    return [Row(left=items, right=partners) for items, partners in zip(left, right)]
 
 
 @dataclass

@@ -320,6 +320,74 @@ def test_supply_ports_on_the_axis(drawn):
         assert found["label_at"][port][0] == routes["axis"]
 
 
+# rows of the input pair from the generator's pair_rows, with each left item and its mirror partner placed as the
+# generator draws them about the axis x = 0
+PAIR_ROWS = """
+import json
+import sys
+
+sys.path.insert(0, layout)
+import draw
+
+
+class Item:
+    def __init__(self, tag, width):
+        self.tag = tag
+        self.width = width
+
+
+found = []
+for count, per_row in json.loads(cases):
+    first = [Item(f"A{k}", 2000) for k in range(count)]
+    second = [Item(f"B{k}", 2000) for k in range(count)]
+    dummy = Item("dummy", 1000)
+    width = draw.AXIS_GAP + 2 * (dummy.width + per_row * (2000 + draw.SLOT_GAP))
+    placed = []
+    rows = draw.pair_rows(first, second, dummy, width)
+    for index, row in enumerate(rows):
+        x = -draw.AXIS_GAP // 2 - draw.block_width(row.left)
+        for item, partner in zip(row.left, row.right):
+            middle = x + item.width / 2
+            placed += [[item.tag, index, middle], [partner.tag, index, -middle]]
+            x += item.width + draw.SLOT_GAP
+    found.append({"lengths": [len(row.left) - 1 for row in rows], "placed": placed})
+with open(report, "w") as handle:
+    json.dump(found, handle)
+"""
+# instances of each input device, the row length asked for, and the row lengths that pair_rows makes of them
+PAIR_CASES = [
+    (10, 2, [2, 2, 2, 2, 2]), (10, 3, [3, 3, 3, 1]), (10, 4, [4, 4, 2]), (10, 5, [5, 5]), (10, 10, [10]),
+    (12, 4, [4, 4, 4]), (12, 5, [4, 4, 4]), (12, 12, [12]), (14, 4, [4, 4, 4, 2]), (8, 3, [3, 3, 2]), (6, 6, [6]),
+]
+
+
+@pytest.fixture(scope="module")
+def pair_layouts(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pair_rows")
+    script, report = folder / "pair_rows.py", folder / "found.json"
+    script.write_text(PAIR_ROWS)
+    cases = json.dumps([[count, per_row] for count, per_row, _ in PAIR_CASES])
+    command = ["klayout", "-zz", "-r", str(script), "-rd", f"layout={ROOT / 'layout'}", "-rd", f"cases={cases}", "-rd", f"report={report}"]
+    subprocess.run(command, check=True)
+    return dict(zip([case[:2] for case in PAIR_CASES], json.loads(report.read_text())))
+
+
+@pytest.mark.parametrize("count, per_row, lengths", PAIR_CASES, ids=lambda value: str(value))
+def test_input_pair_rows_share_their_centroid(pair_layouts, count, per_row, lengths):
+    found = pair_layouts[(count, per_row)]
+    assert found["lengths"] == lengths
+    placed = found["placed"]
+    assert sorted(tag for tag, _, _ in placed if tag != "dummy") == sorted(f"{letter}{k}" for letter in "AB" for k in range(count))
+    for index in range(len(lengths)):
+        counted = Counter(tag[0] for tag, row, _ in placed if row == index and tag != "dummy")
+        assert counted["A"] == counted["B"], f"row {index} holds {counted['A']} instances of the first device and {counted['B']} of the second"
+    pitch = 2000 + 1000
+    for letter in "AB":
+        xs = [x for tag, _, x in placed if tag[0] == letter and tag != "dummy"]
+        offset = sum(xs) / len(xs)
+        assert abs(offset) <= 1, f"device {letter} has its centroid {offset:g} nm ({offset / pitch:.2f} pitch) off the axis"
+
+
 def squares_to_port(routes, net):
     """Squares of wire from the port of a net to every device pin on it, along the shortest path through the
     stubs, tracks and columns of the generator's route description."""
