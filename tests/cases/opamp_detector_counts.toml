@@ -1,4 +1,4 @@
-# layout case: designs/opamp.toml with MC1, MC2, MC5, MC6 and MC10 at two instances and MC9, MC11, MC12 and MC13 at four, each of half the width
+# layout case: designs/opamp.toml as it stood before commit e128d6f, with MC1, MC2, MC5, MC6 and MC10 at two instances and MC9, MC11, MC12 and MC13 at four, each of half the width
 
 [block]
 name = "opamp"
