@@ -564,9 +564,10 @@ def check_rows(routes, point):
 # listed misses of the row checks, by case
 ROW_MISSES = {
     "opamp_detector_large": (
-        "the set is not spread evenly over the left half in two rows: MC10 lies 9109 nm (0.94 of the 9680 nm pitch) "
-        "from the mean of MC12, MC13 and MC10, and MC1 lies 1.5 pitches and MC11 0.83 pitches from the mean of MC1, "
-        "MC5, MC9 and MC11, because instances of equal ideal place are ordered as the devices are listed in their set"
+        "two sets are not spread evenly over the left half of their rows. MC10 lies 9109 nm (0.94 of the 9680 nm "
+        "pitch) from the mean of MC12, MC13 and MC10, and MC1 lies 1.5 pitches and MC11 0.83 pitches from the mean "
+        "of MC1, MC5, MC9 and MC11, because instances of equal ideal place are ordered as their devices are listed "
+        "in the set"
     ),
 }
 
