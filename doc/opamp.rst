@@ -802,9 +802,9 @@ Layout
 
 ``frame-sizer layout opamp`` draws the layout from the design point with the kit's SG13_dev PCells. The two halves of the op-amp are mirror images about one vertical axis. Devices whose pins are mirror images under the net map grown from the input pair (M1 and M2, P1 and P2, OUTP and OUTN) are placed as mirrored pairs, the right device drawn as the mirror of the left one. A device that is its own mirror image and has several instances is split between the halves, and the rest sit in rows on the axis. The detector's sensing pair MC3 and MC4, which differ only in their gates and share their drain, is kept together in ABBA order at the centre of a row on the axis, and so is its reference pair MC7 and MC8. Split into the two halves, its differential current flowed in the VSS wiring of each half, which the output sinks share, and the positive feedback on the output conductance raised the extracted DC gain. In the CI run on commit 52c5a5f, whose layout split the pair, the extracted gain at tt was 129.9 dB against 118.5 dB on the schematic.
 
-The detector's mirrors and cascodes are drawn in common-centroid rows. A matched set holds the devices of one group, kind, length and body, each with an even count of instances on nets that are their own mirror images, and each sharing its gate or source net with another device of the set. On the committed point the sets are the cascodes MC2 and MC6, the NMOS mirror MC12 and MC13, and the PMOS loads and copies MC1, MC5, MC9 and MC11. A device of the same group, kind and body with a length of its own joins the set with which it shares most nets other than the supplies, as MC10 does where it has an even count (tests/cases/opamp_detector_counts.toml). Half of each device's instances lie in the left half of its row, spread over it in proportion to the device's count, and the other half in the mirror places, so that the centroid of each device lies on the axis. Each row ends in a one-finger dummy at each side, tied to the body. A pair joins the set of its well without a pair with which it shares most nets other than the supplies, or the first such set where it shares none. The sensing pair joins the row of the cascodes. The reference pair shares its drain net XR with the cascodes too, but their row holds the sensing pair already, so it joins the row of the NMOS mirror, with which it shares no net. Mirrored pairs of other devices fill the room at the outer ends of those rows. The route description lists each row with its sets, its pairs and its box, and tests/test_layout.py checks, on the committed point and on two cases with other counts and larger devices (tests/cases/opamp_detector_counts.toml and opamp_detector_large.toml), that the instances of each set lie in its row with each device's centroid within 10 nm of the axis, that each row ends in a dummy whose pins lie on the body, that each pair is one run of adjacent instances centred on the axis, and that each net whose pins all lie in those rows (CP1, CP2, CR, XS and XR on the committed point) has its tracks centred on the axis and its columns in mirrored places. Each of those checks fails on a route description drawn wrong in that one respect (tests/test_layout.py).
+The detector's mirrors and cascodes are drawn in common-centroid rows. A matched set holds the devices of one group, kind, length and body, each with an even count of instances on nets that are their own mirror images, and each sharing its gate or source net with another device of the set. On the committed point the sets are the cascodes MC2 and MC6, the NMOS mirror MC12 and MC13, and the PMOS loads and copies MC1, MC5, MC9 and MC11. A device of the same group, kind and body with a length of its own joins the set with which it shares most nets other than the supplies, as MC10 does where it has an even count (tests/cases/opamp_detector_counts.toml). Half of each device's instances lie in the left half of its row, spread over it in proportion to the device's count, and the other half in the mirror places, so that the centroid of each device lies on the axis. Each row ends in a one-finger dummy at each side, tied to the body. A pair joins the set of its well without a pair with which it shares most nets other than the supplies, or the first such set where it shares none. The sensing pair joins the row of the cascodes. The reference pair shares its drain net XR with the cascodes too, but their row holds the sensing pair already, so it joins the row of the NMOS mirror, with which it shares no net. Mirrored pairs of other devices fill the room at the outer ends of those rows. The route description lists each row with its sets, its pairs and its box, and tests/test_layout.py checks, on the committed point and on two cases with other counts and larger devices (tests/cases/opamp_detector_counts.toml and opamp_detector_large.toml), that the instances of each set lie in its row with each device's centroid within 10 nm of the axis, that each row ends in a dummy whose pins lie on the body, that each pair is one run of adjacent instances centred on the axis, and that each net whose pins all lie in those rows (CP1, CP2, CR, XS and XR on the committed point) has at least one track, with its tracks centred on the axis and its columns in mirrored places. Within the left half of a row, the mean place of each device's instances must lie within 0.75 of the row's instance pitch of the mean of the whole set, which fails where a device's instances are gathered together. The committed point and the counts case hold it within 0.50 pitch. The large case misses it, because instances of equal ideal place are ordered as their devices are listed in the set (MC10 0.94 pitch and MC1 1.5 pitches from the mean of their sets), and tests/test_layout.py lists that case as a miss. Each of those checks fails on a route description drawn wrong in that one respect (tests/test_layout.py).
 
-The input pair's rows hold ABBA sequences in each half, with the other half as their mirror image with the devices swapped, and a one-finger dummy at each end of each row, tied to the body. The pair count is even, so each half holds as many units of M1 as of M2. NMOS rows sit in a ptap ring and PMOS rows in an ntap ring, with a tap strip over every row. VSS and VDD have a two-slot track in every channel and a 1.4 um Metal4 spine on the axis, joined by via arrays, and their ports are labelled on the axis. Every other net has a Metal3 track in the channel below each row it touches, and Metal4 columns join the tracks. The generator writes a route description beside the GDS (build/gds/opamp.routes.json), from which tests/test_layout.py checks the mirrored instance boxes, the common centroid of the input pair, the supply ports on the axis and equal supply path squares of the two halves.
+The input pair's rows hold ABBA sequences in each half, with the other half as their mirror image with the devices swapped, and a one-finger dummy at each end of each row, tied to the body. The pair count is even, so each half holds as many units of M1 as of M2. The rows go in twos of opposite sequences, which cancel at each distance from the axis. Where the last row has no partner, or is longer than its partner, its unpartnered places cancel four at a time, and two places left over hold each device on both sides of the axis, so that M1 and M2 share their centroid at every row length. tests/test_layout.py checks eleven row lengths, of which six put the centroid of M1 214 nm to 500 nm off the axis before commit 5e08d15. The layouts of the committed and the starting point came out unchanged (route descriptions compared with ``cmp``). NMOS rows sit in a ptap ring and PMOS rows in an ntap ring, with a tap strip over every row. VSS and VDD have a two-slot track in every channel and a 1.4 um Metal4 spine on the axis, joined by via arrays, and their ports are labelled on the axis. Every other net has a Metal3 track in the channel below each row it touches, and Metal4 columns join the tracks. The generator writes a route description beside the GDS (build/gds/opamp.routes.json), from which tests/test_layout.py checks the mirrored instance boxes, the common centroid of the input pair, the supply ports on the axis and equal supply path squares of the two halves.
 
 The layout of the hand-sized point had the sources of the P1-side bleeds nearer the VSS port than those of the P2-side bleeds, which gave 1.03 mV of input offset at tt with wire resistance and no mismatch (Systematic offset with wire resistance). In the mirrored layout the op bench gives -3.3e-5 mV at tt, slow_hot and fast_cold (RC extraction, CI run on commit 52c5a5f).
 
