@@ -521,8 +521,7 @@ def centre_x(item):
 def check_rows(routes, point):
     """Each row of matched sets and side-by-side pairs in a route description ends in a dummy at each side with its
     pins on the body of the row's devices, holds every instance of its sets with each device's centroid on the axis,
-    and holds each pair as one run of instances centred on the axis. In the left half of the row, the mean place of
-    each device of a set lies within SPREAD of the row's largest pitch from the mean place of the whole set."""
+    and holds each pair as one run of instances centred on the axis."""
     axis = routes["axis"]
     owner = device_of(point)
     for row in routes["rows"]:
@@ -547,7 +546,13 @@ def check_rows(routes, point):
             offset = (inside[run[0]]["box"][0] + inside[run[-1]]["box"][2]) / 2 - axis
             assert abs(offset) <= GRID, f"{pair} are centred {offset:g} nm off the axis"
 
-    # spread of each set over the left half
+
+def check_spread(routes, point):
+    """In the left half of each row of matched sets, the mean place of each device of a set lies within SPREAD of the
+    row's largest pitch from the mean place of the whole set."""
+    axis = routes["axis"]
+    owner = device_of(point)
+    checked = 0
     for row in routes["rows"]:
         left = [item for item in row_items(routes, row) if centre_x(item) < axis]
         pitch = max(second["box"][0] - first["box"][0] for first, second in zip(left, left[1:]))
@@ -559,9 +564,11 @@ def check_rows(routes, point):
         for name, found in xs.items():
             offset = sum(found) / len(found) - mean
             assert abs(offset) <= SPREAD * pitch, f"{name} lies {offset:g} nm from the mean of its set in the left half, on a pitch of {pitch} nm"
+            checked += 1
+    return checked
 
 
-# listed misses of the row checks, by case
+# listed misses of the spread check, by case
 ROW_MISSES = {
     "opamp_detector_large": (
         "two sets are not spread evenly over the left half of their rows. MC10 lies 9109 nm (0.94 of the 9680 nm "
@@ -577,7 +584,6 @@ def row_cases():
     return [pytest.param(path, id=path.stem, marks=marks.get(path.stem, [])) for path in SOURCES]
 
 
-@pytest.mark.parametrize("drawn", row_cases(), indirect=True)
 def test_detector_rows_are_common_centroid_with_dummies(drawn):
     point, _, routes = drawn
     together = sorted(pair for row in routes["rows"] for pair in row["together"])
@@ -588,6 +594,15 @@ def test_detector_rows_are_common_centroid_with_dummies(drawn):
     else:
         assert groups == []
     check_rows(routes, point)
+
+
+@pytest.mark.parametrize("drawn", row_cases(), indirect=True)
+def test_detector_sets_are_spread_over_their_rows(drawn):
+    point, _, routes = drawn
+    expected = sum(len(group) for row in routes["rows"] for group in row["groups"])
+    assert check_spread(routes, point) == expected
+    if point.device("MC1").count > 1:
+        assert expected >= 8
 
 
 def check_row_wiring(routes):
@@ -688,13 +703,17 @@ def test_set_off_the_axis_fails():
 
 
 def test_set_interleaved_over_its_half_passes():
-    check_rows(described(["dummy", "XA_0", "XB_0", "XA_1", "XB_1", "XP", "XQ", "XB_2", "XA_2", "XB_3", "XA_3", "dummy"]), Point(A=4, B=4))
+    routes = described(["dummy", "XA_0", "XB_0", "XA_1", "XB_1", "XP", "XQ", "XB_2", "XA_2", "XB_3", "XA_3", "dummy"])
+    check_rows(routes, Point(A=4, B=4))
+    check_spread(routes, Point(A=4, B=4))
 
 
 def test_set_clustered_in_its_half_fails():
     routes = described(["dummy", "XA_0", "XA_1", "XB_0", "XB_1", "XP", "XQ", "XB_2", "XB_3", "XA_2", "XA_3", "dummy"])
+    # the mirrored drawing keeps each centroid on the axis, so only the spread check sees the gathered instances
+    check_rows(routes, Point(A=4, B=4))
     with pytest.raises(AssertionError, match="A lies -2000 nm from the mean of its set in the left half, on a pitch of 2000 nm"):
-        check_rows(routes, Point(A=4, B=4))
+        check_spread(routes, Point(A=4, B=4))
 
 
 def test_set_short_of_an_instance_fails():
